@@ -1,0 +1,41 @@
+* STORED LEVELS
+* A short record from the record start finds each charge-held level at the end
+* of the last hold; the DC paths then close on those levels with CLK held low.
+.control
+save all
+tran 0.1n 1.6u
+let ocm = (v(outp) + v(outn)) / 2
+let xp_store = v(xsamp.ap) - v(xp)
+let xn_store = v(xsamp.an) - v(xn)
+let cm_store = ocm - v(cmfb)
+let gp_store = v(outp) - v(xsamp.xbfp.gate)
+let gn_store = v(outn) - v(xsamp.xbfn.gate)
+meas tran ocm_tran find ocm at=1.5995u
+meas tran xp_level find xp_store at=1.5995u
+meas tran xn_level find xn_store at=1.5995u
+meas tran cm_level find cm_store at=1.5995u
+meas tran gp_level find gp_store at=1.5995u
+meas tran gn_level find gn_store at=1.5995u
+if ocm_tran = 0
+  quit 1
+end
+set tran_cm = "$&ocm_tran"
+
+alter vdxp dc = xp_level
+alter vdxn dc = xn_level
+alter vdcm dc = cm_level
+alter vdgp dc = gp_level
+alter vdgn dc = gn_level
+alter rdxp = 1e8
+alter rdxn = 1e8
+alter rdcm = 1e8
+alter rdgp = 1e6
+alter rdgn = 1e6
+alter vclk dc = 0
+op
+let op_cm = v(ocm)
+let op_cm_delta_mv = abs(op_cm - $tran_cm) * 1e3
+echo "op_cm_v = $&op_cm"
+echo "tran_cm_v = $tran_cm"
+echo "op_cm_delta_mv = $&op_cm_delta_mv"
+.endc

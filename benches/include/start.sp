@@ -1,0 +1,11 @@
+* RECORD START
+* Records start in track. The CMFB node and the input switches' boost nodes hold charge with
+* no DC path, so they start from levels of the startup bench (cmfb_end_v at ss_cold and ff_hot,
+* boost_ratio at tt) rather than from leakage. The outputs are set too: the OTA's common-mode
+* gain is in the hundreds, so a millivolt on CMFB alone would start them far from VCM.
+* the phase generator's NOR latch is placed in track, not left to the solver
+.ic v(xdut.ph1)={vdd} v(xdut.ph1b)=0 v(xdut.ph2)=0 v(xdut.ph2b)={vdd}
+.ic v(outp)={vdd/2} v(outn)={vdd/2}
+.ic v(xdut.cmfb)={0.376-0.525*(vdd-1.2)}
+.ic v(xdut.xsamp.xbip.top)={1.43*vdd} v(xdut.xsamp.xbip.gate)={1.43*vdd}
+.ic v(xdut.xsamp.xbin.top)={1.43*vdd} v(xdut.xsamp.xbin.gate)={1.43*vdd}

@@ -1,0 +1,41 @@
+gelhold OTA open-loop DC gain
+* The common mode is closed by an ideal controlled source on the CMFB pin, and the
+* differential input is swept so that the gain can be read at zero and +-0.2 V per side.
+
+vdd vdd 0 {vdd}
+ib 0 ibias 10u
+rb ibias 0 1meg
+xbias ibias vbp vbpc vbnc vbn vbcm vx vdd 0 gelhold_bias
+xota inp inm outp outn cmfb vbp vbpc vbnc vbn vdd 0 gelhold_ota
+cl1 outp 0 2.5p
+cl2 outn 0 2.5p
+
+* INPUT AND COMMON MODE
+vcm vcm 0 {vdd/2}
+vid vid 0 0
+einp inp vx vid 0 0.5
+einm inm vx vid 0 -0.5
+bcm cmfb 0 v = v(vbcm) + 4*((v(outp)+v(outn))/2 - v(vcm))
+
+.option reltol=1e-6 abstol=1e-14 vntol=1e-9
+.control
+dc vid -4m 4m 4u
+let vod = v(outp) - v(outn)
+let gain = deriv(vod)
+let gain_zero = -1
+let gain_up = -1
+let gain_down = -1
+meas dc gain_zero find gain when vod=0
+meas dc gain_up find gain when vod=0.4
+meas dc gain_down find gain when vod=-0.4
+if (gain_zero > 0) & (gain_up > 0) & (gain_down > 0)
+  let gain0_db = db(gain_zero)
+  let gain_swing_db = db(min(gain_up, gain_down))
+  echo "gain0_db = $&gain0_db"
+  echo "gain_swing_db = $&gain_swing_db"
+else
+  echo "ota_gain: a measurement failed"
+  quit 1
+end
+.endc
+.end

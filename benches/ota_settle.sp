@@ -1,0 +1,66 @@
+gelhold OTA closed-loop settling in the hold configuration
+* A step in series with each feedback capacitor kicks X as the flip does, and the outputs
+* move 0.2 V each. The held value 44 ns after the step is compared with the value 176 ns after.
+
+vdd vdd 0 {vdd}
+ib 0 ibias 10u
+rb ibias 0 1meg
+xbias ibias vbp vbpc vbnc vbn vbcm vx vdd 0 gelhold_bias
+xota xp xm outp outn cmfb vbp vbpc vbnc vbn vdd 0 gelhold_ota
+xcmfb outp outn vcm vbcm cmfb ph1 ph1b ph2 ph2b vdd 0 gelhold_cmfb
+
+* HOLD PHASE LEVELS
+vcmsrc vcmsrc 0 {vdd/2}
+rcm vcmsrc vcm 1k
+vph1 ph1s 0 0
+vph1b ph1bs 0 {vdd}
+vph2 ph2s 0 {vdd}
+vph2b ph2bs 0 0
+rph1 ph1s ph1 50
+rph1b ph1bs ph1b 50
+rph2 ph2s ph2 50
+rph2b ph2bs ph2b 50
+
+* FEEDBACK NETWORK WITH STEP, LOADS
+vstepp sp 0 pwl(0 0 10n 0 10.2n 0.2)
+vstepn sn 0 pwl(0 0 10n 0 10.2n -0.2)
+estepp fp xm sp 0 -1
+estepn fn xp sn 0 -1
+cfp outp fp 2.5p
+cfn outn fn 2.5p
+cxp xp 0 0.17p
+cxm xm 0 0.17p
+clp outp 0 2.5p ; 1 pF next stage and 1.5 pF hold capacitor
+cln outn 0 2.5p
+cjp outp 0 0.1p ; flip switch and equaliser junctions, estimate
+cjn outn 0 0.1p
+
+* DC PATHS
+rxp xp vx 10meg
+rxm xm vx 10meg
+rmp outp mid 1g
+rmn outn mid 1g
+bst st 0 v = v(mid) - v(vcm) + v(vbcm)
+rst st cmfb 1meg
+
+.option method=gear reltol=1e-5
+.control
+save outp outn
+tran 0.02n 200n
+let vod = v(outp) - v(outn)
+let v0 = 99
+let vs = 99
+let vf = 99
+meas tran v0 find vod at=9n
+meas tran vs find vod at=54n
+meas tran vf find vod at=186n
+let step = vf - v0
+echo "differential output step $&step V"
+if (v0 = 99) | (vs = 99) | (vf = 99) | (abs(step) < 0.35)
+  echo "ota_settle: a measurement failed or the output did not take the step"
+  quit 1
+end
+let settle_error_uv = abs(vs - vf)*1e6
+echo "settle_error_uv = $&settle_error_uv"
+.endc
+.end

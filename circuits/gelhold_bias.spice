@@ -1,0 +1,46 @@
+.subckt gelhold_bias IBIAS VBP VBPC VBNC VBN VBCM VX VDD VSS
+
+* SINK REFERENCE
+XMR IBIAS IBIAS VSS VSS sg13_lv_nmos w=16u l=8u ng=4 ; 10 uA at the density of the 60 uA fixed sink share
+XRBN IBIAS VBN VSS rppd w=0.5u l=2u b=0 ; about 1.3 kohm gate line to the sinks, carries no DC current
+CWBN VBN VSS 10f ; wire estimate
+
+* PMOS SOURCE LEVEL
+* Diode and sink are left uncascoded, so this branch conducts as soon as IBIAS does and every
+* other branch follows from it. The cascoded branches below could otherwise rest at zero current.
+XMPS3 VBP VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=4 ; quarter of a 40 uA top source
+XMNS3 VBP VBN VSS VSS sg13_lv_nmos w=15.33u l=8u ng=4 ; 9.6 uA, trimmed so the tail carries the 80 uA design point at ss_hot
+CWBP VBP VSS 10f ; wire estimate
+
+* NMOS CASCODE LEVEL
+XMPS1 VBNC VBP VDD VDD sg13_lv_pmos w=12u l=2u ng=2 ; 5 uA
+XMND1 VBNC VBNC N1 VSS sg13_lv_nmos w=3u l=0.5u ng=1 ; replica cascode density
+XMNT1 N1 VBNC VSS VSS sg13_lv_nmos w=0.6u l=2u ng=1 ; its drop sets the sink drain level
+CWBNC VBNC VSS 10f ; wire estimate
+
+* PMOS CASCODE LEVEL
+XMPT2 P2 VBPC VDD VDD sg13_lv_pmos w=1.75u l=1u ng=1 ; its drop sets the top source drain level
+XMPD2 VBPC VBPC P2 VDD sg13_lv_pmos w=18u l=0.5u ng=3 ; OTA PMOS cascode density
+XMNC2 VBPC VBNC N2 VSS sg13_lv_nmos w=3u l=0.5u ng=1 ; 5 uA
+XMNS2 N2 VBN VSS VSS sg13_lv_nmos w=8u l=8u ng=2 ; 5 uA
+CWBPC VBPC VSS 10f ; wire estimate
+
+* COMMON-MODE SINK LEVEL
+* An eighth of one OTA half, so VBCM is the steered-share gate level at which that half balances.
+* The OTA's FREF branch copies XMPC4 to XMNF4, which keeps its folding nodes at N4.
+XMPS4 P4 VBP VDD VDD sg13_lv_pmos w=12u l=2u ng=2 ; 5 uA, an eighth of a top source
+XMPC4 VBCM VBPC P4 VDD sg13_lv_pmos w=18u l=0.5u ng=3 ; an eighth of a PMOS cascode
+XMPT4 T4 VBP VDD VDD sg13_lv_pmos w=12u l=2u ng=2 ; 5 uA, an eighth of half the tail
+XMPI4 N4 VX T4 T4 sg13_lv_pmos w=6u l=0.5u ng=1 ; an eighth of an input device, at the OTA input level
+XMNC4 VBCM VBNC N4 VSS sg13_lv_nmos w=3u l=0.5u ng=1 ; 5 uA
+XMNS4 N4 VBN VSS VSS sg13_lv_nmos w=12u l=8u ng=3 ; 7.5 uA, an eighth of the fixed share
+XMNF4 N4 VBCM VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ; 2.5 uA, an eighth of the steered share
+CWBCM VBCM VSS 10f ; wire estimate
+
+* X RESET LEVEL
+XMPS5 P5 VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=4 ; 10 uA IBIAS replica
+XMPC5 VX VBPC P5 VDD sg13_lv_pmos w=24u l=0.5u ng=4 ; cascode against the large drop to VX
+XRX VX VSS VSS rppd w=0.5u l=48u b=0 ; about 25 kohm, 0.25 V at 10 uA (hand estimate)
+XCX VX VSS cap_cmim w=36u l=36u ; about 1.95 pF (hand estimate) against the X reset charge
+CWVX VX VSS 10f ; wire estimate
+.ends gelhold_bias

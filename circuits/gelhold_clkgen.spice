@@ -1,0 +1,64 @@
+.subckt gelhold_clkgen CLK PH1 PH1B PH1E PH2 PH2B VDD VSS
+
+* CLOCK INPUT
+XNIN CLKB CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPIN CLKB CLK VDD VDD sg13_lv_pmos w=1u l=0.13u
+XNBUF CLKI CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPBUF CLKI CLKB VDD VDD sg13_lv_pmos w=2u l=0.13u
+
+* TRACK SIDE: NOR OF CLKB AND DELAYED PH2
+XN1A N1 CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XN1B N1 F2 VSS VSS sg13_lv_nmos w=1u l=0.13u
+XP1A S1 CLKB VDD VDD sg13_lv_pmos w=3u l=0.13u
+XP1B N1 F2 S1 VDD sg13_lv_pmos w=3u l=0.13u
+
+* TRACK SIDE: DELAY AND DRIVERS
+XN1C D1A N1 VSS VSS sg13_lv_nmos w=1u l=0.13u ; stiff drive, so the resistor sets the delay
+XP1C D1A N1 VDD VDD sg13_lv_pmos w=2u l=0.13u
+XR1 D1A D1R VSS rppd w=0.5u l=38u b=0 ; 20 kohm
+XC1 D1R VSS cap_cmim w=3.6u l=3.6u ; 20 fF, RC delay varies less over corners than a gate delay
+XN1D D1B D1R VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XP1D D1B D1R VDD VDD sg13_lv_pmos w=3u l=0.13u
+XN1E PH1B D1B VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; 100 fF load in 0.2 ns
+XP1E PH1B D1B VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
+XN1F PH1 PH1B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ; 50 fF load in 0.2 ns
+XP1F PH1 PH1B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+
+* HOLD SIDE: NOR OF CLK AND DELAYED PH1
+XN2A N2 CLKI VSS VSS sg13_lv_nmos w=1u l=0.13u
+XN2B N2 F1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+XP2A S2 CLKI VDD VDD sg13_lv_pmos w=3u l=0.13u
+XP2B N2 F1 S2 VDD sg13_lv_pmos w=3u l=0.13u
+
+* HOLD SIDE: DELAY AND DRIVERS
+XN2C D2A N2 VSS VSS sg13_lv_nmos w=1u l=0.13u ; stiff drive, so the resistor sets the delay
+XP2C D2A N2 VDD VDD sg13_lv_pmos w=2u l=0.13u
+XR2 D2A D2R VSS rppd w=0.5u l=38u b=0
+XC2 D2R VSS cap_cmim w=3.6u l=3.6u
+XN2D D2B D2R VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XP2D D2B D2R VDD VDD sg13_lv_pmos w=3u l=0.13u
+XN2E PH2B D2B VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XP2E PH2B D2B VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
+XN2F PH2 PH2B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XP2F PH2 PH2B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+
+* FEEDBACK DELAYS
+* The feedback is taken from the loaded phase outputs, so the non-overlap includes the driver delay.
+XNF1A F1A PH1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPF1A F1A PH1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XNF1B F1 F1A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPF1B F1 F1A VDD VDD sg13_lv_pmos w=1u l=0.13u
+XNF2A F2A PH2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPF2A F2A PH2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XNF2B F2 F2A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPF2B F2 F2A VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* EARLY PHASE: NOR OF D1A AND PH1B
+* Taken ahead of the RC delay, so the lead over PH1 is mostly the RC delay.
+XNEA PH1E D1A VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XNEB PH1E PH1B VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XPEA SE D1A VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
+XPEB PH1E PH1B SE VDD sg13_lv_pmos w=6u l=0.13u ng=2
+
+
+.ends

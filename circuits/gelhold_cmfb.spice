@@ -1,0 +1,34 @@
+.subckt gelhold_cmfb OUTP OUTN VCM VBCM CMFB PH1 PH1B PH2 PH2B VDD VSS
+
+* SENSE CAPACITORS
+XCCP CMFB OUTP cap_cmim w=8.1u l=8.1u ; 100 fF
+XCCN CMFB OUTN cap_cmim w=8.1u l=8.1u ; as XCCP
+
+* REFRESH CAPACITORS
+* Bottom plates face the output side, which is driven in both phases.
+XCRP BP AP cap_cmim w=5.75u l=5.75u ; 50 fF, common-mode error falls to two thirds per cycle
+XCRN BN AN cap_cmim w=5.75u l=5.75u ; as XCRP
+
+* PH1 REFRESH TO VCM AND VBCM
+* Every switch is 0.5 um long, where the NMOS threshold is near 0.3 V, so the gates still turn
+* on at mid-rail and at the sink gate level with a 1.08 V supply.
+XM1P AP PH1 VCM VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; small for low charge injection
+XM2P AP PH1B VCM VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 ; twice the NMOS for equal on-resistance
+XM3P BP PH1 VBCM VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; sink gate level, NMOS alone
+XM1N AN PH1 VCM VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; as XM1P
+XM2N AN PH1B VCM VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 ; as XM2P
+XM3N BN PH1 VBCM VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; as XM3P
+
+* PH2 SHARING WITH THE SENSE CAPACITORS
+XM4P AP PH2 OUTP VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; as XM1P
+XM5P AP PH2B OUTP VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 ; as XM2P
+XM6P BP PH2 CMFB VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; as XM3P
+XM4N AN PH2 OUTN VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; as XM1P
+XM5N AN PH2B OUTN VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 ; as XM2P
+XM6N BN PH2 CMFB VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; as XM3P
+
+* WIRE ESTIMATES
+CWCM CMFB VSS 3f
+CWVCM VCM VSS 5f
+CWVBCM VBCM VSS 5f
+.ends gelhold_cmfb

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked
+concrete cases through it by hand and ran no simulation. A second reading of the plan added
+two cases (R8 and R9). Each row below keeps the failing case, its severity, what was changed
+and the test or run that now covers it. Rows whose test is not built yet say so, and the same
+item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - ff_hot, full-scale tone at input common mode VCM + 50 mV. At the flip the X node is
+       kicked about 0.25 V below its reset level. With X reset to VSS the reset NMOS sees
+       Vgs of +0.21 V and leaks an odd, signal-dependent charge, which costs SFDR.
+     - serious
+     - X is reset to VX of about 0.25 V from an rppd resistor carrying an IBIAS replica.
+       The input pair moved to L of 0.5 um or more, which keeps tail headroom at ss_cold.
+     - sfdr row at ff_hot; the sfdr bench prints ``x_min_mv``, held by the own row
+       ``sfdr_x_min``; the settle bench also runs its step at VCM + 50 mV and prints the worse.
+   * - R2
+     - ff_hot at 85 C with cap_bcs. The 1.08 V stacks leave 0.12 to 0.17 V of overdrive, so
+       the folded cascode's excess noise factor is 3.3 to 4.3, not 2.5, and the budget reached
+       161 to 178 uV against 180 uV.
+     - serious
+     - F budgeted at 3.4. Cs grew to 2.5 pF per side and each output got a 0.5 pF hold load.
+     - noise row at 85 C at every corner; the noise bench prints both terms and the F they imply.
+   * - R3
+     - Records started from a DC operating point, where the CMFB node, X and the boost
+       capacitors sit at levels set by leakage. After 8 lead-in cycles the output common mode
+       was still 84 mV high and moving 17 mV a sample.
+     - serious
+     - Records start from ``.ic`` levels of a named startup run and keep 16 lead-in cycles.
+       Cr grew to 50 fF. The startup limit is 32 cycles.
+     - every record prints ``cm_drift_mv``, held at 1 mV by the own rows ``*_cm_drift``.
+   * - R4
+     - The hold-configuration operating point tied the CMFB node to a fixed source. The
+       remaining DC common-mode loop is weak, so a 2 mV error in the pinned level moved the
+       output common mode by about 0.25 V.
+     - serious
+     - The CMFB node's DC path runs from the output midpoint through a source equal to the
+       stored Cc voltage. The boosted gates get the same kind of path from their tracked terminal.
+     - stab and noise print ``op_cm_delta_mv``, held at 5 mV by the own rows ``stab_op_cm`` and
+       ``noise_op_cm``.
+   * - R5
+     - The CI time was counted at 16 long runs. The locked rows imply about 36.
+     - serious
+     - Records start from ``.ic``, offset runs a short record, planted faults aim at short rows,
+       and the reltol check runs outside CI as ``make reltol``.
+     - The README records the measured time of the whole CI run and of one sfdr run at tt.
+   * - R6
+     - A boost capacitor 8 times its load gives Vgs of 0.89 VDD, not 0.9.
+     - minor
+     - The boost capacitor is at least 10 times the whole gate-node load.
+     - bootswitch block bench prints ``vgs_ratio``, held at 0.9 by the own row ``bootswitch_vgs``.
+   * - R7
+     - Slips in the text of the plan (the boosted level, the DC path corner frequency, the sign
+       of the X kick in the headroom line).
+     - minor
+     - Corrected in the plan.
+     - none needed
+   * - R8
+     - The startup bench counted cycles until the held output matched its own final value. A
+       part whose common-mode loop sticks at a rail, or whose OTA stays off, holds about 0 V
+       differential from the first cycle and would pass in one cycle.
+     - serious
+     - The startup bench holds a +0.3 V differential input and counts cycles until the held
+       output stays within the function row's error of that input with its common mode near
+       VCM. A part that never gets there prints the whole record length plus one.
+     - startup row at every corner.
+   * - R9
+     - No planned run puts the extracted sampling network inside the whole SHA, so routing on
+       X and the boosted gates could cost SFDR, settling, noise and phase margin unseen.
+     - serious
+     - The whole-SHA rows are to run with the extracted gelhold_sampler in gelhold, noise on both
+       netlists, and the CI time recounted with them.
+     - not built yet: the sampling network is not drawn; listed in ``signoff/pending``.

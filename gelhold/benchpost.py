@@ -1,0 +1,249 @@
+"""Figures of the whole-SHA testbenches, printed as ``name = value`` for signoff.
+
+Run as ``python3 -m gelhold.benchpost BENCH`` after ngspice, in the project root,
+with SIGNOFF_DIR naming the run folder. Every missing file, vector or crossing
+raises, so a bench that did not run never prints a figure.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from gelhold import held, loopgain, noise, rawfile, spectrum, stress
+
+PERIOD = 100e-9
+HOLD = 50e-9
+FIRST_HOLD_START = 50e-9
+GUARD = 0.5e-9
+LEAD_IN = 16
+FUNCTION_ERROR = 8e-3  # the function row's limit, V
+STARTUP_INPUT = 0.3
+STARTUP_COMMON_MODE = 10e-3
+STARTUP_CONFIRM = 4
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise RuntimeError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def emit(name, value):
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is not finite: {value}")
+    print(f"{name} = {value:.6g}")
+
+
+def falling_crossings(time, wave, level):
+    """Instants in s where wave falls through level, linearly interpolated."""
+    above = wave > level
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (wave[index] - level) / (wave[index] - wave[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def rising_crossings(time, wave, level):
+    return falling_crossings(time, -wave, -level)
+
+
+def record_samples(plot, first_cycle, count):
+    """Held differential outputs and the inputs at their sampling instants."""
+    time = plot.scale_values()
+    supply = 0.5 * (plot["v(clk)"].max())
+    sampling = falling_crossings(time, plot["v(xdut.ph1e)"], supply)
+    sampling = sampling[sampling > FIRST_HOLD_START + (first_cycle - 0.5) * PERIOD][:count]
+    if sampling.size != count:
+        raise ValueError(f"found {sampling.size} sampling edges of the early phase, expected {count}")
+    outputs = held.held_values(time, plot["v(outp)"], PERIOD, FIRST_HOLD_START + first_cycle * PERIOD, GUARD,
+                               output_negative=plot["v(outn)"], count=count)
+    inputs = held.value_at(time, plot["v(inp)"] - plot["v(inn)"], sampling)
+    drift = held.common_mode_drift(time, plot["v(outp)"], plot["v(outn)"], PERIOD,
+                                   FIRST_HOLD_START + first_cycle * PERIOD, GUARD, count=count)
+    return outputs, inputs, drift
+
+
+def function():
+    plot = rawfile.read_raw(run_folder() / "function.raw")
+    outputs, inputs, drift = record_samples(plot, LEAD_IN, 16)
+    emit("held_error_uv", np.max(np.abs(outputs - inputs)) * 1e6)
+    emit("cm_drift_mv", drift * 1e3)
+
+
+def offset():
+    plot = rawfile.read_raw(run_folder() / "offset.raw")
+    outputs, _, drift = record_samples(plot, LEAD_IN, 8)
+    emit("offset_mv", float(np.mean(outputs)) * 1e3)
+    emit("cm_drift_mv", drift * 1e3)
+
+
+def sfdr():
+    plot = rawfile.read_raw(run_folder() / "sfdr.raw")
+    outputs, _, drift = record_samples(plot, LEAD_IN, 64)
+    result = spectrum.analyse(outputs)
+    time = plot.scale_values()
+    window = time >= LEAD_IN * PERIOD
+    lowest = min(plot["v(xdut.xp)"][window].min(), plot["v(xdut.xn)"][window].min())
+    emit("sfdr_db", result.sfdr_db)
+    emit("sndr_db", result.sndr_db)
+    emit("spur_bin", result.worst_spur_bin)
+    emit("x_min_mv", lowest * 1e3)
+    emit("cm_drift_mv", drift * 1e3)
+
+
+def long_hold_errors(time, clock, difference):
+    """Normal-hold reading against the end of each hold longer than three normal ones, in V.
+
+    Also returns the reading instants of the normal holds, for the common-mode drift.
+    """
+    level = 0.5 * np.max(clock)
+    starts = falling_crossings(time, clock, level)
+    ends = rising_crossings(time, clock, level)
+    errors = []
+    hold_ends = []
+    for start in starts:
+        later = ends[ends > start]
+        end = later[0] if later.size else time[-1]
+        if end - start <= 3 * HOLD:
+            hold_ends.append(end - GUARD)
+        else:
+            normal, long = held.value_at(time, difference, [start + HOLD - GUARD, end - GUARD])
+            errors.append(abs(normal - long))
+    return np.array(errors), np.array(hold_ends)
+
+
+def settle():
+    worst = 0.0
+    drifts = []
+    for name in ("settle_vcm", "settle_vcm50"):
+        plot = rawfile.read_raw(run_folder() / f"{name}.raw")
+        time = plot.scale_values()
+        errors, hold_ends = long_hold_errors(time, plot["v(clk)"], plot["v(outp)"] - plot["v(outn)"])
+        if errors.size != 2:
+            raise ValueError(f"{name}: found {errors.size} long holds, expected 2")
+        emit(f"{name}_uv", errors.max() * 1e6)
+        worst = max(worst, errors.max())
+        instants = hold_ends[LEAD_IN // 2:]
+        common = held.value_at(time, 0.5 * (plot["v(outp)"] + plot["v(outn)"]), instants)
+        slope = np.polyfit(instants - instants[0], common, 1)[0]
+        drifts.append(abs(slope * (instants[-1] - instants[0])))
+    emit("settle_error_uv", worst * 1e6)
+    emit("cm_drift_mv", max(drifts) * 1e3)
+
+
+def first_right_cycle(outputs, inputs, common, reference):
+    """Cycles counted from the start until the held output stays right, or one past the record.
+
+    Right means within the function row's error of the input, with the common mode
+    near its reference, in this cycle and every later one; the last few cycles must
+    confirm it, so a record that ends just as the output arrives counts as not started.
+    """
+    outputs, inputs, common, reference = (np.asarray(values, dtype=float)
+                                          for values in (outputs, inputs, common, reference))
+    if not outputs.size or not (outputs.size == inputs.size == common.size == reference.size):
+        raise ValueError("startup needs equal, non-empty records of outputs, inputs and common mode")
+    right = (np.abs(outputs - inputs) <= FUNCTION_ERROR) & (np.abs(common - reference) <= STARTUP_COMMON_MODE)
+    wrong = np.nonzero(~right)[0]
+    first = 0 if wrong.size == 0 else wrong[-1] + 1
+    if outputs.size - first < STARTUP_CONFIRM:
+        return outputs.size + 1
+    return first + 1
+
+
+def startup():
+    plot = rawfile.read_raw(run_folder() / "startup.raw")
+    time = plot.scale_values()
+    cycles = int(round(time[-1] / PERIOD)) - 1
+    outputs = held.held_values(time, plot["v(outp)"], PERIOD, FIRST_HOLD_START, GUARD,
+                               output_negative=plot["v(outn)"], count=cycles)
+    common = held.held_common_mode(time, plot["v(outp)"], plot["v(outn)"], PERIOD, FIRST_HOLD_START, GUARD,
+                                   count=cycles)
+    instants = held.hold_end_instants(time, PERIOD, FIRST_HOLD_START, GUARD, count=cycles)
+    inputs = held.value_at(time, plot["v(inp)"] - plot["v(inn)"], instants)
+    reference = held.value_at(time, plot["v(vcm)"], instants)
+    emit("startup_cycles", first_right_cycle(outputs, inputs, common, reference))
+    emit("final_error_mv", abs(outputs[-1] - inputs[-1]) * 1e3)
+    emit("final_cm_error_mv", abs(common[-1] - reference[-1]) * 1e3)
+
+
+def stress_figure():
+    folder = run_folder()
+    netlist = stress.read_netlist(folder / "run.sp", search_paths=[folder, Path.cwd()])
+    devices = stress.expand(netlist)
+    if not devices:
+        raise ValueError("no sg13_lv device found in the netlist")
+    plot = rawfile.read_raw(folder / "stress.raw")
+    result = stress.terminal_stress(devices, plot.node_voltages(), plot.scale_values())
+    print(stress.format_table(result, 8), file=sys.stderr)
+    emit("vmax_lv_v", result.worst.value)
+    emit("devices_checked", len(devices))
+
+
+def terms(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        name, _, value = line.partition("=")
+        if not value.strip():
+            raise ValueError(f"{path}: unparsed line {line!r}")
+        values[name.strip()] = float(value)
+    return values
+
+
+def noise_figure():
+    folder = run_folder()
+    measured = terms(folder / "noise_terms.txt")
+    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    plot = rawfile.read_raw(folder / "noise.raw")
+    output = noise.integrate_density(plot.scale_values(), np.abs(plot["onoise_spectrum"]), unit="V/rtHz")
+    sampled = math.sqrt(noise.sampled_noise_power(measured["cs"], measured["beta"], kelvin))
+    total = noise.input_referred_noise(measured["cs"], measured["beta"], kelvin, output)
+    factor = noise.excess_noise_factor(output**2, measured["beta"], measured["cl"], kelvin)
+    emit("sampled_uvrms", sampled * 1e6)
+    emit("hold_uvrms", output * 1e6)
+    emit("f_implied", factor)
+    emit("noise_uvrms", total * 1e6)
+
+
+def stab():
+    folder = run_folder()
+    for mode, sign in (("diff", -1.0), ("cm", 1.0)):
+        tag = "dm" if mode == "diff" else "cm"
+        voltage = rawfile.read_raw(folder / f"stab_{tag}_v.raw")
+        current = rawfile.read_raw(folder / f"stab_{tag}_i.raw")
+        frequency = voltage.scale_values()
+        # half-circuit quantities of the mode: antiphase sides for diff, in phase for cm
+        x = 0.5 * (voltage["v(otap)"] + sign * voltage["v(otan)"])
+        y = 0.5 * (voltage["v(outp)"] + sign * voltage["v(outn)"])
+        probe = -0.5 * (current["i(vijp)"] + sign * current["i(vijn)"])
+        gain = loopgain.tian_loop_gain(x, y, probe)
+        crossing, margin = loopgain.unity_gain_crossing(frequency, gain)
+        emit(f"pm_{mode}_deg", margin)
+        emit(f"ugf_{mode}_mhz", crossing / 1e6)
+
+
+BENCHES = {
+    "function": function,
+    "offset": offset,
+    "sfdr": sfdr,
+    "settle": settle,
+    "startup": startup,
+    "stress": stress_figure,
+    "noise": noise_figure,
+    "stab": stab,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m gelhold.benchpost {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    BENCHES[argv[0]]()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,99 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from gelhold import checked_array
+
+RECORD_LENGTH = 64
+TONE_BIN = 29  # 29/64 of fs, 4.53125 MHz at 10 MS/s
+LONG_RECORD_LENGTH = 4096
+HIGHEST_HARMONIC = 9  # harmonics 2 to 9 are left out of SNR
+COHERENCE_TOLERANCE = 0.01  # bins
+
+
+@dataclass
+class Spectrum:
+    sfdr_db: float
+    sndr_db: float
+    snr_db: float
+    worst_spur_bin: int
+    tone_bin: int
+    length: int
+
+
+def harmonic_bin(order, tone_bin, length):
+    """Bin into which harmonic order of the tone aliases."""
+    position = (order * tone_bin) % length
+    return min(position, length - position)
+
+
+def analyse(samples, tone_bin=TONE_BIN, length=RECORD_LENGTH, highest_harmonic=HIGHEST_HARMONIC):
+    """SFDR, SNDR and SNR in dB and the worst spur's bin of a coherent record.
+
+    No window is applied. Bin powers are one-sided and DC is left out.
+    SFDR is the tone's bin power over the largest other bin. SNDR counts
+    every other bin, and SNR every other bin but the aliased harmonics 2 to
+    highest_harmonic. Raises ValueError when the record has the wrong length,
+    the tone is not the largest bin, or the tone sits off its bin (leakage
+    that a coherent record cannot have).
+    """
+    samples = checked_array("record", samples, minimum_length=4)
+    if isinstance(length, bool) or not isinstance(length, (int, np.integer)) or length < 4:
+        raise ValueError(f"record length must be a whole number of at least 4, got {length!r}")
+    if samples.size != length:
+        raise ValueError(f"record has {samples.size} samples, {length} expected")
+    if isinstance(tone_bin, bool) or not isinstance(tone_bin, (int, np.integer)) or not 0 < tone_bin < length / 2:
+        raise ValueError(f"tone bin must lie between 1 and {length // 2 - 1}, got {tone_bin!r}")
+    if math.gcd(int(tone_bin), int(length)) != 1:
+        raise ValueError(f"tone bin {tone_bin} and length {length} share a factor, so the record repeats itself")
+
+    # BIN POWERS
+    transform = np.fft.rfft(samples)
+    power = np.abs(transform) ** 2
+    power[1:length // 2] *= 2.0
+    power[0] = 0.0
+    tone = power[tone_bin]
+    if tone <= 0.0:
+        raise ValueError("record holds no tone")
+    if int(np.argmax(power)) != tone_bin:
+        raise ValueError(f"largest bin is {int(np.argmax(power))}, not the tone bin {tone_bin}: "
+                         "the record is not coherent at the expected tone")
+    offset = _tone_offset(transform, tone_bin)
+    if abs(offset) > COHERENCE_TOLERANCE:
+        raise ValueError(f"tone sits {offset:+.3f} bins off bin {tone_bin}: the record is not coherent")
+
+    # FIGURES
+    others = power.copy()
+    others[tone_bin] = 0.0
+    worst = int(np.argmax(others))
+    if others[worst] <= 0.0:
+        raise ValueError("record holds no spur or noise at all, so SFDR is unbounded")
+    harmonics = {harmonic_bin(order, tone_bin, length) for order in range(2, highest_harmonic + 1)}
+    harmonics.discard(0)
+    noise = others.copy()
+    noise[sorted(harmonics)] = 0.0
+    noise_power = float(noise.sum())
+    snr = 10 * math.log10(tone / noise_power) if noise_power > 0 else math.inf
+    return Spectrum(sfdr_db=10 * math.log10(tone / others[worst]), sndr_db=10 * math.log10(tone / others.sum()),
+                    snr_db=snr, worst_spur_bin=worst, tone_bin=int(tone_bin), length=int(length))
+
+
+def sfdr_db(samples, tone_bin=TONE_BIN, length=RECORD_LENGTH):
+    """SFDR in dB of the default 64-point record."""
+    return analyse(samples, tone_bin, length).sfdr_db
+
+
+def snr_db(samples, tone_bin, length=LONG_RECORD_LENGTH):
+    """SNR in dB of a long record (4096 points by default)."""
+    return analyse(samples, tone_bin, length).snr_db
+
+
+def _tone_offset(transform, tone_bin):
+    # Quinn's first estimator for an unwindowed tone; a coherent tone gives nearly zero
+    centre = transform[tone_bin]
+    below = (transform[tone_bin - 1] / centre).real
+    above = (transform[tone_bin + 1] / centre).real if tone_bin + 1 < transform.size else 0.0
+    delta_below = below / (1.0 - below)
+    delta_above = -above / (1.0 - above)
+    return delta_above if delta_below > 0 and delta_above > 0 else delta_below

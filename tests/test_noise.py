@@ -1,0 +1,88 @@
+import math
+
+import numpy as np
+import pytest
+
+from gelhold import noise
+
+KT_85C = 1.380649e-23 * 358.15
+
+
+def test_white_noise_over_a_band():
+    # 1e-16 V^2/Hz over 1 kHz to 100 MHz: 1e-16 * (1e8 - 1e3) V^2
+    frequency = np.logspace(3, 8, 301)
+    expected = math.sqrt(1e-16 * (1e8 - 1e3))
+    assert noise.integrate_density(frequency, np.full(frequency.size, 1e-16)) == pytest.approx(expected, rel=1e-12)
+    assert noise.integrate_density(frequency, np.full(frequency.size, 1e-8), unit="V/rtHz") == pytest.approx(
+        expected, rel=1e-12)
+
+
+def test_one_pole_equivalent_bandwidth():
+    # S0 / (1 + (f/fp)^2) integrates to S0 fp pi/2
+    density, pole = 4e-16, 30e6
+    frequency = np.concatenate([[0.0], np.logspace(0, 13, 20001)])
+    result = noise.integrate_density(frequency, density / (1 + (frequency / pole) ** 2))
+    assert result == pytest.approx(math.sqrt(density * pole * math.pi / 2), rel=1e-4)
+
+
+def test_density_unit_is_not_confused():
+    # a V/rtHz density read as V^2/Hz would be wrong by far more than a factor of 2
+    frequency = np.linspace(0, 1e6, 11)
+    amplitude = np.full(frequency.size, 2e-8)
+    assert noise.integrate_density(frequency, amplitude, unit="V/rtHz") == pytest.approx(2e-5, rel=1e-12)
+    assert noise.integrate_density(frequency, amplitude) != pytest.approx(2e-5, rel=0.5)
+
+
+def test_sampled_term():
+    # 2 kT / (beta Cs) = 2 * 4.9448e-21 / (0.93 * 2.25e-12) = 4.7262e-9 V^2, 68.75 uVrms
+    power = noise.sampled_noise_power(2.25e-12, 0.93, 358.15)
+    assert power == pytest.approx(4.7262e-9, rel=1e-4)
+    assert power != pytest.approx(KT_85C / (0.93 * 2.25e-12), rel=0.1)
+
+
+def test_total_and_excess_factor():
+    ota = noise.ota_noise_power(3.4, 1.81e-12, 0.93, 358.15)
+    assert ota == pytest.approx(1.3317e-8, rel=1e-4)
+    assert noise.excess_noise_factor(ota, 0.93, 1.81e-12, 358.15) == pytest.approx(3.4, rel=1e-12)
+    assert noise.excess_noise_factor(2 * ota, 0.93, 1.81e-12, 358.15) == pytest.approx(6.8, rel=1e-12)
+    total = noise.input_referred_noise(2.25e-12, 0.93, 358.15, math.sqrt(ota))
+    assert total == pytest.approx(math.sqrt(4.7262e-9 + 1.3317e-8), rel=1e-4)
+    # output noise is referred to the input through the gain
+    halved = noise.input_referred_noise(2.25e-12, 0.93, 358.15, 2 * math.sqrt(ota), gain=2.0)
+    assert halved == pytest.approx(total, rel=1e-12)
+
+
+@pytest.mark.parametrize("frequency,density,unit", [
+    ([1.0], [1e-16], "V2/Hz"),
+    ([1.0, 2.0, 3.0], [1e-16, 1e-16], "V2/Hz"),
+    ([1.0, 3.0, 2.0], [1e-16] * 3, "V2/Hz"),
+    ([-1.0, 2.0, 3.0], [1e-16] * 3, "V2/Hz"),
+    ([1.0, 2.0, 3.0], [1e-16, np.nan, 1e-16], "V2/Hz"),
+    ([1.0, 2.0, 3.0], [1e-16, -1e-16, 1e-16], "V2/Hz"),
+    ([1.0, 2.0, 3.0], [1e-16] * 3, "dB"),
+    (None, [1e-16] * 3, "V2/Hz"),
+    ("1 2 3", [1e-16] * 3, "V2/Hz"),
+])
+def test_bad_density_raises(frequency, density, unit):
+    with pytest.raises(ValueError):
+        noise.integrate_density(frequency, density, unit)
+
+
+@pytest.mark.parametrize("arguments", [
+    (0.0, 0.93, 358.15), (2.5e-12, 1.5, 358.15), (2.5e-12, 0.93, -1.0), (None, 0.93, 358.15),
+    ("2.5p", 0.93, 358.15), (2.5e-12, float("nan"), 358.15),
+])
+def test_bad_sampled_inputs_raise(arguments):
+    with pytest.raises(ValueError):
+        noise.sampled_noise_power(*arguments)
+
+
+def test_bad_excess_and_total_inputs_raise():
+    with pytest.raises(ValueError):
+        noise.excess_noise_factor(-1e-9, 0.93, 1.81e-12, 358.15)
+    with pytest.raises(ValueError):
+        noise.excess_noise_factor(1e-9, 0.93, 0, 358.15)
+    with pytest.raises(ValueError):
+        noise.input_referred_noise(2.5e-12, 0.93, 358.15, float("nan"))
+    with pytest.raises(ValueError):
+        noise.input_referred_noise(2.5e-12, 0.93, 358.15, 1e-4, gain=0)
