@@ -31,3 +31,6 @@ sim: $(BIN)/.ready
 
 clean:
 	rm -rf build
+
+reltol: $(BIN)/.ready
+	$(BIN)/python -m gelhold.accuracy | tee build/reltol.md

@@ -38,6 +38,8 @@ rmn outn mid 1g noisy=0
 bst st 0 v = v(mid) - v(vcm) + v(vbcm)
 rst st cmfbc 1meg noisy=0
 
+* The noise analysis solves its own operating point, which fails to converge with the default
+* iteration limit.
 .option itl1=500 gminsteps=20
 .control
 op
@@ -48,6 +50,7 @@ if abs(vocm) > 5e-3
   quit 1
 end
 
+* The stage gain is one, so the output noise is the hold term itself.
 noise v(outp, outn) vcmsrc dec 20 1k 10g 1
 setplot noise2
 let hold_noise_uvrms = onoise_total*1e6

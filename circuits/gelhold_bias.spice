@@ -1,21 +1,21 @@
 .subckt gelhold_bias IBIAS VBP VBPC VBNC VBN VBCM VX VDD VSS
 
 * SINK REFERENCE
-XMR IBIAS IBIAS VSS VSS sg13_lv_nmos w=16u l=8u ng=4 ; 10 uA at the density of the 60 uA fixed sink share
+XMR IBIAS IBIAS VSS VSS sg13_lv_nmos w=16u l=8u ng=4 ; 10 uA, the fixed sink share density and finger width
 XRBN IBIAS VBN VSS rppd w=0.5u l=2u b=0 ; about 1.3 kohm gate line to the sinks, carries no DC current
 CWBN VBN VSS 10f ; wire estimate
 
 * PMOS SOURCE LEVEL
 * Diode and sink are left uncascoded, so this branch conducts as soon as IBIAS does and every
 * other branch follows from it. The cascoded branches below could otherwise rest at zero current.
-XMPS3 VBP VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=4 ; quarter of a 40 uA top source
-XMNS3 VBP VBN VSS VSS sg13_lv_nmos w=15.33u l=8u ng=4 ; 9.6 uA, trimmed so the tail carries the 80 uA design point at ss_hot
+XMPS3 VBP VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=4 ; 9.6 uA, the tail is 13 times this branch
+XMNS3 VBP VBN VSS VSS sg13_lv_nmos w=15.33u l=8u ng=4 ; 9.6 uA, sets the 130 uA tail of the sizing tool design point
 CWBP VBP VSS 10f ; wire estimate
 
 * NMOS CASCODE LEVEL
 XMPS1 VBNC VBP VDD VDD sg13_lv_pmos w=12u l=2u ng=2 ; 5 uA
 XMND1 VBNC VBNC N1 VSS sg13_lv_nmos w=3u l=0.5u ng=1 ; replica cascode density
-XMNT1 N1 VBNC VSS VSS sg13_lv_nmos w=0.6u l=2u ng=1 ; its drop sets the sink drain level
+XMNT1 N1 VBNC VSS VSS sg13_lv_nmos w=0.72u l=2u ng=1 ; its drop sets the sink drain level
 CWBNC VBNC VSS 10f ; wire estimate
 
 * PMOS CASCODE LEVEL
@@ -26,15 +26,15 @@ XMNS2 N2 VBN VSS VSS sg13_lv_nmos w=8u l=8u ng=2 ; 5 uA
 CWBPC VBPC VSS 10f ; wire estimate
 
 * COMMON-MODE SINK LEVEL
-* An eighth of one OTA half, so VBCM is the steered-share gate level at which that half balances.
+* A thirteenth of one OTA half, so VBCM is the steered-share gate level at which that half balances.
 * The OTA's FREF branch copies XMPC4 to XMNF4, which keeps its folding nodes at N4.
-XMPS4 P4 VBP VDD VDD sg13_lv_pmos w=12u l=2u ng=2 ; 5 uA, an eighth of a top source
-XMPC4 VBCM VBPC P4 VDD sg13_lv_pmos w=18u l=0.5u ng=3 ; an eighth of a PMOS cascode
-XMPT4 T4 VBP VDD VDD sg13_lv_pmos w=12u l=2u ng=2 ; 5 uA, an eighth of half the tail
-XMPI4 N4 VX T4 T4 sg13_lv_pmos w=6u l=0.5u ng=1 ; an eighth of an input device, at the OTA input level
+XMPS4 P4 VBP VDD VDD sg13_lv_pmos w=12u l=2u ng=2 ; 4.8 uA, a thirteenth of a top source
+XMPC4 VBCM VBPC P4 VDD sg13_lv_pmos w=18u l=0.5u ng=3 ; a thirteenth of a PMOS cascode
+XMPT4 T4 VBP VDD VDD sg13_lv_pmos w=12u l=2u ng=2 ; 4.8 uA, a thirteenth of half the tail
+XMPI4 N4 VX T4 T4 sg13_lv_pmos w=6u l=0.5u ng=1 ; a thirteenth of an input device, at the OTA input level
 XMNC4 VBCM VBNC N4 VSS sg13_lv_nmos w=3u l=0.5u ng=1 ; 5 uA
-XMNS4 N4 VBN VSS VSS sg13_lv_nmos w=12u l=8u ng=3 ; 7.5 uA, an eighth of the fixed share
-XMNF4 N4 VBCM VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ; 2.5 uA, an eighth of the steered share
+XMNS4 N4 VBN VSS VSS sg13_lv_nmos w=12u l=8u ng=3 ; 7.5 uA, a thirteenth of the fixed share, same finger width
+XMNF4 N4 VBCM VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ; 2.1 uA, a thirteenth of the steered share
 CWBCM VBCM VSS 10f ; wire estimate
 
 * X RESET LEVEL

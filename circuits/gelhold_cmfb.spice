@@ -1,13 +1,13 @@
 .subckt gelhold_cmfb OUTP OUTN VCM VBCM CMFB PH1 PH1B PH2 PH2B VDD VSS
 
 * SENSE CAPACITORS
-XCCP CMFB OUTP cap_cmim w=8.1u l=8.1u ; 100 fF
-XCCN CMFB OUTN cap_cmim w=8.1u l=8.1u ; as XCCP
+XCCP CMFB OUTP cap_cmim w=11.5u l=11.5u ; 200 fF, keeps the common-mode loop fast against the 13 um2 of CMFB sink gate
+XCCN CMFB OUTN cap_cmim w=11.5u l=11.5u ; as XCCP
 
 * REFRESH CAPACITORS
 * Bottom plates face the output side, which is driven in both phases.
-XCRP BP AP cap_cmim w=5.75u l=5.75u ; 50 fF, common-mode error falls to two thirds per cycle
-XCRN BN AN cap_cmim w=5.75u l=5.75u ; as XCRP
+XCRP BP AP cap_cmim w=8.1u l=8.1u ; 100 fF, common-mode error falls to two thirds per cycle
+XCRN BN AN cap_cmim w=8.1u l=8.1u ; as XCRP
 
 * PH1 REFRESH TO VCM AND VBCM
 * Every switch is 0.5 um long, where the NMOS threshold is near 0.3 V, so the gates still turn

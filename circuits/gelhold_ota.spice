@@ -1,14 +1,14 @@
 .subckt gelhold_ota INP INM OUTP OUTN CMFB VBP VBPC VBNC VBN VDD VSS
 
 * TAIL AND INPUT PAIR
-XMT TAIL VBP VDD VDD sg13_lv_pmos w=312u l=2u ng=52 ; 130 uA, twice the 62 uA per input device of the sizing tool design point at ss_hot (CL 3.15 pF)
+XMT TAIL VBP VDD VDD sg13_lv_pmos w=312u l=2u ng=52 ; 130 uA, twice the 62 uA per input device of the sizing tool design point at ss_hot (CL 3.15 pF), L 2 um for low gm/I
 XMIP FOLDN INP TAIL TAIL sg13_lv_pmos w=78u l=0.5u ng=13 ; 65 uA against 51 uA (tt) and 62 uA (ss_hot) at Vov 0.12 to 0.15 V, sizing tool design point, width held down as the gate loads X
 XMIM FOLDP INM TAIL TAIL sg13_lv_pmos w=78u l=0.5u ng=13 ; as XMIP, n-well on the common source
 
 * FOLDING SINKS
-XMSP FOLDP VBN VSS VSS sg13_lv_nmos w=156u l=8u ng=39 ; 97.5 uA fixed share, long for output resistance
+XMSP FOLDP VBN VSS VSS sg13_lv_nmos w=156u l=8u ng=39 ; 97.5 uA fixed share, long and narrow for low gm/I (noise) and output resistance
 XMSN FOLDN VBN VSS VSS sg13_lv_nmos w=156u l=8u ng=39 ; as XMSP
-XMFP FOLDP CMFB VSS VSS sg13_lv_nmos w=13u l=2u ng=13 ; 32.5 uA steered share, short so the CMFB node stays light
+XMFP FOLDP CMFB VSS VSS sg13_lv_nmos w=13u l=2u ng=13 ; 27 uA steered share, W/L 6.5 for low gm/I at a gate load the CMFB capacitors can drive
 XMFN FOLDN CMFB VSS VSS sg13_lv_nmos w=13u l=2u ng=13 ; as XMFP
 
 * NMOS CASCODES
@@ -25,17 +25,17 @@ XMRT FREFT VBP VDD VDD sg13_lv_pmos w=12u l=2u ng=2 ; 5 uA, top source density
 XMRP FREFD VBPC FREFT VDD sg13_lv_pmos w=18u l=0.5u ng=3 ; PMOS cascode density
 XMRC FREFD VBNC FREF VSS sg13_lv_nmos w=3u l=0.5u ng=1 ; 5 uA, same device as the bias replica cascode
 XMRI FREF VBP VDD VDD sg13_lv_pmos w=12u l=2u ng=2 ; 5 uA, stands in for the half-tail share
-XMRS FREF VBN VSS VSS sg13_lv_nmos w=12u l=8u ng=3 ; 7.5 uA, fixed share density
-XMRF FREF FREFD VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ; 2.5 uA, steered share density
+XMRS FREF VBN VSS VSS sg13_lv_nmos w=12u l=8u ng=3 ; 7.5 uA, fixed share density and finger width
+XMRF FREF FREFD VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ; 2.1 uA, steered share density
 
 * BOOSTERS
-* Wide input devices in weak inversion against long, narrow mirror loads, so the booster's
-* input-referred noise is set by its input pair alone. Booster noise reaches the output through
-* the folding node capacitance, and this sizing cuts it to a small share.
+* Booster noise reaches the output through the folding node, so each booster runs 20 uA with
+* wide input devices against narrow mirror loads at low gm/I. Short loads keep the mirror pole
+* above the booster unity-gain frequency.
 XMBTP BTP VBP VDD VDD sg13_lv_pmos w=48u l=2u ng=8 ; 20 uA, tail density
-XMB1P GBP FOLDP BTP VDD sg13_lv_pmos w=16u l=1u ng=2 ; 10 uA in weak inversion, n-well on VDD for drain room at GBP
+XMB1P GBP FOLDP BTP VDD sg13_lv_pmos w=16u l=1u ng=2 ; 10 uA at gm/I 13, n-well on VDD for drain room at GBP
 XMB2P BDP FREF BTP VDD sg13_lv_pmos w=16u l=1u ng=2 ; as XMB1P
-XMB3P GBP BDP VSS VSS sg13_lv_nmos w=1.5u l=2u ng=1 ; mirror load at low gm/I
+XMB3P GBP BDP VSS VSS sg13_lv_nmos w=1.5u l=2u ng=1 ; mirror load at gm/I near 6
 XMB4P BDP BDP VSS VSS sg13_lv_nmos w=1.5u l=2u ng=1 ; as XMB3P
 XMBTN BTN VBP VDD VDD sg13_lv_pmos w=48u l=2u ng=8 ; as XMBTP
 XMB1N GBN FOLDN BTN VDD sg13_lv_pmos w=16u l=1u ng=2 ; as XMB1P
@@ -44,14 +44,15 @@ XMB3N GBN BDN VSS VSS sg13_lv_nmos w=1.5u l=2u ng=1 ; as XMB3P
 XMB4N BDN BDN VSS VSS sg13_lv_nmos w=1.5u l=2u ng=1 ; as XMB3P
 
 * BOOSTER COMPENSATION
-* Keeps the booster loop clear of the folding node pole, where its noise otherwise peaks.
-XCGP GBP VSS cap_cmim w=11.5u l=11.5u
-XCGN GBN VSS cap_cmim w=11.5u l=11.5u
+* Without it the booster loop peaks near 150 MHz against the folding node pole, and the output
+* noise peaks with it.
+XCGP GBP VSS cap_cmim w=11.5u l=11.5u ; 200 fF
+XCGN GBN VSS cap_cmim w=11.5u l=11.5u ; as XCGP
 
 * PMOS CASCODES AND TOP SOURCES
 XMPCP OUTP VBPC TOPP VDD sg13_lv_pmos w=234u l=0.5u ng=39 ; 65 uA, wide for a low saturation voltage at ss_hot
 XMPCN OUTN VBPC TOPN VDD sg13_lv_pmos w=234u l=0.5u ng=39 ; as XMPCP
-XMTP TOPP VBP VDD VDD sg13_lv_pmos w=156u l=2u ng=26 ; 65 uA, tail density
+XMTP TOPP VBP VDD VDD sg13_lv_pmos w=156u l=2u ng=26 ; 65 uA, tail density, gm/I near 12 as low as the 0.34 V stack at ss_cold allows
 XMTN TOPN VBP VDD VDD sg13_lv_pmos w=156u l=2u ng=26 ; as XMTP
 
 * WIRE ESTIMATES

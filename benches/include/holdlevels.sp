@@ -28,7 +28,9 @@ alter vdgp dc = gp_level
 alter vdgn dc = gn_level
 alter rdxp = 1e8
 alter rdxn = 1e8
-alter rdcm = 1e8
+* 10 Mohm, not 100: about 50 pA leaks into the CMFB node, which would move the
+* operating point's common mode by 5 mV across 100 Mohm
+alter rdcm = 1e7
 alter rdgp = 1e6
 alter rdgn = 1e6
 alter vclk dc = 0

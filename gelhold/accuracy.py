@@ -1,0 +1,82 @@
+"""Reruns each dynamic bench at tt with reltol ten times tighter and reports how far its figures move.
+
+Run as ``python3 -m gelhold.accuracy`` from the project root (make reltol). It writes a
+configuration beside the project's own in build/accuracy/, with only [spice] options changed,
+runs ``signoff sim`` on both, and prints a table. A figure must move less than 1 dB or 10 %.
+"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+CONFIG = Path("signoff/gelhold.toml")
+BENCHES = ("function", "sfdr", "settle", "startup", "offset", "power")
+TIGHTER = 10.0
+LINE = re.compile(r"^(\w+) (\w+): (.*)$")
+
+
+def tightened(text):
+    """The configuration's text with every reltol in its [spice] options divided by ten."""
+    def divide(match):
+        return f"reltol={float(match.group(1)) / TIGHTER:g}"
+
+    changed, count = re.subn(r"reltol=([0-9.eE+-]+)", divide, text)
+    if count == 0:
+        raise ValueError("no reltol found in the configuration's [spice] options")
+    return changed
+
+
+def figures(output, bench):
+    """Figures of the first summary line 'BENCH CORNER: name=value, ...' of signoff sim."""
+    for line in output.splitlines():
+        match = LINE.match(line.strip())
+        if match and match.group(1) == bench:
+            values = {}
+            for item in match.group(3).split(", "):
+                name, _, value = item.partition("=")
+                try:
+                    values[name] = float(value)
+                except ValueError:
+                    raise ValueError(f"{bench}: unparsed figure {item!r}") from None
+            return values
+    raise ValueError(f"{bench}: no figures in the output of signoff sim")
+
+
+def moved(name, normal, tight):
+    """True when a figure moved by 1 dB or more (dB figures) or by 10 % or more (others)."""
+    if name.endswith("_db"):
+        return abs(normal - tight) >= 1.0
+    scale = max(abs(normal), abs(tight))
+    return scale > 0 and abs(normal - tight) >= 0.1 * scale
+
+
+def simulate(config, bench, out):
+    result = subprocess.run(["signoff", "sim", str(config), bench, "--corner", "tt", "--samples", "0",
+                             "--out", str(out)], capture_output=True, text=True, check=False)
+    return figures(result.stdout, bench)
+
+
+def main():
+    folder = Path("build/accuracy")
+    folder.mkdir(parents=True, exist_ok=True)
+    tight_config = folder / "gelhold.toml"
+    tight_config.write_text(tightened(CONFIG.read_text()))
+
+    print("| bench | figure | reltol 1e-4 | reltol 1e-5 | moved |")
+    print("|---|---|---|---|---|")
+    failures = 0
+    for bench in BENCHES:
+        normal = simulate(CONFIG, bench, folder / f"{bench}.normal")
+        tight = simulate(tight_config, bench, folder / f"{bench}.tight")
+        for name in normal:
+            if name not in tight:
+                raise ValueError(f"{bench}: {name} missing from the tighter run")
+            flag = moved(name, normal[name], tight[name])
+            failures += flag
+            print(f"| {bench} | {name} | {normal[name]:.6g} | {tight[name]:.6g} | {'yes' if flag else 'no'} |")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,33 @@
+import pytest
+
+from gelhold import accuracy
+
+
+def test_tightened_divides_reltol_by_ten():
+    text = '[spice]\noptions = "method=gear reltol=1e-4"\n'
+    assert 'reltol=1e-05' in accuracy.tightened(text)
+
+
+def test_tightened_without_reltol_fails():
+    with pytest.raises(ValueError):
+        accuracy.tightened('[spice]\noptions = "method=gear"\n')
+
+
+def test_figures_reads_the_bench_line():
+    output = "sfdr tt: sfdr_db=86.867, spur_bin=23\nrow sfdr, met on the schematic: 86.9 dB\n"
+    assert accuracy.figures(output, "sfdr") == {"sfdr_db": 86.867, "spur_bin": 23.0}
+
+
+def test_figures_missing_or_garbled_fails():
+    with pytest.raises(ValueError):
+        accuracy.figures("settle tt: ngspice: Error: timestep too small\n", "sfdr")
+    with pytest.raises(ValueError):
+        accuracy.figures("sfdr tt: sfdr_db=lots\n", "sfdr")
+
+
+def test_moved_by_decibels_and_percent():
+    assert accuracy.moved("sfdr_db", 70.0, 71.2)
+    assert not accuracy.moved("sfdr_db", 70.0, 70.5)
+    assert accuracy.moved("settle_error_uv", 100.0, 85.0)
+    assert accuracy.moved("settle_error_uv", 85.0, 100.0)
+    assert not accuracy.moved("settle_error_uv", 100.0, 95.0)
