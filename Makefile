@@ -34,3 +34,6 @@ clean:
 
 reltol: $(BIN)/.ready
 	$(BIN)/python -m gelhold.accuracy | tee build/reltol.md
+
+plots: $(BIN)/.ready
+	$(BIN)/python -m gelhold.plots build/signoff/gelhold/spec doc/plots

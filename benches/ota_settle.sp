@@ -28,12 +28,12 @@ estepp fp xm sp 0 -1
 estepn fn xp sn 0 -1
 cfp outp fp 2.5p
 cfn outn fn 2.5p
-cxp xp 0 0.17p
-cxm xm 0 0.17p
+cxp xp 0 0.02p ; reset switch and wire, estimate; with the OTA gate, beta is 0.89 as in the SHA
+cxm xm 0 0.02p
 clp outp 0 2.5p ; 1 pF next stage and 1.5 pF hold capacitor
 cln outn 0 2.5p
-cjp outp 0 0.1p ; flip switch and equaliser junctions, estimate
-cjn outn 0 0.1p
+cjp outp 0 0.2p ; flip switch and equaliser junctions, estimate, so the load is the SHA's 3.3 pF
+cjn outn 0 0.2p
 
 * DC PATHS
 rxp xp vx 10meg

@@ -8,8 +8,8 @@ CWBN VBN VSS 10f ; wire estimate
 * PMOS SOURCE LEVEL
 * Diode and sink are left uncascoded, so this branch conducts as soon as IBIAS does and every
 * other branch follows from it. The cascoded branches below could otherwise rest at zero current.
-XMPS3 VBP VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=4 ; 9.6 uA, the tail is 13 times this branch
-XMNS3 VBP VBN VSS VSS sg13_lv_nmos w=15.33u l=8u ng=4 ; 9.6 uA, sets the 130 uA tail of the sizing tool design point
+XMPS3 VBP VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=4 ; 9.6 uA, the tail is 16 times this branch
+XMNS3 VBP VBN VSS VSS sg13_lv_nmos w=15.33u l=8u ng=4 ; 9.6 uA, sets the tail of the sizing tool design point, 70.3 uA per input device at ss_hot, tail 150 uA
 CWBP VBP VSS 10f ; wire estimate
 
 * NMOS CASCODE LEVEL
@@ -26,15 +26,15 @@ XMNS2 N2 VBN VSS VSS sg13_lv_nmos w=8u l=8u ng=2 ; 5 uA
 CWBPC VBPC VSS 10f ; wire estimate
 
 * COMMON-MODE SINK LEVEL
-* A thirteenth of one OTA half, so VBCM is the steered-share gate level at which that half balances.
+* A sixteenth of one OTA half, so VBCM is the steered-share gate level at which that half balances.
 * The OTA's FREF branch copies XMPC4 to XMNF4, which keeps its folding nodes at N4.
-XMPS4 P4 VBP VDD VDD sg13_lv_pmos w=12u l=2u ng=2 ; 4.8 uA, a thirteenth of a top source
-XMPC4 VBCM VBPC P4 VDD sg13_lv_pmos w=18u l=0.5u ng=3 ; a thirteenth of a PMOS cascode
-XMPT4 T4 VBP VDD VDD sg13_lv_pmos w=12u l=2u ng=2 ; 4.8 uA, a thirteenth of half the tail
-XMPI4 N4 VX T4 T4 sg13_lv_pmos w=6u l=0.5u ng=1 ; a thirteenth of an input device, at the OTA input level
+XMPS4 P4 VBP VDD VDD sg13_lv_pmos w=12u l=2u ng=2 ; 4.8 uA, a sixteenth of a top source
+XMPC4 VBCM VBPC P4 VDD sg13_lv_pmos w=24u l=0.5u ng=4 ; a sixteenth of a PMOS cascode, an unequal ratio here shows as output common-mode offset
+XMPT4 T4 VBP VDD VDD sg13_lv_pmos w=12u l=2u ng=2 ; 4.8 uA, a sixteenth of half the tail
+XMPI4 N4 VX T4 T4 sg13_lv_pmos w=5u l=0.5u ng=1 ; a sixteenth of an input device, at the OTA input level
 XMNC4 VBCM VBNC N4 VSS sg13_lv_nmos w=3u l=0.5u ng=1 ; 5 uA
-XMNS4 N4 VBN VSS VSS sg13_lv_nmos w=12u l=8u ng=3 ; 7.5 uA, a thirteenth of the fixed share, same finger width
-XMNF4 N4 VBCM VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ; 2.1 uA, a thirteenth of the steered share
+XMNS4 N4 VBN VSS VSS sg13_lv_nmos w=12u l=8u ng=3 ; 7.5 uA, a sixteenth of the fixed share, same finger width
+XMNF4 N4 VBCM VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ; 2.1 uA, a sixteenth of the steered share
 CWBCM VBCM VSS 10f ; wire estimate
 
 * X RESET LEVEL

@@ -18,7 +18,7 @@ CTOP TOP VSS 10f ; n-well of the boosted PMOS devices and wiring (hand estimate)
 CBOTTOM BOTTOM VSS 15f ; Metal5 plate to substrate (hand estimate)
 
 * GATE DRIVE
-XMTG GATE PASS TOP TOP sg13_hv_pmos w=6u l=0.45u ng=2 ; top plate to gate
+XMTG GATE PASS TOP TOP sg13_hv_pmos w=14u l=0.45u ng=4 ; gate up to IN + 0.3 V in 0.3 ns at ss_cold
 XMPU PASS CK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ; 20 fF pass gate in 0.1 ns
 XMPD PASS CK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; holds the pass gate against the turn-off kick
 CGATE GATE VSS 5f ; wire estimate

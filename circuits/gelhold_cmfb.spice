@@ -1,7 +1,7 @@
 .subckt gelhold_cmfb OUTP OUTN VCM VBCM CMFB PH1 PH1B PH2 PH2B VDD VSS
 
 * SENSE CAPACITORS
-XCCP CMFB OUTP cap_cmim w=11.5u l=11.5u ; 200 fF, keeps the common-mode loop fast against the 13 um2 of CMFB sink gate
+XCCP CMFB OUTP cap_cmim w=11.5u l=11.5u ; 200 fF, keeps the common-mode loop fast against the 32 um2 of steered sink gate per side
 XCCN CMFB OUTN cap_cmim w=11.5u l=11.5u ; as XCCP
 
 * REFRESH CAPACITORS

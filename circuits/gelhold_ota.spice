@@ -1,28 +1,28 @@
 .subckt gelhold_ota INP INM OUTP OUTN CMFB VBP VBPC VBNC VBN VDD VSS
 
 * TAIL AND INPUT PAIR
-XMT TAIL VBP VDD VDD sg13_lv_pmos w=312u l=2u ng=52 ; 130 uA, twice the 62 uA per input device of the sizing tool design point at ss_hot (CL 3.15 pF), L 2 um for low gm/I
-XMIP FOLDN INP TAIL TAIL sg13_lv_pmos w=78u l=0.5u ng=13 ; 65 uA against 51 uA (tt) and 62 uA (ss_hot) at Vov 0.12 to 0.15 V, sizing tool design point, width held down as the gate loads X
-XMIM FOLDP INM TAIL TAIL sg13_lv_pmos w=78u l=0.5u ng=13 ; as XMIP, n-well on the common source
+XMT TAIL VBP VDD VDD sg13_lv_pmos w=384u l=2u ng=64 ; sizing tool design point, 70.3 uA per input device at ss_hot, tail 150 uA (151 uA at ss_hot, 158 uA at tt in the operating point), L 2 um for low gm/I
+XMIP FOLDN INP TAIL TAIL sg13_lv_pmos w=80u l=0.5u ng=16 ; 75 uA against 56.9 uA (tt) and 70.3 uA (ss_hot), sizing tool design point, width held near the old 78 um because the gate loads X and sets beta
+XMIM FOLDP INM TAIL TAIL sg13_lv_pmos w=80u l=0.5u ng=16 ; as XMIP, n-well on the common source
 
 * FOLDING SINKS
-XMSP FOLDP VBN VSS VSS sg13_lv_nmos w=156u l=8u ng=39 ; 97.5 uA fixed share, long and narrow for low gm/I (noise) and output resistance
-XMSN FOLDN VBN VSS VSS sg13_lv_nmos w=156u l=8u ng=39 ; as XMSP
-XMFP FOLDP CMFB VSS VSS sg13_lv_nmos w=13u l=2u ng=13 ; 27 uA steered share, W/L 6.5 for low gm/I at a gate load the CMFB capacitors can drive
-XMFN FOLDN CMFB VSS VSS sg13_lv_nmos w=13u l=2u ng=13 ; as XMFP
+XMSP FOLDP VBN VSS VSS sg13_lv_nmos w=192u l=8u ng=48 ; fixed share, 12 times IBIAS (110 uA at tt), long and narrow for low gm/I (noise) and output resistance
+XMSN FOLDN VBN VSS VSS sg13_lv_nmos w=192u l=8u ng=48 ; as XMSP
+XMFP FOLDP CMFB VSS VSS sg13_lv_nmos w=16u l=2u ng=16 ; steered share, 45 uA at tt and 38 to 48 uA over the corners (operating point), W/L 8 for low gm/I at a gate load the CMFB capacitors can drive
+XMFN FOLDN CMFB VSS VSS sg13_lv_nmos w=16u l=2u ng=16 ; as XMFP
 
 * NMOS CASCODES
 * The kit's NMOS keeps gm/gds between 20 and 40 at any length (hand estimate from tt operating
 * points), so a plain cascode cannot reach 66 dB. Each cascode gate is driven by a booster that
 * holds its folding node at FREF, and VBNC reaches the cascodes only through FREF.
-XMNCP OUTP GBP FOLDP VSS sg13_lv_nmos w=57u l=0.5u ng=19 ; 65 uA, wide for a low saturation voltage at ss_hot
-XMNCN OUTN GBN FOLDN VSS sg13_lv_nmos w=57u l=0.5u ng=19 ; as XMNCP
+XMNCP OUTP GBP FOLDP VSS sg13_lv_nmos w=138u l=0.5u ng=46 ; 76 uA, twice the scaled width for a low saturation voltage, which lifts gain_swing at ss_hot from 60.4 to 62.1 dB (ota_gain)
+XMNCN OUTN GBN FOLDN VSS sg13_lv_nmos w=138u l=0.5u ng=46 ; as XMNCP
 
 * FOLDING NODE REFERENCE
 * Copy of the bias replica that sets VBCM, so FREF lands on that replica's sink drain level and
 * the steered share balances at VBCM.
 XMRT FREFT VBP VDD VDD sg13_lv_pmos w=12u l=2u ng=2 ; 5 uA, top source density
-XMRP FREFD VBPC FREFT VDD sg13_lv_pmos w=18u l=0.5u ng=3 ; PMOS cascode density
+XMRP FREFD VBPC FREFT VDD sg13_lv_pmos w=24u l=0.5u ng=4 ; PMOS cascode density
 XMRC FREFD VBNC FREF VSS sg13_lv_nmos w=3u l=0.5u ng=1 ; 5 uA, same device as the bias replica cascode
 XMRI FREF VBP VDD VDD sg13_lv_pmos w=12u l=2u ng=2 ; 5 uA, stands in for the half-tail share
 XMRS FREF VBN VSS VSS sg13_lv_nmos w=12u l=8u ng=3 ; 7.5 uA, fixed share density and finger width
@@ -50,10 +50,10 @@ XCGP GBP VSS cap_cmim w=11.5u l=11.5u ; 200 fF
 XCGN GBN VSS cap_cmim w=11.5u l=11.5u ; as XCGP
 
 * PMOS CASCODES AND TOP SOURCES
-XMPCP OUTP VBPC TOPP VDD sg13_lv_pmos w=234u l=0.5u ng=39 ; 65 uA, wide for a low saturation voltage at ss_hot
-XMPCN OUTN VBPC TOPN VDD sg13_lv_pmos w=234u l=0.5u ng=39 ; as XMPCP
-XMTP TOPP VBP VDD VDD sg13_lv_pmos w=156u l=2u ng=26 ; 65 uA, tail density, gm/I near 12 as low as the 0.34 V stack at ss_cold allows
-XMTN TOPN VBP VDD VDD sg13_lv_pmos w=156u l=2u ng=26 ; as XMTP
+XMPCP OUTP VBPC TOPP VDD sg13_lv_pmos w=384u l=0.5u ng=64 ; 76 uA, 1.33 times the scaled width for a low saturation voltage at 0.74 V out, ss_hot
+XMPCN OUTN VBPC TOPN VDD sg13_lv_pmos w=384u l=0.5u ng=64 ; as XMPCP
+XMTP TOPP VBP VDD VDD sg13_lv_pmos w=192u l=2u ng=32 ; 76 uA at tt, half the tail so both slewing directions run at I_tail/2, tail density, gm/I near 12 as low as the 0.34 V stack at ss_cold allows
+XMTN TOPN VBP VDD VDD sg13_lv_pmos w=192u l=2u ng=32 ; as XMTP
 
 * WIRE ESTIMATES
 CWOP OUTP VSS 5f

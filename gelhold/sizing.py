@@ -21,19 +21,21 @@ STEP_VOLTAGE = 0.2  # single-ended, outputs equalised at VCM
 SETTLING_ERROR = 0.1e-3 / 0.4  # 0.1 mV of a 0.4 V differential step
 TAIL_STEP = 10e-6  # tail current is rounded up to this step
 
-TYPICAL = {"name": "tt", "overdrive": 0.12, "feedback_factor": 0.93, "load_capacitance": 1.9e-12}
-WORST = {"name": "ss_hot", "overdrive": 0.15, "feedback_factor": 0.93, "load_capacitance": 2.0e-12}
+# beta and CL as the noise bench measures them in the whole SHA (tt and ss_hot at 85 C), with the
+# 1.5 pF hold loads and the 200 fF CMFB capacitors
+TYPICAL = {"name": "tt", "overdrive": 0.12, "feedback_factor": 0.89, "load_capacitance": 3.3e-12}
+WORST = {"name": "ss_hot", "overdrive": 0.15, "feedback_factor": 0.90, "load_capacitance": 3.47e-12}
 
 # NOISE INPUTS
 NOISE_TEMPERATURE = 358.15  # 85 C
 NOISE_LIMIT = 180e-6
 NOISE_STRETCH = 140e-6
 NOISE_ALLOWANCE = 1.0e-9  # switches, CMFB and bias, V^2
-EXCESS_NOISE_FACTOR = 3.4
-NOISE_FEEDBACK_FACTOR = 0.93
+EXCESS_NOISE_FACTOR = 7.8  # implied by the noise bench at ff_hot, every hold-phase source included
+NOISE_FEEDBACK_FACTOR = 0.88
 CHOSEN_SAMPLING_CAPACITANCE = 2.5e-12  # drawn value, five 500 fF units
 MIM_FAST_SCALE = 0.9  # cap_bcs at ff_hot
-FAST_LOAD_CAPACITANCE = 1.81e-12  # CL at ff_hot
+FAST_LOAD_CAPACITANCE = 3.11e-12  # CL at ff_hot
 
 
 # SETTLING
@@ -204,7 +206,11 @@ def design_point():
                                                 TYPICAL["load_capacitance"], NOISE_FEEDBACK_FACTOR,
                                                 NOISE_TEMPERATURE, NOISE_ALLOWANCE)
     point["cs_limit"] = sampling_capacitance(NOISE_LIMIT, *noise_arguments) / MIM_FAST_SCALE
-    point["cs_stretch"] = sampling_capacitance(NOISE_STRETCH, *noise_arguments) / MIM_FAST_SCALE
+    # the stretch goal may lie below the OTA term alone, where no Cs reaches it
+    try:
+        point["cs_stretch"] = sampling_capacitance(NOISE_STRETCH, *noise_arguments) / MIM_FAST_SCALE
+    except ValueError:
+        point["cs_stretch"] = None
     return point
 
 
@@ -240,7 +246,8 @@ def print_design_point(stream=sys.stdout):
         ("MIM scale at ff_hot", f"{MIM_FAST_SCALE:.2f}"),
         ("Noise results", ""),
         ("Cs for the 180 uVrms limit (drawn)", f"{point['cs_limit'] * 1e12:.3f} pF"),
-        ("Cs for the 140 uVrms stretch (drawn)", f"{point['cs_stretch'] * 1e12:.3f} pF"),
+        ("Cs for the 140 uVrms stretch (drawn)",
+         "none" if point["cs_stretch"] is None else f"{point['cs_stretch'] * 1e12:.3f} pF"),
         ("Cs chosen (drawn, at ff_hot)",
          f"{CHOSEN_SAMPLING_CAPACITANCE * 1e12:.2f} pF, {CHOSEN_SAMPLING_CAPACITANCE * MIM_FAST_SCALE * 1e12:.2f} pF"),
         ("sampled term 2kT/(beta Cs)", f"{point['sampled_noise'] * 1e6:.1f} uVrms"),

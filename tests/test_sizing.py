@@ -140,5 +140,5 @@ def test_command_prints_design_point():
                             timeout=60)
     assert result.returncode == 0, result.stderr
     text = result.stdout
-    for expected in ("31.7 uA", "39.5 uA", "80 uA", "34.7 uA", "27.2 %", "138.0 uVrms", "2.50 pF"):
+    for expected in ("56.9 uA", "70.3 uA", "150 uA", "62.9 uA", "26.3 %", "157.4 uVrms", "2.50 pF"):
         assert expected in text
