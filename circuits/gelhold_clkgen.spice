@@ -15,7 +15,7 @@ XP1B N1 F2 S1 VDD sg13_lv_pmos w=3u l=0.13u
 * TRACK SIDE: DELAY AND DRIVERS
 XN1C D1A N1 VSS VSS sg13_lv_nmos w=1u l=0.13u ; stiff drive, so the resistor sets the delay
 XP1C D1A N1 VDD VDD sg13_lv_pmos w=2u l=0.13u
-XR1 D1A D1R VSS rppd w=0.5u l=23u b=0 ; 12 kohm
+XR1 D1A D1R VSS rppd w=0.5u l=22u b=0 ; 11.5 kohm
 XC1 D1R VSS cap_cmim w=3.6u l=3.6u ; 20 fF, RC delay varies less over corners than a gate delay
 XN1D D1B D1R VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 XP1D D1B D1R VDD VDD sg13_lv_pmos w=3u l=0.13u
@@ -33,7 +33,7 @@ XP2B N2 F1 S2 VDD sg13_lv_pmos w=3u l=0.13u
 * HOLD SIDE: DELAY AND DRIVERS
 XN2C D2A N2 VSS VSS sg13_lv_nmos w=1u l=0.13u ; stiff drive, so the resistor sets the delay
 XP2C D2A N2 VDD VDD sg13_lv_pmos w=2u l=0.13u
-XR2 D2A D2R VSS rppd w=0.5u l=23u b=0
+XR2 D2A D2R VSS rppd w=0.5u l=22u b=0
 XC2 D2R VSS cap_cmim w=3.6u l=3.6u
 XN2D D2B D2R VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 XP2D D2B D2R VDD VDD sg13_lv_pmos w=3u l=0.13u
@@ -44,14 +44,14 @@ XP2F PH2 PH2B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 * FEEDBACK DELAYS
 * The feedback is taken from the loaded phase outputs, so the non-overlap includes the driver delay.
-XNF1A F1A PH1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XPF1A F1A PH1 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XNF1B F1 F1A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XPF1B F1 F1A VDD VDD sg13_lv_pmos w=1u l=0.13u
-XNF2A F2A PH2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XPF2A F2A PH2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XNF2B F2 F2A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XPF2B F2 F2A VDD VDD sg13_lv_pmos w=1u l=0.13u
+XNF1A F1A PH1 VSS VSS sg13_lv_nmos w=0.5u l=0.2u
+XPF1A F1A PH1 VDD VDD sg13_lv_pmos w=1u l=0.2u
+XNF1B F1 F1A VSS VSS sg13_lv_nmos w=0.5u l=0.2u
+XPF1B F1 F1A VDD VDD sg13_lv_pmos w=1u l=0.2u
+XNF2A F2A PH2 VSS VSS sg13_lv_nmos w=0.5u l=0.2u
+XPF2A F2A PH2 VDD VDD sg13_lv_pmos w=1u l=0.2u
+XNF2B F2 F2A VSS VSS sg13_lv_nmos w=0.5u l=0.2u
+XPF2B F2 F2A VDD VDD sg13_lv_pmos w=1u l=0.2u
 
 * EARLY PHASE: NOR OF D1A AND PH1B, BUFFERED
 * Tapped ahead of the RC delay. The buffer delay is subtracted from the lead, which takes out

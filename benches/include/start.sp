@@ -7,5 +7,5 @@
 .ic v(xdut.ph1)={vdd} v(xdut.ph1b)=0 v(xdut.ph2)=0 v(xdut.ph2b)={vdd}
 .ic v(outp)={vdd/2} v(outn)={vdd/2}
 .ic v(xdut.cmfb)={0.426-0.413*(vdd-1.2)}
-.ic v(xdut.xsamp.xbip.top)={1.43*vdd} v(xdut.xsamp.xbip.gate)={1.43*vdd}
-.ic v(xdut.xsamp.xbin.top)={1.43*vdd} v(xdut.xsamp.xbin.gate)={1.43*vdd}
+.ic v(xdut.xsamp.xbip.top)={1.42*vdd} v(xdut.xsamp.xbip.gate)={1.42*vdd}
+.ic v(xdut.xsamp.xbin.top)={1.42*vdd} v(xdut.xsamp.xbin.gate)={1.42*vdd}

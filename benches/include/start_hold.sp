@@ -7,5 +7,5 @@
 .ic v(ph1)={vdd} v(ph1b)=0 v(ph2)=0 v(ph2b)={vdd}
 .ic v(outp)={vdd/2} v(outn)={vdd/2}
 .ic v(cmfb)={0.426-0.413*(vdd-1.2)}
-.ic v(xsamp.xbip.top)={1.43*vdd} v(xsamp.xbip.gate)={1.43*vdd}
-.ic v(xsamp.xbin.top)={1.43*vdd} v(xsamp.xbin.gate)={1.43*vdd}
+.ic v(xsamp.xbip.top)={1.42*vdd} v(xsamp.xbip.gate)={1.42*vdd}
+.ic v(xsamp.xbin.top)={1.42*vdd} v(xsamp.xbin.gate)={1.42*vdd}
