@@ -9,12 +9,14 @@ VCLK clkunit 0 PULSE(1 0 {thold-0.1n} 0.2n 0.2n {thold-0.2n} {tclk})
 BCLK clksrc 0 V = v(clkunit) * v(vdd)
 
 * INPUT
-* full-scale tone at the upper common-mode edge until 1.5 us, then full steps
-.param famp=0.2 ffreq={29/(64*tclk)} vcmoff=0.05 tstep={15*tclk}
+* full-scale tone at the upper common-mode edge, then full steps; the handover is a 0.2 ns
+* edge in the middle of a hold, where the square's own edges fall
+.param famp=0.2 ffreq={29/(64*tclk)} vcmoff=0.05 tstep={15*tclk-thold/2}
 VTONE tone 0 SIN(0 {famp} {ffreq})
 VSQ square 0 PULSE({famp} {-famp} {tclk-thold/2-0.1n} 0.2n 0.2n {tclk-0.2n} {2*tclk})
-BINP vinp 0 V = v(vdd)/2 + {vcmoff} + (time < {tstep} ? v(tone) : v(square))
-BINN vinn 0 V = v(vdd)/2 + {vcmoff} - (time < {tstep} ? v(tone) : v(square))
+VWIN window 0 PWL(0 1 {tstep-0.1n} 1 {tstep+0.1n} 0)
+BINP vinp 0 V = v(vdd)/2 + {vcmoff} + v(tone)*v(window) + v(square)*(1-v(window))
+BINN vinn 0 V = v(vdd)/2 + {vcmoff} - v(tone)*v(window) - v(square)*(1-v(window))
 
 * every node is written: the post script reads each sg13_lv device's terminals from the netlist
 .control

@@ -9,6 +9,13 @@ XCCN CMFB OUTN cap_cmim w=11.5u l=11.5u ; as XCCP
 XCRP BP AP cap_cmim w=8.1u l=8.1u ; 100 fF, common-mode error falls to two thirds per cycle
 XCRN BN AN cap_cmim w=8.1u l=8.1u ; as XCRP
 
+* REFRESH PLATE LOADS
+* Both plates of Cr float during the non-overlap, so the switches' charge kicked them 0.33 V at
+* once and took the output-side plate to -0.16 V at the end of a supply ramp. 25 fF to VSS holds
+* it; the plate sits at VCM whenever it meets an equalised output, so the load costs nothing.
+XCLP AP VSS cap_cmim w=4u l=4u ; 25 fF
+XCLN AN VSS cap_cmim w=4u l=4u ; as XCLP
+
 * PH1 REFRESH TO VCM AND VBCM
 * Every switch is 0.5 um long, where the NMOS threshold is near 0.3 V, so the gates still turn
 * on at mid-rail and at the sink gate level with a 1.08 V supply.
