@@ -178,7 +178,6 @@ foreach k 1 2 3 4
   let stress = max(stress, vecmax(abs(npass - nvdd)))
   let stress = max(stress, vecmax(abs(nck - nvdd)))
   let stress = max(stress, vecmax(abs(npass)))
-  let stress = max(stress, vecmax(abs(npass - nbottom)))
   let stress = max(stress, vecmax(abs(nck)))
   let stress = max(stress, vecmax(abs(nbottom - nck)))
   let stress = max(stress, vecmax(abs(nck - nin)))

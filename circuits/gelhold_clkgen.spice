@@ -1,13 +1,13 @@
 .subckt gelhold_clkgen CLK PH1 PH1B PH1E PH2 PH2B VDD VSS
 
 * CLOCK INPUT
-XNIN CLKB CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XNIN CLKB CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; light load on the bench clock
 XPIN CLKB CLK VDD VDD sg13_lv_pmos w=1u l=0.13u
 XNBUF CLKI CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPBUF CLKI CLKB VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * TRACK SIDE: NOR OF CLKB AND DELAYED PH2
-XN1A N1 CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XN1A N1 CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u ; drives one inverter
 XN1B N1 F2 VSS VSS sg13_lv_nmos w=1u l=0.13u
 XP1A S1 CLKB VDD VDD sg13_lv_pmos w=3u l=0.13u
 XP1B N1 F2 S1 VDD sg13_lv_pmos w=3u l=0.13u
@@ -15,17 +15,17 @@ XP1B N1 F2 S1 VDD sg13_lv_pmos w=3u l=0.13u
 * TRACK SIDE: DELAY AND DRIVERS
 XN1C D1A N1 VSS VSS sg13_lv_nmos w=1u l=0.13u ; stiff drive, so the resistor sets the delay
 XP1C D1A N1 VDD VDD sg13_lv_pmos w=2u l=0.13u
-XR1 D1A D1R VSS rppd w=0.5u l=22u b=0 ; 11.5 kohm
+XR1 D1A D1R VSS rppd w=0.5u l=22u b=0 ; 11.5 kohm, centres the PH1E lead over the corners
 XC1 D1R VSS cap_cmim w=3.6u l=3.6u ; 20 fF, RC delay varies less over corners than a gate delay
-XN1D D1B D1R VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XN1D D1B D1R VSS VSS sg13_lv_nmos w=1.5u l=0.13u ; fan-out of three into the driver
 XP1D D1B D1R VDD VDD sg13_lv_pmos w=3u l=0.13u
-XN1E PH1B D1B VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; 100 fF load in 0.2 ns
+XN1E PH1B D1B VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; 100 fF load in 0.2 ns (hand estimate)
 XP1E PH1B D1B VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
-XN1F PH1 PH1B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ; 50 fF load in 0.2 ns
+XN1F PH1 PH1B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ; 50 fF load in 0.2 ns (hand estimate)
 XP1F PH1 PH1B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 * HOLD SIDE: NOR OF CLK AND DELAYED PH1
-XN2A N2 CLKI VSS VSS sg13_lv_nmos w=1u l=0.13u
+XN2A N2 CLKI VSS VSS sg13_lv_nmos w=1u l=0.13u ; same as the track side
 XN2B N2 F1 VSS VSS sg13_lv_nmos w=1u l=0.13u
 XP2A S2 CLKI VDD VDD sg13_lv_pmos w=3u l=0.13u
 XP2B N2 F1 S2 VDD sg13_lv_pmos w=3u l=0.13u
@@ -37,14 +37,14 @@ XR2 D2A D2R VSS rppd w=0.5u l=22u b=0
 XC2 D2R VSS cap_cmim w=3.6u l=3.6u
 XN2D D2B D2R VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 XP2D D2B D2R VDD VDD sg13_lv_pmos w=3u l=0.13u
-XN2E PH2B D2B VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XN2E PH2B D2B VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to PH1B for equal delays
 XP2E PH2B D2B VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
 XN2F PH2 PH2B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XP2F PH2 PH2B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 * FEEDBACK DELAYS
 * The feedback is taken from the loaded phase outputs, so the non-overlap includes the driver delay.
-XNF1A F1A PH1 VSS VSS sg13_lv_nmos w=0.5u l=0.2u
+XNF1A F1A PH1 VSS VSS sg13_lv_nmos w=0.5u l=0.2u ; slightly long, adds about 0.1 ns at tt (hand estimate)
 XPF1A F1A PH1 VDD VDD sg13_lv_pmos w=1u l=0.2u
 XNF1B F1 F1A VSS VSS sg13_lv_nmos w=0.5u l=0.2u
 XPF1B F1 F1A VDD VDD sg13_lv_pmos w=1u l=0.2u
@@ -56,13 +56,13 @@ XPF2B F2 F2A VDD VDD sg13_lv_pmos w=1u l=0.2u
 * EARLY PHASE: NOR OF D1A AND PH1B, BUFFERED
 * Tapped ahead of the RC delay. The buffer delay is subtracted from the lead, which takes out
 * most of the gate delays that follow the RC delay, so the lead varies less over corners.
-XNEA E1 D1A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XNEA E1 D1A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; light load on D1A, ahead of the RC delay
 XNEB E1 PH1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPEA SE D1A VDD VDD sg13_lv_pmos w=2u l=0.13u
 XPEB E1 PH1B SE VDD sg13_lv_pmos w=2u l=0.13u
-XNEC E2 E1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+XNEC E2 E1 VSS VSS sg13_lv_nmos w=1u l=0.13u ; fan-out of three
 XPEC E2 E1 VDD VDD sg13_lv_pmos w=2u l=0.13u
-XNED PH1E E2 VSS VSS sg13_lv_nmos w=2u l=0.13u ; 30 fF load in 0.15 ns
+XNED PH1E E2 VSS VSS sg13_lv_nmos w=2u l=0.13u ; 30 fF load in 0.15 ns (hand estimate)
 XPED PH1E E2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 .ends
