@@ -46,11 +46,11 @@ XP2F PH2 PH2B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 * The feedback is taken from the loaded phase outputs, so the non-overlap includes the driver delay.
 XNF1A F1A PH1 VSS VSS sg13_lv_nmos w=0.5u l=0.2u ; slightly long, adds about 0.1 ns at tt (hand estimate)
 XPF1A F1A PH1 VDD VDD sg13_lv_pmos w=1u l=0.2u
-XNF1B F1 F1A VSS VSS sg13_lv_nmos w=0.5u l=0.2u
+XNF1B F1 F1A VSS VSS sg13_lv_nmos w=1.5u l=0.2u ; holds F1 when the NOR output falls past it, 0.5u let F1 dip 0.19 V below VSS
 XPF1B F1 F1A VDD VDD sg13_lv_pmos w=1u l=0.2u
 XNF2A F2A PH2 VSS VSS sg13_lv_nmos w=0.5u l=0.2u
 XPF2A F2A PH2 VDD VDD sg13_lv_pmos w=1u l=0.2u
-XNF2B F2 F2A VSS VSS sg13_lv_nmos w=0.5u l=0.2u
+XNF2B F2 F2A VSS VSS sg13_lv_nmos w=1.5u l=0.2u ; as XNF1B
 XPF2B F2 F2A VDD VDD sg13_lv_pmos w=1u l=0.2u
 
 * EARLY PHASE: NOR OF D1A AND PH1B, BUFFERED
