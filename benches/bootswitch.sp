@@ -16,6 +16,7 @@ RIN ingen in 50
 ITEST out 0 pulse(0 200u 27n 0.2n 0.2n 18n 100n)
 
 * DEVICE AND LOAD
+.include circuits/gelhold_bootswitch.spice
 XDUT in out ck ckb vdd 0 gelhold_bootswitch
 CS out 0 2.5p
 CPAR out 0 0.2p

@@ -24,6 +24,7 @@ VVX vx 0 0.25
 XDUT clk ph1 ph1b ph1e ph2 ph2b vdd 0 gelhold_clkgen
 
 * SWITCHES: INPUT AND FLIP SWITCH OF EACH SIDE SHARE ONE A NODE
+.include circuits/gelhold_bootswitch.spice
 XS1 in1 a1 ph1 ph1b vdd 0 gelhold_bootswitch
 XS2 in2 a2 ph1 ph1b vdd 0 gelhold_bootswitch
 XS3 in3 a1 ph2 ph2b vdd 0 gelhold_bootswitch

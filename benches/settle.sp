@@ -6,8 +6,8 @@ VDD vdd 0 {vdd}
 VIBS ibsup 0 {vdd}
 
 * CLOCK
-* 16 normal cycles, then two cycles whose holds last 200 ns
-.param tlong={16*tclk}
+* 24 normal cycles (16 lead-in, 8 for the common-mode drift), then two cycles whose holds last 200 ns
+.param tlong={24*tclk}
 VNORM clknorm 0 PULSE({vdd} 0 {thold-0.1n} 0.2n 0.2n {thold-0.2n} {tclk})
 VTAIL clktail 0 PWL(0 {vdd} {tlong+thold-0.1n} {vdd} {tlong+thold+0.1n} 0
 + {tlong+thold+4*thold-0.1n} 0 {tlong+thold+4*thold+0.1n} {vdd}
@@ -27,11 +27,11 @@ BINN vinn 0 V = {vdd/2+vcmoff} - {vstep}*v(sign)
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(clk) v(xdut.ph1e)
-tran 0.1n 2.1u
+tran 0.1n 2.9u
 write settle_vcm.raw v(outp) v(outn) v(inp) v(inn) v(clk) v(xdut.ph1e)
 alterparam vcmoff=0.05
 reset
-tran 0.1n 2.1u
+tran 0.1n 2.9u
 write settle_vcm50.raw v(outp) v(outn) v(inp) v(inn) v(clk) v(xdut.ph1e)
 .endc
 .end

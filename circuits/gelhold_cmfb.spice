@@ -11,10 +11,13 @@ XCRN BN AN cap_cmim w=8.1u l=8.1u ; as XCRP
 
 * REFRESH PLATE LOADS
 * Both plates of Cr float during the non-overlap, so the switches' charge kicked them 0.33 V at
-* once and took the output-side plate to -0.16 V at the end of a supply ramp. 25 fF to VSS holds
-* it; the plate sits at VCM whenever it meets an equalised output, so the load costs nothing.
+* once and took them to -0.16 V and -0.27 V at the end of a supply ramp. A load to VSS on each
+* plate holds them. The output-side load sits at VCM whenever it meets an equalised output, so it
+* costs nothing; the CMFB-side load, 50 fF, scales the CMFB's own offset by 1 + 50/100.
 XCLP AP VSS cap_cmim w=4u l=4u ; 25 fF
 XCLN AN VSS cap_cmim w=4u l=4u ; as XCLP
+XCBP BP VSS cap_cmim w=5.7u l=5.7u ; 50 fF
+XCBN BN VSS cap_cmim w=5.7u l=5.7u ; as XCBP
 
 * PH1 REFRESH TO VCM AND VBCM
 * Every switch is 0.5 um long, where the NMOS threshold is near 0.3 V, so the gates still turn

@@ -8,11 +8,13 @@ runs ``signoff sim`` on both, and prints a table. A figure must move less than 1
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = Path("signoff/gelhold.toml")
 BENCHES = ("function", "sfdr", "settle", "startup", "offset", "power")
 TIGHTER = 10.0
+WORKERS = 4  # simulations at once, one ngspice thread each
 LINE = re.compile(r"^(\w+) (\w+): (.*)$")
 
 
@@ -63,12 +65,16 @@ def main():
     tight_config = folder / "gelhold.toml"
     tight_config.write_text(tightened(CONFIG.read_text()))
 
+    jobs = [(config, bench, folder / f"{bench}.{tag}") for bench in BENCHES
+            for config, tag in ((CONFIG, "normal"), (tight_config, "tight"))]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda job: simulate(*job), jobs))
+
     print("| bench | figure | reltol 1e-4 | reltol 1e-5 | moved |")
     print("|---|---|---|---|---|")
     failures = 0
-    for bench in BENCHES:
-        normal = simulate(CONFIG, bench, folder / f"{bench}.normal")
-        tight = simulate(tight_config, bench, folder / f"{bench}.tight")
+    for index, bench in enumerate(BENCHES):
+        normal, tight = results[2 * index], results[2 * index + 1]
         for name in normal:
             if name not in tight:
                 raise ValueError(f"{bench}: {name} missing from the tighter run")

@@ -126,7 +126,7 @@ def settle():
             raise ValueError(f"{name}: found {errors.size} long holds, expected 2")
         emit(f"{name}_uv", errors.max() * 1e6)
         worst = max(worst, errors.max())
-        instants = hold_ends[LEAD_IN // 2:]
+        instants = hold_ends[LEAD_IN:]
         common = held.value_at(time, 0.5 * (plot["v(outp)"] + plot["v(outn)"]), instants)
         slope = np.polyfit(instants - instants[0], common, 1)[0]
         drifts.append(abs(slope * (instants[-1] - instants[0])))

@@ -19,35 +19,41 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 STAMP = "made by gelhold.plots from {}"
 
 
-def spectrum_plot(run, out):
-    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+def corner_records(run, bench, raw_name, folder="{corner}"):
+    """(corner, plot) for each corner's raw file of a bench; a missing file raises."""
     for corner in CORNERS:
-        path = run / "sfdr" / corner / "sfdr.raw"
+        path = run / bench / folder.format(corner=corner) / raw_name
         if not path.exists():
             raise FileNotFoundError(path)
-        outputs, _, _ = benchpost.record_samples(rawfile.read_raw(path), benchpost.LEAD_IN, 64)
+        yield corner, rawfile.read_raw(path)
+
+
+def finish(figure, axis, title, bench, path):
+    axis.set_title(title)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3, which="both")
+    figure.text(0.99, 0.01, STAMP.format(f"the {bench} bench"), ha="right", fontsize=6, color="grey")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def spectrum_plot(run, out):
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for corner, plot in corner_records(run, "sfdr", "sfdr.raw"):
+        outputs, _, _ = benchpost.record_samples(plot, benchpost.LEAD_IN, 64)
         power = np.abs(np.fft.rfft(outputs)) ** 2
         decibels = 10 * np.log10(power / power.max() + 1e-30)
         axis.plot(np.arange(power.size), np.maximum(decibels, -160), marker=".", linewidth=0.8, label=corner)
     axis.set_xlabel("bin (10 MS/s, 64 points)")
     axis.set_ylabel("dBc")
     axis.set_ylim(-160, 5)
-    axis.set_title("Held output spectrum, 0.8 Vppd at 4.53125 MHz")
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.text(0.99, 0.01, STAMP.format("the sfdr bench"), ha="right", fontsize=6, color="grey")
-    figure.tight_layout()
-    figure.savefig(out / "spectrum.png")
-    plt.close(figure)
+    finish(figure, axis, "Held output spectrum, 0.8 Vppd at 4.53125 MHz", "sfdr", out / "spectrum.png")
 
 
 def settle_plot(run, out):
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    for corner in CORNERS:
-        path = run / "settle" / corner / "settle_vcm.raw"
-        if not path.exists():
-            raise FileNotFoundError(path)
-        plot = rawfile.read_raw(path)
+    for corner, plot in corner_records(run, "settle", "settle_vcm.raw"):
         time = plot.scale_values()
         level = 0.5 * plot["v(clk)"].max()
         start = benchpost.falling_crossings(time, plot["v(clk)"], level)[-2]
@@ -60,32 +66,16 @@ def settle_plot(run, out):
     axis.axhline(0.39, color="red", linestyle=":", linewidth=0.8)
     axis.set_xlabel("time into the hold (ns)")
     axis.set_ylabel("|error| against the long hold (mV)")
-    axis.set_title("Settling of a +0.4 V differential step")
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3, which="both")
-    figure.text(0.99, 0.01, STAMP.format("the settle bench"), ha="right", fontsize=6, color="grey")
-    figure.tight_layout()
-    figure.savefig(out / "settle.png")
-    plt.close(figure)
+    finish(figure, axis, "Settling of a +0.4 V differential step", "settle", out / "settle.png")
 
 
 def noise_plot(run, out):
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    for corner in CORNERS:
-        path = run / "noise" / f"{corner}_temp_85" / "noise.raw"
-        if not path.exists():
-            raise FileNotFoundError(path)
-        plot = rawfile.read_raw(path)
+    for corner, plot in corner_records(run, "noise", "noise.raw", folder="{corner}_temp_85"):
         axis.loglog(plot.scale_values(), np.abs(plot["onoise_spectrum"]) * 1e9, linewidth=0.8, label=corner)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("output noise (nV/rtHz)")
-    axis.set_title("Hold-configuration differential output noise, 85 C")
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3, which="both")
-    figure.text(0.99, 0.01, STAMP.format("the noise bench"), ha="right", fontsize=6, color="grey")
-    figure.tight_layout()
-    figure.savefig(out / "noise.png")
-    plt.close(figure)
+    finish(figure, axis, "Hold-configuration differential output noise, 85 C", "noise", out / "noise.png")
 
 
 def main(argv=None):
