@@ -5,7 +5,7 @@ CONFIG := signoff/gelhold.toml
 CORNER ?= tt
 export PATH := $(abspath $(BIN)):$(PATH)
 
-.PHONY: all test signoff sim designpoint reltol clean
+.PHONY: all test signoff sim designpoint reltol plots clean
 
 all: signoff
 

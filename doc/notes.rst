@@ -75,3 +75,75 @@ With the CMFB node's DC path at 100 Mohm, the stab bench's operating point sat 5
 transient's end-of-hold common mode (6.8 mV in the noise bench at 85 C), against the 5 mV
 allowed. About 50 pA leaks into the CMFB node. A 10 Mohm path brings it to 1.1 mV and still
 acts more than two decades below the common-mode loop's 12 MHz unity-gain frequency.
+
+OTA swing gain and CMFB offset after the rescale to a 150 uA tail
+-----------------------------------------------------------------
+
+Scaling every branch of the OTA to the sizing tool's 150 uA tail left the gain at +-0.2 V per
+side at 60.4 dB at ss_hot (ota_gain), because the input pair was kept near its old width to
+hold beta while the output conductance grew. The NMOS cascodes went to twice the scaled width and
+the PMOS cascodes to 1.33 times, which gives 62.5 dB. A first try at 1.5 times on the PMOS
+cascodes left the VBCM replica's cascode at 1/24 of the OTA's rather than 1/16, which put the
+needed CMFB level 0.45 mV above VBCM and moved the output common mode by as much (cmfb_settle at
+ff_hot, 1.28 mV). The replica and the OTA's copy branch are now exactly 1/16.
+
+OTA settling tail at ss_hot
+---------------------------
+
+The OTA alone, loaded like the hold phase, settles a 0.2 V per side step to 105.7 uV at 44 ns
+at ss_hot (ota_settle), against the 100 uV that the settling budget aims for. The tail appears
+where both output stacks sit at their headroom at +-0.2 V, 1.08 V and 85 C. The whole SHA's
+settle row reads 68.7 uV at the same corner against its 390 uV limit. A 15 % higher current in
+the VBP branches gave 121.8 uV on the earlier 130 uA design and was not kept. This row stays in
+``signoff/pending`` after one attempt.
+
+Bootstrap turn-on collapse
+--------------------------
+
+The boost capacitor's bottom plate floated at turn-on, so charging the gate pulled it about
+0.3 V below VSS and took the top plate down with it, and the gate needed over 1 ns to rise
+(bootswitch bench). A CK-gated NMOS now holds the bottom plate near IN until the boosted gate
+turns on the plate's own switch. The pull-up that kept the pass PMOS off was moved from the top
+plate to VDD through a local CK inverter, because it drained the top plate at turn-on.
+
+PH1E lead outside its window
+----------------------------
+
+A lead made of gate delays alone was 0.62 ns at ss_hot and 0.33 ns at ff_hot (clkgen bench),
+against 0.3 to 0.6 ns. PH1E is now tapped ahead of an rppd and cap_cmim delay of 11.5 kohm and
+20 fF and buffered, so the buffer's delay cancels most of the gate delay after the RC. The lead
+is now 0.32 to 0.56 ns over the corners.
+
+Bootswitch Ron spread at ss_cold
+--------------------------------
+
+Tying the pass gate to the bottom plate cut the Ron spread but made the turn-on too slow at
+ss_cold, with non-overlap up to 2.2 ns. The pass gate went back to VSS and the boost capacitor
+grew to 2.5 pF, more than ten times the gate load, which brings the spread to 4.3 %.
+
+Phase generator feedback nodes below VSS
+----------------------------------------
+
+The stress bench read 1.505 V at tt with 1.32 V, on the PMOS whose gate is the phase
+generator's feedback node F1. When CLK rose, the hold-side NOR output fell past the series PMOS
+and kicked F1, held only by a 0.5 um NMOS, 0.19 V below VSS. The NMOS of each feedback
+inverter is now 1.5 um, which gives 1.40 V and keeps the non-overlap above 0.54 ns at ff_hot.
+
+CMFB refresh capacitor plates kicked below VSS
+----------------------------------------------
+
+Both plates of each 100 fF refresh capacitor float during the non-overlap. At the end of a
+supply ramp, before the bias has settled, the switches' charge and the step of the output-side
+plate from VCM to a still-low output took the plates to -0.16 V and -0.27 V, which put 1.50 V
+across a CMFB switch at ff_hot (stress bench). Each output-side plate now has 25 fF to VSS and
+each CMFB-side plate 50 fF. The worst stress figure is now 1.445 V at ss_cold with 1.32 V, with
+5 mV of margin. The slow bias start (the sinks' gates take about 0.6 us to charge from 10 uA)
+is the root of the excursion and is not changed.
+
+Settle record common mode still moving at ss_hot
+------------------------------------------------
+
+The settle record measured its common-mode drift from the eighth cycle and read 1.88 mV at
+ss_hot, because the record start's CMFB level is a fit over supply alone and is 33 mV off at
+85 C. The settle record now has 16 lead-in cycles and 8 measured normal holds before its two
+long holds, like the other records, and reads 0.12 mV.
