@@ -6,8 +6,9 @@ gelhold is a fully differential flip-around sample-and-hold for the front end of
 cap_cmim capacitors with bottom-plate sampling and holds it for the next stage, 1 pF per side,
 from a single 1.2 V supply (1.08 to 1.32 V, -40 to 85 C).
 
-Every figure below comes from the schematic (transistors with junction areas and estimated
-wire loads), run by ngspice under ``signoff``. No figure comes from the model or from an
+Every figure below comes from the schematic, run by ngspice under ``signoff``. The netlists
+leave as, ad, ps and pd at zero, so the kit's MOS model computes every junction from w and ng,
+and the longer nets carry estimated wire capacitances. No figure comes from the model or from an
 extracted layout yet, because neither exists.
 
 Operation

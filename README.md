@@ -21,17 +21,6 @@ CMFB, a bias mirror from a bench current and a non-overlapping two-phase generat
  IBIAS ──[bias]── VBP VBPC VBNC VBN VBCM VX
 ```
 
-## Ports
-
-| Port | Direction | Level | Use |
-|---|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V | single supply |
-| INP, INN | input | VCM +- 0.2 V each | input, common mode within VCM +- 50 mV, 50 ohm source |
-| OUTP, OUTN | output | VCM +- 0.2 V each | held output, 1 pF next stage per side |
-| CLK | input | CMOS, 10 MHz | high for track, hold from the falling edge |
-| IBIAS | input | 10 uA into the pin | bias current |
-| VCM | input | VDD/2 | common-mode reference |
-
 ## Results
 
 Figures from `signoff run signoff/gelhold.toml`, run of 2026-12-20 at 21:30 UTC, copied from its spec/table.md. Every figure is from the schematic (transistors with junction areas and estimated wire loads); none is from the model or an extracted layout yet.
@@ -76,6 +65,17 @@ CI prints. While designing, `make sim BENCH=sfdr CORNER=tt` runs one bench at on
 Other targets: `make designpoint` prints the sizing tool's design point, `make reltol` reruns the
 dynamic benches with reltol ten times tighter (outside CI, result in doc/accuracy.rst), and
 `make plots` redraws the datasheet's plots from the last sign-off run.
+
+## Ports
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | single supply |
+| INP, INN | input | VCM +- 0.2 V each | input, common mode within VCM +- 50 mV, 50 ohm source |
+| OUTP, OUTN | output | VCM +- 0.2 V each | held output, 1 pF next stage per side |
+| CLK | input | CMOS, 10 MHz | high for track, hold from the falling edge |
+| IBIAS | input | 10 uA into the pin | bias current |
+| VCM | input | VDD/2 | common-mode reference |
 
 ## Layout of the project
 
