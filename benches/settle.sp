@@ -1,4 +1,5 @@
-* gelhold settle: -0.4 V to +0.4 V differential steps, normal hold against a four times longer one
+* gelhold settle: -0.4 V to +0.4 V differential steps, normal hold against a four times longer one,
+* at input common mode VCM and VCM +- 50 mV
 .include benches/include/drive.sp
 .include benches/include/start.sp
 
@@ -33,5 +34,10 @@ alterparam vcmoff=0.05
 reset
 tran 0.1n 2.9u
 write settle_vcm50.raw v(outp) v(outn) v(inp) v(inn) v(clk) v(xdut.ph1e)
+* the lower edge raises X in hold and takes headroom from the OTA's tail
+alterparam vcmoff=-0.05
+reset
+tran 0.1n 2.9u
+write settle_vcm_m50.raw v(outp) v(outn) v(inp) v(inn) v(clk) v(xdut.ph1e)
 .endc
 .end

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases through it by hand and ran no simulation. A second reading of the plan added
-two cases (R8 and R9). Each row below keeps the failing case, its severity, what was changed
+two cases (R8 and R9). The changes that the first measurements forced on the plan (hold load,
+OTA current and boosters, CMFB capacitors, record starts and hold-configuration paths) were
+reviewed the same way, by a reviewer with no part in them, which added R10 to R14. Each row below keeps the failing case, its severity, what was changed
 and the test or run that now covers it. Rows whose test is not built yet say so, and the same
 item stands in ``signoff/pending``.
 
@@ -82,3 +84,42 @@ item stands in ``signoff/pending``.
      - The whole-SHA rows are to run with the extracted gelhold_sampler in gelhold, noise on both
        netlists, and the CI time recounted with them.
      - not built yet: the sampling network is not drawn; listed in ``signoff/pending``.
+   * - R10
+     - The hold-configuration check read the common mode at the midpoint of two 1 Gohm
+       resistors, which the CMFB node's DC path itself loads. About 50 pA of leakage through
+       the 510 Mohm that the path really was would leave the outputs tens of millivolts off while
+       the check read 1 mV.
+     - serious
+     - The path now senses the output midpoint with a noiseless controlled source and the
+       check reads (OUTP + OUTN)/2 itself. It reads 1.6 mV at tt and 1.9 mV at ff_hot at 85 C.
+     - ``stab_op_cm`` and ``noise_op_cm`` at every corner.
+   * - R11
+     - The input common mode at VCM - 50 mV raises X in hold, which at ss_cold leaves the
+       150 uA tail about 0.16 V against a saturation voltage near 0.14 V. No bench ran that
+       edge.
+     - serious
+     - The settle bench runs its steps at VCM - 50 mV as well and prints the worst of the
+       three. At ss_cold it reads 29.4 uV there against 29.3 uV at VCM.
+     - settle row at every corner.
+   * - R12
+     - The sizing tool's load is measured through the injection probe, on the load side of the
+       OTA, so it leaves out the OTA's own output capacitance (about 0.3 pF by hand). With it,
+       equation 9 asks about 77 uA per input device at ss_hot against the 75 uA supplied,
+       which fits the OTA-alone settling of 105.7 uV against its 100 uV target.
+     - minor
+     - Open: the next OTA iteration sizes with the load seen from the OTA's side.
+     - ``ota_settle``, listed in ``signoff/pending``.
+   * - R13
+     - The CMFB error that cmfb_settle reads after 32 cycles is a static offset from switching,
+       since each cycle leaves two thirds of the error. Doubling Cc and Cr did not address it,
+       costs about 5 % of CL, and the 50 fF plate load scales any VBCM error by 1.5. That
+       offset is not measured under mismatch.
+     - minor
+     - Open: report the static common-mode offset as its own figure, run it under mismatch,
+       and revisit the capacitor sizes.
+     - not built yet.
+   * - R14
+     - The README did not record the measured time of the CI run and of one sfdr run.
+     - minor
+     - Both times are now in the README, each naming its run.
+     - README.

@@ -147,3 +147,12 @@ The settle record measured its common-mode drift from the eighth cycle and read 
 ss_hot, because the record start's CMFB level is a fit over supply alone and is 33 mV off at
 85 C. The settle record now has 16 lead-in cycles and 8 measured normal holds before its two
 long holds, like the other records, and reads 0.12 mV.
+
+Hold-configuration check reading its own sensing node
+-----------------------------------------------------
+
+The common-mode check of the stab and noise benches first read the midpoint of two 1 Gohm
+resistors across the outputs, which is also where the CMFB node's DC path starts, so the path's
+leakage current dropped across those resistors unseen. The path now senses the midpoint with a
+noiseless controlled source and the check reads the outputs themselves: 1.6 mV at tt and
+1.9 mV at ff_hot at 85 C (stab and noise benches).

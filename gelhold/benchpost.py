@@ -118,7 +118,7 @@ def long_hold_errors(time, clock, difference):
 def settle():
     worst = 0.0
     drifts = []
-    for name in ("settle_vcm", "settle_vcm50"):
+    for name in ("settle_vcm", "settle_vcm50", "settle_vcm_m50"):
         plot = rawfile.read_raw(run_folder() / f"{name}.raw")
         time = plot.scale_values()
         errors, hold_ends = long_hold_errors(time, plot["v(clk)"], plot["v(outp)"] - plot["v(outn)"])

@@ -35,8 +35,7 @@ RDXP xsamp.ap dxp 1e15 noisy=0
 VDXP dxp xp DC 0
 RDXN xsamp.an dxn 1e15 noisy=0
 VDXN dxn xn DC 0
-RDMA outp ocm 1e9 noisy=0
-RDMB outn ocm 1e9 noisy=0
+BOCM ocm 0 V = (v(outp) + v(outn)) / 2
 RDCM ocm dcm 1e15 noisy=0
 VDCM dcm cmfb DC 0
 RDGP outp dgp 1e15 noisy=0
