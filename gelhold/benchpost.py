@@ -19,8 +19,8 @@ HOLD = 50e-9
 FIRST_HOLD_START = 50e-9
 GUARD = 0.5e-9
 LEAD_IN = 16
+SETTLE_DRIFT_HOLDS = 8  # normal holds after the lead-in, ahead of the settle deck's long holds
 FUNCTION_ERROR = 8e-3  # the function row's limit, V
-STARTUP_INPUT = 0.3
 STARTUP_COMMON_MODE = 10e-3
 STARTUP_CONFIRM = 4
 
@@ -53,8 +53,8 @@ def rising_crossings(time, wave, level):
 def record_samples(plot, first_cycle, count):
     """Held differential outputs and the inputs at their sampling instants."""
     time = plot.scale_values()
-    supply = 0.5 * (plot["v(clk)"].max())
-    sampling = falling_crossings(time, plot["v(xdut.ph1e)"], supply)
+    level = 0.5 * plot["v(clk)"].max()
+    sampling = falling_crossings(time, plot["v(xdut.ph1e)"], level)
     sampling = sampling[sampling > FIRST_HOLD_START + (first_cycle - 0.5) * PERIOD][:count]
     if sampling.size != count:
         raise ValueError(f"found {sampling.size} sampling edges of the early phase, expected {count}")
@@ -95,24 +95,18 @@ def sfdr():
 
 
 def long_hold_errors(time, clock, difference):
-    """Normal-hold reading against the end of each hold longer than three normal ones, in V.
-
-    Also returns the reading instants of the normal holds, for the common-mode drift.
-    """
+    """Normal-hold reading against the end of each hold longer than three normal ones, in V."""
     level = 0.5 * np.max(clock)
     starts = falling_crossings(time, clock, level)
     ends = rising_crossings(time, clock, level)
     errors = []
-    hold_ends = []
     for start in starts:
         later = ends[ends > start]
         end = later[0] if later.size else time[-1]
-        if end - start <= 3 * HOLD:
-            hold_ends.append(end - GUARD)
-        else:
+        if end - start > 3 * HOLD:
             normal, long = held.value_at(time, difference, [start + HOLD - GUARD, end - GUARD])
             errors.append(abs(normal - long))
-    return np.array(errors), np.array(hold_ends)
+    return np.array(errors)
 
 
 def settle():
@@ -121,15 +115,14 @@ def settle():
     for name in ("settle_vcm", "settle_vcm50", "settle_vcm_m50"):
         plot = rawfile.read_raw(run_folder() / f"{name}.raw")
         time = plot.scale_values()
-        errors, hold_ends = long_hold_errors(time, plot["v(clk)"], plot["v(outp)"] - plot["v(outn)"])
+        errors = long_hold_errors(time, plot["v(clk)"], plot["v(outp)"] - plot["v(outn)"])
         if errors.size != 2:
             raise ValueError(f"{name}: found {errors.size} long holds, expected 2")
         emit(f"{name}_uv", errors.max() * 1e6)
         worst = max(worst, errors.max())
-        instants = hold_ends[LEAD_IN:]
-        common = held.value_at(time, 0.5 * (plot["v(outp)"] + plot["v(outn)"]), instants)
-        slope = np.polyfit(instants - instants[0], common, 1)[0]
-        drifts.append(abs(slope * (instants[-1] - instants[0])))
+        drifts.append(held.common_mode_drift(time, plot["v(outp)"], plot["v(outn)"], PERIOD,
+                                             FIRST_HOLD_START + LEAD_IN * PERIOD, GUARD,
+                                             count=SETTLE_DRIFT_HOLDS))
     emit("settle_error_uv", worst * 1e6)
     emit("cm_drift_mv", max(drifts) * 1e3)
 

@@ -41,17 +41,16 @@ def test_long_hold_error_reads_normal_and_long_end():
     for fall, rise in edges:
         inside = (time >= fall) & (time < rise)
         difference[inside] = 0.4 * (1 - np.exp(-(time[inside] - fall) / 10e-9))
-    errors, hold_ends = benchpost.long_hold_errors(time, clock, difference)
+    errors = benchpost.long_hold_errors(time, clock, difference)
     assert errors.size == 2
     expected = 0.4 * (np.exp(-(benchpost.HOLD - benchpost.GUARD) / 10e-9)
                       - np.exp(-(4 * benchpost.HOLD - benchpost.GUARD) / 10e-9))
     assert errors == pytest.approx([expected, expected], rel=1e-2)
-    assert hold_ends.size == 2
 
 
 def test_long_hold_error_zero_for_settled_output():
     time, clock, _ = square_clock(3, long_from=1)
-    errors, _ = benchpost.long_hold_errors(time, clock, np.full_like(time, 0.3))
+    errors = benchpost.long_hold_errors(time, clock, np.full_like(time, 0.3))
     assert errors == pytest.approx([0.0, 0.0])
 
 
