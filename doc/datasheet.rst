@@ -67,8 +67,7 @@ Ports
 Results
 -------
 
-Run of ``signoff run signoff/gelhold.toml`` on 2026-12-20 at 21:30 UTC, copied from its
-spec/table.md.
+CI run of ``bash .ci/run`` on a clean clone, 2026-12-20 at 22:27 UTC, copied from its spec/table.md.
 
 Specification rows:
 
@@ -112,7 +111,7 @@ Specification rows:
      - 153.15
      - uV
      - ff_hot temp=85
-     - 140.15
+     - 140.14
      - 153.15
      - met on the schematic
    * - input-referred noise stretch goal, 85 C
@@ -120,7 +119,7 @@ Specification rows:
      - 153.15
      - uV
      - ff_hot temp=85
-     - 140.15
+     - 140.14
      - 153.15
      - missed on the schematic (stretch)
    * - held differential output at the end of hold against a hold four times longer, -0.4 to +0.4 V differential step
@@ -133,19 +132,19 @@ Specification rows:
      - met on the schematic
    * - phase margin of the differential loop in hold configuration
      - at least 60
-     - 82.06
+     - 82.006
      - deg
      - ff_hot
-     - 82.06
-     - 82.677
+     - 82.006
+     - 82.643
      - met on the schematic
    * - phase margin of the common-mode loop in hold configuration
      - at least 45
-     - 86.877
+     - 86.887
      - deg
      - ss_cold
-     - 86.877
-     - 90.211
+     - 86.887
+     - 90.09
      - met on the schematic
    * - clock cycles from the supply ramp until the held output is right, from all nodes at zero
      - at most 32
@@ -254,7 +253,7 @@ Rows of our own configuration, for the blocks and for the design review's cases:
      - 0.11597
      - mV
      - ss_hot
-     - 0.0096146
+     - 0.011096
      - 0.11597
      - met on the schematic
    * - held output common-mode drift across the offset record
@@ -275,19 +274,19 @@ Rows of our own configuration, for the blocks and for the design review's cases:
      - met on the schematic
    * - hold-configuration operating point's output common mode against the transient's end-of-hold value
      - at most 5
-     - 1.6174
+     - 1.9855
      - mV
-     - ff_hot
-     - 0.57056
-     - 1.6174
+     - ss_hot
+     - 0.83088
+     - 1.9855
      - met on the schematic
    * - hold-configuration operating point's output common mode against the transient's end-of-hold value
      - at most 5
-     - 1.6174
+     - 1.9855
      - mV
-     - ff_hot
-     - 0.57056
-     - 1.6174
+     - ss_hot
+     - 0.83088
+     - 1.9855
      - met on the schematic
    * - OTA DC gain at zero differential output
      - at least 66
@@ -413,7 +412,8 @@ Rows of our own configuration, for the blocks and for the design review's cases:
 Plots
 -----
 
-The plots are made by ``make plots`` (``python3 -m gelhold.plots``) from the run named above.
+The plots are made by ``python3 -m gelhold.plots`` (``make plots`` for the last local run) from the
+run folders of the CI run named above.
 
 .. image:: plots/spectrum.png
 

@@ -23,18 +23,18 @@ CMFB, a bias mirror from a bench current and a non-overlapping two-phase generat
 
 ## Results
 
-Figures from `signoff run signoff/gelhold.toml`, run of 2026-12-20 at 21:30 UTC, copied from its spec/table.md. Every figure is from the schematic (transistors with junction areas and estimated wire loads); none is from the model or an extracted layout yet.
+Figures from the CI run of `bash .ci/run` on a clean clone, 2026-12-20 at 22:27 UTC, copied from its spec/table.md. Every figure is from the schematic (transistors with junction areas and estimated wire loads); none is from the model or an extracted layout yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | SFDR, 0.8 Vppd at 4.53125 MHz, 10 MS/s, 64-point coherent record, 1 pF per side | at least 66 | 86.139 | dB | ss_hot | 86.139 | 106.21 | met on the schematic |
 | SFDR under mismatch, fixed seeds, typical corner | at least 66 | 101.8 | dB | tt sample 2 | 101.8 | 104.04 | met on the schematic |
 | SFDR stretch goal | at least 72 | 86.139 | dB | ss_hot | 86.139 | 106.21 | met on the schematic (stretch) |
-| input-referred noise, differential rms, sampled kT/C plus hold-phase .noise estimate, 85 C | at most 180 | 153.15 | uV | ff_hot temp=85 | 140.15 | 153.15 | met on the schematic |
-| input-referred noise stretch goal, 85 C | at most 140 | 153.15 | uV | ff_hot temp=85 | 140.15 | 153.15 | missed on the schematic (stretch) |
+| input-referred noise, differential rms, sampled kT/C plus hold-phase .noise estimate, 85 C | at most 180 | 153.15 | uV | ff_hot temp=85 | 140.14 | 153.15 | met on the schematic |
+| input-referred noise stretch goal, 85 C | at most 140 | 153.15 | uV | ff_hot temp=85 | 140.14 | 153.15 | missed on the schematic (stretch) |
 | held differential output at the end of hold against a hold four times longer, -0.4 to +0.4 V differential step | at most 390 | 68.677 | uV | ss_hot | 2.9042 | 68.677 | met on the schematic |
-| phase margin of the differential loop in hold configuration | at least 60 | 82.06 | deg | ff_hot | 82.06 | 82.677 | met on the schematic |
-| phase margin of the common-mode loop in hold configuration | at least 45 | 86.877 | deg | ss_cold | 86.877 | 90.211 | met on the schematic |
+| phase margin of the differential loop in hold configuration | at least 60 | 82.006 | deg | ff_hot | 82.006 | 82.643 | met on the schematic |
+| phase margin of the common-mode loop in hold configuration | at least 45 | 86.887 | deg | ss_cold | 86.887 | 90.09 | met on the schematic |
 | clock cycles from the supply ramp until the held output is right, from all nodes at zero | at most 32 | 22 | cycles | ss_hot | 20 | 22 | met on the schematic |
 | largest voltage across any terminal pair of any sg13_lv device, transients included, 1.32 V supply | at most 1.45 | 1.445 | V | ss_cold vdd=1.32 | 1.3992 | 1.445 | met on the schematic |
 | supply power at 10 MS/s, bench clock and bias source excluded | at most 1.2 | 0.54799 | mW | tt | 0.54799 | 0.54799 | met on the schematic |
@@ -65,6 +65,13 @@ CI prints. While designing, `make sim BENCH=sfdr CORNER=tt` runs one bench at on
 Other targets: `make designpoint` prints the sizing tool's design point, `make reltol` reruns the
 dynamic benches with reltol ten times tighter (outside CI, result in doc/accuracy.rst), and
 `make plots` redraws the datasheet's plots from the last sign-off run.
+
+## CI
+
+`.ci/run` installs the Python packages into build/venv, runs `make test`, runs `signoff run` on each
+configuration in signoff/ and prints `signoff/pending`. The CI run of `bash .ci/run` on a clean clone, 2026-12-20 at 22:27 UTC, took 22 min 12 s on
+8 cores (1332 s by its own count). One sfdr run at tt (`signoff sim signoff/gelhold.toml sfdr --corner tt
+--samples 0`, 2026-12-20 at 21:50 UTC) took 4 min 11 s.
 
 ## Ports
 
