@@ -25,9 +25,12 @@ the output common mode in hold.
 
 The OTA is a single-stage folded cascode with a PMOS input pair (80 um / 0.5 um), NMOS
 cascodes with gain boosters, and a tail of 150 uA at the worst corner. That current is the
-sizing tool's joint optimum of slewing and linear settling for the measured load (3.3 pF at tt,
-3.47 pF at ss_hot) and feedback factor (0.89). A fixed one-third slewing share would need
-82 uA per input device at ss_hot instead of 70 uA.
+sizing tool's joint optimum of slewing and linear settling (``python3 -m gelhold.sizing``) for the
+load (3.3 pF at tt, 3.47 pF at ss_hot) and feedback factor (0.89) that the noise bench measured
+on 2026-12-20 at about 20:25 UTC, before the last OTA rescale. A fixed one-third slewing share
+would need 82 uA per input device at ss_hot instead of 70 uA. The CI run named under Results
+reads 3.35 pF at tt and 3.52 pF at ss_hot (``cl_pf`` of the noise bench at 85 C), so the design
+point's load is now slightly low; design review R12 keeps this open.
 
 Ports
 -----

@@ -21,8 +21,8 @@ STEP_VOLTAGE = 0.2  # single-ended, outputs equalised at VCM
 SETTLING_ERROR = 0.1e-3 / 0.4  # 0.1 mV of a 0.4 V differential step
 TAIL_STEP = 10e-6  # tail current is rounded up to this step
 
-# beta and CL as the noise bench measures them in the whole SHA (tt and ss_hot at 85 C), with the
-# 1.5 pF hold loads and the 200 fF CMFB capacitors
+# beta and CL as the noise bench measured them in the whole SHA (tt and ss_hot at 85 C, runs of
+# 2026-12-20 near 20:25 UTC), with the 1.5 pF hold loads and the 200 fF CMFB capacitors
 TYPICAL = {"name": "tt", "overdrive": 0.12, "feedback_factor": 0.89, "load_capacitance": 3.3e-12}
 WORST = {"name": "ss_hot", "overdrive": 0.15, "feedback_factor": 0.90, "load_capacitance": 3.47e-12}
 
