@@ -9,8 +9,8 @@ VINP vinp 0 SIN({vdd/2} {famp} {ffreq})
 VINN vinn 0 SIN({vdd/2} {-famp} {ffreq})
 
 .control
-save v(outp) v(outn) v(inp) v(inn) v(clk) v(xdut.ph1e)
+save v(outp) v(outn) v(inp) v(inn) v(clk) v(ph1e)
 tran 0.1n 3.2u
-write function.raw v(outp) v(outn) v(inp) v(inn) v(clk) v(xdut.ph1e)
+write function.raw v(outp) v(outn) v(inp) v(inn) v(clk) v(ph1e)
 .endc
 .end

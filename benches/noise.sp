@@ -1,30 +1,33 @@
-* gelhold noise: sampled kT/C from .ac's Cs and beta, plus a hold-configuration .noise estimate
+* gelhold noise: sampled kT/C from Cs and beta in the hold loop, plus a hold-configuration .noise estimate
 .include benches/include/holdloop.sp
-.include benches/include/start_hold.sp
-
-* Cs MEASUREMENT COPY
-* driven on A, its X held by a 0 V source whose current is the current through Cs alone
-XCSM csa csx 0 0 0 gelhold_caparray
-VCSM csa 0 DC {vdd/2} AC 1
-VCSX csx 0 DC 0
-
+.include benches/include/start.sp
 .include benches/include/holdlevels.sp
 
 .control
-* feedback factor and Cs at 1 MHz
+* feedback factor at 1 MHz, from a differential current at the OTA outputs
 alter iijp acmag = 1
 alter iijn acmag = 1
 alter iijn acphase = 180
 ac lin 1 1meg 1meg
 let beta = real((v(xp) - v(xn)) / (v(outp) - v(outn)))
-let cs = abs(i(vcsx)) / (2 * pi * 1e6)
-let cs_pf = cs * 1e12
 echo "beta = $&beta"
-echo "cs_pf = $&cs_pf"
 set beta_value = "$&beta"
-set cs_value = "$&cs"
+write noise_cs_loop.raw frequency v(xsamp.ap) v(xp) i(vxsp) i(vdxp) v(xsamp.an) v(xn) i(vxsn) i(vdxn)
 alter iijp acmag = 0
 alter iijn acmag = 0
+
+* Cs from a second excitation, a voltage across each Cs through its DC path
+alter rdxp = 1e3
+alter rdxn = 1e3
+alter vdxp acmag = 1
+alter vdxn acmag = 1
+alter vdxn acphase = 180
+ac lin 1 1meg 1meg
+write noise_cs_path.raw frequency v(xsamp.ap) v(xp) i(vxsp) i(vdxp) v(xsamp.an) v(xn) i(vxsn) i(vdxn)
+alter vdxp acmag = 0
+alter vdxn acmag = 0
+alter rdxp = 1e8
+alter rdxn = 1e8
 
 * load seen by the OTA, less its own output capacitance
 alter vijp acmag = 1
@@ -34,8 +37,7 @@ ac lin 1 1meg 1meg
 let cl = abs(imag(i(vijp) / v(outp))) / (2 * pi * 1e6)
 let cl_pf = cl * 1e12
 echo "cl_pf = $&cl_pf"
-echo "cs = $cs_value" > noise_terms.txt
-echo "beta = $beta_value" >> noise_terms.txt
+echo "beta = $beta_value" > noise_terms.txt
 echo "cl = $&cl" >> noise_terms.txt
 alter vijp acmag = 0
 alter vijn acmag = 0

@@ -7,8 +7,8 @@ VINP vinp 0 {vdd/2}
 VINN vinn 0 {vdd/2}
 
 .control
-save v(outp) v(outn) v(inp) v(inn) v(clk) v(xdut.ph1e)
+save v(outp) v(outn) v(inp) v(inn) v(clk) v(ph1e)
 tran 0.1n 2.4u
-write offset.raw v(outp) v(outn) v(inp) v(inn) v(clk) v(xdut.ph1e)
+write offset.raw v(outp) v(outn) v(inp) v(inn) v(clk) v(ph1e)
 .endc
 .end

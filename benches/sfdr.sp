@@ -8,8 +8,8 @@ VINP vinp 0 SIN({vdd/2} {famp} {ffreq})
 VINN vinn 0 SIN({vdd/2} {-famp} {ffreq})
 
 .control
-save v(outp) v(outn) v(inp) v(inn) v(clk) v(xdut.ph1e) v(xdut.xp) v(xdut.xn)
+save v(outp) v(outn) v(inp) v(inn) v(clk) v(ph1e) v(xp) v(xn)
 tran 0.1n 8u
-write sfdr.raw v(outp) v(outn) v(inp) v(inn) v(clk) v(xdut.ph1e) v(xdut.xp) v(xdut.xn)
+write sfdr.raw v(outp) v(outn) v(inp) v(inn) v(clk) v(ph1e) v(xp) v(xn)
 .endc
 .end

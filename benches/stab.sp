@@ -1,6 +1,6 @@
 * gelhold stab: loop gain by double injection (Tian) at the OTA outputs, hold configuration
 .include benches/include/holdloop.sp
-.include benches/include/start_hold.sp
+.include benches/include/start.sp
 .include benches/include/holdlevels.sp
 
 .control

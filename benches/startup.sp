@@ -16,13 +16,13 @@ BINP vinp 0 V = v(vdd)/2 + {vdiff/2}
 BINN vinn 0 V = v(vdd)/2 - {vdiff/2}
 
 .control
-save v(outp) v(outn) v(inp) v(inn) v(clk) v(xdut.ph1e) v(vdd) v(vcm) v(xdut.cmfb) v(xdut.xsamp.xbip.top)
+save v(outp) v(outn) v(inp) v(inn) v(clk) v(ph1e) v(vdd) v(vcm) v(xperi.cmfb) v(xsamp.xbip.top)
 tran 0.1n 4.1u uic
-write startup.raw v(outp) v(outn) v(inp) v(inn) v(clk) v(xdut.ph1e) v(vdd) v(vcm)
+write startup.raw v(outp) v(outn) v(inp) v(inn) v(clk) v(ph1e) v(vdd) v(vcm)
 
 * levels for the record starts, mid-track of the last cycle
-meas tran cmfb_end_v find v(xdut.cmfb) at=4.04u
-meas tran boost_top find v(xdut.xsamp.xbip.top) at=4.04u
+meas tran cmfb_end_v find v(xperi.cmfb) at=4.04u
+meas tran boost_top find v(xsamp.xbip.top) at=4.04u
 meas tran boost_in find v(inp) at=4.04u
 meas tran supply_end find v(vdd) at=4.04u
 let boost_ratio = (boost_top - boost_in) / supply_end

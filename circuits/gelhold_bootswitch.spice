@@ -2,7 +2,6 @@
 
 * MAIN SWITCH
 XMS OUT GATE IN WELL sg13_lv_nmos w=20u l=0.13u ng=10 ; Ron 52 ohm at ss_hot (bootswitch bench)
-CWELL WELL VDD 50f ; p-well to deep n-well junction, 150 um2 of well (hand estimate)
 
 * P-WELL TIE
 XMWON WELL GATE IN WELL sg13_lv_nmos w=2u l=0.13u ng=1 ; well follows IN within 1 ns (hand estimate)
@@ -16,8 +15,6 @@ XMBIN BOTTOM GATE IN WELL sg13_lv_nmos w=4u l=0.13u ng=2 ; lifts the bottom plat
 XMBST BOTTOM CK IN VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; holds the bottom plate near IN while the gate rises
 XMBOFF BOTTOM CKB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; bottom plate to VSS while off
 XMCHG VDD GATE TOP TOP sg13_hv_pmos w=1u l=0.45u ng=1 ; recharges the top plate within the off phase (hand estimate)
-CTOP TOP VSS 10f ; n-well of the boosted PMOS devices and wiring (hand estimate)
-CBOTTOM BOTTOM VSS 15f ; Metal5 plate to substrate (hand estimate)
 
 * GATE DRIVE
 * The pass gate is pulled to VSS, not to the bottom plate, since the hv PMOS needs more than VDD
@@ -26,7 +23,6 @@ CBOTTOM BOTTOM VSS 15f ; Metal5 plate to substrate (hand estimate)
 XMTG GATE PASS TOP TOP sg13_hv_pmos w=14u l=0.45u ng=4 ; sets the turn-on time, which counts in the non-overlap
 XMPU PASS CK VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; 40 fF pass gate in 0.1 ns (hand estimate)
 XMPD PASS CK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; holds the pass gate against the turn-off kick
-CGATE GATE VSS 5f ; wire estimate
 
 * TURN-OFF
 XMOFFC GATE VDD MIDDLE VSS sg13_hv_nmos w=6u l=0.45u ng=2 ; cascode takes the boosted level

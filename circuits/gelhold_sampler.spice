@@ -27,8 +27,4 @@ XMEP OUTP PH1B OUTN VDD sg13_lv_pmos w=8u l=1u
 * 3.4 first budgeted (noise bench, tt at 85 C)
 XCHP OUTP VSS cap_cmim w=31.6u l=31.6u
 XCHN OUTN VSS cap_cmim w=31.6u l=31.6u
-
-* WIRING
-CWP OUTP VSS 15f                                   ; output route, wire estimate
-CWN OUTN VSS 15f
 .ends gelhold_sampler

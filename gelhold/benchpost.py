@@ -54,7 +54,7 @@ def record_samples(plot, first_cycle, count):
     """Held differential outputs and the inputs at their sampling instants."""
     time = plot.scale_values()
     level = 0.5 * plot["v(clk)"].max()
-    sampling = falling_crossings(time, plot["v(xdut.ph1e)"], level)
+    sampling = falling_crossings(time, plot["v(ph1e)"], level)
     sampling = sampling[sampling > FIRST_HOLD_START + (first_cycle - 0.5) * PERIOD][:count]
     if sampling.size != count:
         raise ValueError(f"found {sampling.size} sampling edges of the early phase, expected {count}")
@@ -86,7 +86,7 @@ def sfdr():
     result = spectrum.analyse(outputs)
     time = plot.scale_values()
     window = time >= LEAD_IN * PERIOD
-    lowest = min(plot["v(xdut.xp)"][window].min(), plot["v(xdut.xn)"][window].min())
+    lowest = min(plot["v(xp)"][window].min(), plot["v(xn)"][window].min())
     emit("sfdr_db", result.sfdr_db)
     emit("sndr_db", result.sndr_db)
     emit("spur_bin", result.worst_spur_bin)
@@ -185,9 +185,27 @@ def terms(path):
     return values
 
 
+def sampling_capacitance(folder):
+    """Cs of each side in the hold loop, from the bench's two AC excitations, and their mean."""
+    loop = rawfile.read_raw(folder / "noise_cs_loop.raw")
+    path = rawfile.read_raw(folder / "noise_cs_path.raw")
+    frequency = float(loop.scale_values()[0])
+    sides = []
+    for a_node, x_node, out_source, path_source in (("v(xsamp.ap)", "v(xp)", "i(vxsp)", "i(vdxp)"),
+                                                    ("v(xsamp.an)", "v(xn)", "i(vxsn)", "i(vdxn)")):
+        first, second = ([plot[name][0] for name in (a_node, x_node, out_source, path_source)]
+                         for plot in (loop, path))
+        sides.append(noise.sampling_capacitance(frequency, first, second))
+    for side, (cs, cx) in zip("pn", sides):
+        emit(f"cs_{side}_pf", cs * 1e12)
+        emit(f"cx_{side}_ff", cx * 1e15)
+    return sum(cs for cs, _ in sides) / len(sides)
+
+
 def noise_figure():
     folder = run_folder()
     measured = terms(folder / "noise_terms.txt")
+    measured["cs"] = sampling_capacitance(folder)
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     plot = rawfile.read_raw(folder / "noise.raw")
     output = noise.integrate_density(plot.scale_values(), np.abs(plot["onoise_spectrum"]), unit="V/rtHz")

@@ -86,3 +86,42 @@ def _checked_feedback_factor(value):
     if beta > 1.0:
         raise ValueError(f"feedback factor must not exceed 1, got {beta:g}")
     return beta
+
+
+def sampling_capacitance(frequency, first, second):
+    """Cs and the X node's own capacitance to ground from two AC excitations (F, F).
+
+    Each excitation is (v_a, v_x, i_out, i_in), complex phasors at frequency Hz: the
+    voltages of a sampling capacitor's plates, the current leaving X toward the OTA and
+    the current entering X through its DC path. X is joined to nothing else, so
+    Cs (v_a - v_x) - Cx v_x = (i_out - i_in) / (j w) holds for each, and the two
+    excitations must move A and X in different ratios.
+    """
+    omega = 2.0 * math.pi * checked_positive("frequency", frequency)
+    rows, charges = [], []
+    for name, excitation in (("first", first), ("second", second)):
+        if excitation is None or len(excitation) != 4:
+            raise ValueError(f"the {name} excitation needs v_a, v_x, i_out and i_in")
+        v_a, v_x, i_out, i_in = (_checked_phasor(f"{name} excitation", value) for value in excitation)
+        rows.append([v_a - v_x, -v_x])
+        charges.append((i_out - i_in) / (1j * omega))
+    matrix = np.array(rows)
+    scale = np.linalg.norm(matrix, axis=1).prod()
+    if scale == 0 or abs(np.linalg.det(matrix)) < 1e-3 * scale:
+        raise ValueError("the two excitations move A and X in the same ratio")
+    cs, cx = np.linalg.solve(matrix, np.array(charges))
+    for name, value in (("Cs", cs), ("X capacitance", cx)):
+        if abs(value.imag) > 0.05 * abs(value.real):
+            raise ValueError(f"{name} is not a capacitance at {frequency:g} Hz: {value:g}")
+    if cs.real <= 0:
+        raise ValueError(f"Cs must be positive, got {cs.real:g}")
+    return float(cs.real), float(cx.real)
+
+
+def _checked_phasor(name, value):
+    if value is None or isinstance(value, (bool, str, bytes)):
+        raise ValueError(f"{name} holds {value!r}, not a number")
+    number = complex(value)
+    if not (math.isfinite(number.real) and math.isfinite(number.imag)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    return number

@@ -86,3 +86,44 @@ def test_bad_excess_and_total_inputs_raise():
         noise.input_referred_noise(2.5e-12, 0.93, 358.15, float("nan"))
     with pytest.raises(ValueError):
         noise.input_referred_noise(2.5e-12, 0.93, 358.15, 1e-4, gain=0)
+
+
+def circuit_excitation(cs, cx, v_a, v_x, i_in, frequency=1e6):
+    # the current leaving X toward the OTA, from KCL at X
+    omega = 2 * math.pi * frequency
+    i_out = i_in + 1j * omega * (cs * (v_a - v_x) - cx * v_x)
+    return (v_a, v_x, i_out, i_in)
+
+
+def test_sampling_capacitance_known_circuit():
+    # Cs 2.5 pF and 40 fF on X: a loop excitation (X follows A at 0.88) and a path excitation
+    loop = circuit_excitation(2.5e-12, 40e-15, 1.0 + 0.01j, 0.88 + 0.008j, 0.0)
+    path = circuit_excitation(2.5e-12, 40e-15, 0.3 - 0.02j, -0.69 + 0.01j, 2e-5 + 1.6e-5j)
+    cs, cx = noise.sampling_capacitance(1e6, loop, path)
+    assert cs == pytest.approx(2.5e-12, rel=1e-9)
+    assert cx == pytest.approx(40e-15, rel=1e-6)
+    # the excitations in the other order give the same answer
+    assert noise.sampling_capacitance(1e6, path, loop) == pytest.approx((cs, cx), rel=1e-9)
+
+
+def test_sampling_capacitance_sign_of_the_path_current():
+    # the DC path's current entering X, taken as leaving, would move Cs by far more than 2x
+    loop = circuit_excitation(2.5e-12, 40e-15, 1.0, 0.88, 0.0)
+    path = circuit_excitation(2.5e-12, 40e-15, 0.3, -0.69, 2e-5j)
+    swapped = (path[0], path[1], path[2], -path[3])
+    cs, _ = noise.sampling_capacitance(1e6, loop, swapped)
+    assert not 1.25e-12 < cs < 5e-12
+
+
+def test_sampling_capacitance_needs_two_ratios():
+    loop = circuit_excitation(2.5e-12, 40e-15, 1.0, 0.88, 0.0)
+    double = circuit_excitation(2.5e-12, 40e-15, 2.0, 1.76, 0.0)
+    with pytest.raises(ValueError, match="same ratio"):
+        noise.sampling_capacitance(1e6, loop, double)
+
+
+@pytest.mark.parametrize("broken", [None, (1.0, 0.88, 0.0), (1.0, float("nan"), 0.0, 0.0), (1.0, "x", 0.0, 0.0)])
+def test_sampling_capacitance_refuses_garbled_input(broken):
+    loop = circuit_excitation(2.5e-12, 40e-15, 1.0, 0.88, 0.0)
+    with pytest.raises(ValueError):
+        noise.sampling_capacitance(1e6, loop, broken)

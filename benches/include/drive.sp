@@ -1,6 +1,4 @@
-* DEVICE UNDER TEST
-.include circuits/gelhold.spice
-XDUT inp inn outp outn clk ibias vcm vdd 0 gelhold
+.include benches/include/dut.sp
 
 * CLOCK AND BIAS CURRENT
 .param tclk=100n thold={tclk/2}

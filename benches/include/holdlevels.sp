@@ -7,7 +7,7 @@ tran 0.1n 1.6u
 let out_cm = (v(outp) + v(outn)) / 2
 let xp_store = v(xsamp.ap) - v(xp)
 let xn_store = v(xsamp.an) - v(xn)
-let cm_store = out_cm - v(cmfb)
+let cm_store = out_cm - v(xperi.cmfb)
 let gp_store = v(outp) - v(xsamp.xbfp.gate)
 let gn_store = v(outn) - v(xsamp.xbfn.gate)
 meas tran ocm_tran find out_cm at=1.5995u

@@ -4,8 +4,8 @@
 * boost_ratio at tt) rather than from leakage. The outputs are set too: the OTA's common-mode
 * gain is in the hundreds, so a millivolt on CMFB alone would start them far from VCM.
 * the phase generator's NOR latch is placed in track, not left to the solver
-.ic v(xdut.ph1)={vdd} v(xdut.ph1b)=0 v(xdut.ph2)=0 v(xdut.ph2b)={vdd}
+.ic v(ph1)={vdd} v(ph1b)=0 v(ph2)=0 v(ph2b)={vdd}
 .ic v(outp)={vdd/2} v(outn)={vdd/2}
-.ic v(xdut.cmfb)={0.426-0.413*(vdd-1.2)}
-.ic v(xdut.xsamp.xbip.top)={1.42*vdd} v(xdut.xsamp.xbip.gate)={1.42*vdd}
-.ic v(xdut.xsamp.xbin.top)={1.42*vdd} v(xdut.xsamp.xbin.gate)={1.42*vdd}
+.ic v(xperi.cmfb)={0.426-0.413*(vdd-1.2)}
+.ic v(xsamp.xbip.top)={1.42*vdd} v(xsamp.xbip.gate)={1.42*vdd}
+.ic v(xsamp.xbin.top)={1.42*vdd} v(xsamp.xbin.gate)={1.42*vdd}
