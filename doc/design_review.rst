@@ -123,3 +123,63 @@ item stands in ``signoff/pending``.
      - minor
      - Both times are now in the README, each naming its run.
      - README.
+   * - R15
+     - Stress at ss_cold with 1.32 V read 1.445 V against 1.45 V on the input switches'
+       pass-gate pull-up, because the pass gate was kicked about 0.13 V below VSS as CK fell.
+       A CMFB switch read 1.439 V at ff_hot while the bias came up, and the phase generator's
+       devices about 1.40 V at every corner. Extraction adds capacitance to each kicked node.
+     - serious
+     - FIX_R15
+     - stress row at every corner with the extracted sampler, over both input common-mode
+       edges and several tone phases; doc/notes.rst names the device and instant of each worst
+       figure before and after.
+   * - R16
+     - Five units per side can't be common centroid in a two-row core, because each side's row
+       sum would have to be 12.5.
+     - minor
+     - Four 625 fF units per side in a 2 x 4 core (P N N P over N P P N) inside a ring of 16
+       dummies.
+     - the layout plot shows the pattern, and LVS counts the units.
+   * - R17
+     - Probes and initial conditions that reach the sampler through the included top level
+       (``xdut.xsamp.xbip.top``) keep their schematic names, which the flat extracted cell
+       doesn't have, so every record start would fail.
+     - serious
+     - Every whole-SHA bench places gelhold_sampler and gelhold_periphery at deck level from one
+       include (``benches/include/dut.sp``), so signoff maps their inner nets.
+     - every whole-SHA bench at tt with the layout key before the CI run, then the CI run.
+   * - R18
+     - The noise bench measured Cs on its own copy of the capacitor array, and the switch and
+       phase benches included the bootswitch schematic. Neither exists in the extracted run, and
+       Magic's extraction for this kit leaves out every well junction.
+     - serious
+     - The noise bench finds Cs in the hold loop from two AC excitations. The bootswitch and
+       clkgen benches drive a gelhold_sampler instance. The well junctions are named bench
+       capacitors from the kit's junction data (``benches/include/wells.sp``).
+     - noise, bootswitch and clkgen rows with the layout key at every corner.
+   * - R19
+     - A gap in an isolation ring passes DRC and LVS, but joins the p-well to the substrate on
+       silicon.
+     - serious
+     - Our ring check reads the built GDS and fails when NWell does not close around an
+       isolated well's nBuLay.
+     - ``make ringcheck`` on every layout build in CI, and the planted layout fault.
+   * - R20
+     - A circuit fault planted in the drawn cell's schematic alone moves no row, because the
+       extracted layout is simulated.
+     - serious
+     - The circuit fault patches the layout script and the schematic together and rebuilds the
+       layout.
+     - the fault entry in signoff/gelhold.toml, caught by the stress row.
+   * - R21
+     - With the extracted sampler every whole-SHA run grows by about 40 %, and the CI run took
+       47 minutes on a second 8-core machine.
+     - minor
+     - FIX_R21
+     - the README records the measured time of the whole CI run and of one extracted sfdr run.
+   * - R22
+     - The X-route and output-route wire estimates were written inside the sampler, so they
+       would vanish with its drawing.
+     - minor
+     - They moved to gelhold_periphery in ``circuits/gelhold.spice``.
+     - every whole-SHA row.
