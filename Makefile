@@ -3,9 +3,11 @@ VENV := build/venv
 BIN := $(VENV)/bin
 CONFIG := signoff/gelhold.toml
 CORNER ?= tt
+LAYOUT := build/layout/gelhold_sampler.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PATH := $(abspath $(BIN)):$(PATH)
 
-.PHONY: all test signoff sim designpoint reltol plots clean
+.PHONY: all test signoff sim designpoint reltol plots clean layout ringcheck layout-plot
 
 all: signoff
 
@@ -34,6 +36,19 @@ clean:
 
 reltol: $(BIN)/.ready
 	$(BIN)/python -m gelhold.accuracy | tee build/reltol.md
+
+# Magic stops at the first Tcl error and leaves no GDS, so a missing file fails the target.
+layout:
+	mkdir -p build/layout
+	rm -f $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gelhold_sampler.tcl </dev/null >build/layout/magic.log 2>&1
+	test -s $(LAYOUT) || { tail -20 build/layout/magic.log; exit 1; }
+
+ringcheck: $(BIN)/.ready
+	$(BIN)/python -m gelhold.ringcheck $(LAYOUT)
+
+layout-plot: $(BIN)/.ready
+	$(BIN)/python layout/plot_layout.py $(LAYOUT) doc/plots/layout.png
 
 plots: $(BIN)/.ready
 	$(BIN)/python -m gelhold.plots build/signoff/gelhold/spec doc/plots
