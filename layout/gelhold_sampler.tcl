@@ -327,21 +327,22 @@ proc dev {name type drain gate source group} {
     return [list $name $type $w $l $nf $drain $gate $source $group]
 }
 
+# the devices on GATE stand together, so the boosted nets stay short
 set boot_devices [list \
-    [dev XMTG   sg13_hv_pmos GATE PASS TOP top] \
-    [dev XMCHG  sg13_hv_pmos VDD GATE TOP top] \
     [dev XMPU   sg13_lv_pmos PASS CK VDD pu] \
     [dev XMPD   sg13_lv_nmos PASS CK VSS sub] \
     [dev XMOFF  sg13_lv_nmos MIDDLE CKB VSS sub] \
     [dev XMOFFC $kind(XMOFFC) GATE VDD MIDDLE subhv] \
-    [dev XMWOFF sg13_lv_nmos WELL CKB VSS sub2] \
-    [dev XMBST  sg13_lv_nmos BOTTOM CK IN sub2] \
-    [dev XMBOFF sg13_lv_nmos BOTTOM CKB VSS sub2] \
+    [dev XMTG   sg13_hv_pmos GATE PASS TOP top] \
+    [dev XMCHG  sg13_hv_pmos VDD GATE TOP top] \
     [dev XMBIN  sg13_lv_nmos BOTTOM GATE IN iso] \
     [dev XMWON  sg13_lv_nmos WELL GATE IN iso] \
-    [dev XMS    sg13_lv_nmos OUT GATE IN iso]]
+    [dev XMS    sg13_lv_nmos OUT GATE IN iso] \
+    [dev XMWOFF sg13_lv_nmos WELL CKB VSS sub2] \
+    [dev XMBST  sg13_lv_nmos BOTTOM CK IN sub2] \
+    [dev XMBOFF sg13_lv_nmos BOTTOM CKB VSS sub2]]
 set boot_groups {
-    {top nwell TOP} {pu nwell VDD} {sub sub VSS} {subhv sub VSS} {sub2 sub VSS} {iso iso WELL}
+    {pu nwell VDD} {sub sub VSS} {subhv sub VSS} {top nwell TOP} {iso iso WELL} {sub2 sub VSS}
 }
 
 # boost capacitor below the row, with its plates brought up on Metal4
@@ -350,8 +351,8 @@ set cap_cell [magic::gencell_makecell sg13g2::cap_cmim w $cb_w l $cb_l]
 set cb_half [expr {$cb_w / 2.0 + 0.6}]
 set cb_x [expr {$cb_half + 1.0}]
 set cb_y [expr {-4.5 - $cb_half}]
-set x_top_plate [expr {$cb_x - 8.0}]
-set x_bottom_plate [expr {$cb_x + 8.0}]
+set x_top_plate [expr {$cb_x + 6.0}]
+set x_bottom_plate [expr {$cb_x + 16.0}]
 
 set boot_tracks {
     {GATE 0.36 local} {TOP 0.36 local} {PASS 0.36 local} {MIDDLE 0.36 local} {BOTTOM 0.36 local} {WELL 0.36 local} {CK} {CKB} {VDD 0.6} {VSS 0.6} {IN 1.0} {OUT 1.0}

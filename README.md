@@ -66,9 +66,14 @@ Other targets: `make designpoint` prints the sizing tool's design point, `make r
 dynamic benches with reltol ten times tighter (outside CI, result in doc/accuracy.rst), and
 `make plots` redraws the datasheet's plots from the last sign-off run.
 
+The sampling network is drawn by a Magic script. `make layout` writes
+build/layout/gelhold_sampler.gds in about a second, `make ringcheck` checks on that GDS that NWell
+closes around every nBuLay region, and `make layout-plot` redraws doc/plots/layout.png.
+
 ## CI
 
-`.ci/run` installs the Python packages into build/venv, runs `make test`, runs `signoff run` on each
+`.ci/run` installs the Python packages into build/venv, runs `make test`, builds the layout and
+runs the ring check, runs `signoff run` on each
 configuration in signoff/ and prints `signoff/pending`. The CI run of `bash .ci/run` on a clean clone, 2026-12-20 at 22:27 UTC, took 22 min 12 s on
 8 cores (1332 s by its own count). One sfdr run at tt (`signoff sim signoff/gelhold.toml sfdr --corner tt
 --samples 0`, 2026-12-20 at 21:50 UTC) took 4 min 11 s.
