@@ -24,7 +24,7 @@ set size(XMRP) {4 0.13 2}
 set size(XMEN) {4 1 1}
 set size(XMEP) {8 1 2}
 
-set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set out_dir build/layout
 
 # GEOMETRY HELPERS
 proc snap {value} {
@@ -84,7 +84,6 @@ proc device_cell {type wf l nf} {
 }
 
 proc is_hv {type} {return [string match *_hv_* $type]}
-proc is_pmos {type} {return [string match *pmos $type]}
 
 # ROW BUILDER
 # A row places MOS devices side by side with their diffusion bottoms at y = 0, in groups that
@@ -97,9 +96,8 @@ proc build_row {cell devices groups x_start track_base track_pitch track_order {
     array unset risers
     array set group_style {}
     foreach group $groups {
-        lassign $group gname style bulk
+        lassign $group gname style
         set group_style($gname) $style
-        set group_bulk($gname) $bulk
     }
 
     foreach dev $devices {
@@ -118,15 +116,14 @@ proc build_row {cell devices groups x_start track_base track_pitch track_order {
         set wf [expr {double($wtot) / $nf}]
         set pitch [expr {$l + 0.38}]
         set col_half [expr {[is_hv $type] ? 0.15 : 0.13}]
-        set diff_half [expr {[is_hv $type] ? 0.15 : 0.15}]
 
         # group margins
         if {$gname ne $group_prev} {
             if {$group_prev ne ""} {
-                set x [expr {$x + [group_margin $group_style($group_prev) $group_prev]}]
+                set x [expr {$x + [group_margin $group_style($group_prev)]}]
                 set group_x1($group_prev) $x_last
             }
-            set x [expr {$x + [group_margin $group_style($gname) $gname]}]
+            set x [expr {$x + [group_margin $group_style($gname)]}]
             set group_x0($gname) $x
             set x [expr {$x + 0.36}]
             set group_prev $gname
@@ -175,12 +172,11 @@ proc build_row {cell devices groups x_start track_base track_pitch track_order {
 
         set x $x_last
     }
-    set x [expr {$x + [group_margin $group_style($group_prev) $group_prev]}]
+    set x [expr {$x + [group_margin $group_style($group_prev)]}]
     set group_x1($group_prev) $x_last
     set x_end [expr {$x + $pad}]
 
     # bulk ties and wells
-    set ring_tap {}
     foreach group $groups {
         lassign $group gname style bulk
         set gx0 $group_x0($gname)
@@ -228,7 +224,6 @@ proc build_row {cell devices groups x_start track_base track_pitch track_order {
             set x_ring [expr {$dn_x1 - 0.05}]
             stack $x_ring $tap_y 1 3
             lappend risers(VDD) [list $x_ring $tap_y]
-            set row_box(iso,$cell) [list $dn_x0 $dn_y0 $dn_x1 $dn_y1]
         }
     }
 
@@ -241,9 +236,9 @@ proc build_row {cell devices groups x_start track_base track_pitch track_order {
     array unset row_drop_x
     set resolved {}
     foreach point $extra {
-        lassign $point extra_net px fixed
+        lassign $point extra_net px
         set step 0
-        while {$fixed ne "fixed"} {
+        while {1} {
             set candidate [expr {$px + (($step % 2) ? 1 : -1) * ($step / 2) * 0.1}]
             set clear 1
             foreach t [concat $taken [array get row_drop_x]] {
@@ -257,7 +252,7 @@ proc build_row {cell devices groups x_start track_base track_pitch track_order {
     }
     set extra $resolved
 
-    # tracks, clear of the tallest gate contact and of any ring
+    # tracks, above the tallest gate contact
     set tallest 0
     foreach dev $devices {
         lassign $dev name type wtot l nf
@@ -301,7 +296,7 @@ proc build_row {cell devices groups x_start track_base track_pitch track_order {
     return $y
 }
 
-proc group_margin {style gname} {
+proc group_margin {style} {
     switch $style {
         iso {return 4.2}
         nwell {return 1.6}
@@ -355,10 +350,11 @@ set x_top_plate [expr {$cb_x + 6.0}]
 set x_bottom_plate [expr {$cb_x + 16.0}]
 
 set boot_tracks {
-    {GATE 0.36 local} {TOP 0.36 local} {PASS 0.36 local} {MIDDLE 0.36 local} {BOTTOM 0.36 local} {WELL 0.36 local} {CK} {CKB} {VDD 0.6} {VSS 0.6} {IN 1.0} {OUT 1.0}
+    {GATE 0.36 local} {TOP 0.36 local} {PASS 0.36 local} {MIDDLE 0.36 local}
+    {BOTTOM 0.36 local} {WELL 0.36 local} {CK} {CKB} {VDD 0.6} {VSS 0.6} {IN 1.0} {OUT 1.0}
 }
-set track_y [build_row gelhold_bootswitch $boot_devices $boot_groups 0 5.0 0.4 $boot_tracks \
-    [list [list TOP $x_top_plate] [list BOTTOM $x_bottom_plate]]]
+build_row gelhold_bootswitch $boot_devices $boot_groups 0 5.0 0.4 $boot_tracks \
+    [list [list TOP $x_top_plate] [list BOTTOM $x_bottom_plate]]
 load gelhold_bootswitch
 set x_top_plate $row_drop_x(TOP)
 set x_bottom_plate $row_drop_x(BOTTOM)
@@ -391,9 +387,6 @@ array set boot_tracks_at [array get row_tracks]
 set boot_box $row_box(gelhold_bootswitch)
 set boot_bottom [expr {$cb_y - $cb_half}]
 
-puts "bootswitch: tracks [array get boot_tracks_at]"
-puts "bootswitch: row box $boot_box, bottom $boot_bottom"
-
 # X RESET SWITCH
 # One reset switch drawn as its own row and placed twice, mirrored about the axis, so that
 # both X nodes see the same wires. Its X track ends in a via stack up to the X strap.
@@ -403,7 +396,6 @@ set reset_pad 4.0
 build_row gelhold_reset $reset_devices {{sub sub VSS}} 0 3.0 0.4 \
     {{X 0.36 local} {PH1E} {VX} {VSS 0.6}} {} $reset_pad
 set reset_width [lindex $row_box(gelhold_reset) 2]
-set reset_height [lindex $row_box(gelhold_reset) 1]
 array set reset_tracks [array get row_tracks]
 lassign $reset_tracks(X) reset_x_y
 load gelhold_reset
