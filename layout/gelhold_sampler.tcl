@@ -413,7 +413,7 @@ set equaliser_width [lindex $row_box(gelhold_equaliser) 2]
 array set equaliser_tracks [array get row_tracks]
 
 # CAPACITOR ARRAY
-# 6 x 4 grid on a 26 um pitch: a 2 x 4 core (P N N P over N P P N) in a ring of dummies.
+# 6 x 4 grid on a 26 um by 30 um pitch: a 2 x 4 core (P N N P over N P P N) in a ring of dummies.
 # Top plates (TopMetal1) of the outer units join on buses above and below the core, the inner
 # pairs join across the axis, and a TopMetal2 strap on each side of the axis ties the two.
 # Bottom plates (Metal5) join on two tracks in the middle channel, crossing under on Metal4.
@@ -421,10 +421,11 @@ set unit_cell [magic::gencell_makecell sg13g2::cap_cmim w $unit_cap l $unit_cap]
 cellname create gelhold_caparray
 load gelhold_caparray
 set pitch 26.0
+set pitch_y 30.0
 set plate_m5 [expr {$unit_cap / 2.0 + 0.6}]
 set plate_tm1 [expr {$unit_cap / 2.0 - 0.2}]
 proc unit_x {c} {global pitch; return [expr {($c - 2.5) * $pitch}]}
-proc unit_y {r} {global pitch; return [expr {($r - 1.5) * $pitch}]}
+proc unit_y {r} {global pitch_y; return [expr {($r - 1.5) * $pitch_y}]}
 for {set r 0} {$r < 4} {incr r} {
     for {set c 0} {$c < 6} {incr c} {
         set x [unit_x $c]
@@ -479,7 +480,7 @@ for {set i 0} {$i < $count} {incr i} {
 }
 
 # top plates
-set bus_y [expr {$pitch}]
+set bus_y [expr {$pitch_y}]
 set inner [expr {$pitch / 2.0 - $plate_tm1 + 0.1}]
 hwire 6 [expr {[unit_x 1] - 1.0}] [expr {[unit_x 4] + 1.0}] $bus_y 2.0
 hwire 6 [expr {[unit_x 1] - 1.0}] [expr {[unit_x 4] + 1.0}] [expr {-$bus_y}] 2.0
@@ -498,7 +499,7 @@ stack $strap_x [unit_y 2] 6 7
 stack $strap_x [expr {-$bus_y}] 6 7
 
 # bottom plates
-set gap_m5 [expr {$pitch / 2.0 - $plate_m5}]
+set gap_m5 [expr {$pitch_y / 2.0 - $plate_m5}]
 set array_edge [expr {[unit_x 5] + $plate_m5}]
 rect m5 [expr {-$gap_m5 - 0.1}] [expr {[unit_y 1] - $plate_m5}] [expr {$gap_m5 + 0.1}] [expr {[unit_y 1] + $plate_m5}]
 rect m5 [expr {-$gap_m5 - 0.1}] [expr {[unit_y 2] - $plate_m5}] [expr {$gap_m5 + 0.1}] [expr {[unit_y 2] + $plate_m5}]
