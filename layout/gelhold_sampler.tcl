@@ -351,7 +351,7 @@ set x_bottom_plate [expr {$cb_x + 16.0}]
 
 set boot_tracks {
     {GATE 0.36 local} {TOP 0.36 local} {PASS 0.36 local} {MIDDLE 0.36 local}
-    {BOTTOM 0.36 local} {WELL 0.36 local} {CK} {CKB} {VDD 0.6} {VSS 0.6} {IN 1.0} {OUT 1.0}
+    {BOTTOM 0.36 local} {WELL 0.36 local} {CK} {VDD 0.6} {CKB} {VSS 0.6} {IN 1.0} {OUT 1.0}
 }
 build_row gelhold_bootswitch $boot_devices $boot_groups 0 5.0 0.4 $boot_tracks \
     [list [list TOP $x_top_plate] [list BOTTOM $x_bottom_plate]]
@@ -407,8 +407,8 @@ stack $x_drop $reset_x_y 2 7
 set equaliser_devices [list \
     [list XMEN sg13_lv_nmos {*}$size(XMEN) OUTP PH1 OUTN sub] \
     [list XMEP sg13_lv_pmos {*}$size(XMEP) OUTP PH1B OUTN well]]
-build_row gelhold_equaliser $equaliser_devices {{sub sub VSS} {well nwell VDD}} 0 3.0 0.4 \
-    {{OUTP 0.6} {OUTN 0.6} {PH1} {PH1B} {VDD 0.6} {VSS 0.6}}
+build_row gelhold_equaliser $equaliser_devices {{sub sub VSS} {well nwell VDD}} 0 3.0 1.2 \
+    {{OUTP 0.6} {OUTN 0.6} {VSS 0.6} {PH1} {VDD 0.6} {PH1B}}
 set equaliser_width [lindex $row_box(gelhold_equaliser) 2]
 array set equaliser_tracks [array get row_tracks]
 
@@ -518,7 +518,6 @@ stack 1.0 [expr {$gap_m5 + 1.0}] 4 5
 
 # ring to VSS below the array
 set ring_tie_y [unit_y 0]
-stack 0 $ring_tie_y 4 5
 set array_bottom [expr {[unit_y 0] - $plate_m5 - 3.0}]
 set array_top [expr {[unit_y 3] + $plate_m5 + 3.0}]
 
@@ -544,12 +543,22 @@ foreach {name side y} [list XBIP -1 $input_y XBFP -1 $flip_y XBIN 1 $input_y XBF
 }
 
 # outer buses on Metal4, one set on each side
-set bus_names {VDD VSS PH1 PH1B PH2 PH2B}
-set pin_x [expr {$column_x - 1.5 - [llength $bus_names] * 1.2 - 2.0}]
+# Complementary clocks never run side by side: each kicks the other through the coupling
+# while its own driver is still off, which overstressed the switches' pass-gate devices.
+set bus_names {PH1 VDD PH1B PH2 VSS PH2B}
+set bus_pitch 3.0
+set pin_x [expr {$column_x - 1.5 - [llength $bus_names] * $bus_pitch - 2.0}]
 proc bus_x {net side} {
-    global bus_names column_x
+    global bus_names bus_pitch column_x
     set i [lsearch $bus_names $net]
-    return [expr {$side * -($column_x - 1.5 - $i * 1.2)}]
+    return [expr {$side * -($column_x - 1.5 - $i * $bus_pitch)}]
+}
+
+proc bus_tap {net side y} {
+    global bus_ends
+    set bx [bus_x $net $side]
+    stack $bx $y 2 4
+    lappend bus_ends($net,$side) $y
 }
 
 # switch tracks: clock and supply to the buses, OUT to the spine, IN to its pin
@@ -559,7 +568,7 @@ foreach {side y clock clockb input} [list -1 $input_y PH1 PH1B INP -1 $flip_y PH
         lassign $boot_tracks_at($track) ty width
         set bx [bus_x $net $side]
         hwire 2 [expr {$side * -$column_x}] [expr {$bx + $side * 0.3}] [expr {$y + $ty}] $width
-        stack $bx [expr {$y + $ty}] 2 4
+        bus_tap $net $side [expr {$y + $ty}]
     }
     lassign $boot_tracks_at(IN) ty width
     hwire 2 [expr {$side * -$column_x}] [expr {$side * -$pin_x}] [expr {$y + $ty}] $width
@@ -587,7 +596,7 @@ foreach side {-1 1} {
     vwire 7 [expr {$side * $strap_x}] [expr {$strap_top - 1.0}] [expr {$x_track_y + 1.0}] 2.0
     lassign $reset_tracks(VSS) ty width
     hwire 2 [expr {$side * $reset_width}] [expr {[bus_x VSS $side] + $side * 0.3}] [expr {$reset_y + $ty}] $width
-    stack [bus_x VSS $side] [expr {$reset_y + $ty}] 2 4
+    bus_tap VSS $side [expr {$reset_y + $ty}]
 }
 
 # equaliser, hold loads and the bottom lines
@@ -602,27 +611,29 @@ foreach net {PH1 PH1B VDD VSS} {
     foreach side {-1 1} {
         set bx [bus_x $net $side]
         hwire 2 [expr {$side < 0 ? $left : $right}] [expr {$bx + $side * 0.3}] [expr {$equaliser_y + $ty}] $width
-        stack $bx [expr {$equaliser_y + $ty}] 2 4
+        bus_tap $net $side [expr {$equaliser_y + $ty}]
     }
 }
 lassign $equaliser_tracks(VSS) vss_y
 set vss_y [expr {$equaliser_y + $vss_y}]
-set line_y [expr {$vss_y + 1.2}]
+set line_y [expr {$equaliser_y + [lindex $equaliser_tracks(PH1B) 0] + 2.0}]
 foreach net {PH2 PH2B} {
     hwire 2 [expr {[bus_x $net -1] - 0.3}] [expr {[bus_x $net 1] + 0.3}] $line_y 0.36
-    foreach side {-1 1} {stack [bus_x $net $side] $line_y 2 4}
+    foreach side {-1 1} {bus_tap $net $side $line_y}
     set phase_y($net) $line_y
-    set line_y [expr {$line_y + 0.8}]
+    set line_y [expr {$line_y + 2.0}]
 }
-foreach net {VDD VSS PH1 PH1B PH2 PH2B} {
-    foreach side {-1 1} {
-        vwire 4 [bus_x $net $side] [expr {$equaliser_y - 0.5}] [expr {$reset_y + [lindex $reset_tracks(VSS) 0] + 0.5}] 0.6
-    }
+foreach name [array names bus_ends] {
+    lassign [split $name ,] net side
+    set ys $bus_ends($name)
+    vwire 4 [bus_x $net $side] [expr {[tcl::mathfunc::min {*}$ys] - 0.5}] [expr {[tcl::mathfunc::max {*}$ys] + 0.5}] 0.6
 }
 
-# ring to VSS
-vwire 4 0 [expr {$ring_tie_y + 0.2}] [expr {$vss_y - 0.2}] 0.6
-stack 0 $vss_y 2 4
+# ring to VSS, beside the equaliser so that its risers stay clear
+set ring_tie_x [expr {$right + 2.0}]
+vwire 4 $ring_tie_x [expr {$ring_tie_y + 0.2}] [expr {$vss_y - 0.2}] 0.6
+stack $ring_tie_x $vss_y 2 4
+stack $ring_tie_x $ring_tie_y 4 5
 
 set hold_cell [magic::gencell_makecell sg13g2::cap_cmim w $hold_cap l $hold_cap]
 load gelhold_sampler
@@ -666,8 +677,8 @@ foreach net {PH1 PH1B} {
 foreach net {PH2 PH2B} {
     port_at $net 2 0 $phase_y($net) 0.18
 }
-port_at VDD 4 [bus_x VDD -1] [expr {$equaliser_y}] 0.3
-port_at VSS 4 [bus_x VSS -1] [expr {$equaliser_y}] 0.3
+port_at VDD 4 [bus_x VDD -1] [expr {$equaliser_y + [lindex $equaliser_tracks(VDD) 0]}] 0.3
+port_at VSS 4 [bus_x VSS -1] [expr {$equaliser_y + [lindex $equaliser_tracks(VSS) 0]}] 0.3
 
 # WRITE
 file mkdir $out_dir
