@@ -1,49 +1,85 @@
-gelhold bootswitch: boosted gate drive and Ron over the input range
+gelhold bootswitch: boosted gate drive and Ron of the input switches in the sampling network
 
 * SUPPLY AND PHASES
+* Sources with real edges, in the phase generator's order: each inverted phase leads its phase
+* on both edges, PH1E falls 0.4 ns ahead of PH1, and the two phases do not overlap.
 VDD vdd 0 {vdd}
-VCK ckgen 0 pulse(0 {vdd} 2n 0.2n 0.2n 47.8n 100n)
-VCKB ckbgen 0 pulse({vdd} 0 1.8n 0.2n 0.2n 48.2n 100n)
-RCK ckgen ck 50
-RCKB ckbgen ckb 50
+VPH1 ph1gen 0 pulse(0 {vdd} 2n 0.2n 0.2n 47.8n 100n)
+VPH1B ph1bgen 0 pulse({vdd} 0 1.8n 0.2n 0.2n 47.8n 100n)
+VPH1E ph1egen 0 pulse(0 {vdd} 2n 0.2n 0.2n 47.4n 100n)
+VPH2 ph2gen 0 pulse(0 {vdd} 50.8n 0.2n 0.2n 50.4n 100n)
+VPH2B ph2bgen 0 pulse({vdd} 0 50.6n 0.2n 0.2n 50.4n 100n)
+RPH1 ph1gen ph1 50
+RPH1B ph1bgen ph1b 50
+RPH1E ph1egen ph1e 50
+RPH2 ph2gen ph2 50
+RPH2B ph2bgen ph2b 50
+CWPH1 ph1 0 10f ; phase routes, wire estimate
+CWPH1B ph1b 0 10f
+CWPH1E ph1e 0 10f
+CWPH2 ph2 0 10f
+CWPH2B ph2b 0 10f
 
 * INPUT STAIRCASE
-* Each level is held for two cycles and changes while the switch is off, so the second on phase of
-* every level is settled. Ron is taken from a 200 uA pull on OUT late in each on phase.
+* Both inputs step together. Each level is held for two cycles and changes while the switches
+* are off, so the second on phase of every level is settled. Ron is taken from a 200 uA pull on
+* the P side's A node late in each on phase.
 VIN ingen 0 pwl(0 0.6 275n 0.6 275.2n 0.34 475n 0.34 475.2n 0.40 675n 0.40 675.2n 0.50
 + 875n 0.50 875.2n 0.60 1075n 0.60 1075.2n 0.70 1275n 0.70 1275.2n 0.80 1475n 0.80 1475.2n 0.91)
-RIN ingen in 50
-ITEST out 0 pulse(0 200u 27n 0.2n 0.2n 18n 100n)
+RINP ingen inp 50
+RINN ingen inn 50
+ITEST xsamp.ap 0 pulse(0 200u 27n 0.2n 0.2n 18n 100n)
 
-* DEVICE AND LOAD
-.include circuits/gelhold_bootswitch.spice
-XDUT in out ck ckb vdd 0 gelhold_bootswitch
-CS out 0 2.5p
-CPAR out 0 0.2p
+* OTA SIDE
+* The OTA outputs as a mid-rail source through 1 kohm, with the next stage, the CMFB sense
+* capacitor and the output route on each. Each X node carries the OTA input and its route
+* (0.3 pF, from the hold loop's beta of 0.89 with Cs of 2.5 pF), and VX the bias block's 1.95 pF.
+VOCM ocm 0 {vdd/2}
+ROP ocm outp 1k
+RON ocm outn 1k
+CLP outp 0 1.215p
+CLN outn 0 1.215p
+CXP xp 0 0.3p
+CXN xn 0 0.3p
+VVX vxgen 0 0.25
+RVX vxgen vx 25k
+CVX vx 0 1.95p
+
+* SAMPLING NETWORK
+XSAMP inp inn outp outn xp xn vx ph1 ph1b ph1e ph2 ph2b vdd 0 gelhold_sampler
+.include benches/include/wells.sp
 
 .option method=gear reltol=1e-4
+.save v(vdd) v(inp) v(inn) v(xsamp.ap) v(xsamp.xbip.gate) v(xsamp.xbin.gate)
 .tran 20p 1.7u
 
 .control
 run
-let vgsn = (v(xdut.gate) - v(in)) / v(vdd)
+let vgsp = (v(xsamp.xbip.gate) - v(inp)) / v(vdd)
+let vgsn = (v(xsamp.xbin.gate) - v(inn)) / v(vdd)
 let vgs_ratio = 1e30
 let cycle = 2
 while cycle < 17
   let t0 = cycle * 100n + 10n
   let t1 = cycle * 100n + 49n
   let vgsmin = 1e30
+  meas tran vgsmin min vgsp from=$&t0 to=$&t1
+  if vgsmin > 1e29
+    echo bootswitch: vgs measure failed
+    quit 1
+  end
+  let vgs_ratio = min(vgs_ratio, vgsmin)
+  let vgsmin = 1e30
   meas tran vgsmin min vgsn from=$&t0 to=$&t1
   if vgsmin > 1e29
     echo bootswitch: vgs measure failed
     quit 1
   end
-  if vgsmin < vgs_ratio
-    let vgs_ratio = vgsmin
-  end
+  let vgs_ratio = min(vgs_ratio, vgsmin)
   let cycle = cycle + 1
 end
-let drop = v(in) - v(out)
+
+let drop = v(inp) - v(xsamp.ap)
 let idx = 0
 let ron_list = vector(7)
 let settled = 400n

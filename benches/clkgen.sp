@@ -1,62 +1,56 @@
-gelhold clkgen: phase timing at the bootstrapped gates and overvoltage of the bootswitches
+gelhold clkgen: phase timing at the bootstrapped gates of the sampling network
 
-* SUPPLY RAMP AND CLOCK
-* Supply, clock and signals ramp together from zero, so the stress figure covers power-up.
-VDD vdd 0 pwl(0 0 300n {vdd})
+* SUPPLY AND CLOCK
+VDD vdd 0 {vdd}
 VCLKN clkn 0 pulse(0 1 5n 0.2n 0.2n 49.8n 100n)
 BCLK clkgen 0 v = v(vdd) * v(clkn)
 RCLK clkgen clk 50
 
 * INPUTS AND OTA OUTPUTS
-* Full scale with the +50 mV common-mode offset on the input switches, full output swing on the flip switches.
-BIN1 ingen1 0 v = v(vdd) * (0.5 + (0.05 + 0.2 * sin(2 * pi * 4.53125e6 * time)) / {vdd})
-BIN2 ingen2 0 v = v(vdd) * (0.5 + (0.05 - 0.2 * sin(2 * pi * 4.53125e6 * time)) / {vdd})
-BIN3 ingen3 0 v = v(vdd) * (0.5 + 0.2 * sin(2 * pi * 1.1e6 * time) / {vdd})
-BIN4 ingen4 0 v = v(vdd) * (0.5 - 0.2 * sin(2 * pi * 1.1e6 * time) / {vdd})
-RIN1 ingen1 in1 50
-RIN2 ingen2 in2 50
-RIN3 ingen3 in3 50
-RIN4 ingen4 in4 50
+* Each side pairs one input extreme with the opposite output extreme, so both switch orders are
+* timed at the far ends of the range. The input common mode steps from VCM + 50 mV to
+* VCM - 50 mV in the middle of the measured record, while the input switches are off.
+VCMOFF cmoff 0 pwl(0 0.05 275n 0.05 275.2n -0.05)
+BINP inpgen 0 v = v(vdd) / 2 + v(cmoff) + 0.2
+BINN inngen 0 v = v(vdd) / 2 + v(cmoff) - 0.2
+BOUTP outpgen 0 v = v(vdd) / 2 - 0.2
+BOUTN outngen 0 v = v(vdd) / 2 + 0.2
+RINP inpgen inp 50
+RINN inngen inn 50
+ROUTP outpgen outp 1k ; OTA output, closed loop
+ROUTN outngen outn 1k
+CLP outp 0 1p
+CLN outn 0 1p
+CXP xp 0 0.3p ; OTA input and X route
+CXN xn 0 0.3p
+VVX vxgen 0 0.25
+RVX vxgen vx 25k
+CVX vx 0 1.95p
+
+* PHASE GENERATOR AND ITS LOADS
+* The sampling network and the CMFB switches, with an estimate of each phase route.
+XCLK clk ph1 ph1b ph1e ph2 ph2b vdd 0 gelhold_clkgen
+XSAMP inp inn outp outn xp xn vx ph1 ph1b ph1e ph2 ph2b vdd 0 gelhold_sampler
+.include benches/include/wells.sp
 BVCM vcm 0 v = v(vdd) / 2
-VVX vx 0 0.25
-
-* DEVICE
-XDUT clk ph1 ph1b ph1e ph2 ph2b vdd 0 gelhold_clkgen
-
-* SWITCHES: INPUT AND FLIP SWITCH OF EACH SIDE SHARE ONE A NODE
-.include circuits/gelhold_bootswitch.spice
-XS1 in1 a1 ph1 ph1b vdd 0 gelhold_bootswitch
-XS2 in2 a2 ph1 ph1b vdd 0 gelhold_bootswitch
-XS3 in3 a1 ph2 ph2b vdd 0 gelhold_bootswitch
-XS4 in4 a2 ph2 ph2b vdd 0 gelhold_bootswitch
-CS1 a1 0 2.5p
-CS2 a2 0 2.5p
-CP1 a1 0 0.2p
-CP2 a2 0 0.2p
-
-* OTHER PHASE LOADS
-* Output equaliser on PH1, CMFB switches on both phases, X reset switches on PH1E.
-XMEQN vcm ph1 vcm 0 sg13_lv_nmos w=1u l=2u
-XMEQP vcm ph1b vcm vdd sg13_lv_pmos w=2u l=2u
-XMCM1N vcm ph1 vcm 0 sg13_lv_nmos w=0.15u l=0.13u m=8
-XMCM1P vcm ph1b vcm vdd sg13_lv_pmos w=0.15u l=0.13u m=8
-XMCM2N vcm ph2 vcm 0 sg13_lv_nmos w=0.15u l=0.13u m=8
-XMCM2P vcm ph2b vcm vdd sg13_lv_pmos w=0.15u l=0.13u m=8
-XMRSP vx ph1e vx 0 sg13_lv_nmos w=4u l=0.13u
-XMRSN vx ph1e vx 0 sg13_lv_nmos w=4u l=0.13u
+VVBCM vbcm 0 0.38
+RCMFB cmfb vbcm 1meg
+XCMFB outp outn vcm vbcm cmfb ph1 ph1b ph2 ph2b vdd 0 gelhold_cmfb
 CWPH1 ph1 0 10f
 CWPH1B ph1b 0 10f
 CWPH1E ph1e 0 10f
 CWPH2 ph2 0 10f
 CWPH2B ph2b 0 10f
 
+* The run starts from initial conditions with the NOR latch placed in track, because the operating
+* point of the latch and the boost capacitors can fail to converge. The boost capacitors charge
+* in the first cycle, ahead of the measured ones.
+.ic v(ph1)={vdd} v(ph1b)=0 v(ph2)=0 v(ph2b)={vdd}
+
 .option method=gear reltol=1e-4
-.save v(vdd) i(vdd) v(clk) v(ph1) v(ph1b) v(ph1e) v(ph2) v(ph2b) v(in1) v(in2) v(in3) v(in4) v(a1) v(a2)
-+ v(xs1.gate) v(xs1.well) v(xs1.bottom) v(xs1.middle) v(xs1.pass)
-+ v(xs2.gate) v(xs2.well) v(xs2.bottom) v(xs2.middle) v(xs2.pass)
-+ v(xs3.gate) v(xs3.well) v(xs3.bottom) v(xs3.middle) v(xs3.pass)
-+ v(xs4.gate) v(xs4.well) v(xs4.bottom) v(xs4.middle) v(xs4.pass)
-.tran 10p 1.6u
+.save v(vdd) v(inp) v(inn) v(outp) v(outn) v(ph1) v(ph1e) v(ph2)
++ v(xsamp.xbip.gate) v(xsamp.xbin.gate) v(xsamp.xbfp.gate) v(xsamp.xbfn.gate)
+.tran 10p 470n uic
 
 .control
 run
@@ -65,34 +59,34 @@ let vlow = 0.1 * vddv
 let vhalf = 0.5 * vddv
 let vhigh = 0.9 * vddv
 
-* PHASE TIMING OVER THE SETTLED CYCLES
+* TIMING OVER THREE CYCLES
 * Gate-to-IN crossings of 0.3 V, input switch against flip switch of the same side.
-let gate1 = v(xs1.gate) - v(in1)
-let gate2 = v(xs2.gate) - v(in2)
-let gate3 = v(xs3.gate) - v(in3)
-let gate4 = v(xs4.gate) - v(in4)
+let gateip = v(xsamp.xbip.gate) - v(inp)
+let gatein = v(xsamp.xbin.gate) - v(inn)
+let gatefp = v(xsamp.xbfp.gate) - v(outp)
+let gatefn = v(xsamp.xbfn.gate) - v(outn)
 let nonoverlap_min_ns = 1e30
 let nonoverlap_max_ns = 0
 let ph1e_lead_ns = 1e30
 let lead_max = 0
 let edge_ns = 0
-let cycle = 7
-while cycle < 15
+let cycle = 1
+while cycle < 4
   let tfall = cycle * 100n + 30n
   let trise = cycle * 100n + 80n
-  foreach pair 1,3 2,4 3,1 4,2
+  foreach pair 1 2 3 4
     let result = 1e30
-    if $pair = 1,3
-      meas tran result trig gate1 val=0.3 fall=1 td=$&tfall targ gate3 val=0.3 rise=1 td=$&tfall
+    if $pair = 1
+      meas tran result trig gateip val=0.3 fall=1 td=$&tfall targ gatefp val=0.3 rise=1 td=$&tfall
     end
-    if $pair = 2,4
-      meas tran result trig gate2 val=0.3 fall=1 td=$&tfall targ gate4 val=0.3 rise=1 td=$&tfall
+    if $pair = 2
+      meas tran result trig gatein val=0.3 fall=1 td=$&tfall targ gatefn val=0.3 rise=1 td=$&tfall
     end
-    if $pair = 3,1
-      meas tran result trig gate3 val=0.3 fall=1 td=$&trise targ gate1 val=0.3 rise=1 td=$&trise
+    if $pair = 3
+      meas tran result trig gatefp val=0.3 fall=1 td=$&trise targ gateip val=0.3 rise=1 td=$&trise
     end
-    if $pair = 4,2
-      meas tran result trig gate4 val=0.3 fall=1 td=$&trise targ gate2 val=0.3 rise=1 td=$&trise
+    if $pair = 4
+      meas tran result trig gatefn val=0.3 fall=1 td=$&trise targ gatein val=0.3 rise=1 td=$&trise
     end
     if result > 1e29
       echo clkgen: nonoverlap measure failed
@@ -126,72 +120,10 @@ while cycle < 15
   let cycle = cycle + 1
 end
 
-* SUPPLY CURRENT, CLOCK GENERATOR AND FOUR BOOTSWITCHES
-let isupply = 1e30
-meas tran isupply avg i(vdd) from=700n to=1500n
-if isupply > 1e29
-  echo clkgen: supply current measure failed
-  quit 1
-end
-let idd_ua = abs(isupply) / 1u
-
-* STRESS ON THE SG13_LV DEVICES OF THE BOOTSWITCHES
-* Every terminal pair of XMS, XMWON, XMWOFF, XMBIN, XMBST, XMBOFF, XMPU, XMPD and XMOFF, over the whole run.
-let vmax_lv_v = 0
-foreach k 1 2 3 4
-  if $k < 3
-    set phase = 1
-  else
-    set phase = 2
-  end
-  if $k = 1 or $k = 3
-    set side = 1
-  else
-    set side = 2
-  end
-  let nin = v(in$k)
-  let nout = v(a$side)
-  let nckb = v(ph{$phase}b)
-  let ngate = v(xs{$k}.gate)
-  let nwell = v(xs{$k}.well)
-  let nbottom = v(xs{$k}.bottom)
-  let nmiddle = v(xs{$k}.middle)
-  let npass = v(xs{$k}.pass)
-  let nck = v(ph{$phase})
-  let nvdd = v(vdd)
-  let stress = vecmax(abs(ngate - nout))
-  let stress = max(stress, vecmax(abs(nin - nout)))
-  let stress = max(stress, vecmax(abs(nout - nwell)))
-  let stress = max(stress, vecmax(abs(ngate - nin)))
-  let stress = max(stress, vecmax(abs(ngate - nwell)))
-  let stress = max(stress, vecmax(abs(nin - nwell)))
-  let stress = max(stress, vecmax(abs(nckb - nwell)))
-  let stress = max(stress, vecmax(abs(nwell)))
-  let stress = max(stress, vecmax(abs(nckb)))
-  let stress = max(stress, vecmax(abs(nbottom - ngate)))
-  let stress = max(stress, vecmax(abs(nbottom - nin)))
-  let stress = max(stress, vecmax(abs(nbottom - nwell)))
-  let stress = max(stress, vecmax(abs(nbottom - nckb)))
-  let stress = max(stress, vecmax(abs(nbottom)))
-  let stress = max(stress, vecmax(abs(nckb - nmiddle)))
-  let stress = max(stress, vecmax(abs(nmiddle)))
-  let stress = max(stress, vecmax(abs(npass - nck)))
-  let stress = max(stress, vecmax(abs(npass - nvdd)))
-  let stress = max(stress, vecmax(abs(nck - nvdd)))
-  let stress = max(stress, vecmax(abs(npass)))
-  let stress = max(stress, vecmax(abs(nck)))
-  let stress = max(stress, vecmax(abs(nbottom - nck)))
-  let stress = max(stress, vecmax(abs(nck - nin)))
-  let stress = max(stress, vecmax(abs(nin)))
-  let vmax_lv_v = max(vmax_lv_v, stress)
-end
-
 echo "nonoverlap_min_ns = $&nonoverlap_min_ns"
 echo "nonoverlap_max_ns = $&nonoverlap_max_ns"
 echo "ph1e_lead_ns = $&ph1e_lead_ns"
 echo "ph1e_lead_max_ns = $&lead_max"
 echo "edge_ns = $&edge_ns"
-echo "vmax_lv_v = $&vmax_lv_v"
-echo "idd_ua = $&idd_ua"
 .endc
 .end

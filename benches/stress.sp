@@ -9,18 +9,37 @@ VCLK clkunit 0 PULSE(1 0 {thold-0.1n} 0.2n 0.2n {thold-0.2n} {tclk})
 BCLK clksrc 0 V = v(clkunit) * v(vdd)
 
 * INPUT
-* full-scale tone at the upper common-mode edge, then full steps; the handover is a 0.2 ns
-* edge in the middle of a hold, where the square's own edges fall
-.param famp=0.2 ffreq={29/(64*tclk)} vcmoff=0.05 tstep={15*tclk-thold/2}
-VTONE tone 0 SIN(0 {famp} {ffreq})
+* Full-scale tone from the start of the ramp, then full steps from the middle of the fourth hold
+* after the ramp. The handover is a 0.2 ns edge in the middle of a hold, where the square's own
+* edges fall. Each case sets the input common mode (vcmoff) and the tone's phase at the ramp.
+.param famp=0.2 ffreq={29/(64*tclk)} vcmoff=0.05 tonephase=0
+.param tstep={9*tclk-thold/2}
+VTONE tone 0 SIN(0 {famp} {ffreq} 0 0 {tonephase})
 VSQ square 0 PULSE({famp} {-famp} {tclk-thold/2-0.1n} 0.2n 0.2n {tclk-0.2n} {2*tclk})
 VWIN window 0 PWL(0 1 {tstep-0.1n} 1 {tstep+0.1n} 0)
 BINP vinp 0 V = v(vdd)/2 + {vcmoff} + v(tone)*v(window) + v(square)*(1-v(window))
 BINN vinn 0 V = v(vdd)/2 + {vcmoff} - v(tone)*v(window) - v(square)*(1-v(window))
 
-* every node is written: the post script reads each sg13_lv device's terminals from the netlist
+* CASES
+* Both common-mode edges, and the tone in four phases at the ramp. Every node is written,
+* because the post script reads each sg13_lv device's terminals from the netlist.
 .control
-tran 0.1n 2.3u uic
-write stress.raw
+tran 0.1n 1.2u uic
+write stress_1.raw
+alterparam vcmoff=-0.05
+alterparam tonephase=90
+reset
+tran 0.1n 1.2u uic
+write stress_2.raw
+alterparam vcmoff=0.05
+alterparam tonephase=180
+reset
+tran 0.1n 1.2u uic
+write stress_3.raw
+alterparam vcmoff=-0.05
+alterparam tonephase=270
+reset
+tran 0.1n 1.2u uic
+write stress_4.raw
 .endc
 .end

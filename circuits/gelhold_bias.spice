@@ -6,10 +6,12 @@ XRBN IBIAS VBN VSS rppd w=0.5u l=2u b=0 ; about 1.3 kohm gate line to the sinks,
 CWBN VBN VSS 10f ; wire estimate
 
 * PMOS SOURCE LEVEL
+* Twice the current that the mirror ratios need, because VBP drives about 17 pF of gate and its
+* settling time is that load over the diode's gm.
 * Diode and sink are left uncascoded, so this branch conducts as soon as IBIAS does and every
 * other branch follows from it. The cascoded branches below could otherwise rest at zero current.
-XMPS3 VBP VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=4 ; 9.6 uA, the tail is 16 times this branch
-XMNS3 VBP VBN VSS VSS sg13_lv_nmos w=15.33u l=8u ng=4 ; 9.6 uA, sets the tail of the sizing tool design point, 70.3 uA per input device at ss_hot, tail 150 uA
+XMPS3 VBP VBP VDD VDD sg13_lv_pmos w=48u l=2u ng=8 ; 19.2 uA, the tail is 8 times this branch
+XMNS3 VBP VBN VSS VSS sg13_lv_nmos w=30.66u l=8u ng=8 ; 19.2 uA, sets the tail of the sizing tool design point, 70.3 uA per input device at ss_hot, tail 150 uA
 CWBP VBP VSS 10f ; wire estimate
 
 * NMOS CASCODE LEVEL
@@ -43,4 +45,19 @@ XMPC5 VX VBPC P5 VDD sg13_lv_pmos w=24u l=0.5u ng=4 ; cascode against the large 
 XRX VX VSS VSS rppd w=0.5u l=48u b=0 ; about 25 kohm, 0.25 V at 10 uA (hand estimate)
 XCX VX VSS cap_cmim w=36u l=36u ; about 1.95 pF (hand estimate) against the X reset charge
 CWVX VX VSS 10f ; wire estimate
+
+* START-UP
+* The sink gates take about 35 pF and the top sources about 17 pF (hand estimate), which the bias
+* currents charge in about 1 us. Until then the OTA's PMOS side starves and the switched-capacitor
+* CMFB drives its plates below VSS. While XMKP, an eighth of the VBP branch, carries less than
+* XMKN (0.66 to 0.79 uA at 1.32 V), that is while the branch is under about 30 % of its current,
+* READY stays low and the boosts charge VBN and pull VBP and VBPC down. Once READY is high every
+* boost is off.
+XMKP READY VBP VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+XMKN READY VDD VSS VSS sg13_lv_nmos w=0.15u l=40u ng=1 ; sets the threshold
+XMKIP STARTING READY VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
+XMKIN STARTING READY VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+XMSUN IBIAS READY VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 ; into the sink reference
+XMSUP VBP STARTING VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+XMSUC VBPC STARTING VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 .ends gelhold_bias

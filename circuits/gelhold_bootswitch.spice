@@ -17,12 +17,13 @@ XMBOFF BOTTOM CKB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; bottom plate to VSS w
 XMCHG VDD GATE TOP TOP sg13_hv_pmos w=1u l=0.45u ng=1 ; recharges the top plate within the off phase (hand estimate)
 
 * GATE DRIVE
-* The pass gate is pulled to VSS, not to the bottom plate, since the hv PMOS needs more than VDD
+* The pass gate is driven to VSS, not to the bottom plate, since the hv PMOS needs more than VDD
 * of gate drive for the turn-on at ss_cold. Its channel charge then grows with IN, which is why
 * the boost capacitor is larger than the 10 times rule.
-XMTG GATE PASS TOP TOP sg13_hv_pmos w=14u l=0.45u ng=4 ; sets the turn-on time, which counts in the non-overlap
-XMPU PASS CK VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; 40 fF pass gate in 0.1 ns (hand estimate)
-XMPD PASS CK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; holds the pass gate against the turn-off kick
+* The pass gate is CKB itself. A local CK inverter let go of it while the turn-off, started by
+* the earlier CKB edge, pulled GATE and TOP down through XMTG, and the fall kicked it 0.125 V below
+* VSS. The phase driver holds CKB through both edges, and XMTG now turns off as GATE falls.
+XMTG GATE CKB TOP TOP sg13_hv_pmos w=14u l=0.45u ng=4 ; sets the turn-on time, which counts in the non-overlap
 
 * TURN-OFF
 XMOFFC GATE VDD MIDDLE VSS sg13_hv_nmos w=6u l=0.45u ng=2 ; cascode takes the boosted level

@@ -65,4 +65,25 @@ XPEC E2 E1 VDD VDD sg13_lv_pmos w=2u l=0.13u
 XNED PH1E E2 VSS VSS sg13_lv_nmos w=2u l=0.13u ; 30 fF load in 0.15 ns (hand estimate)
 XPED PH1E E2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
+* WIRE ESTIMATES
+* Without them the lightly loaded inner nets switched in 20 to 40 ps, and each inverter's
+* gate-drain coupling threw its output up to 0.1 V past a rail before it could respond.
+CWCLKB CLKB VSS 3f
+CWCLKI CLKI VSS 3f
+CWN1 N1 VSS 3f
+CWS1 S1 VSS 3f
+CWD1A D1A VSS 3f
+CWD1B D1B VSS 3f
+CWN2 N2 VSS 3f
+CWS2 S2 VSS 3f
+CWD2A D2A VSS 3f
+CWD2B D2B VSS 3f
+CWF1A F1A VSS 3f
+CWF1 F1 VSS 3f
+CWF2A F2A VSS 3f
+CWF2 F2 VSS 3f
+CWE1 E1 VSS 3f
+CWSE SE VSS 3f
+CWE2 E2 VSS 3f
+
 .ends

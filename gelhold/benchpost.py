@@ -162,17 +162,41 @@ def startup():
     emit("final_cm_error_mv", abs(common[-1] - reference[-1]) * 1e3)
 
 
+STRESS_CASES = 4  # common-mode edges and tone phases of the stress deck
+
+
+def worst_case(results):
+    """The StressResult with the largest terminal-pair voltage, and its 1-based case number."""
+    if not results:
+        raise ValueError("no stress case to compare")
+    number = max(range(len(results)), key=lambda index: results[index].worst.value)
+    return number + 1, results[number]
+
+
+def schematic_devices(deck, cells):
+    """sg13_lv devices of the deck with every cell on its schematic."""
+    return stress.expand(stress.read_netlist(deck, extra_files=cells, search_paths=[Path.cwd()]))
+
+
 def stress_figure():
     folder = run_folder()
     netlist = stress.read_netlist(folder / "run.sp", search_paths=[folder, Path.cwd()])
     devices = stress.expand(netlist)
     if not devices:
         raise ValueError("no sg13_lv device found in the netlist")
-    plot = rawfile.read_raw(folder / "stress.raw")
-    result = stress.terminal_stress(devices, plot.node_voltages(), plot.scale_values())
+    raws = [folder / f"stress_{number}.raw" for number in range(1, STRESS_CASES + 1)]
+    results = []
+    for raw in raws:
+        plot = rawfile.read_raw(raw)
+        results.append(stress.terminal_stress(devices, plot.node_voltages(), plot.scale_values()))
+    number, result = worst_case(results)
+    print(f"worst case {number} of {len(results)}", file=sys.stderr)
     print(stress.format_table(result, 8), file=sys.stderr)
+    schematic = schematic_devices(Path("benches/stress.sp"), sorted(Path("circuits").glob("*.spice")))
     emit("vmax_lv_v", result.worst.value)
+    emit("worst_case", number)
     emit("devices_checked", len(devices))
+    emit("devices_schematic", len(schematic))
 
 
 def terms(path):

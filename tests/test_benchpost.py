@@ -1,7 +1,10 @@
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from gelhold import benchpost
+from gelhold import benchpost, stress
 
 PERIOD = benchpost.PERIOD
 
@@ -99,3 +102,39 @@ def test_missing_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(RuntimeError):
         benchpost.run_folder()
+
+
+# STRESS CASES
+
+def stress_result(value):
+    row = stress.DeviceStress(device="x1.xm1", cell="sg13_lv_nmos", pair=("d", "s"), nodes=("a", "0"), value=value,
+                              index=0)
+    return stress.StressResult(worst=row, table=[row])
+
+
+@pytest.mark.parametrize("values, number", [((1.30, 1.42, 1.38), 2), ((1.42, 1.30, 1.38), 1), ((1.30, 1.38, 1.42), 3)])
+def test_worst_case_in_every_order(values, number):
+    found, result = benchpost.worst_case([stress_result(value) for value in values])
+    assert found == number
+    assert result.worst.value == pytest.approx(1.42)
+
+
+def test_worst_case_needs_a_case():
+    with pytest.raises(ValueError):
+        benchpost.worst_case([])
+
+
+def test_schematic_devices_of_the_naming_case():
+    cases = Path(__file__).resolve().parent / "cases" / "stress"
+    devices = benchpost.schematic_devices(cases / "deck.sp", [])
+    assert len(devices) == 4
+
+
+def test_stress_figure_fails_without_every_case(tmp_path, monkeypatch):
+    cases = Path(__file__).resolve().parent / "cases" / "stress"
+    for name in ("cells.spice", "devices.spice"):
+        shutil.copy(cases / name, tmp_path / name)
+    shutil.copy(cases / "deck.sp", tmp_path / "run.sp")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(FileNotFoundError):
+        benchpost.stress_figure()
