@@ -9,8 +9,6 @@ set size(XMBST)  {2   0.13 1}
 set size(XMBOFF) {2   0.13 1}
 set size(XMCHG)  {1   0.45 1}
 set size(XMTG)   {14  0.45 4}
-set size(XMPU)   {4   0.13 2}
-set size(XMPD)   {4   0.13 2}
 set size(XMOFFC) {6   0.45 2}
 set size(XMOFF)  {6   0.13 2}
 
@@ -324,11 +322,9 @@ proc dev {name type drain gate source group} {
 
 # the devices on GATE stand together, so the boosted nets stay short
 set boot_devices [list \
-    [dev XMPU   sg13_lv_pmos PASS CK VDD pu] \
-    [dev XMPD   sg13_lv_nmos PASS CK VSS sub] \
     [dev XMOFF  sg13_lv_nmos MIDDLE CKB VSS sub] \
     [dev XMOFFC $kind(XMOFFC) GATE VDD MIDDLE subhv] \
-    [dev XMTG   sg13_hv_pmos GATE PASS TOP top] \
+    [dev XMTG   sg13_hv_pmos GATE CKB TOP top] \
     [dev XMCHG  sg13_hv_pmos VDD GATE TOP top] \
     [dev XMBIN  sg13_lv_nmos BOTTOM GATE IN iso] \
     [dev XMWON  sg13_lv_nmos WELL GATE IN iso] \
@@ -337,7 +333,7 @@ set boot_devices [list \
     [dev XMBST  sg13_lv_nmos BOTTOM CK IN sub2] \
     [dev XMBOFF sg13_lv_nmos BOTTOM CKB VSS sub2]]
 set boot_groups {
-    {pu nwell VDD} {sub sub VSS} {subhv sub VSS} {top nwell TOP} {iso iso WELL} {sub2 sub VSS}
+    {sub sub VSS} {subhv sub VSS} {top nwell TOP} {iso iso WELL} {sub2 sub VSS}
 }
 
 # boost capacitor below the row, with its plates brought up on Metal4
@@ -350,7 +346,7 @@ set x_top_plate [expr {$cb_x + 6.0}]
 set x_bottom_plate [expr {$cb_x + 16.0}]
 
 set boot_tracks {
-    {GATE 0.36 local} {TOP 0.36 local} {PASS 0.36 local} {MIDDLE 0.36 local}
+    {GATE 0.36 local} {TOP 0.36 local} {MIDDLE 0.36 local}
     {BOTTOM 0.36 local} {WELL 0.36 local} {CK} {VDD 0.6} {CKB} {VSS 0.6} {IN 1.0} {OUT 1.0}
 }
 build_row gelhold_bootswitch $boot_devices $boot_groups 0 5.0 0.4 $boot_tracks \
