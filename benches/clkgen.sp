@@ -9,8 +9,8 @@ RCLK clkgen clk 50
 * INPUTS AND OTA OUTPUTS
 * Each side pairs one input extreme with the opposite output extreme, so both switch orders are
 * timed at the far ends of the range. The input common mode steps from VCM + 50 mV to
-* VCM - 50 mV in the middle of the measured record, while the input switches are off.
-VCMOFF cmoff 0 pwl(0 0.05 275n 0.05 275.2n -0.05)
+* VCM - 50 mV between the two measured cycles.
+VCMOFF cmoff 0 pwl(0 0.05 625n 0.05 625.2n -0.05)
 BINP inpgen 0 v = v(vdd) / 2 + v(cmoff) + 0.2
 BINN inngen 0 v = v(vdd) / 2 + v(cmoff) - 0.2
 BOUTP outpgen 0 v = v(vdd) / 2 - 0.2
@@ -43,14 +43,15 @@ CWPH2 ph2 0 10f
 CWPH2B ph2b 0 10f
 
 * The run starts from initial conditions with the NOR latch placed in track, because the operating
-* point of the latch and the boost capacitors can fail to converge. The boost capacitors charge
-* in the first cycle, ahead of the measured ones.
+* point of the latch and the boost capacitors can fail to converge. At ss_cold the boost
+* capacitors take five cycles to charge from zero (XMCHG refills only part of each one in an off
+* phase), so the figures come from the sixth and seventh cycles.
 .ic v(ph1)={vdd} v(ph1b)=0 v(ph2)=0 v(ph2b)={vdd}
 
 .option method=gear reltol=1e-4
 .save v(vdd) v(inp) v(inn) v(outp) v(outn) v(ph1) v(ph1e) v(ph2)
 + v(xsamp.xbip.gate) v(xsamp.xbin.gate) v(xsamp.xbfp.gate) v(xsamp.xbfn.gate)
-.tran 10p 470n uic
+.tran 10p 720n uic
 
 .control
 run
@@ -59,7 +60,7 @@ let vlow = 0.1 * vddv
 let vhalf = 0.5 * vddv
 let vhigh = 0.9 * vddv
 
-* TIMING OVER THREE CYCLES
+* TIMING OVER TWO CYCLES
 * Gate-to-IN crossings of 0.3 V, input switch against flip switch of the same side.
 let gateip = v(xsamp.xbip.gate) - v(inp)
 let gatein = v(xsamp.xbin.gate) - v(inn)
@@ -70,8 +71,8 @@ let nonoverlap_max_ns = 0
 let ph1e_lead_ns = 1e30
 let lead_max = 0
 let edge_ns = 0
-let cycle = 1
-while cycle < 4
+let cycle = 5
+while cycle < 7
   let tfall = cycle * 100n + 30n
   let trise = cycle * 100n + 80n
   foreach pair 1 2 3 4
@@ -104,7 +105,7 @@ while cycle < 4
   let ph1e_lead_ns = min(ph1e_lead_ns, result / 1n)
   let lead_max = max(lead_max, result / 1n)
   foreach node ph1 ph2 ph1e
-    foreach start $&tfall $&trise
+    foreach start $&tfall
       let result = 1e30
       meas tran result trig v($node) val=$&vlow rise=1 td=$start targ v($node) val=$&vhigh rise=1 td=$start
       let rising = result

@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had no part in it.
 concrete cases through it by hand and ran no simulation. A second reading of the plan added
 two cases (R8 and R9). The changes that the first measurements forced on the plan (hold load,
 OTA current and boosters, CMFB capacitors, record starts and hold-configuration paths) were
-reviewed the same way, by a reviewer with no part in them, which added R10 to R14. Each row below keeps the failing case, its severity, what was changed
+reviewed the same way, by a reviewer with no part in them, which added R10 to R14, and the
+review of the first cut as built added R15 and R16. Each row below keeps the failing case, its severity, what was changed
 and the test or run that now covers it. Rows whose test is not built yet say so, and the same
 item stands in ``signoff/pending``.
 
@@ -123,3 +124,22 @@ item stands in ``signoff/pending``.
      - minor
      - Both times are now in the README, each naming its run.
      - README.
+   * - R15
+     - Stress at 1.32 V read 1.444 V at ss_cold against 1.45 V. The bootswitch pass gate was
+       kicked below VSS at each turn-off, the CMFB plates went below VSS while the bias charged
+       its gate lines from 10 uA, and the phase generator's nets overshot the rails by 0.1 V.
+       The extracted sampling network adds capacitance on the boosted nets, which would use up
+       the 6 mV left.
+     - serious
+     - The pass gate is driven by CKB, the bias has a start-up block and a faster VBP branch,
+       and the phase generator's nets carry wire estimates. The stress deck now covers both
+       input common-mode edges and four tone phases at the ramp.
+     - stress row at every corner. The design notes name each worst device and instant.
+   * - R16
+     - The bootswitch and clkgen benches included the bootswitch schematic themselves, so the
+       switch and phase rows would keep judging a schematic once the sampling network is drawn.
+     - serious
+     - Both benches instantiate gelhold_sampler at deck level, with the well junctions that the
+       extraction leaves out. The bootswitch bench drives the phases from sources with real
+       edges, so it also serves a configuration on gelhold_sampler alone.
+     - bootswitch and clkgen rows at every corner.

@@ -156,3 +156,93 @@ resistors across the outputs, which is also where the CMFB node's DC path starts
 leakage current dropped across those resistors unseen. The path now senses the midpoint with a
 noiseless controlled source and the check reads the outputs themselves: 1.6 mV at tt and
 1.9 mV at ff_hot at 85 C (stab and noise benches).
+
+Pass gate kicked below VSS at the switch turn-off
+-------------------------------------------------
+
+The stress bench read 1.444 V at ss_cold with 1.32 V across XMPU of the P input switch
+(``xsamp.xbip.xmpu``, drain to source) at 550.8 ns, on the first falling CK edge after the
+supply ramp (stress, ss_cold, 2026-12-21 01:51 UTC). CKB leads CK by the phase driver's delay,
+so the turn-off pulled GATE and TOP down through the conducting XMTG while the local CK
+inverter was still handing PASS from XMPD to XMPU, and the fall of XMTG's channel kicked PASS
+0.125 V below VSS.
+
+The gate of XMTG is now CKB itself, and the local inverter is gone. The phase driver holds the
+line through both edges, and XMTG turns off as the discharge starts instead of dragging TOP down
+with GATE, so the boost capacitor keeps more of its charge. On the sampling network the switch
+rows improved (bootswitch, ss_cold, 2026-12-21 02:56 UTC, against the first cut on the same bench
+at 02:48 UTC): ``vgs_ratio`` 0.931 to 0.940, ``ron_var_pct`` 3.99 to 3.30 %.
+
+Two other mends were tried and dropped:
+
+- A discharge that waited for PASS (an NMOS gated by PASS under the turn-off stack) left GATE
+  undriven while XMTG turned off. Its channel charge lifted GATE 0.16 V, and GATE to WELL read
+  1.429 V (stress, ss_cold, 02:34 UTC). The node between the two NMOS also floated at -0.23 V
+  through the on phase.
+- An hv NMOS holding PASS low until GATE had fallen needed 12 um to keep PASS within 70 mV of
+  VSS, and its gate load cut ``vgs_ratio`` to 0.902 and raised ``ron_var_pct`` to 7.4 %
+  (bootswitch, ss_cold, 02:45 UTC).
+
+The worst figure on the switches is now 1.398 V, GATE to WELL of the N flip switch
+(``xsamp.xbfn.xms``) at 1100.8 ns, as CKB rises at the flip switch turn-off and couples GATE up
+through XMTG before the discharge takes over (stress, ss_cold, 03:03 UTC).
+
+CMFB plates below VSS while the bias starts
+-------------------------------------------
+
+The stress bench read 1.438 V at ff_hot with 1.32 V across XM6N of the CMFB (``xperi.xcmfb.xm6n``,
+drain BN to gate PH2) at 752 ns (stress, ff_hot, 2026-12-21 01:54 UTC). The sink gates (about
+35 pF) and the top-source gates (about 17 pF) were charged by the bias currents alone, so VBN,
+VBP and VBPC settled about 0.5 us after the end of the ramp and VBCM and VX only near 1.2 us.
+Meanwhile the OTA's PMOS side starved, the outputs sat near 0.2 V, and the refresh drove the CMFB
+node and its plates to -0.12 V.
+
+The bias now has a start-up block. An eighth-size copy of the VBP branch (XMKP) is compared with
+a fixed long NMOS (XMKN, 0.66 to 0.79 uA), and while the copy is the weaker one, READY is low and
+three boosts charge VBN and pull VBP and VBPC down. Once READY is high the boosts are off, and the
+operating point moves by under 0.5 mV on any bias line (scratch operating point against the first
+cut, ff_hot and ss_cold). The VBP branch also runs at twice the current that the mirror ratios
+need (19.2 uA, the tail now 8 times it), which halves the settling tail of VBP, the line that
+VBNC, VBPC, VBCM and VX wait for. That costs 13 uW. The CMFB plates now stay within 5 mV of VSS
+through the ramp in all four stress cases, and the worst CMFB figure is 1.334 V, gate to bulk at
+the PH1 edge (stress, ff_hot, 03:11 UTC).
+
+Phase generator nets past the rails
+-----------------------------------
+
+The phase generator read 1.426 V at ss_cold with 1.32 V on XN2C (``xperi.xclk.xn2c``, D2A 0.106 V
+above VDD) at 1250.9 ns, and a dozen of its devices read 1.40 to 1.42 V at every corner (stress,
+ss_cold, 2026-12-21 01:51 UTC). Its inner nets had no wire load. They switched in 20 to 40 ps,
+faster than the next gate could respond, and each gate-drain capacitance threw its output past a
+rail. Every inner net now carries a 3 fF wire estimate, which cuts the overshoot to about 80 mV.
+The worst is now 1.400 V on XNF2A (F2A above VDD as PH2 falls) at 551.6 ns (stress, ss_cold,
+03:03 UTC).
+
+Stress bench cases
+------------------
+
+The stress deck runs four cases of 1.2 us from one netlist, with the input common mode at
+VCM + 50 mV and VCM - 50 mV and the tone at 0, 90, 180 and 270 degrees at the start of the
+supply ramp. Each case ramps the supply in 0.5 us, runs the tone for four cycles and then full
+steps. The post script reports the worst case and the number of sg13_lv devices checked, both in
+the netlist of the run and in the schematic, so that an extracted run can be compared. The first
+cut's figures below come from the earlier deck, a single case at VCM + 50 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner (1.32 V)
+     - First cut
+     - Now
+     - Worst device now
+     - Run
+   * - ss_cold
+     - 1.444 V
+     - 1.400 V
+     - ``xperi.xclk.xnf2a``, drain to source
+     - stress, 2026-12-21 03:03 UTC
+   * - ff_hot
+     - 1.438 V
+     - 1.382 V
+     - ``xsamp.xbip.xms``, gate to bulk
+     - stress, 2026-12-21 03:11 UTC
