@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had no part in it.
 concrete cases through it by hand and ran no simulation. A second reading of the plan added
 two cases (R8 and R9). The changes that the first measurements forced on the plan (hold load,
 OTA current and boosters, CMFB capacitors, record starts and hold-configuration paths) were
-reviewed the same way, by a reviewer with no part in them, which added R10 to R14. Each row below keeps the failing case, its severity, what was changed
+reviewed the same way, by a reviewer with no part in them, which added R10 to R14, and the
+review of the first cut as built added R15 and R16. Each row below keeps the failing case, its severity, what was changed
 and the test or run that now covers it. Rows whose test is not built yet say so, and the same
 item stands in ``signoff/pending``.
 
@@ -129,7 +130,8 @@ item stands in ``signoff/pending``.
        A CMFB switch read 1.439 V at ff_hot while the bias came up, and the phase generator's
        devices about 1.40 V at every corner. Extraction adds capacitance to each kicked node.
      - serious
-     - FIX_R15
+     - The pass gate is driven by CKB itself, the bias has a start-up block and a faster VBP
+       branch, and the phase generator's nets carry wire estimates.
      - stress row at every corner with the extracted sampler, over both input common-mode
        edges and several tone phases; doc/notes.rst names the device and instant of each worst
        figure before and after.
