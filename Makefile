@@ -5,7 +5,7 @@ CONFIG := signoff/gelhold.toml
 CORNER ?= tt
 export PATH := $(abspath $(BIN)):$(PATH)
 
-.PHONY: all test signoff sim designpoint reltol plots clean
+.PHONY: all test signoff sim designpoint reltol crossings plots clean
 
 all: signoff
 
@@ -34,6 +34,10 @@ clean:
 
 reltol: $(BIN)/.ready
 	$(BIN)/python -m gelhold.accuracy | tee build/reltol.md
+
+crossings: $(BIN)/.ready
+	$(BIN)/python -m gelhold.crossings run
+	$(BIN)/python -m gelhold.crossings collect
 
 plots: $(BIN)/.ready
 	$(BIN)/python -m gelhold.plots build/signoff/gelhold/spec doc/plots

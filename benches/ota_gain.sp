@@ -17,6 +17,12 @@ einp inp vx vid 0 0.5
 einm inm vx vid 0 -0.5
 bcm cmfb 0 v = v(vbcm) + 4*((v(outp)+v(outn))/2 - v(vcm))
 
+* OUTPUT CAPACITANCE PROBE
+* A differential AC current at the outputs, with the inputs held, sees the OTA's own output
+* capacitance in parallel with CL1; the sizing tool adds it to the load of the noise bench.
+iop 0 outp dc 0 ac 0
+ion outn 0 dc 0 ac 0
+
 .option reltol=1e-6 abstol=1e-14 vntol=1e-9
 .control
 dc vid -4m 4m 4u
@@ -35,6 +41,19 @@ if (gain_zero > 0) & (gain_up > 0) & (gain_down > 0)
   echo "gain_swing_db = $&gain_swing_db"
 else
   echo "ota_gain: a measurement failed"
+  quit 1
+end
+
+* OUTPUT CAPACITANCE AT 1 MHZ, ZERO DIFFERENTIAL OUTPUT
+alter @iop[acmag] = 1
+alter @ion[acmag] = 1
+ac lin 1 1meg 1meg
+let cout = imag(1/v(outp))/(2*pi*1e6) - 2.5e-12
+let cout_pf = cout*1e12
+if (cout_pf > 0.01) & (cout_pf < 2)
+  echo "cout_pf = $&cout_pf"
+else
+  echo "ota_gain: output capacitance $&cout_pf pF is not plausible"
   quit 1
 end
 .endc

@@ -30,12 +30,16 @@ XM2N AN PH1B VCM VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 ; as XM2P
 XM3N BN PH1 VBCM VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; as XM3P
 
 * PH2 SHARING WITH THE SENSE CAPACITORS
-XM4P AP PH2 OUTP VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; as XM1P
-XM5P AP PH2B OUTP VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 ; as XM2P
-XM6P BP PH2 CMFB VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; as XM3P
-XM4N AN PH2 OUTN VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; as XM1P
-XM5N AN PH2B OUTN VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 ; as XM2P
-XM6N BN PH2 CMFB VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; as XM3P
+* In hold each Cr hangs on its output through the switch pair, which at the refresh switches'
+* size charged it slowly enough to leave 105.7 uV of a 0.2 V per side step at 44 ns at ss_hot
+* (ota_settle). The pair is twice as wide, which gives 54 uV. XM6 stays small: at twice the
+* width the output common mode sat 7.3 mV off after 32 cycles (cmfb_settle, ff_hot).
+XM4P AP PH2 OUTP VSS sg13_lv_nmos w=0.6u l=0.5u ng=1
+XM5P AP PH2B OUTP VDD sg13_lv_pmos w=1.2u l=0.5u ng=1 ; twice the NMOS
+XM6P BP PH2 CMFB VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+XM4N AN PH2 OUTN VSS sg13_lv_nmos w=0.6u l=0.5u ng=1 ; as XM4P
+XM5N AN PH2B OUTN VDD sg13_lv_pmos w=1.2u l=0.5u ng=1 ; as XM5P
+XM6N BN PH2 CMFB VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; as XM6P
 
 * WIRE ESTIMATES
 CWCM CMFB VSS 3f

@@ -1,21 +1,21 @@
 .subckt gelhold_ota INP INM OUTP OUTN CMFB VBP VBPC VBNC VBN VDD VSS
 
 * TAIL AND INPUT PAIR
-XMT TAIL VBP VDD VDD sg13_lv_pmos w=384u l=2u ng=64 ; sizing tool design point, 70.3 uA per input device at ss_hot, tail 150 uA (151 uA at ss_hot, 158 uA at tt in the operating point), L 2 um for low gm/I
-XMIP FOLDN INP TAIL TAIL sg13_lv_pmos w=80u l=0.5u ng=16 ; 75 uA against 56.9 uA (tt) and 70.3 uA (ss_hot), sizing tool design point, width held near the old 78 um because the gate loads X and sets beta
+XMT TAIL VBP VDD VDD sg13_lv_pmos w=384u l=2u ng=64 ; sizing tool design point, 78.5 uA per input device at ss_hot, tail 160 uA (158 uA at ss_hot, 166 uA at tt in the operating point), L 2 um for low gm/I
+XMIP FOLDN INP TAIL TAIL sg13_lv_pmos w=80u l=0.5u ng=16 ; 82.8 uA at tt and 79.1 uA at ss_hot against the design point's 63.9 uA and 78.5 uA, width held near the old 78 um because the gate loads X and sets beta
 XMIM FOLDP INM TAIL TAIL sg13_lv_pmos w=80u l=0.5u ng=16 ; as XMIP, n-well on the common source
 
 * FOLDING SINKS
 XMSP FOLDP VBN VSS VSS sg13_lv_nmos w=192u l=8u ng=48 ; fixed share, 12 times IBIAS (110 uA at tt), long and narrow for low gm/I (noise) and output resistance
 XMSN FOLDN VBN VSS VSS sg13_lv_nmos w=192u l=8u ng=48 ; as XMSP
-XMFP FOLDP CMFB VSS VSS sg13_lv_nmos w=16u l=2u ng=16 ; steered share, 45 uA at tt and 38 to 48 uA over the corners (operating point), W/L 8 for low gm/I at a gate load the CMFB capacitors can drive
+XMFP FOLDP CMFB VSS VSS sg13_lv_nmos w=16u l=2u ng=16 ; steered share, 52 uA at tt and 46 to 56 uA over the corners (operating point), W/L 8 for low gm/I at a gate load the CMFB capacitors can drive
 XMFN FOLDN CMFB VSS VSS sg13_lv_nmos w=16u l=2u ng=16 ; as XMFP
 
 * NMOS CASCODES
 * The kit's NMOS keeps gm/gds between 20 and 40 at any length (hand estimate from tt operating
 * points), so a plain cascode cannot reach 66 dB. Each cascode gate is driven by a booster that
 * holds its folding node at FREF, and VBNC reaches the cascodes only through FREF.
-XMNCP OUTP GBP FOLDP VSS sg13_lv_nmos w=138u l=0.5u ng=46 ; 76 uA, twice the scaled width for a low saturation voltage, which lifts gain_swing at ss_hot from 60.4 to 62.1 dB (ota_gain)
+XMNCP OUTP GBP FOLDP VSS sg13_lv_nmos w=138u l=0.5u ng=46 ; 80 uA at tt, twice the scaled width for a low saturation voltage, which lifts gain_swing at ss_hot from 60.4 to 62.1 dB (ota_gain)
 XMNCN OUTN GBN FOLDN VSS sg13_lv_nmos w=138u l=0.5u ng=46 ; as XMNCP
 
 * FOLDING NODE REFERENCE
@@ -50,9 +50,9 @@ XCGP GBP VSS cap_cmim w=11.5u l=11.5u ; 200 fF
 XCGN GBN VSS cap_cmim w=11.5u l=11.5u ; as XCGP
 
 * PMOS CASCODES AND TOP SOURCES
-XMPCP OUTP VBPC TOPP VDD sg13_lv_pmos w=384u l=0.5u ng=64 ; 76 uA, 1.33 times the scaled width for a low saturation voltage at 0.74 V out, ss_hot
+XMPCP OUTP VBPC TOPP VDD sg13_lv_pmos w=384u l=0.5u ng=64 ; 80 uA at tt, 1.33 times the scaled width for a low saturation voltage at 0.74 V out, ss_hot
 XMPCN OUTN VBPC TOPN VDD sg13_lv_pmos w=384u l=0.5u ng=64 ; as XMPCP
-XMTP TOPP VBP VDD VDD sg13_lv_pmos w=192u l=2u ng=32 ; 76 uA at tt, half the tail so both slewing directions run at I_tail/2, tail density, gm/I near 12 as low as the 0.34 V stack at ss_cold allows
+XMTP TOPP VBP VDD VDD sg13_lv_pmos w=192u l=2u ng=32 ; 80 uA at tt, half the tail so both slewing directions run at I_tail/2, tail density, gm/I near 12 as low as the 0.34 V stack at ss_cold allows
 XMTN TOPN VBP VDD VDD sg13_lv_pmos w=192u l=2u ng=32 ; as XMTP
 
 * WIRE ESTIMATES

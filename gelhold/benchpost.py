@@ -20,6 +20,8 @@ FIRST_HOLD_START = 50e-9
 GUARD = 0.5e-9
 LEAD_IN = 16
 SETTLE_DRIFT_HOLDS = 8  # normal holds after the lead-in, ahead of the settle deck's long holds
+OFFSET_LEAD_IN = 14
+OFFSET_HOLDS = 3  # the fewest that the common-mode drift takes
 FUNCTION_ERROR = 8e-3  # the function row's limit, V
 STARTUP_COMMON_MODE = 10e-3
 STARTUP_CONFIRM = 4
@@ -73,10 +75,22 @@ def function():
     emit("cm_drift_mv", drift * 1e3)
 
 
+def common_mode_offset(time, output_positive, output_negative, reference, first_hold_start, count):
+    """Magnitude in V of the mean held output common mode against the reference, over count holds."""
+    common = held.held_common_mode(time, output_positive, output_negative, PERIOD, first_hold_start, GUARD,
+                                   count=count)
+    instants = held.hold_end_instants(time, PERIOD, first_hold_start, GUARD, count=count)
+    levels = held.value_at(time, reference, instants)
+    return float(abs(np.mean(common - levels)))
+
+
 def offset():
     plot = rawfile.read_raw(run_folder() / "offset.raw")
-    outputs, _, drift = record_samples(plot, LEAD_IN, 8)
+    outputs, _, drift = record_samples(plot, OFFSET_LEAD_IN, OFFSET_HOLDS)
+    common = common_mode_offset(plot.scale_values(), plot["v(outp)"], plot["v(outn)"], plot["v(vcm)"],
+                                FIRST_HOLD_START + OFFSET_LEAD_IN * PERIOD, OFFSET_HOLDS)
     emit("offset_mv", float(np.mean(outputs)) * 1e3)
+    emit("cm_offset_mv", common * 1e3)
     emit("cm_drift_mv", drift * 1e3)
 
 

@@ -21,10 +21,14 @@ STEP_VOLTAGE = 0.2  # single-ended, outputs equalised at VCM
 SETTLING_ERROR = 0.1e-3 / 0.4  # 0.1 mV of a 0.4 V differential step
 TAIL_STEP = 10e-6  # tail current is rounded up to this step
 
-# beta and CL as the noise bench measured them in the whole SHA (tt and ss_hot at 85 C, runs of
-# 2026-12-20 near 20:25 UTC), with the 1.5 pF hold loads and the 200 fF CMFB capacitors
-TYPICAL = {"name": "tt", "overdrive": 0.12, "feedback_factor": 0.89, "load_capacitance": 3.3e-12}
-WORST = {"name": "ss_hot", "overdrive": 0.15, "feedback_factor": 0.90, "load_capacitance": 3.47e-12}
+# The load is the one the OTA drives: cl_pf of the noise bench (whole SHA, from the OTA's outputs
+# outward; tt at 27 C and ss_hot at 85 C, runs of 2026-12-21 near 02:01 UTC) plus the OTA's own
+# output capacitance, cout_pf of the ota_gain bench (runs of 2026-12-21 near 02:03 UTC). beta is
+# the noise bench's from the same runs.
+TYPICAL = {"name": "tt", "overdrive": 0.12, "feedback_factor": 0.885,
+           "load_capacitance": 3.313e-12, "output_capacitance": 0.373e-12}
+WORST = {"name": "ss_hot", "overdrive": 0.15, "feedback_factor": 0.899,
+         "load_capacitance": 3.487e-12, "output_capacitance": 0.384e-12}
 
 # NOISE INPUTS
 NOISE_TEMPERATURE = 358.15  # 85 C
@@ -33,7 +37,7 @@ NOISE_STRETCH = 140e-6
 NOISE_ALLOWANCE = 1.0e-9  # switches, CMFB and bias, V^2
 EXCESS_NOISE_FACTOR = 7.8  # implied by the noise bench at ff_hot, every hold-phase source included
 NOISE_FEEDBACK_FACTOR = 0.88
-CHOSEN_SAMPLING_CAPACITANCE = 2.5e-12  # drawn value, five 500 fF units
+CHOSEN_SAMPLING_CAPACITANCE = 2.5e-12  # drawn value, four 625 fF units
 MIM_FAST_SCALE = 0.9  # cap_bcs at ff_hot
 FAST_LOAD_CAPACITANCE = 3.11e-12  # CL at ff_hot
 
@@ -128,6 +132,14 @@ def feedback_factor(sampling_capacitance, x_node_capacitance):
     return cs / (cs + cx)
 
 
+def driven_load(load_side, output_capacitance):
+    """Load per side in F that the OTA drives: the load side measured outward from its
+    outputs plus its own output capacitance."""
+    load = checked_positive("load capacitance", load_side)
+    own = checked_number("OTA output capacitance", output_capacitance, minimum=0.0, allow_minimum=True)
+    return load + own
+
+
 def load_capacitance(next_stage, hold_load, output_parasitic, sampling_capacitance, x_node_capacitance):
     """Hold-phase load per side in F: next stage, hold load, OTA output, CMFB and
     switch parasitics, and Cs in series with the X node (equation 10 with C_F = Cs)."""
@@ -186,9 +198,11 @@ def design_point():
     """Figures of the design point as a dict, in SI units."""
     point = {}
     for corner in (TYPICAL, WORST):
-        arguments = (STEP_VOLTAGE, corner["load_capacitance"], SETTLING_TIME, SETTLING_ERROR,
-                     corner["overdrive"], corner["feedback_factor"])
+        load = driven_load(corner["load_capacitance"], corner["output_capacitance"])
+        arguments = (STEP_VOLTAGE, load, SETTLING_TIME, SETTLING_ERROR, corner["overdrive"],
+                     corner["feedback_factor"])
         point[corner["name"]] = {
+            "load": load,
             "optimum_current": optimum_input_current(*arguments),
             "fixed_current": fixed_split_input_current(*arguments),
             "slewing_share": optimum_slewing_share(*arguments),
@@ -225,9 +239,12 @@ def print_design_point(stream=sys.stdout):
         ("single-ended step V_step", f"{STEP_VOLTAGE:.2f} V", f"{STEP_VOLTAGE:.2f} V"),
         ("time constants n = ln(1/e_ss)", f"{n:.2f}", f"{n:.2f}"),
         ("input-pair overdrive V_eff", f"{TYPICAL['overdrive']:.2f} V", f"{WORST['overdrive']:.2f} V"),
-        ("feedback factor beta", f"{TYPICAL['feedback_factor']:.2f}", f"{WORST['feedback_factor']:.2f}"),
-        ("load per side C_L", f"{TYPICAL['load_capacitance'] * 1e12:.2f} pF",
+        ("feedback factor beta", f"{TYPICAL['feedback_factor']:.3f}", f"{WORST['feedback_factor']:.3f}"),
+        ("load side, from the OTA outward", f"{TYPICAL['load_capacitance'] * 1e12:.2f} pF",
          f"{WORST['load_capacitance'] * 1e12:.2f} pF"),
+        ("OTA output capacitance", f"{TYPICAL['output_capacitance'] * 1e12:.2f} pF",
+         f"{WORST['output_capacitance'] * 1e12:.2f} pF"),
+        ("load per side C_L", f"{typical['load'] * 1e12:.2f} pF", f"{worst['load'] * 1e12:.2f} pF"),
         ("Settling results", "", ""),
         ("optimum input-device current", f"{typical['optimum_current'] * 1e6:.1f} uA",
          f"{worst['optimum_current'] * 1e6:.1f} uA"),

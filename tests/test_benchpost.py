@@ -99,3 +99,121 @@ def test_missing_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(RuntimeError):
         benchpost.run_folder()
+
+
+# COMMON-MODE OFFSET
+
+def held_record(cycles, common, difference, reference, step=0.1e-9):
+    """Outputs that hold common[k] +- difference[k]/2 about the reference through hold k, and track VCM."""
+    time = np.arange(0.0, cycles * PERIOD + step / 2, step)
+    cycle = np.minimum((time // PERIOD).astype(int), cycles - 1)
+    in_hold = (time % PERIOD) >= benchpost.HOLD
+    base = np.where(in_hold, np.asarray(common)[cycle], 0.0) + reference
+    half = np.where(in_hold, np.asarray(difference)[cycle] / 2, 0.0)
+    clock = np.where(in_hold, 0.0, 1.2)
+    return time, base + half, base - half, clock
+
+
+def test_common_mode_offset_known_level():
+    common = np.full(6, 3e-3)
+    time, positive, negative, _ = held_record(6, common, np.full(6, 0.1), 0.6)
+    reference = np.full_like(time, 0.6)
+    offset = benchpost.common_mode_offset(time, positive, negative, reference, benchpost.HOLD + PERIOD, 4)
+    assert offset == pytest.approx(3e-3, abs=1e-12)
+
+
+def test_common_mode_offset_is_a_magnitude_of_the_mean():
+    common = np.array([0.0, 1e-3, 2e-3, 3e-3, 4e-3, 5e-3])
+    time, positive, negative, _ = held_record(6, common, np.zeros(6), 0.6)
+    reference = np.full_like(time, 0.6)
+    above = benchpost.common_mode_offset(time, positive, negative, reference, benchpost.HOLD + PERIOD, 4)
+    time, positive, negative, _ = held_record(6, -common, np.zeros(6), 0.6)
+    below = benchpost.common_mode_offset(time, positive, negative, reference, benchpost.HOLD + PERIOD, 4)
+    assert above == pytest.approx(2.5e-3, abs=1e-12)
+    assert below == pytest.approx(above, abs=1e-12)
+
+
+def test_common_mode_offset_follows_the_reference():
+    time, positive, negative, _ = held_record(5, np.zeros(5), np.full(5, 0.2), 0.6)
+    reference = 0.6 + 1e-3 * np.sin(2 * np.pi * time / (7 * PERIOD))
+    offset = benchpost.common_mode_offset(time, positive, negative, reference, benchpost.HOLD, 5)
+    instants = benchpost.HOLD + PERIOD * np.arange(5) + benchpost.PERIOD / 2 - benchpost.GUARD
+    expected = abs(np.mean(0.6 - np.interp(instants, time, reference)))
+    assert offset == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("bad", ["none", "nan", "short", "string"])
+def test_common_mode_offset_refuses_bad_input(bad):
+    time, positive, negative, _ = held_record(4, np.zeros(4), np.zeros(4), 0.6)
+    reference = np.full_like(time, 0.6)
+    if bad == "none":
+        reference = None
+    elif bad == "nan":
+        positive = positive.copy()
+        positive[10] = np.nan
+    elif bad == "short":
+        negative = negative[:-5]
+    else:
+        reference = "0.6"
+    with pytest.raises(ValueError):
+        benchpost.common_mode_offset(time, positive, negative, reference, benchpost.HOLD, 4)
+
+
+def test_common_mode_offset_needs_the_holds():
+    time, positive, negative, _ = held_record(4, np.zeros(4), np.zeros(4), 0.6)
+    with pytest.raises(ValueError):
+        benchpost.common_mode_offset(time, positive, negative, np.full_like(time, 0.6), benchpost.HOLD, 6)
+
+
+def offset_raw(path, names, columns):
+    table = np.column_stack(columns).astype("<f8")
+    lines = ["Title: hand-built offset record", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {table.shape[0]}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    lines.append("Binary:")
+    path.write_bytes(("\n".join(lines) + "\n").encode() + table.tobytes())
+
+
+def offset_record(cycles):
+    common = np.full(cycles, -2e-3)
+    time, positive, negative, clock = held_record(cycles, common, np.full(cycles, 0.5e-3), 0.6)
+    # the early phase falls with CLK, so the sampling instants are the hold starts
+    return time, [time, positive, negative, np.full_like(time, 0.6), np.full_like(time, 0.6), clock, clock,
+                  np.full_like(time, 0.6)]
+
+
+OFFSET_NAMES = ["time", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(clk)", "v(ph1e)", "v(vcm)"]
+
+
+def test_offset_bench_prints_both_offsets(tmp_path, monkeypatch, capsys):
+    _, columns = offset_record(benchpost.OFFSET_LEAD_IN + benchpost.OFFSET_HOLDS)
+    offset_raw(tmp_path / "offset.raw", OFFSET_NAMES, columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    benchpost.offset()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["offset_mv"]) == pytest.approx(0.5, rel=1e-6)
+    assert float(figures["cm_offset_mv"]) == pytest.approx(2.0, rel=1e-6)
+    assert float(figures["cm_drift_mv"]) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_offset_bench_without_vcm_fails(tmp_path, monkeypatch):
+    _, columns = offset_record(benchpost.OFFSET_LEAD_IN + benchpost.OFFSET_HOLDS)
+    offset_raw(tmp_path / "offset.raw", OFFSET_NAMES[:-1], columns[:-1])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(KeyError):
+        benchpost.offset()
+
+
+def test_offset_bench_short_record_fails(tmp_path, monkeypatch):
+    _, columns = offset_record(benchpost.OFFSET_LEAD_IN + benchpost.OFFSET_HOLDS - 2)
+    offset_raw(tmp_path / "offset.raw", OFFSET_NAMES, columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        benchpost.offset()
+
+
+def test_offset_bench_garbled_record_fails(tmp_path, monkeypatch):
+    (tmp_path / "offset.raw").write_bytes(b"Title: cut short\nNo. Variables: 8\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        benchpost.offset()

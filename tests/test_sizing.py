@@ -90,6 +90,26 @@ def test_sampling_capacitance_inverts_the_budget():
         sizing.sampling_capacitance(100e-6, *arguments)
 
 
+def test_driven_load_adds_the_ota_output():
+    # worst corner, worked by hand:
+    #   C_L = 3.487 pF + 0.384 pF = 3.871 pF
+    #   a = 0.2 V * 3.871 pF / 44 ns = 17.595 uA
+    #   b = 8.29405 * 0.15 * 3.871e-12 / (2 * 0.899 * 44e-9) = 4.81594e-12 / 7.9112e-8 = 60.875 uA
+    #   optimum a + b = 78.470 uA, so the tail rounds up from 156.9 uA to 160 uA
+    load = sizing.driven_load(3.487e-12, 0.384e-12)
+    assert load == pytest.approx(3.871e-12, rel=1e-12)
+    current = sizing.optimum_input_current(0.2, load, 44e-9, 1.0 / 4000.0, 0.15, 0.899)
+    assert current == pytest.approx(78.470e-6, rel=1e-4)
+    assert sizing.tail_current(current) == pytest.approx(160e-6)
+
+
+@pytest.mark.parametrize("load,own", [(3.487e-12, -0.1e-12), (3.487e-12, None), (0.0, 0.384e-12),
+                                      (float("nan"), 0.384e-12), (3.487e-12, "0.38p")])
+def test_driven_load_refuses_bad_parts(load, own):
+    with pytest.raises(ValueError):
+        sizing.driven_load(load, own)
+
+
 def test_load_composition():
     # 1 pF + 0.5 pF + 0.25 pF + (2.5 pF series 0.17 pF = 0.15918 pF)
     assert sizing.load_capacitance(1e-12, 0.5e-12, 0.25e-12, 2.5e-12, 0.17e-12) == pytest.approx(
@@ -140,5 +160,5 @@ def test_command_prints_design_point():
                             timeout=60)
     assert result.returncode == 0, result.stderr
     text = result.stdout
-    for expected in ("56.9 uA", "70.3 uA", "150 uA", "62.9 uA", "26.3 %", "157.4 uVrms", "2.50 pF"):
+    for expected in ("63.9 uA", "78.5 uA", "160 uA", "91.3 uA", "3.87 pF", "0.38 pF", "157.4 uVrms", "2.50 pF"):
         assert expected in text
