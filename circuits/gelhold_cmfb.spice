@@ -32,13 +32,15 @@ XM3N BN PH1 VBCM VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; as XM3P
 * PH2 SHARING WITH THE SENSE CAPACITORS
 * In hold each Cr hangs on its output through the switch pair, which at the refresh switches'
 * size charged it slowly enough to leave 105.7 uV of a 0.2 V per side step at 44 ns at ss_hot
-* (ota_settle). The pair is twice as wide, which gives 54 uV. XM6 stays small: at twice the
-* width the output common mode sat 7.3 mV off after 32 cycles (cmfb_settle, ff_hot).
-XM4P AP PH2 OUTP VSS sg13_lv_nmos w=0.6u l=0.5u ng=1
-XM5P AP PH2B OUTP VDD sg13_lv_pmos w=1.2u l=0.5u ng=1 ; twice the NMOS
+* (ota_settle). The pair is 1.5 times as wide, which gives 68.9 uV. Twice the width gave 54 uV
+* but put 1.451 V across XM6N, drain to gate, during start-up (stress, ff_hot). XM6 stays the
+* size of XM3: XM6 alone at twice the width left the output common mode 7.3 mV off after 32
+* cycles, and both at twice the width 1.57 mV (cmfb_settle, ff_hot).
+XM4P AP PH2 OUTP VSS sg13_lv_nmos w=0.45u l=0.5u ng=1
+XM5P AP PH2B OUTP VDD sg13_lv_pmos w=0.9u l=0.5u ng=1 ; twice the NMOS
 XM6P BP PH2 CMFB VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
-XM4N AN PH2 OUTN VSS sg13_lv_nmos w=0.6u l=0.5u ng=1 ; as XM4P
-XM5N AN PH2B OUTN VDD sg13_lv_pmos w=1.2u l=0.5u ng=1 ; as XM5P
+XM4N AN PH2 OUTN VSS sg13_lv_nmos w=0.45u l=0.5u ng=1 ; as XM4P
+XM5N AN PH2B OUTN VDD sg13_lv_pmos w=0.9u l=0.5u ng=1 ; as XM5P
 XM6N BN PH2 CMFB VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; as XM6P
 
 * WIRE ESTIMATES
