@@ -107,17 +107,23 @@ item stands in ``signoff/pending``.
        equation 9 asks about 77 uA per input device at ss_hot against the 75 uA supplied,
        which fits the OTA-alone settling of 105.7 uV against its 100 uV target.
      - minor
-     - Open: the next OTA iteration sizes with the load seen from the OTA's side.
-     - ``ota_settle``, listed in ``signoff/pending``.
+     - The sizing tool adds the OTA's output capacitance, which the ota_gain bench prints as
+       ``cout_pf`` (0.37 pF at tt, 0.38 pF at ss_hot), to the noise bench's load. The design
+       point then asks 78.5 uA per input device at ss_hot and a 160 uA tail, which the bias now
+       gives. The settling tail itself came from the CMFB's PH2 switches, which were widened
+       (Design notes, "OTA settling tail at ss_hot", keep the attempts).
+     - ``ota_settle`` at every corner; the sizing tool's tests and ``make designpoint``.
    * - R13
      - The CMFB error that cmfb_settle reads after 32 cycles is a static offset from switching,
        since each cycle leaves two thirds of the error. Doubling Cc and Cr did not address it,
        costs about 5 % of CL, and the 50 fF plate load scales any VBCM error by 1.5. That
        offset is not measured under mismatch.
      - minor
-     - Open: report the static common-mode offset as its own figure, run it under mismatch,
-       and revisit the capacitor sizes.
-     - not built yet.
+     - The offset bench prints the held output common mode against VCM as ``cm_offset_mv``,
+       reported over 30 mismatch samples at tt. The error that cmfb_settle read was slow
+       settling of Cr through the PH2 switches, not a static offset, and widening them removed
+       most of it. Cc, Cr and the plate loads are unchanged.
+     - own rows ``cm_offset`` (sigma) and ``cm_offset_mean``; ``cmfb_error`` at every corner.
    * - R14
      - The README did not record the measured time of the CI run and of one sfdr run.
      - minor

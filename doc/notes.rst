@@ -49,7 +49,10 @@ Common-mode error left after 32 cycles at ff_hot
 After the rescale, the CMFB with Cc of 100 fF and Cr of 50 fF left 1.47 mV of common-mode
 error after 32 cycles at ff_hot (cmfb_settle). It was not a DC imbalance, since the hold
 operating point sat 0.02 mV off. Cc and Cr were doubled to 200 fF and 100 fF, keeping their
-ratio, which gives 0.53 mV. The cause of the slow tail is not pinned down.
+ratio, which gave 0.53 mV. The slow tail was Cr charging in hold through the small PH2 switch
+pair, the same cause as the OTA's settling tail below. With that pair 1.5 times as wide,
+cmfb_settle reads 0.10 mV at tt, 0.11 mV at ss_cold, 0.48 mV at ss_hot and 0.18 mV at ff_hot
+(2026-12-21 at 02:57 UTC).
 
 Record start far from the output common mode
 --------------------------------------------
@@ -90,12 +93,38 @@ ff_hot, 1.28 mV). The replica and the OTA's copy branch are now exactly 1/16.
 OTA settling tail at ss_hot
 ---------------------------
 
-The OTA alone, loaded like the hold phase, settles a 0.2 V per side step to 105.7 uV at 44 ns
-at ss_hot (ota_settle), against the 100 uV that the settling budget aims for. The tail appears
-where both output stacks sit at their headroom at +-0.2 V, 1.08 V and 85 C. The whole SHA's
-settle row reads 68.7 uV at the same corner against its 390 uV limit. A 15 % higher current in
-the VBP branches gave 121.8 uV on the earlier 130 uA design and was not kept. This row stays in
-``signoff/pending`` after one attempt.
+The OTA alone, loaded like the hold phase, settled a 0.2 V per side step to 105.7 uV at 44 ns
+at ss_hot (ota_settle), against the 100 uV that the settling budget aims for. The runs named
+"deck rerun" below are the ss_hot deck that ``signoff sim`` wrote for ota_settle on 2026-12-21,
+rerun by ngspice with one change between 01:47 and 01:59 UTC. Three attempts were made:
+
+1. A 15 % higher current in the VBP branches gave 121.8 uV on the earlier 130 uA design and was
+   not kept.
+2. The sizing tool now adds the OTA's own output capacitance to the load (0.38 pF at ss_hot,
+   ``cout_pf`` of the ota_gain bench), so the design point asks 78.5 uA per input device at
+   ss_hot and a 160 uA tail. The tail at 160 uA alone gave 106.2 uV (deck rerun).
+3. With the 160 uA tail, the PH2 switch pair of the CMFB (XM4, XM5) was made 1.5 times as wide.
+   This meets the row: 68.9 uV at ss_hot, 35.2 uV at ss_cold, 2.5 uV at ff_hot and 0.8 uV at
+   tt (ota_settle, 2026-12-21 at 02:56 UTC).
+
+The third attempt followed from the waveform. Past 30 ns the error decayed with a 6.5 ns time
+constant against 3.5 to 4 ns early in the linear phase, and a step a quarter as large left a
+quarter of the error (26.2 uV), so the tail was linear and not a headroom effect. With the CMFB
+replaced by an ideal common-mode source the error fell to 11.3 uV (deck rerun). In hold each
+refresh capacitor hangs on its output through XM4 and XM5 and on the CMFB node through XM6, all
+as small as the refresh switches, so Cr charged through tens of kilohms after the step and left
+a slow component. The deck reruns that did not help were a faster booster (100 fF at GBP,
+114.3 uV), a shorter steered sink (8/1 um, 117.8 uV) and twice the sense capacitance
+(127.2 uV).
+
+The switch sizes were bounded by other rows:
+
+- XM4 and XM5 at twice the width gave 54.1 uV at ss_hot, but the stress bench at ff_hot then
+  read 1.451 V across XM6N (drain to gate, 0.75 us into the start-up) against 1.45 V. At
+  1.5 times it reads 1.443 V, against 1.439 V before the change.
+- XM6 at twice the width as well gave 24 uV (deck rerun), but left the output common mode 7.3 mV
+  off after 32 cycles (cmfb_settle, ff_hot). Widening XM3 with it, so that the two PH1 and PH2
+  switches on the B plates stay equal, gave 20.4 uV and 1.57 mV. XM3 and XM6 stay as they were.
 
 Bootstrap turn-on collapse
 --------------------------
