@@ -7,7 +7,7 @@ LAYOUT := build/layout/gelhold_sampler.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PATH := $(abspath $(BIN)):$(PATH)
 
-.PHONY: all test signoff sim designpoint reltol plots clean layout ringcheck layout-plot
+.PHONY: all test signoff sim designpoint reltol crossings plots clean layout ringcheck layout-plot
 
 all: signoff
 
@@ -49,6 +49,10 @@ ringcheck: $(BIN)/.ready
 
 layout-plot: $(BIN)/.ready
 	$(BIN)/python layout/plot_layout.py $(LAYOUT) doc/plots/layout.png
+
+crossings: $(BIN)/.ready
+	$(BIN)/python -m gelhold.crossings run
+	$(BIN)/python -m gelhold.crossings collect
 
 plots: $(BIN)/.ready
 	$(BIN)/python -m gelhold.plots build/signoff/gelhold/spec doc/plots
