@@ -1,7 +1,8 @@
 """Result tables of a signoff run, as reStructuredText for the datasheet.
 
-Run as ``python3 -m gelhold.tables TABLE.md LIMITS.toml OUT.rst "RUN"``. The rows whose text
-is the ``about`` of a row in the locked limits file form the specification table; the rest
+Run as ``python3 -m gelhold.tables TABLE.md=SOURCE [...] LIMITS.toml OUT.rst "RUN"``. Each
+table's rows get SOURCE (extracted, schematic or model) in a column of their own. The rows whose
+text is the ``about`` of a row in the locked limits file form the specification table; the rest
 are the project's own rows.
 """
 
@@ -49,14 +50,19 @@ def locked_abouts(limits_text):
 
 def list_table(rows):
     lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [list(COLUMNS)] + rows:
+    for row in [list(COLUMNS) + ["Source"]] + rows:
         lines.append(f"   * - {row[0]}")
         lines.extend(f"     - {cell if cell else '..'}" for cell in row[1:])
     return "\n".join(lines) + "\n"
 
 
-def render(table_text, limits_text, run):
-    rows = read_markdown_table(table_text)
+def render(tables, limits_text, run):
+    """tables: (table.md text, source) pairs, in the order their rows are listed."""
+    rows = []
+    for table_text, source in tables:
+        if not source:
+            raise ValueError("every table needs its source")
+        rows += [cells + [source] for cells in read_markdown_table(table_text)]
     specification = locked_abouts(limits_text)
     locked = [row for row in rows if row[0] in specification]
     own = [row for row in rows if row[0] not in specification]
@@ -71,20 +77,20 @@ def render(table_text, limits_text, run):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("tables", type=Path, nargs="+", help="table.md files, then the limits file and the output")
+    parser.add_argument("files", nargs="+", help="TABLE.md=SOURCE for each table, then the limits file and the output")
     parser.add_argument("run", help="the run that made the tables, named in the output")
     options = parser.parse_args(arguments)
-    if len(options.tables) < 3:
-        parser.error("give at least one table.md, the limits file and the output file")
-    *tables, limits, output = options.tables
-    text = "\n".join(_table_body(path, first=index == 0) for index, path in enumerate(tables))
-    output.write_text(render(text, limits.read_text(), options.run))
+    if len(options.files) < 3:
+        parser.error("give at least one TABLE.md=SOURCE, the limits file and the output file")
+    *sources, limits, output = options.files
+    tables = []
+    for entry in sources:
+        path, separator, source = entry.rpartition("=")
+        if not separator:
+            parser.error(f"{entry}: give the table as TABLE.md=SOURCE")
+        tables.append((Path(path).read_text(), source))
+    Path(output).write_text(render(tables, Path(limits).read_text(), options.run))
     return 0
-
-
-def _table_body(path, first):
-    lines = path.read_text().splitlines()
-    return "\n".join(lines if first else lines[2:])
 
 
 if __name__ == "__main__":

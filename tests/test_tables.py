@@ -8,18 +8,19 @@ CASES = Path(__file__).parent / "cases" / "tables"
 
 
 def test_rows_split_between_the_limits_file_and_our_own():
-    text = tables.render((CASES / "table.md").read_text(), (CASES / "limits.toml").read_text(), "run A")
+    text = tables.render([((CASES / "table.md").read_text(), "extracted")], (CASES / "limits.toml").read_text(), "run A")
     specification, own = text.split("Rows of our own configurations")
     assert "SFDR, 64-point record" in specification and "model distance" in specification
     assert "common-mode drift" not in specification
     assert "common-mode drift" in own and "SFDR" not in own
     assert "     - 80.5" in specification
+    assert "     - extracted" in specification
     assert "run A" in text.splitlines()[0]
 
 
 def test_empty_cells_stay_visible():
-    text = tables.render((CASES / "table.md").read_text(), (CASES / "limits.toml").read_text(), "run A")
-    block = text[text.index("* - model distance"):].splitlines()[:8]
+    text = tables.render([((CASES / "table.md").read_text(), "extracted")], (CASES / "limits.toml").read_text(), "run A")
+    block = text[text.index("* - model distance"):].splitlines()[:9]
     assert block[2] == "     - .."
 
 
@@ -28,8 +29,11 @@ def test_cli_joins_tables(tmp_path):
     second.write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
                       "| noise on the schematic | at most 180 | 150 | uV | ff_hot | 140 | 150 | met on the schematic |\n")
     output = tmp_path / "out.rst"
-    tables.main([str(CASES / "table.md"), str(second), str(CASES / "limits.toml"), str(output), "run B"])
-    assert "noise on the schematic" in output.read_text().split("Rows of our own")[1]
+    tables.main([f"{CASES / 'table.md'}=extracted", f"{second}=schematic", str(CASES / "limits.toml"), str(output),
+                 "run B"])
+    own = output.read_text().split("Rows of our own")[1]
+    assert "noise on the schematic" in own
+    assert own.index("     - schematic") > own.index("noise on the schematic")
 
 
 @pytest.mark.parametrize("text", [
@@ -40,15 +44,20 @@ def test_cli_joins_tables(tmp_path):
 ])
 def test_garbled_tables_fail(text):
     with pytest.raises(ValueError):
-        tables.render(text, (CASES / "limits.toml").read_text(), "run")
+        tables.render([(text, "extracted")], (CASES / "limits.toml").read_text(), "run")
 
 
 def test_no_locked_row_fails():
     table = (CASES / "table.md").read_text()
     with pytest.raises(ValueError):
-        tables.render(table, '[[spec]]\nname = "x"\nabout = "something else"\n', "run")
+        tables.render([(table, "extracted")], '[[spec]]\nname = "x"\nabout = "something else"\n', "run")
 
 
 def test_missing_table_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
-        tables.main([str(tmp_path / "none.md"), str(CASES / "limits.toml"), str(tmp_path / "out.rst"), "run"])
+        tables.main([f"{tmp_path / 'none.md'}=extracted", str(CASES / "limits.toml"), str(tmp_path / "out.rst"), "run"])
+
+
+def test_table_without_source_fails():
+    with pytest.raises(ValueError):
+        tables.render([((CASES / "table.md").read_text(), "")], (CASES / "limits.toml").read_text(), "run")
