@@ -210,6 +210,8 @@ def stress_figure():
     emit("vmax_lv_v", result.worst.value)
     emit("worst_case", number)
     emit("devices_checked", len(devices))
+    emit("fingers_checked", sum(device.fingers for device in devices))
+    emit("fingers_schematic", sum(device.fingers for device in schematic))
     emit("devices_schematic", len(schematic))
 
 

@@ -28,6 +28,7 @@ class Instance:
     nodes: tuple
     cell: str
     source: str  # file:line
+    fingers: int = 1  # ng, or 1 where the line gives none
 
 
 @dataclass
@@ -50,6 +51,7 @@ class Device:
     name: str  # hierarchical instance name, xdut.xsampler.xm1
     cell: str
     terminals: dict  # terminal -> full node name
+    fingers: int = 1
 
 
 @dataclass
@@ -174,9 +176,24 @@ class _Reader:
             positional.append(token)
         if not positional:
             raise NetlistError(f"{where}: instance {tokens[0]} names no subcircuit")
-        instance = Instance(name=tokens[0], nodes=tuple(positional[:-1]), cell=positional[-1], source=where)
+        instance = Instance(name=tokens[0], nodes=tuple(positional[:-1]), cell=positional[-1], source=where,
+                            fingers=_fingers(tokens, where))
         scope = self.stack[-1] if self.stack else self.top
         scope.instances.append(instance)
+
+
+def _fingers(tokens, where):
+    for token in tokens:
+        name, _, value = token.partition("=")
+        if name.lower() == "ng":
+            try:
+                count = int(value)
+            except ValueError:
+                raise NetlistError(f"{where}: finger count {value!r} is not a whole number") from None
+            if count < 1:
+                raise NetlistError(f"{where}: finger count {count} is below one")
+            return count
+    return 1
 
 
 def _logical_lines(text, skip_title):
@@ -272,7 +289,7 @@ def _expand_scope(netlist, scope, path, port_map, leaves, wanted, devices, depth
                                    f"it has {leaves[instance.cell]}")
             if instance.cell in wanted:
                 devices.append(Device(name=full_name, cell=instance.cell,
-                                      terminals=dict(zip(MOS_TERMINALS, nodes))))
+                                      terminals=dict(zip(MOS_TERMINALS, nodes)), fingers=instance.fingers))
             continue
         subcircuit = netlist.subcircuits.get(instance.cell)
         if subcircuit is None:

@@ -96,6 +96,19 @@ def write_case(folder, cells_text):
 GOOD_TOP = ".subckt top p q vdd vss\nXM1 p q vss vss sg13_lv_nmos w=1u l=1u\n.ends top\n"
 
 
+def test_fingers_counted(tmp_path):
+    deck = write_case(tmp_path, GOOD_TOP.replace("l=1u\n", "l=1u ng=10\nXM2 q p vss vss sg13_lv_nmos w=1u l=1u\n"))
+    fingers = {device.name: device.fingers for device in stress.expand(stress.read_netlist(deck))}
+    assert fingers == {"xdut.xm1": 10, "xdut.xm2": 1}
+
+
+@pytest.mark.parametrize("count", ["0", "2.5", "x"])
+def test_garbled_finger_count_raises(tmp_path, count):
+    deck = write_case(tmp_path, GOOD_TOP.replace("l=1u\n", f"l=1u ng={count}\n"))
+    with pytest.raises(stress.NetlistError, match="finger count"):
+        stress.expand(stress.read_netlist(deck))
+
+
 @pytest.mark.parametrize("cells,message", [
     (GOOD_TOP.replace("sg13_lv_nmos", "sg13_lv_nmoz"), "unknown subcircuit"),
     (GOOD_TOP.replace("XM1 p q vss vss", "XM1 p q vss"), "3 nodes"),
