@@ -1,7 +1,7 @@
 .subckt gelhold_bootswitch IN OUT CK CKB VDD VSS
 
 * MAIN SWITCH
-XMS OUT GATE IN WELL sg13_lv_nmos w=20u l=0.13u ng=10 ; Ron 52 ohm at ss_hot (bootswitch bench)
+XMS OUT GATE IN WELL sg13_lv_nmos w=20u l=0.13u ng=10 ; Ron 51 ohm at ss_hot (bootswitch bench)
 
 * P-WELL TIE
 XMWON WELL GATE IN WELL sg13_lv_nmos w=2u l=0.13u ng=1 ; well follows IN within 1 ns (hand estimate)
@@ -10,7 +10,7 @@ XMWOFF WELL CKB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; holds the well at VSS w
 * BOOST CAPACITOR
 * The bottom plate needs its own CK-driven path to IN at turn-on. Without it the plate floats while
 * the gate charges, is pulled below VSS and takes the top plate with it.
-XCB TOP BOTTOM cap_cmim w=41u l=41u ; 2.5 pF, Ron spread 4.3 % at ss_cold (bootswitch bench)
+XCB TOP BOTTOM cap_cmim w=41u l=41u ; 2.5 pF, Ron spread 3.3 % at ss_cold (bootswitch bench)
 XMBIN BOTTOM GATE IN WELL sg13_lv_nmos w=4u l=0.13u ng=2 ; lifts the bottom plate to IN
 XMBST BOTTOM CK IN VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; holds the bottom plate near IN while the gate rises
 XMBOFF BOTTOM CKB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; bottom plate to VSS while off
