@@ -246,3 +246,80 @@ cut's figures below come from the earlier deck, a single case at VCM + 50 mV.
      - 1.382 V
      - ``xsamp.xbip.xms``, gate to bulk
      - stress, 2026-12-21 03:11 UTC
+   * - ss_hot
+     - not run here
+     - 1.388 V
+     - ``xperi.xclk.xnf2a``, drain to source
+     - stress, 2026-12-21 03:34 UTC
+   * - tt
+     - not run here
+     - 1.389 V
+     - ``xsamp.xbip.xms``, gate to bulk
+     - stress, 2026-12-21 03:42 UTC
+
+At ss_cold the figure sits at the 1.40 V aim with no margin. The phase generator's F2A and the
+flip switches' GATE coupling at turn-off are within 2 mV of each other there, and the extracted
+sampling network will add to the second.
+
+Switch and phase benches on the sampling network
+------------------------------------------------
+
+The bootswitch and clkgen benches now drive a deck-level gelhold_sampler, so their rows will
+follow the extracted cell. The bootswitch bench drives the phases from sources with 0.2 ns edges
+in the phase generator's order and loads the outputs and X nodes as the SHA does, so it needs no
+other cell. The clkgen bench drives the sampler and the CMFB from the phase generator. Each side
+pairs an input extreme with the opposite output extreme, at both common-mode edges. Its record
+is 720 ns, because at ss_cold the boost capacitors take five cycles to charge from zero and the
+first cycles read up to 0.5 ns more non-overlap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Limit
+   * - ``bootswitch.vgs_ratio``
+     - 0.940
+     - 0.938
+     - 0.943
+     - at least 0.9
+   * - ``bootswitch.ron_ohm``
+     - 44.1
+     - 50.9
+     - 34.9
+     - at most 60
+   * - ``bootswitch.ron_var_pct``
+     - 3.30
+     - 2.63
+     - 1.09
+     - at most 5
+   * - ``clkgen.nonoverlap_min_ns``
+     - 1.281
+     - 1.172
+     - 0.602
+     - at least 0.5
+   * - ``clkgen.nonoverlap_max_ns``
+     - 1.361
+     - 1.238
+     - 0.627
+     - at most 1.5
+   * - ``clkgen.ph1e_lead_ns``
+     - 0.578
+     - 0.542
+     - 0.342
+     - at least 0.3
+   * - ``clkgen.ph1e_lead_max_ns``
+     - 0.582
+     - 0.545
+     - 0.342
+     - at most 0.6
+   * - ``clkgen.edge_ns``
+     - 0.133
+     - 0.154
+     - 0.095
+     - at most 0.2
+
+The runs were made on 2026-12-21: bootswitch at 02:56 (ss_cold), 03:14 (ff_hot) and 03:16
+(ss_hot) UTC, clkgen at 03:20 (ss_cold and ff_hot) and 03:25 (ss_hot) UTC.
