@@ -261,6 +261,11 @@ At ss_cold the figure sits at the 1.40 V aim with no margin. The phase generator
 flip switches' GATE coupling at turn-off are within 2 mV of each other there, and the extracted
 sampling network will add to the second.
 
+The rows that these changes can move were rerun on 2026-12-21 and still hold: cmfb_error 0.16 mV
+at ff_hot (03:22 UTC), function 1394 uV at tt against 1382 uV before (03:26 UTC), sfdr 104.1 dB
+with x_min 35 mV at tt (03:39 UTC), power 0.560 mW at tt (03:55 UTC) and settle 66.8 uV at ss_hot
+against 68.7 uV before (03:55 UTC).
+
 Switch and phase benches on the sampling network
 ------------------------------------------------
 
@@ -276,50 +281,60 @@ first cycles read up to 0.5 ns more non-overlap.
    :header-rows: 1
 
    * - Figure
+     - tt
      - ss_cold
      - ss_hot
      - ff_hot
      - Limit
    * - ``bootswitch.vgs_ratio``
+     - 0.945
      - 0.940
      - 0.938
      - 0.943
      - at least 0.9
    * - ``bootswitch.ron_ohm``
+     - 35.3
      - 44.1
      - 50.9
      - 34.9
      - at most 60
    * - ``bootswitch.ron_var_pct``
+     - 1.75
      - 3.30
      - 2.63
      - 1.09
      - at most 5
    * - ``clkgen.nonoverlap_min_ns``
+     - 0.822
      - 1.281
      - 1.172
      - 0.602
      - at least 0.5
    * - ``clkgen.nonoverlap_max_ns``
+     - 0.862
      - 1.361
      - 1.238
      - 0.627
      - at most 1.5
    * - ``clkgen.ph1e_lead_ns``
+     - 0.429
      - 0.578
      - 0.542
      - 0.342
      - at least 0.3
    * - ``clkgen.ph1e_lead_max_ns``
+     - 0.431
      - 0.582
      - 0.545
      - 0.342
      - at most 0.6
    * - ``clkgen.edge_ns``
+     - 0.110
      - 0.133
      - 0.154
      - 0.095
      - at most 0.2
 
-The runs were made on 2026-12-21: bootswitch at 02:56 (ss_cold), 03:14 (ff_hot) and 03:16
-(ss_hot) UTC, clkgen at 03:20 (ss_cold and ff_hot) and 03:25 (ss_hot) UTC.
+The runs were made on 2026-12-21: bootswitch at 02:56 (ss_cold), 03:14 (ff_hot), 03:16
+(ss_hot) and 03:49 (tt) UTC, clkgen at 03:20 (ss_cold and ff_hot), 03:25 (ss_hot) and 03:46 (tt)
+UTC.
