@@ -263,8 +263,9 @@ sampling network will add to the second.
 
 The rows that these changes can move were rerun on 2026-12-21 and still hold: cmfb_error 0.16 mV
 at ff_hot (03:22 UTC), function 1394 uV at tt against 1382 uV before (03:26 UTC), sfdr 104.1 dB
-with x_min 35 mV at tt (03:39 UTC), power 0.560 mW at tt (03:55 UTC) and settle 66.8 uV at ss_hot
-against 68.7 uV before (03:55 UTC).
+with x_min 35 mV at tt (03:39 UTC), power 0.560 mW at tt (03:55 UTC), settle 66.8 uV at ss_hot
+against 68.7 uV before (03:55 UTC) and startup 14 cycles at ss_cold, with cmfb_end_v 0.476 V as
+the record starts assume (04:01 UTC).
 
 Switch and phase benches on the sampling network
 ------------------------------------------------
