@@ -123,7 +123,7 @@ def collect():
                 lines = lines + tail
             shown = "; ".join(f"{where}: " + ", ".join(f"{name} {value}" for name, value in values.items())
                               for where, values in figures) or "none"
-            entries.append((bench, corner, shown, " ".join(lines), result,
+            entries.append((bench, corner, shown, "; ".join(lines), result,
                             f"{record['date']}, {record['commit']}"))
     DOCUMENT.write_text(document(entries))
     failed = sum(entry[4] != "met" for entry in entries)
