@@ -9,7 +9,7 @@ CWBN VBN VSS 10f ; wire estimate
 * Diode and sink are left uncascoded, so this branch conducts as soon as IBIAS does and every
 * other branch follows from it. The cascoded branches below could otherwise rest at zero current.
 XMPS3 VBP VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=4 ; 10 uA, the tail is 16 times this branch
-XMNS3 VBP VBN VSS VSS sg13_lv_nmos w=16u l=8u ng=4 ; 10 uA, sets the tail of the sizing tool design point, 78.5 uA per input device at ss_hot, tail 160 uA
+XMNS3 VBP VBN VSS VSS sg13_lv_nmos w=16u l=8u ng=4 ; 10 uA, sets the tail of the sizing tool design point, 78.4 uA per input device at ss_hot, tail 160 uA
 CWBP VBP VSS 10f ; wire estimate
 
 * NMOS CASCODE LEVEL

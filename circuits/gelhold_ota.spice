@@ -1,8 +1,8 @@
 .subckt gelhold_ota INP INM OUTP OUTN CMFB VBP VBPC VBNC VBN VDD VSS
 
 * TAIL AND INPUT PAIR
-XMT TAIL VBP VDD VDD sg13_lv_pmos w=384u l=2u ng=64 ; sizing tool design point, 78.5 uA per input device at ss_hot, tail 160 uA (158 uA at ss_hot, 166 uA at tt in the operating point), L 2 um for low gm/I
-XMIP FOLDN INP TAIL TAIL sg13_lv_pmos w=80u l=0.5u ng=16 ; 82.8 uA at tt and 79.1 uA at ss_hot against the design point's 63.9 uA and 78.5 uA, width held near the old 78 um because the gate loads X and sets beta
+XMT TAIL VBP VDD VDD sg13_lv_pmos w=384u l=2u ng=64 ; sizing tool design point, 78.4 uA per input device at ss_hot, tail 160 uA (158 uA at ss_hot, 166 uA at tt in the operating point), L 2 um for low gm/I
+XMIP FOLDN INP TAIL TAIL sg13_lv_pmos w=80u l=0.5u ng=16 ; 82.8 uA at tt and 79.1 uA at ss_hot against the design point's 63.8 uA and 78.4 uA, width held near the old 78 um because the gate loads X and sets beta
 XMIM FOLDP INM TAIL TAIL sg13_lv_pmos w=80u l=0.5u ng=16 ; as XMIP, n-well on the common source
 
 * FOLDING SINKS

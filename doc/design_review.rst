@@ -109,7 +109,7 @@ item stands in ``signoff/pending``.
      - minor
      - The sizing tool adds the OTA's output capacitance, which the ota_gain bench prints as
        ``cout_pf`` (0.37 pF at tt, 0.38 pF at ss_hot), to the noise bench's load. The design
-       point then asks 78.5 uA per input device at ss_hot and a 160 uA tail, which the bias now
+       point then asks 78.4 uA per input device at ss_hot and a 160 uA tail, which the bias now
        gives. The settling tail itself came from the CMFB's PH2 switches, which were widened
        (Design notes, "OTA settling tail at ss_hot", keep the attempts).
      - ``ota_settle`` at every corner; the sizing tool's tests and ``make designpoint``.

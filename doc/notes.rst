@@ -54,6 +54,34 @@ pair, the same cause as the OTA's settling tail below. With that pair 1.5 times 
 cmfb_settle reads 0.10 mV at tt, 0.11 mV at ss_cold, 0.48 mV at ss_hot and 0.18 mV at ff_hot
 (2026-12-21 at 02:57 UTC).
 
+Output common-mode offset under mismatch
+----------------------------------------
+
+The offset bench now prints the held output common mode against VCM (``cm_offset_mv``) beside the
+differential offset, over the same holds. In steady state the refresh leaves the output common
+mode (1 + Cb/Cr) times the difference between the CMFB level that the sinks need and VBCM, where
+Cb is the 50 fF load on the CMFB-side plate. The offset of the 1/16 replica against the OTA so
+reaches the output multiplied by 1.5. The run without mismatch reads 0.72 mV, and five
+mismatch samples read 3.99 to 6.00 mV, mean 4.92 mV and sigma 0.88 mV (offset bench at tt,
+2026-12-21 at 03:59 UTC; CI runs the row's 30 samples). Every sample lies on the same side, which
+a spread about the nominal level would not give. With the MOS mismatch switched off (mm_ok=0 on
+every MOS) in the deck of sample 1, the common mode returns to the nominal level (0.85 mV on the
+circuit of that run, with the sharing switches still twice as wide), so the shift comes from the
+MOS mismatch draws. Which devices give it is not found yet.
+
+Cc, Cr and the plate loads were kept. The capacitors set only the factor of 1.5: Cr of 200 fF
+would bring it to 1.25 for another 100 fF of load per side, and a smaller Cb brings back the
+start-up kicks on the B plates that the stress row caught. A smaller Cc would cut the load, but
+the common-mode error that first asked for 200 fF was the slow PH2 switch pair, and undoing it
+needs a new design point and every row behind it.
+
+The offset record is 14 lead-in and 3 measured cycles (1.7 us) instead of 16 and 8 (2.4 us).
+The differential offset is the same from the first hold to 0.3 uV, but the common mode closes
+on its own level by a third of its error a cycle from the record start, so the lead-in sets how
+close the common-mode figure comes. On the 2.4 us record of tt sample 1 (2026-12-21 at 02:23
+UTC) the shorter window reads -1.20008 mV against -1.20009 mV for the differential offset,
+5.406 mV against 5.357 mV for the common mode and 0.050 mV against 0.035 mV of drift.
+
 Record start far from the output common mode
 --------------------------------------------
 
@@ -101,7 +129,7 @@ rerun by ngspice with one change between 01:47 and 01:59 UTC. Three attempts wer
 1. A 15 % higher current in the VBP branches gave 121.8 uV on the earlier 130 uA design and was
    not kept.
 2. The sizing tool now adds the OTA's own output capacitance to the load (0.38 pF at ss_hot,
-   ``cout_pf`` of the ota_gain bench), so the design point asks 78.5 uA per input device at
+   ``cout_pf`` of the ota_gain bench), so the design point asks 78.4 uA per input device at
    ss_hot and a 160 uA tail. The tail at 160 uA alone gave 106.2 uV (deck rerun).
 3. With the 160 uA tail, the PH2 switch pair of the CMFB (XM4, XM5) was made 1.5 times as wide.
    This meets the row: 68.9 uV at ss_hot, 35.2 uV at ss_cold, 2.5 uV at ff_hot and 0.8 uV at
@@ -113,7 +141,8 @@ quarter of the error (26.2 uV), so the tail was linear and not a headroom effect
 replaced by an ideal common-mode source the error fell to 11.3 uV (deck rerun). In hold each
 refresh capacitor hangs on its output through XM4 and XM5 and on the CMFB node through XM6, all
 as small as the refresh switches, so Cr charged through tens of kilohms after the step and left
-a slow component. The deck reruns that did not help were a faster booster (100 fF at GBP,
+a slow component. The whole SHA's settle row reads 42.4 uV at ss_hot, against 68.7 uV before
+(settle, 2026-12-21 at 03:11 UTC). The deck reruns that did not help were a faster booster (100 fF at GBP,
 114.3 uV), a shorter steered sink (8/1 um, 117.8 uV) and twice the sense capacitance
 (127.2 uV).
 

@@ -22,13 +22,13 @@ SETTLING_ERROR = 0.1e-3 / 0.4  # 0.1 mV of a 0.4 V differential step
 TAIL_STEP = 10e-6  # tail current is rounded up to this step
 
 # The load is the one the OTA drives: cl_pf of the noise bench (whole SHA, from the OTA's outputs
-# outward; tt at 27 C and ss_hot at 85 C, runs of 2026-12-21 near 02:01 UTC) plus the OTA's own
-# output capacitance, cout_pf of the ota_gain bench (runs of 2026-12-21 near 02:03 UTC). beta is
-# the noise bench's from the same runs.
+# outward; tt at 27 C and ss_hot at 85 C, runs of 2026-12-21 near 03:45 and 02:59 UTC) plus the
+# OTA's own output capacitance, cout_pf of the ota_gain bench (runs of 2026-12-21 near 02:03 UTC).
+# beta is the noise bench's from the same runs.
 TYPICAL = {"name": "tt", "overdrive": 0.12, "feedback_factor": 0.885,
-           "load_capacitance": 3.313e-12, "output_capacitance": 0.373e-12}
+           "load_capacitance": 3.310e-12, "output_capacitance": 0.373e-12}
 WORST = {"name": "ss_hot", "overdrive": 0.15, "feedback_factor": 0.899,
-         "load_capacitance": 3.487e-12, "output_capacitance": 0.384e-12}
+         "load_capacitance": 3.484e-12, "output_capacitance": 0.384e-12}
 
 # NOISE INPUTS
 NOISE_TEMPERATURE = 358.15  # 85 C

@@ -160,5 +160,5 @@ def test_command_prints_design_point():
                             timeout=60)
     assert result.returncode == 0, result.stderr
     text = result.stdout
-    for expected in ("63.9 uA", "78.5 uA", "160 uA", "91.3 uA", "3.87 pF", "0.38 pF", "157.4 uVrms", "2.50 pF"):
+    for expected in ("63.8 uA", "78.4 uA", "160 uA", "91.2 uA", "3.87 pF", "0.38 pF", "157.4 uVrms", "2.50 pF"):
         assert expected in text
