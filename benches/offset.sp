@@ -12,7 +12,7 @@ VINN vinn 0 {vdd/2}
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(clk) v(ph1e) v(vcm)
-tran 0.1n 1.7u
+tran 0.1n 1.7u 0 0.5n
 write offset.raw v(outp) v(outn) v(inp) v(inn) v(clk) v(ph1e) v(vcm)
 .endc
 .end

@@ -28,16 +28,16 @@ BINN vinn 0 V = {vdd/2+vcmoff} - {vstep}*v(sign)
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(clk) v(ph1e)
-tran 0.1n 2.9u
+tran 0.1n 2.9u 0 0.5n
 write settle_vcm.raw v(outp) v(outn) v(inp) v(inn) v(clk) v(ph1e)
 alterparam vcmoff=0.05
 reset
-tran 0.1n 2.9u
+tran 0.1n 2.9u 0 0.5n
 write settle_vcm50.raw v(outp) v(outn) v(inp) v(inn) v(clk) v(ph1e)
 * the lower edge raises X in hold and takes headroom from the OTA's tail
 alterparam vcmoff=-0.05
 reset
-tran 0.1n 2.9u
+tran 0.1n 2.9u 0 0.5n
 write settle_vcm_m50.raw v(outp) v(outn) v(inp) v(inn) v(clk) v(ph1e)
 .endc
 .end

@@ -9,7 +9,7 @@ VINN vinn 0 SIN({vdd/2} {-famp} {ffreq})
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(clk) v(ph1e) v(xp) v(xn)
-tran 0.1n 8u
+tran 0.1n 8u 0 0.5n
 write sfdr.raw v(outp) v(outn) v(inp) v(inn) v(clk) v(ph1e) v(xp) v(xn)
 .endc
 .end

@@ -17,7 +17,7 @@ BINN vinn 0 V = v(vdd)/2 - {vdiff/2}
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(clk) v(ph1e) v(vdd) v(vcm) v(xperi.cmfb) v(xsamp.xbip.top)
-tran 0.1n 4.1u uic
+tran 0.1n 4.1u 0 0.5n uic
 write startup.raw v(outp) v(outn) v(inp) v(inn) v(clk) v(ph1e) v(vdd) v(vcm)
 
 * levels for the record starts, mid-track of the last cycle

@@ -3,7 +3,7 @@
 * of the last hold; the DC paths then close on those levels with CLK held low.
 .control
 save all
-tran 0.1n 1.6u
+tran 0.1n 1.6u 0 0.5n
 let out_cm = (v(outp) + v(outn)) / 2
 let xp_store = v(xsamp.ap) - v(xp)
 let xn_store = v(xsamp.an) - v(xn)
