@@ -3,6 +3,7 @@ VENV := build/venv
 BIN := $(VENV)/bin
 CONFIG := signoff/gelhold.toml
 CORNER ?= tt
+CROSSINGS_WORKERS ?= 2
 LAYOUT := build/layout/gelhold_sampler.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PATH := $(abspath $(BIN)):$(PATH)
@@ -51,7 +52,7 @@ layout-plot: $(BIN)/.ready
 	$(BIN)/python layout/plot_layout.py $(LAYOUT) doc/plots/layout.png
 
 crossings: $(BIN)/.ready
-	$(BIN)/python -m gelhold.crossings run
+	$(BIN)/python -m gelhold.crossings run $(CROSSINGS_WORKERS)
 	$(BIN)/python -m gelhold.crossings collect
 
 plots: $(BIN)/.ready

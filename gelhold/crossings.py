@@ -1,7 +1,7 @@
 """Each block's shortest bench at the crossing corners, and the table of what they gave.
 
 ``python3 -m gelhold.crossings run`` simulates every bench of BENCHES at every corner of
-crossings/crossings.toml (two at a time, one core each) into build/crossings/, and
+crossings/crossings.toml (two at a time unless told, one core each) into build/crossings/, and
 ``python3 -m gelhold.crossings collect`` writes doc/crossings.rst from those runs.
 """
 
@@ -57,11 +57,11 @@ def simulate(bench, corner, revision):
     return f"{bench} {corner}: exit {result.returncode}"
 
 
-def run():
+def run(workers=WORKERS):
     corners = crossing_corners()
     revision = commit()
     jobs = [(bench, corner) for corner in corners for bench in BENCHES]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         for line in pool.map(lambda job: simulate(*job, revision), jobs):
             print(line, flush=True)
 
@@ -153,9 +153,12 @@ def main(argv=None):
     if argv == ["run"]:
         run()
         return 0
+    if len(argv) == 2 and argv[0] == "run" and argv[1].isdigit() and int(argv[1]) > 0:
+        run(int(argv[1]))
+        return 0
     if argv == ["collect"]:
         return collect()
-    print("usage: python3 -m gelhold.crossings {run,collect}", file=sys.stderr)
+    print("usage: python3 -m gelhold.crossings {run [WORKERS],collect}", file=sys.stderr)
     return 2
 
 
