@@ -1,8 +1,10 @@
-"""Reruns each dynamic bench at tt with reltol ten times tighter and reports how far its figures move.
+"""Reruns each dynamic bench at tt with tighter numerics and reports how far its figures move.
 
 Run as ``python3 -m gelhold.accuracy`` from the project root (make reltol). It writes a
-configuration beside the project's own in build/accuracy/, with only [spice] options changed,
-runs ``signoff sim`` on both, and prints a table. A figure must move less than 1 dB or 10 %.
+configuration beside the project's own in build/accuracy/, with reltol ten times tighter and
+with copies of the benches whose transient has no internal step limit of its own, so that the
+0.1 ns output step bounds the internal step. It runs ``signoff sim`` on both and prints a
+table. A figure must move less than 1 dB or 10 %.
 """
 
 import re
@@ -27,6 +29,28 @@ def tightened(text):
     if count == 0:
         raise ValueError("no reltol found in the configuration's [spice] options")
     return changed
+
+
+def unlimited_step(deck_text):
+    """The deck's text with the internal step limit of each tran line dropped (tran STEP STOP 0 MAX)."""
+    changed, count = re.subn(r"^(tran\s+\S+\s+\S+)\s+0\s+\S+", r"\1", deck_text, flags=re.MULTILINE | re.IGNORECASE)
+    return changed, count
+
+
+def tight_benches(config_text, folder):
+    """The configuration with each bench of BENCHES that limits its internal step pointed at a copy without it."""
+    for bench in BENCHES:
+        match = re.search(rf'name = "{bench}"\ndeck = "([^"]+)"', config_text)
+        if not match:
+            raise ValueError(f"{bench}: no deck in the configuration")
+        deck = Path(match.group(1))
+        text, count = unlimited_step(deck.read_text())
+        if count:
+            copy = folder / "benches" / deck.name
+            copy.parent.mkdir(parents=True, exist_ok=True)
+            copy.write_text(text)
+            config_text = config_text.replace(match.group(0), f'name = "{bench}"\ndeck = "{copy}"')
+    return config_text
 
 
 def figures(output, bench):
@@ -63,14 +87,14 @@ def main():
     folder = Path("build/accuracy")
     folder.mkdir(parents=True, exist_ok=True)
     tight_config = folder / "gelhold.toml"
-    tight_config.write_text(tightened(CONFIG.read_text()))
+    tight_config.write_text(tight_benches(tightened(CONFIG.read_text()), folder))
 
     jobs = [(config, bench, folder / f"{bench}.{tag}") for bench in BENCHES
             for config, tag in ((CONFIG, "normal"), (tight_config, "tight"))]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda job: simulate(*job), jobs))
 
-    print("| bench | figure | reltol 1e-4 | reltol 1e-5 | moved |")
+    print("| bench | figure | reltol 1e-4, step at most 0.5 ns | reltol 1e-5, step at most 0.1 ns | moved |")
     print("|---|---|---|---|---|")
     failures = 0
     for index, bench in enumerate(BENCHES):
