@@ -397,3 +397,44 @@ first cycles read up to 0.5 ns more non-overlap.
 The runs were made on 2026-12-21: bootswitch at 02:56 (ss_cold), 03:14 (ff_hot), 03:16
 (ss_hot) and 03:49 (tt) UTC, clkgen at 03:20 (ss_cold and ff_hot), 03:25 (ss_hot) and 03:46 (tt)
 UTC.
+
+Complementary clocks side by side in the drawn network
+------------------------------------------------------
+
+The first drawing ran PH2 and PH2B on neighbouring tracks, which coupled 74 fF between them. On
+the extracted sampler the stress bench read 1.574 V at tt with 1.32 V (a design run of
+2026-12-21 between 02:12 and 02:32 UTC), because each edge kicked the other phase about 0.25 V
+past its rail. The complementary clocks now run apart on the outer buses, the switch tracks and
+the bottom lines. The coupling is 9 fF, and the same run reads 1.397 V.
+
+X wiring over its budget
+------------------------
+
+The X routes of the first drawing came to 50.9 fF per side against the 50 fF budget. The capacitor
+array's rows moved from a 26 um to a 30 um pitch, which shortens the straps that join the top
+plates, and X is now 45.9 fF per side with no change in area (``signoff extract``). The noise
+bench measures the X node's own capacitance in the hold loop (``cx_p_ff``) as 63.7 fF at tt,
+because it also counts the reset switch's junction.
+
+Isolation ring gap and LVS
+--------------------------
+
+The planted ring gap passes the kit's DRC, as the review expected, but signoff's LVS refuses it.
+Its check finds devices that reach the rest of the WELL net only through the well. Our ring check
+stays, because it reads the GDS itself and does not depend on how the p-well is extracted, and
+the planted fault is judged by it.
+
+Extracted records four times slower
+-----------------------------------
+
+With the extracted sampler an sfdr record at tt took 17 min 12 s (15 min 23 s of CPU, with other
+runs on the machine, 2026-12-21 at 03:43 UTC) against 4 min 11 s on the schematic. Magic
+extracts every finger as its own device (123 MOS devices against 60 instances) and adds 265
+wiring capacitors. The records also let the 0.1 ns output step bound the internal step, so every
+record took at least ten points per nanosecond through the quiet part of each hold. The
+whole-SHA records now limit the internal step to 0.5 ns and keep the 0.1 ns output step. The
+function record at tt then took 2 min 24 s against 4 min 10 s, and its figure moved from
+1548.5 uV to 1550.4 uV (both on the extracted sampler, 2026-12-21 near 04:00 UTC). The stress
+bench keeps the 0.1 ns bound, because its figure is a peak over the time points. ``make reltol``
+now compares against runs with reltol ten times tighter and the 0.1 ns bound together
+(doc/accuracy.rst).
