@@ -24,8 +24,10 @@ test: $(BIN)/.ready
 designpoint: $(BIN)/.ready
 	$(BIN)/python -m gelhold.sizing
 
-signoff: $(BIN)/.ready
-	signoff run $(CONFIG)
+# every configuration, the drawn layout built first
+signoff: $(BIN)/.ready layout ringcheck
+	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=1; done; exit $$status
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
