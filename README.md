@@ -57,18 +57,23 @@ make signoff
 make test
 ```
 
-`make signoff` needs `signoff`, the project's sign-off command, and ngspice on the PATH, with the
-IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed
+`make signoff` needs `signoff`, the project's sign-off command, with ngspice, Magic, netgen and
+KLayout on the PATH and the IHP SG13G2 kit under `$PDK_ROOT`. It builds the layout and runs every
+configuration in signoff/: gelhold.toml (every row, with the drawn sampling network extracted),
+gelhold_schematic.toml (the noise row with every block a schematic) and sampler.toml (DRC, LVS,
+area and the switch row of the drawn network alone). Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which
 CI prints. While designing, `make sim BENCH=sfdr CORNER=tt` runs one bench at one corner.
 
 Other targets: `make designpoint` prints the sizing tool's design point, `make reltol` reruns the
-dynamic benches with reltol ten times tighter (outside CI, result in doc/accuracy.rst), and
-`make plots` redraws the datasheet's plots from the last sign-off run.
+dynamic benches at tt with tighter numerics (outside CI, result in doc/accuracy.rst),
+`make crossings` runs each block's shortest bench at the crossing corners (outside CI, result in
+doc/crossings.rst), and `make plots` redraws the datasheet's plots from the last sign-off run.
 
-The sampling network is drawn by a Magic script. `make layout` writes
-build/layout/gelhold_sampler.gds in about a second, `make ringcheck` checks on that GDS that NWell
-closes around every nBuLay region, and `make layout-plot` redraws doc/plots/layout.png.
+The sampling network (gelhold_sampler) is drawn by a Magic script from the kit's device
+generators. `make layout` writes build/layout/gelhold_sampler.gds in about a second,
+`make ringcheck` checks on that GDS that NWell closes around every nBuLay region, and
+`make layout-plot` redraws doc/plots/layout.png. No GDS is committed.
 
 ## CI
 
@@ -94,10 +99,12 @@ configuration in signoff/ and prints `signoff/pending`. The CI run of `bash .ci/
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit per block |
+| layout/ | Magic script of the drawn sampling network, and the script of its plot |
 | benches/ | ngspice testbenches, whole SHA and block level |
-| gelhold/ | sizing tool and measurement code (Python) |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests, with our own inputs in tests/cases/ |
-| doc/ | datasheet, design review, design notes |
+| gelhold/ | sizing tool, measurement code, ring check, crossings and table generators (Python) |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the crossing corners, run outside CI |
+| tests/ | pytest tests, with our own inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | datasheet, design review, design notes, accuracy and crossings records |
 
-Python packages: numpy, scipy, matplotlib and pytest, installed by the Makefile into build/venv.
+Python packages: numpy, scipy, matplotlib, pillow, klayout and pytest, installed by the Makefile into build/venv.
