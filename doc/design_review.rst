@@ -82,9 +82,10 @@ item stands in ``signoff/pending``.
      - No planned run puts the extracted sampling network inside the whole SHA, so routing on
        X and the boosted gates could cost SFDR, settling, noise and phase margin unseen.
      - serious
-     - The whole-SHA rows are to run with the extracted gelhold_sampler in gelhold, noise on both
-       netlists, and the CI time recounted with them.
-     - not built yet: the sampling network is not drawn; listed in ``signoff/pending``.
+     - Every whole-SHA row runs with the extracted gelhold_sampler in gelhold, and the noise row
+       also on the schematic, in a configuration of its own (R17, R18, R21).
+     - every whole-SHA row of signoff/gelhold.toml at every corner, and ``noise_schematic`` of
+       signoff/gelhold_schematic.toml.
    * - R10
      - The hold-configuration check read the common mode at the midpoint of two 1 Gohm
        resistors, which the CMFB node's DC path itself loads. About 50 pA of leakage through
