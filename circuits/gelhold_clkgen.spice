@@ -15,7 +15,7 @@ XP1B N1 F2 S1 VDD sg13_lv_pmos w=3u l=0.13u
 * TRACK SIDE: DELAY AND DRIVERS
 XN1C D1A N1 VSS VSS sg13_lv_nmos w=1u l=0.13u ; stiff drive, so the resistor sets the delay
 XP1C D1A N1 VDD VDD sg13_lv_pmos w=2u l=0.13u
-XR1 D1A D1R VSS rppd w=0.5u l=22u b=0 ; 11.5 kohm, centres the PH1E lead over the corners
+XR1 D1A D1R VSS rppd w=0.5u l=19u b=0 ; 9.9 kohm, centres the PH1E lead over the corners with the extracted phase wiring
 XC1 D1R VSS cap_cmim w=3.6u l=3.6u ; 20 fF, RC delay varies less over corners than a gate delay
 XN1D D1B D1R VSS VSS sg13_lv_nmos w=2.5u l=0.13u ; fan-out of about five into the driver
 XP1D D1B D1R VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2
@@ -33,7 +33,7 @@ XP2B N2 F1 S2 VDD sg13_lv_pmos w=3u l=0.13u
 * HOLD SIDE: DELAY AND DRIVERS
 XN2C D2A N2 VSS VSS sg13_lv_nmos w=1u l=0.13u ; stiff drive, so the resistor sets the delay
 XP2C D2A N2 VDD VDD sg13_lv_pmos w=2u l=0.13u
-XR2 D2A D2R VSS rppd w=0.5u l=22u b=0
+XR2 D2A D2R VSS rppd w=0.5u l=19u b=0
 XC2 D2R VSS cap_cmim w=3.6u l=3.6u
 XN2D D2B D2R VSS VSS sg13_lv_nmos w=2.5u l=0.13u
 XP2D D2B D2R VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2
@@ -44,12 +44,12 @@ XP2F PH2 PH2B VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
 
 * FEEDBACK DELAYS
 * The feedback is taken from the loaded phase outputs, so the non-overlap includes the driver delay.
-XNF1A F1A PH1 VSS VSS sg13_lv_nmos w=0.5u l=0.2u ; slightly long, adds about 0.1 ns at tt (hand estimate)
-XPF1A F1A PH1 VDD VDD sg13_lv_pmos w=1u l=0.2u
+XNF1A F1A PH1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; minimum length, so the non-overlap stays under 1.5 ns at ss_cold
+XPF1A F1A PH1 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XNF1B F1 F1A VSS VSS sg13_lv_nmos w=1.5u l=0.2u ; holds F1 when the NOR output falls past it, 0.5u let F1 dip 0.19 V below VSS
 XPF1B F1 F1A VDD VDD sg13_lv_pmos w=1u l=0.2u
-XNF2A F2A PH2 VSS VSS sg13_lv_nmos w=0.5u l=0.2u
-XPF2A F2A PH2 VDD VDD sg13_lv_pmos w=1u l=0.2u
+XNF2A F2A PH2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPF2A F2A PH2 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XNF2B F2 F2A VSS VSS sg13_lv_nmos w=1.5u l=0.2u ; as XNF1B
 XPF2B F2 F2A VDD VDD sg13_lv_pmos w=1u l=0.2u
 

@@ -438,3 +438,17 @@ function record at tt then took 2 min 24 s against 4 min 10 s, and its figure mo
 bench keeps the 0.1 ns bound, because its figure is a peak over the time points. ``make reltol``
 now compares against runs with reltol ten times tighter and the 0.1 ns bound together
 (doc/accuracy.rst).
+
+Phase timing with the extracted phase wiring
+--------------------------------------------
+
+The drawn sampling network adds about 95 fF of wiring to PH1B and PH2B and about 70 fF to PH1 and
+PH2 (``signoff extract``). Since the bootswitch's hv pass PMOS takes its gate from CKB, the
+inverted phases also carry those gates. With the extracted network the clkgen bench read a
+non-overlap of up to 1.84 ns, a PH1E lead of 0.75 ns and 0.30 ns edges at ss_cold (2026-12-21 at
+04:14 UTC), against 1.5 ns, 0.6 ns and 0.2 ns. The crossing at ss with typical passives read
+the same. The output drivers of both phases and their pre-drivers are now twice as wide, the
+feedback inverters have minimum length, and the RC delay of the early phase fell from 11.5 to
+9.9 kohm. The clkgen bench then reads 1.37 to 1.47 ns of non-overlap, a 0.54 ns lead and 0.16 ns
+edges at ss_cold, and 0.62 to 0.65 ns, 0.33 ns and 0.10 ns at ff_hot (2026-12-21 near 04:33 UTC).
+Twice as wide drivers alone left 1.58 ns and 0.62 ns at ss_cold.
