@@ -14,8 +14,7 @@ The make target exits with a failure, because three figures are marked as moved:
 
 - ``sfdr_db`` went from 102.88 dB to 101.86 dB and ``sndr_db`` from 100.77 dB to 101.79 dB.
   At tt both sit near 101 dB, where the 64-point record's floor is set by the simulator's own
-  error, 36 dB above the 66 dB that the SFDR row asks. The tighter numerics also cost 25 minutes
-  of CPU for this one record.
+  error, 36 dB above the 66 dB that the SFDR row asks.
 - ``settle_vcm_m50_uv`` went from 1.50 uV to 1.32 uV, 12 %, at about 1/260 of the 390 uV that the
   settle row allows.
 
