@@ -184,7 +184,11 @@ item stands in ``signoff/pending``.
      - With the extracted sampler every whole-SHA run grows by about 40 %, and the CI run took
        47 minutes on a second 8-core machine.
      - minor
-     - FIX_R21
+     - The whole-SHA records bound their internal step at 0.5 ns rather than at the 0.1 ns
+       output step, which cut a function record at tt from 4 min 10 s to 2 min 24 s and moved
+       its figure by 0.1 %. The offset record is 29 % shorter and the clkgen record 720 ns
+       instead of 1.6 us. The stress bench keeps the 0.1 ns bound, and with its four cases it is
+       now the longest run after sfdr. CI_TIME_SENTENCE
      - the README records the measured time of the whole CI run and of one extracted sfdr run.
    * - R22
      - The X-route and output-route wire estimates were written inside the sampler, so they

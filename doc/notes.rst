@@ -452,3 +452,17 @@ feedback inverters have minimum length, and the RC delay of the early phase fell
 9.9 kohm. The clkgen bench then reads 1.37 to 1.47 ns of non-overlap, a 0.54 ns lead and 0.16 ns
 edges at ss_cold, and 0.62 to 0.65 ns, 0.33 ns and 0.10 ns at ff_hot (2026-12-21 near 04:33 UTC).
 Twice as wide drivers alone left 1.58 ns and 0.62 ns at ss_cold.
+
+CI time with the extracted sampling network
+-------------------------------------------
+
+The clean-clone CI run of 2026-12-21 at 04:34 UTC spent 39 minutes in the rows of
+signoff/gelhold.toml alone, on 8 cores. Its run folders add up to 306 minutes of simulation, so
+the run is limited by the total and not by one long record. The largest shares were sfdr
+(12 runs, 109 min, up to 10.0 min a run), offset (31 runs, 46 min), settle (4 runs, 35 min) and
+stress (4 runs, 34 min). The stress fault reruns the stress row at four corners after that,
+which adds about 9 minutes with half the cores idle. An extracted sfdr record at tt takes about
+9 minutes against 4 min 11 s on the schematic, even with the 0.5 ns step bound, so the drawn
+network itself costs most of the time. The cause is not found yet. Candidates are the finger
+count of the main switches (40 of the 123 MOS devices) and the 265 wiring capacitors. The CI time
+stays open in signoff/pending.
