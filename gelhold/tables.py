@@ -56,13 +56,31 @@ def list_table(rows):
     return "\n".join(lines) + "\n"
 
 
-def render(tables, limits_text, run):
-    """tables: (table.md text, source) pairs, in the order their rows are listed."""
+def row_benches(config_texts):
+    """The bench of each row's figure, keyed by the row's about text, from configuration texts."""
+    benches = {}
+    for text in config_texts:
+        for spec in tomllib.loads(text).get("spec", []):
+            if "about" in spec and "figure" in spec:
+                benches[spec["about"]] = spec["figure"].split(".", 1)[0]
+    return benches
+
+
+def render(tables, limits_text, run, schematic_benches=(), config_texts=()):
+    """tables: (table.md text, source) pairs, in the order their rows are listed.
+
+    Rows whose figure comes from one of schematic_benches (looked up in config_texts and the
+    limits file) are marked as schematic, whatever their table's source.
+    """
+    benches = row_benches([limits_text, *config_texts])
     rows = []
     for table_text, source in tables:
         if not source:
             raise ValueError("every table needs its source")
-        rows += [cells + [source] for cells in read_markdown_table(table_text)]
+        for cells in read_markdown_table(table_text):
+            if schematic_benches and cells[0] not in benches:
+                raise ValueError(f"no configuration names the figure of row {cells[0]!r}")
+            rows.append(cells + ["schematic" if benches.get(cells[0]) in schematic_benches else source])
     specification = locked_abouts(limits_text)
     locked = [row for row in rows if row[0] in specification]
     own = [row for row in rows if row[0] not in specification]
@@ -79,6 +97,10 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("files", nargs="+", help="TABLE.md=SOURCE for each table, then the limits file and the output")
     parser.add_argument("run", help="the run that made the tables, named in the output")
+    parser.add_argument("--schematic-bench", action="append", default=[],
+                        help="a bench that simulates no drawn cell, so its rows are schematic")
+    parser.add_argument("--config", action="append", default=[], type=Path,
+                        help="a configuration whose rows name their figures")
     options = parser.parse_args(arguments)
     if len(options.files) < 3:
         parser.error("give at least one TABLE.md=SOURCE, the limits file and the output file")
@@ -89,7 +111,8 @@ def main(arguments=None):
         if not separator:
             parser.error(f"{entry}: give the table as TABLE.md=SOURCE")
         tables.append((Path(path).read_text(), source))
-    Path(output).write_text(render(tables, Path(limits).read_text(), options.run))
+    Path(output).write_text(render(tables, Path(limits).read_text(), options.run, set(options.schematic_bench),
+                                   [path.read_text() for path in options.config]))
     return 0
 
 

@@ -61,3 +61,20 @@ def test_missing_table_fails(tmp_path):
 def test_table_without_source_fails():
     with pytest.raises(ValueError):
         tables.render([((CASES / "table.md").read_text(), "")], (CASES / "limits.toml").read_text(), "run")
+
+
+def test_rows_of_schematic_benches_are_marked():
+    config = '[[spec]]\nname = "drift"\nfigure = "ota_gain.cm_drift_mv"\nabout = "held output common-mode drift"\n'
+    limits = (CASES / "limits.toml").read_text().replace('name = "sfdr"', 'name = "sfdr"\nfigure = "sfdr.sfdr_db"')
+    limits = limits.replace('name = "model"', 'name = "model"\nfigure = "model.sfdr_gap_db"')
+    text = tables.render([((CASES / "table.md").read_text(), "extracted")], limits, "run", {"ota_gain"}, [config])
+    own = text.split("Rows of our own")[1]
+    specification = text.split("Rows of our own")[0]
+    assert own.rstrip().splitlines()[-1] == "     - schematic"
+    assert "     - extracted" in specification
+
+
+def test_unknown_row_with_schematic_benches_fails():
+    with pytest.raises(ValueError, match="no configuration"):
+        tables.render([((CASES / "table.md").read_text(), "extracted")], (CASES / "limits.toml").read_text(), "run",
+                      {"ota_gain"}, [])
