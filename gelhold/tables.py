@@ -80,7 +80,10 @@ def render(tables, limits_text, run, schematic_benches=(), config_texts=()):
         for cells in read_markdown_table(table_text):
             if schematic_benches and cells[0] not in benches:
                 raise ValueError(f"no configuration names the figure of row {cells[0]!r}")
-            rows.append(cells + ["schematic" if benches.get(cells[0]) in schematic_benches else source])
+            if not cells[2]:
+                rows.append(cells + ["none"])
+            else:
+                rows.append(cells + ["schematic" if benches.get(cells[0]) in schematic_benches else source])
     specification = locked_abouts(limits_text)
     locked = [row for row in rows if row[0] in specification]
     own = [row for row in rows if row[0] not in specification]

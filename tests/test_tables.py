@@ -18,6 +18,12 @@ def test_rows_split_between_the_limits_file_and_our_own():
     assert "run A" in text.splitlines()[0]
 
 
+def test_row_with_no_figure_has_no_source():
+    text = tables.render([((CASES / "table.md").read_text(), "extracted")], (CASES / "limits.toml").read_text(), "run")
+    block = text[text.index("* - model distance"):].splitlines()[:9]
+    assert block[-1] == "     - none"
+
+
 def test_empty_cells_stay_visible():
     text = tables.render([((CASES / "table.md").read_text(), "extracted")], (CASES / "limits.toml").read_text(), "run A")
     block = text[text.index("* - model distance"):].splitlines()[:9]
