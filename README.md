@@ -23,29 +23,29 @@ CMFB, a bias mirror from a bench current and a non-overlapping two-phase generat
 
 ## Results
 
-Figures from the CI run of `bash .ci/run` on a clean clone, 2026-12-20 at 22:27 UTC, copied from its spec/table.md. Every figure is from the schematic (transistors with junction areas and estimated wire loads); none is from the model or an extracted layout yet.
+Figures from the CI run of `bash .ci/run` on a clean clone, 2026-12-21 at 04:34 UTC (commit bf46f18), copied from its spec/table.md. Every whole-SHA figure comes from the drawn sampling network, extracted by Magic with its wiring capacitance (C only), inside the schematics of the other blocks; signoff's status says "on the schematic" for those rows because the other blocks are schematics. No figure comes from the model yet.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| SFDR, 0.8 Vppd at 4.53125 MHz, 10 MS/s, 64-point coherent record, 1 pF per side | at least 66 | 86.139 | dB | ss_hot | 86.139 | 106.21 | met on the schematic |
-| SFDR under mismatch, fixed seeds, typical corner | at least 66 | 101.8 | dB | tt sample 2 | 101.8 | 104.04 | met on the schematic |
-| SFDR stretch goal | at least 72 | 86.139 | dB | ss_hot | 86.139 | 106.21 | met on the schematic (stretch) |
-| input-referred noise, differential rms, sampled kT/C plus hold-phase .noise estimate, 85 C | at most 180 | 153.15 | uV | ff_hot temp=85 | 140.14 | 153.15 | met on the schematic |
-| input-referred noise stretch goal, 85 C | at most 140 | 153.15 | uV | ff_hot temp=85 | 140.14 | 153.15 | missed on the schematic (stretch) |
-| held differential output at the end of hold against a hold four times longer, -0.4 to +0.4 V differential step | at most 390 | 68.677 | uV | ss_hot | 2.9042 | 68.677 | met on the schematic |
-| phase margin of the differential loop in hold configuration | at least 60 | 82.006 | deg | ff_hot | 82.006 | 82.643 | met on the schematic |
-| phase margin of the common-mode loop in hold configuration | at least 45 | 86.887 | deg | ss_cold | 86.887 | 90.09 | met on the schematic |
-| clock cycles from the supply ramp until the held output is right, from all nodes at zero | at most 32 | 22 | cycles | ss_hot | 20 | 22 | met on the schematic |
-| largest voltage across any terminal pair of any sg13_lv device, transients included, 1.32 V supply | at most 1.45 | 1.445 | V | ss_cold vdd=1.32 | 1.3992 | 1.445 | met on the schematic |
-| supply power at 10 MS/s, bench clock and bias source excluded | at most 1.2 | 0.54799 | mW | tt | 0.54799 | 0.54799 | met on the schematic |
-| largest held-output error against the sampled input, full-scale slow sine, typical corner | at most 8000 | 1381.8 | uV | tt | 1381.8 | 1381.8 | met on the schematic |
-| largest held-output error against the sampled input, full-scale slow sine | at most 8000 | 2737.2 | uV | ss_hot | 1030.9 | 2737.2 | met on the schematic |
-| distance between the model's SFDR and the transistors' on the same 64-point record | at most 3 |  | dB |  |  |  | not measured |
-| SNR of a 4096-point model run, reported | no limit |  | dB |  |  |  | not measured (stretch) |
-| untrimmed differential output offset under mismatch, reported as sigma | no limit | 0.83179 | mV | tt, sigma of 30 samples | 0.83179 | 0.83179 | measured on the schematic (stretch) |
-| area of the drawn sampling network, reported | no limit |  | um2 |  |  |  | not measured (stretch) |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| SFDR, 0.8 Vppd at 4.53125 MHz, 10 MS/s, 64-point coherent record, 1 pF per side | at least 66 | 83.917 | dB | ss_hot | 83.917 | 105.21 | met on the schematic | extracted |
+| SFDR under mismatch, fixed seeds, typical corner | at least 66 | 100.22 | dB | tt sample 4 | 100.22 | 103.59 | met on the schematic | extracted |
+| SFDR stretch goal | at least 72 | 83.917 | dB | ss_hot | 83.917 | 105.21 | met on the schematic (stretch) | extracted |
+| input-referred noise, differential rms, sampled kT/C plus hold-phase .noise estimate, 85 C | at most 180 | 150.34 | uV | ff_hot temp=85 | 137.66 | 150.34 | met on the schematic | extracted |
+| input-referred noise stretch goal, 85 C | at most 140 | 150.34 | uV | ff_hot temp=85 | 137.66 | 150.34 | missed on the schematic (stretch) | extracted |
+| held differential output at the end of hold against a hold four times longer, -0.4 to +0.4 V differential step | at most 390 | 48.746 | uV | ss_hot | 2.0615 | 48.746 | met on the schematic | extracted |
+| phase margin of the differential loop in hold configuration | at least 60 | 82.78 | deg | ff_hot | 82.78 | 83.48 | met on the schematic | extracted |
+| phase margin of the common-mode loop in hold configuration | at least 45 | 87.649 | deg | ss_cold | 87.649 | 90.621 | met on the schematic | extracted |
+| clock cycles from the supply ramp until the held output is right, from all nodes at zero | at most 32 | 17 | cycles | ss_hot | 14 | 17 | met on the schematic | extracted |
+| largest voltage across any terminal pair of any sg13_lv device, transients included, 1.32 V supply | at most 1.45 | 1.3945 | V | ss_cold vdd=1.32 | 1.3804 | 1.3945 | met on the schematic | extracted |
+| supply power at 10 MS/s, bench clock and bias source excluded | at most 1.2 | 0.59364 | mW | tt | 0.59364 | 0.59364 | met on the schematic | extracted |
+| largest held-output error against the sampled input, full-scale slow sine, typical corner | at most 8000 | 1549.2 | uV | tt | 1549.2 | 1549.2 | met on the schematic | extracted |
+| largest held-output error against the sampled input, full-scale slow sine | at most 8000 | 3259.3 | uV | ss_cold | 1105.8 | 3259.3 | met on the schematic | extracted |
+| distance between the model's SFDR and the transistors' on the same 64-point record | at most 3 |  | dB |  |  |  | not measured | none |
+| SNR of a 4096-point model run, reported | no limit |  | dB |  |  |  | not measured (stretch) | none |
+| untrimmed differential output offset under mismatch, reported as sigma | no limit | 0.77614 | mV | tt, sigma of 30 samples | 0.77614 | 0.77614 | measured on the schematic (stretch) | extracted |
+| area of the drawn sampling network, reported | no limit | 62542 | um2 | the bounding box of gelhold_sampler | 62542 | 62542 | measured (stretch) | extracted |
 
-The rows of the model (agreement and SNR) and the area wait for parts that are not built yet, and are listed in `signoff/pending`. The block-level and review rows of our own configuration are in doc/datasheet.rst.
+The noise row also holds on the schematic alone, at 151.8 uV worst (ff_hot at 85 C, signoff/gelhold_schematic.toml), and the drawn network passes the kit's DRC and netgen's LVS with an area of 62542 um2 (signoff/sampler.toml). The model's rows wait for the model, which is not built yet, and stand in `signoff/pending` with every other open item. The block-level and review rows of our own configurations are in doc/datasheet.rst.
 
 ## Use
 
@@ -78,10 +78,12 @@ generators. `make layout` writes build/layout/gelhold_sampler.gds in about a sec
 ## CI
 
 `.ci/run` installs the Python packages into build/venv, runs `make test`, builds the layout and
-runs the ring check, runs `signoff run` on each
-configuration in signoff/ and prints `signoff/pending`. The CI run of `bash .ci/run` on a clean clone, 2026-12-20 at 22:27 UTC, took 22 min 12 s on
-8 cores (1332 s by its own count). One sfdr run at tt (`signoff sim signoff/gelhold.toml sfdr --corner tt
---samples 0`, 2026-12-20 at 21:50 UTC) took 4 min 11 s.
+runs the ring check, runs `signoff run` on each configuration in signoff/ and prints
+`signoff/pending`. The CI run of `bash .ci/run` on a clean clone, 2026-12-21 at 04:34 UTC
+(commit bf46f18), took 54 min 53 s on 8 cores (3293 s by its own count), against the 30 minutes
+aimed at, which stays open in `signoff/pending`. Within it, the extracted sfdr run at tt took
+9 min 29 s beside seven other runs (from its run folder's times). The schematic CI run of
+2026-12-20 took 22 min 12 s, and one schematic sfdr run at tt 4 min 11 s.
 
 ## Ports
 
