@@ -171,7 +171,9 @@ item stands in ``signoff/pending``.
        silicon.
      - serious
      - Our ring check reads the built GDS and fails when NWell does not close around an
-       isolated well's nBuLay.
+       isolated well's nBuLay. With the planted gap the kit's DRC passes as the review said,
+       but signoff's LVS also fails, because the devices on WELL then reach it only through
+       the well.
      - ``make ringcheck`` on every layout build in CI, and the planted layout fault.
    * - R20
      - A circuit fault planted in the drawn cell's schematic alone moves no row, because the
@@ -188,7 +190,7 @@ item stands in ``signoff/pending``.
        output step, which cut a function record at tt from 4 min 10 s to 2 min 24 s and moved
        its figure by 0.1 %. The offset record is 29 % shorter and the clkgen record 720 ns
        instead of 1.6 us. The stress bench keeps the 0.1 ns bound, and with its four cases it is
-       now the longest run after sfdr. CI_TIME_SENTENCE
+       now the longest run after sfdr. The clean-clone CI run took 54 min 53 s on 8 cores, under the 60 minutes but over the 30 aimed at, and stays open in signoff/pending.
      - the README records the measured time of the whole CI run and of one extracted sfdr run.
    * - R22
      - The X-route and output-route wire estimates were written inside the sampler, so they
