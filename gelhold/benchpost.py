@@ -199,6 +199,8 @@ def stress_figure():
     if not devices:
         raise ValueError("no sg13_lv device found in the netlist")
     raws = [folder / f"stress_{number}.raw" for number in range(1, STRESS_CASES + 1)]
+    if (folder / f"stress_{STRESS_CASES + 1}.raw").exists():
+        raise ValueError(f"the deck wrote more than {STRESS_CASES} stress cases")
     results = []
     for raw in raws:
         plot = rawfile.read_raw(raw)
