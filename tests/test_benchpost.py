@@ -256,3 +256,14 @@ def test_offset_bench_garbled_record_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError):
         benchpost.offset()
+
+
+def test_stress_figure_refuses_an_extra_case(tmp_path, monkeypatch):
+    cases = Path(__file__).resolve().parent / "cases" / "stress"
+    for name in ("cells.spice", "devices.spice"):
+        shutil.copy(cases / name, tmp_path / name)
+    shutil.copy(cases / "deck.sp", tmp_path / "run.sp")
+    (tmp_path / f"stress_{benchpost.STRESS_CASES + 1}.raw").write_text("")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError, match="more than"):
+        benchpost.stress_figure()
