@@ -75,6 +75,8 @@ generators. `make layout` writes build/layout/gelhold_sampler.gds in about a sec
 `make ringcheck` checks on that GDS that NWell closes around every nBuLay region, and
 `make layout-plot` redraws doc/plots/layout.png. No GDS is committed.
 
+![gelhold_sampler as drawn](doc/plots/layout.png)
+
 ## CI
 
 `.ci/run` installs the Python packages into build/venv, runs `make test`, builds the layout and
