@@ -466,3 +466,13 @@ which adds about 9 minutes with half the cores idle. An extracted sfdr record at
 network itself costs most of the time. The cause is not found yet. Candidates are the finger
 count of the main switches (40 of the 123 MOS devices) and the 265 wiring capacitors. The CI time
 stays open in signoff/pending.
+
+Stress on the extracted network
+-------------------------------
+
+In the clean-clone CI run of 2026-12-21 at 04:34 UTC the stress row read 1.3945 V at ss_cold
+with 1.32 V, on the phase generator's feedback node F2 (xperi.xclk.xn1b gate to source and
+xnf2b drain to source) at 500.9 ns, in the first case (input common mode VCM + 50 mV), just after
+the supply ramp ends. The other corners read 1.380 to 1.382 V. The bootswitch devices stay below
+these, because the pass PMOS now takes its gate from CKB. The faster phase drivers, which the
+extracted phase wiring asked for, did not move the worst figure above the 1.40 V aimed at.
