@@ -21,211 +21,211 @@ that ``signoff sim`` printed for the rows of each bench.
      - Run
    * - bootswitch
      - ss_cold_typical
-     - ss_cold_typical: vgsmin 0.9368..0.94957, dzero 2.846e-09..3.0946e-09, dpull 0.0087671..0.0090703, vgs_ratio 0.9368, ron_ohm 44.516, ron_var_pct 3.4574
-     - bootswitch_vgs met: 0.936802 V/V (at least 0.9) at ss_cold_typical; bootswitch_ron met: 44.5159 ohm (at most 60) at ss_cold_typical; bootswitch_ron_var met: 3.45744 % (at most 5) at ss_cold_typical
-     - met
-     - 2026-12-21 03:15 UTC, 20ff7f6b6a0a
+     - ss_cold_typical: vgsmin 0.92362..0.94289, dzero -3.6965e-05..4.5734e-05, dpull 0.0088921..0.0094265, vgs_ratio 0.92362, ron_ohm 45.623, ron_var_pct 5.0583
+     - bootswitch_vgs met: 0.923616 V/V (at least 0.9) at ss_cold_typical; bootswitch_ron met: 45.623 ohm (at most 60) at ss_cold_typical; bootswitch_ron_var missed: 5.0583 % (at most 5) at ss_cold_typical
+     - missed
+     - 2026-12-21 05:31 UTC, 9203491b17a9
    * - clkgen
      - ss_cold_typical
-     - ss_cold_typical: result 6.9668e-11..1.215e-09, isupply -1.1037e-05, nonoverlap_min_ns 1.0897, nonoverlap_max_ns 1.215, ph1e_lead_ns 0.48621, ph1e_lead_max_ns 0.48671, edge_ns 0.16062, vmax_lv_v 1.274, idd_ua 11.037
-     - clkgen_nonoverlap_min met on the schematic: 1.08965 ns (at least 0.5) at ss_cold_typical; clkgen_nonoverlap_max met on the schematic: 1.21501 ns (at most 1.5) at ss_cold_typical; clkgen_ph1e_lead_min met on the schematic: 0.486213 ns (at least 0.3) at ss_cold_typical; clkgen_ph1e_lead_max met on the schematic: 0.486711 ns (at most 0.6) at ss_cold_typical; clkgen_edge met on the schematic: 0.16062 ns (at most 0.2) at ss_cold_typical
+     - ss_cold_typical: result 7.9147e-11..1.3965e-09, nonoverlap_min_ns 1.3032, nonoverlap_max_ns 1.3965, ph1e_lead_ns 0.47188, ph1e_lead_max_ns 0.47338, edge_ns 0.1599
+     - clkgen_nonoverlap_min met on the schematic: 1.30324 ns (at least 0.5) at ss_cold_typical; clkgen_nonoverlap_max met on the schematic: 1.39649 ns (at most 1.5) at ss_cold_typical; clkgen_ph1e_lead_min met on the schematic: 0.471879 ns (at least 0.3) at ss_cold_typical; clkgen_ph1e_lead_max met on the schematic: 0.473384 ns (at most 0.6) at ss_cold_typical; clkgen_edge met on the schematic: 0.159899 ns (at most 0.2) at ss_cold_typical
      - met
-     - 2026-12-21 03:15 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:31 UTC, 9203491b17a9
    * - ota_gain
      - ss_cold_typical
-     - ss_cold_typical: gain_zero 3644.7, gain_up 2887.1, gain_down 2887.1, gain0_db 71.233, gain_swing_db 69.209, cout_pf 0.37669
-     - ota_gain0 met on the schematic: 71.2331 dB (at least 66) at ss_cold_typical; ota_gain_swing met on the schematic: 69.2091 dB (at least 60) at ss_cold_typical
+     - ss_cold_typical: gain_zero 3644.5, gain_up 2886.9, gain_down 2886.9, gain0_db 71.233, gain_swing_db 69.209, cout_pf 0.37669
+     - ota_gain0 met on the schematic: 71.2328 dB (at least 66) at ss_cold_typical; ota_gain_swing met on the schematic: 69.2087 dB (at least 60) at ss_cold_typical
      - met
-     - 2026-12-21 03:15 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:31 UTC, 9203491b17a9
    * - ota_loop
      - ss_cold_typical
-     - ss_cold_typical: ugf 5.1878e+07, ph_d -97.388, ugf_cm 1.1282e+07, ph_c -87.789, pm_diff_deg 82.612, ugf_mhz 51.878, pm_cm_deg 92.211
-     - ota_pm_diff met on the schematic: 82.6115 deg (at least 60) at ss_cold_typical; ota_pm_cm met on the schematic: 92.2106 deg (at least 45) at ss_cold_typical
+     - ss_cold_typical: ugf 5.1878e+07, ph_d -97.388, ugf_cm 1.1183e+07, ph_c -88.227, pm_diff_deg 82.612, ugf_mhz 51.878, pm_cm_deg 91.773
+     - ota_pm_diff met on the schematic: 82.6117 deg (at least 60) at ss_cold_typical; ota_pm_cm met on the schematic: 91.7732 deg (at least 45) at ss_cold_typical
      - met
-     - 2026-12-21 03:15 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:31 UTC, 9203491b17a9
    * - ota_settle
      - ss_cold_typical
-     - ss_cold_typical: v0 1.0181e-07, vs -0.39977, vf -0.39979, settle_error_uv 21.3
-     - ota_settle met on the schematic: 21.3 uV (at most 100) at ss_cold_typical
+     - ss_cold_typical: v0 -2.1987e-09, vs -0.39977, vf -0.39979, settle_error_uv 21.1
+     - ota_settle met on the schematic: 21.1 uV (at most 100) at ss_cold_typical
      - met
-     - 2026-12-21 03:15 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:31 UTC, 9203491b17a9
    * - cmfb_settle
      - ss_cold_typical
-     - ss_cold_typical: e -8.2884e-05..0.21212, cm_cycles 16, cm_error_mv 0.082884
-     - cmfb_error met on the schematic: 0.0828838 mV (at most 1) at ss_cold_typical
+     - ss_cold_typical: e -9.1805e-05..0.21106, cm_cycles 16, cm_error_mv 0.091805
+     - cmfb_error met on the schematic: 0.0918049 mV (at most 1) at ss_cold_typical
      - met
-     - 2026-12-21 03:15 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:31 UTC, 9203491b17a9
    * - stress
      - ss_cold_typical
-     - ss_cold_typical vdd=1.32: vmax_lv_v 1.4462, devices_checked 144
-     - stress met on the schematic: 1.44619 V (at most 1.45) at ss_cold_typical vdd=1.32
+     - ss_cold_typical vdd=1.32: vmax_lv_v 1.3946, worst_case 3, devices_checked 190, fingers_checked 775, fingers_schematic 772, devices_schematic 143
+     - stress met on the schematic: 1.39459 V (at most 1.45) at ss_cold_typical vdd=1.32
      - met
-     - 2026-12-21 03:17 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:31 UTC, 9203491b17a9
    * - bootswitch
      - ff_hot_low
-     - ff_hot_low: vgsmin 0.93872..0.9511, dzero -2.3162e-08..-2.1165e-08, dpull 0.008799..0.0089592, vgs_ratio 0.93871, ron_ohm 44.336, ron_var_pct 1.8206
-     - bootswitch_vgs met: 0.938715 V/V (at least 0.9) at ff_hot_low; bootswitch_ron met: 44.3356 ohm (at most 60) at ff_hot_low; bootswitch_ron_var met: 1.82062 % (at most 5) at ff_hot_low
+     - ff_hot_low: vgsmin 0.9288..0.94678, dzero -3.9876e-05..4.3247e-05, dpull 0.0088145..0.0091208, vgs_ratio 0.9288, ron_ohm 44.739, ron_var_pct 2.5202
+     - bootswitch_vgs met: 0.928796 V/V (at least 0.9) at ff_hot_low; bootswitch_ron met: 44.7387 ohm (at most 60) at ff_hot_low; bootswitch_ron_var met: 2.5202 % (at most 5) at ff_hot_low
      - met
-     - 2026-12-21 03:20 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:31 UTC, 9203491b17a9
    * - clkgen
      - ff_hot_low
-     - ff_hot_low: result 5.4644e-11..7.9318e-10, isupply -1.2145e-05, nonoverlap_min_ns 0.72879, nonoverlap_max_ns 0.79318, ph1e_lead_ns 0.4084, ph1e_lead_max_ns 0.40862, edge_ns 0.12805, vmax_lv_v 1.1773, idd_ua 12.145
-     - clkgen_nonoverlap_min met on the schematic: 0.728793 ns (at least 0.5) at ff_hot_low; clkgen_nonoverlap_max met on the schematic: 0.793181 ns (at most 1.5) at ff_hot_low; clkgen_ph1e_lead_min met on the schematic: 0.408403 ns (at least 0.3) at ff_hot_low; clkgen_ph1e_lead_max met on the schematic: 0.408621 ns (at most 0.6) at ff_hot_low; clkgen_edge met on the schematic: 0.128046 ns (at most 0.2) at ff_hot_low
+     - ff_hot_low: result 6.2716e-11..8.8312e-10, nonoverlap_min_ns 0.83918, nonoverlap_max_ns 0.88312, ph1e_lead_ns 0.41204, ph1e_lead_max_ns 0.41273, edge_ns 0.1257
+     - clkgen_nonoverlap_min met on the schematic: 0.839179 ns (at least 0.5) at ff_hot_low; clkgen_nonoverlap_max met on the schematic: 0.883116 ns (at most 1.5) at ff_hot_low; clkgen_ph1e_lead_min met on the schematic: 0.412044 ns (at least 0.3) at ff_hot_low; clkgen_ph1e_lead_max met on the schematic: 0.412732 ns (at most 0.6) at ff_hot_low; clkgen_edge met on the schematic: 0.125698 ns (at most 0.2) at ff_hot_low
      - met
-     - 2026-12-21 03:21 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:31 UTC, 9203491b17a9
    * - ota_gain
      - ff_hot_low
-     - ff_hot_low: gain_zero 3122.6, gain_up 1318.1, gain_down 1318.1, gain0_db 69.89, gain_swing_db 62.399, cout_pf 0.38527
-     - ota_gain0 met on the schematic: 69.8904 dB (at least 66) at ff_hot_low; ota_gain_swing met on the schematic: 62.3988 dB (at least 60) at ff_hot_low
+     - ff_hot_low: gain_zero 3125.6, gain_up 1314.8, gain_down 1314.8, gain0_db 69.899, gain_swing_db 62.377, cout_pf 0.38531
+     - ota_gain0 met on the schematic: 69.8986 dB (at least 66) at ff_hot_low; ota_gain_swing met on the schematic: 62.377 dB (at least 60) at ff_hot_low
      - met
-     - 2026-12-21 03:22 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:31 UTC, 9203491b17a9
    * - ota_loop
      - ff_hot_low
-     - ff_hot_low: ugf 4.0668e+07, ph_d -97.456, ugf_cm 8.4849e+06, ph_c -85.631, pm_diff_deg 82.544, ugf_mhz 40.668, pm_cm_deg 94.369
-     - ota_pm_diff met on the schematic: 82.5439 deg (at least 60) at ff_hot_low; ota_pm_cm met on the schematic: 94.369 deg (at least 45) at ff_hot_low
+     - ff_hot_low: ugf 4.0682e+07, ph_d -97.452, ugf_cm 8.4067e+06, ph_c -86.163, pm_diff_deg 82.548, ugf_mhz 40.682, pm_cm_deg 93.837
+     - ota_pm_diff met on the schematic: 82.5482 deg (at least 60) at ff_hot_low; ota_pm_cm met on the schematic: 93.8374 deg (at least 45) at ff_hot_low
      - met
-     - 2026-12-21 03:22 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:31 UTC, 9203491b17a9
    * - ota_settle
      - ff_hot_low
-     - ff_hot_low: v0 4.3299e-09, vs -0.39973, vf -0.39974, settle_error_uv 9.7
-     - ota_settle met on the schematic: 9.7 uV (at most 100) at ff_hot_low
+     - ff_hot_low: v0 5.9501e-07, vs -0.39973, vf -0.39974, settle_error_uv 9.5
+     - ota_settle met on the schematic: 9.5 uV (at most 100) at ff_hot_low
      - met
-     - 2026-12-21 03:22 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:31 UTC, 9203491b17a9
    * - cmfb_settle
      - ff_hot_low
-     - ff_hot_low: e -0.00031762..0.22162, cm_cycles 15, cm_error_mv 0.31762
-     - cmfb_error met on the schematic: 0.31762 mV (at most 1) at ff_hot_low
+     - ff_hot_low: e -0.00032682..0.22033, cm_cycles 15, cm_error_mv 0.32682
+     - cmfb_error met on the schematic: 0.32682 mV (at most 1) at ff_hot_low
      - met
-     - 2026-12-21 03:23 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:31 UTC, 9203491b17a9
    * - stress
      - ff_hot_low
-     - ff_hot_low vdd=1.32: vmax_lv_v 1.4347, devices_checked 144
-     - stress met on the schematic: 1.43472 V (at most 1.45) at ff_hot_low vdd=1.32
+     - ff_hot_low vdd=1.32: vmax_lv_v 1.3815, worst_case 3, devices_checked 190, fingers_checked 775, fingers_schematic 772, devices_schematic 143
+     - stress met on the schematic: 1.38145 V (at most 1.45) at ff_hot_low vdd=1.32
      - met
-     - 2026-12-21 03:23 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:31 UTC, 9203491b17a9
    * - bootswitch
      - ff_cold
-     - ff_cold: vgsmin 0.95025..0.9597, dzero -2.975e-08..-2.813e-08, dpull 0.005492..0.0055551, vgs_ratio 0.95025, ron_ohm 27.603, ron_var_pct 1.149
-     - bootswitch_vgs met: 0.950255 V/V (at least 0.9) at ff_cold; bootswitch_ron met: 27.603 ohm (at most 60) at ff_cold; bootswitch_ron_var met: 1.14896 % (at most 5) at ff_cold
+     - ff_cold: vgsmin 0.94393..0.95754, dzero -2.2907e-05..2.6314e-05, dpull 0.0054839..0.0056185, vgs_ratio 0.94393, ron_ohm 27.714, ron_var_pct 1.5506
+     - bootswitch_vgs met: 0.943933 V/V (at least 0.9) at ff_cold; bootswitch_ron met: 27.7141 ohm (at most 60) at ff_cold; bootswitch_ron_var met: 1.55058 % (at most 5) at ff_cold
      - met
-     - 2026-12-21 03:26 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:32 UTC, 9203491b17a9
    * - clkgen
      - ff_cold
-     - ff_cold: result 3.5494e-11..6.2873e-10, isupply -1.5074e-05, nonoverlap_min_ns 0.59037, nonoverlap_max_ns 0.62873, ph1e_lead_ns 0.3746, ph1e_lead_max_ns 0.3747, edge_ns 0.088583, vmax_lv_v 1.4543, idd_ua 15.074
-     - clkgen_nonoverlap_min met on the schematic: 0.590367 ns (at least 0.5) at ff_cold; clkgen_nonoverlap_max met on the schematic: 0.62873 ns (at most 1.5) at ff_cold; clkgen_ph1e_lead_min met on the schematic: 0.374597 ns (at least 0.3) at ff_cold; clkgen_ph1e_lead_max met on the schematic: 0.3747 ns (at most 0.6) at ff_cold; clkgen_edge met on the schematic: 0.0885835 ns (at most 0.2) at ff_cold
+     - ff_cold: result 4.0631e-11..6.9351e-10, nonoverlap_min_ns 0.66625, nonoverlap_max_ns 0.69351, ph1e_lead_ns 0.38352, ph1e_lead_max_ns 0.38385, edge_ns 0.084718
+     - clkgen_nonoverlap_min met on the schematic: 0.66625 ns (at least 0.5) at ff_cold; clkgen_nonoverlap_max met on the schematic: 0.693515 ns (at most 1.5) at ff_cold; clkgen_ph1e_lead_min met on the schematic: 0.383517 ns (at least 0.3) at ff_cold; clkgen_ph1e_lead_max met on the schematic: 0.383849 ns (at most 0.6) at ff_cold; clkgen_edge met on the schematic: 0.0847176 ns (at most 0.2) at ff_cold
      - met
-     - 2026-12-21 03:27 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:32 UTC, 9203491b17a9
    * - ota_gain
      - ff_cold
-     - ff_cold: gain_zero 4341.4, gain_up 3831.6, gain_down 3831.7, gain0_db 72.753, gain_swing_db 71.668, cout_pf 0.36847
-     - ota_gain0 met on the schematic: 72.7526 dB (at least 66) at ff_cold; ota_gain_swing met on the schematic: 71.6677 dB (at least 60) at ff_cold
+     - ff_cold: gain_zero 4340.7, gain_up 3831, gain_down 3831, gain0_db 72.751, gain_swing_db 71.666, cout_pf 0.36848
+     - ota_gain0 met on the schematic: 72.7512 dB (at least 66) at ff_cold; ota_gain_swing met on the schematic: 71.6663 dB (at least 60) at ff_cold
      - met
-     - 2026-12-21 03:27 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:35 UTC, 9203491b17a9
    * - ota_loop
      - ff_cold
-     - ff_cold: ugf 5.4178e+07, ph_d -97.282, ugf_cm 1.3279e+07, ph_c -86.628, pm_diff_deg 82.719, ugf_mhz 54.178, pm_cm_deg 93.372
-     - ota_pm_diff met on the schematic: 82.7185 deg (at least 60) at ff_cold; ota_pm_cm met on the schematic: 93.3717 deg (at least 45) at ff_cold
+     - ff_cold: ugf 5.418e+07, ph_d -97.281, ugf_cm 1.3181e+07, ph_c -86.952, pm_diff_deg 82.719, ugf_mhz 54.181, pm_cm_deg 93.048
+     - ota_pm_diff met on the schematic: 82.7189 deg (at least 60) at ff_cold; ota_pm_cm met on the schematic: 93.0484 deg (at least 45) at ff_cold
      - met
-     - 2026-12-21 03:28 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:35 UTC, 9203491b17a9
    * - ota_settle
      - ff_cold
-     - ff_cold: v0 4.7736e-10, vs -0.39982, vf -0.39982, settle_error_uv 1.3
-     - ota_settle met on the schematic: 1.3 uV (at most 100) at ff_cold
+     - ff_cold: v0 2.8989e-09, vs -0.39982, vf -0.39982, settle_error_uv 1.4
+     - ota_settle met on the schematic: 1.4 uV (at most 100) at ff_cold
      - met
-     - 2026-12-21 03:28 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:35 UTC, 9203491b17a9
    * - cmfb_settle
      - ff_cold
-     - ff_cold: e 0.00037078..0.20901, cm_cycles 16, cm_error_mv 0.37078
-     - cmfb_error met on the schematic: 0.370782 mV (at most 1) at ff_cold
+     - ff_cold: e 0.00035044..0.20786, cm_cycles 16, cm_error_mv 0.35044
+     - cmfb_error met on the schematic: 0.350437 mV (at most 1) at ff_cold
      - met
-     - 2026-12-21 03:28 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:35 UTC, 9203491b17a9
    * - stress
      - ff_cold
-     - ff_cold vdd=1.32: vmax_lv_v 1.4048, devices_checked 144
-     - stress met on the schematic: 1.40483 V (at most 1.45) at ff_cold vdd=1.32
+     - ff_cold vdd=1.32: vmax_lv_v 1.3838, worst_case 2, devices_checked 190, fingers_checked 775, fingers_schematic 772, devices_schematic 143
+     - stress met on the schematic: 1.38381 V (at most 1.45) at ff_cold vdd=1.32
      - met
-     - 2026-12-21 03:29 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:36 UTC, 9203491b17a9
    * - bootswitch
      - ss_hot_bcs
-     - ss_hot_bcs: vgsmin 0.93152..0.94516, dzero 4.7742e-09..5.2161e-09, dpull 0.010187..0.010487, vgs_ratio 0.93152, ron_ohm 51.588, ron_var_pct 2.9485
-     - bootswitch_vgs met: 0.931517 V/V (at least 0.9) at ss_hot_bcs; bootswitch_ron met: 51.5878 ohm (at most 60) at ss_hot_bcs; bootswitch_ron_var met: 2.94854 % (at most 5) at ss_hot_bcs
+     - ss_hot_bcs: vgsmin 0.9171..0.93749, dzero -4.3343e-05..4.5262e-05, dpull 0.01031..0.010847, vgs_ratio 0.9171, ron_ohm 52.726, ron_var_pct 4.3347
+     - bootswitch_vgs met: 0.917099 V/V (at least 0.9) at ss_hot_bcs; bootswitch_ron met: 52.7262 ohm (at most 60) at ss_hot_bcs; bootswitch_ron_var met: 4.33468 % (at most 5) at ss_hot_bcs
      - met
-     - 2026-12-21 03:32 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:36 UTC, 9203491b17a9
    * - clkgen
      - ss_hot_bcs
-     - ss_hot_bcs: result 7.4248e-11..1.0256e-09, isupply -1.0852e-05, nonoverlap_min_ns 0.91365, nonoverlap_max_ns 1.0256, ph1e_lead_ns 0.38779, ph1e_lead_max_ns 0.38815, edge_ns 0.17762, vmax_lv_v 1.2167, idd_ua 10.852
-     - clkgen_nonoverlap_min met on the schematic: 0.913646 ns (at least 0.5) at ss_hot_bcs; clkgen_nonoverlap_max met on the schematic: 1.02564 ns (at most 1.5) at ss_hot_bcs; clkgen_ph1e_lead_min met on the schematic: 0.387787 ns (at least 0.3) at ss_hot_bcs; clkgen_ph1e_lead_max met on the schematic: 0.388151 ns (at most 0.6) at ss_hot_bcs; clkgen_edge met on the schematic: 0.177621 ns (at most 0.2) at ss_hot_bcs
+     - ss_hot_bcs: result 8.5034e-11..1.1848e-09, nonoverlap_min_ns 1.1122, nonoverlap_max_ns 1.1848, ph1e_lead_ns 0.37844, ph1e_lead_max_ns 0.37966, edge_ns 0.17744
+     - clkgen_nonoverlap_min met on the schematic: 1.11221 ns (at least 0.5) at ss_hot_bcs; clkgen_nonoverlap_max met on the schematic: 1.18482 ns (at most 1.5) at ss_hot_bcs; clkgen_ph1e_lead_min met on the schematic: 0.378435 ns (at least 0.3) at ss_hot_bcs; clkgen_ph1e_lead_max met on the schematic: 0.379664 ns (at most 0.6) at ss_hot_bcs; clkgen_edge met on the schematic: 0.177445 ns (at most 0.2) at ss_hot_bcs
      - met
-     - 2026-12-21 03:32 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:36 UTC, 9203491b17a9
    * - ota_gain
      - ss_hot_bcs
-     - ss_hot_bcs: gain_zero 3096.4, gain_up 1230.3, gain_down 1230.3, gain0_db 69.817, gain_swing_db 61.8, cout_pf 0.38382
-     - ota_gain0 met on the schematic: 69.8171 dB (at least 66) at ss_hot_bcs; ota_gain_swing met on the schematic: 61.7999 dB (at least 60) at ss_hot_bcs
+     - ss_hot_bcs: gain_zero 3096.6, gain_up 1229.8, gain_down 1229.8, gain0_db 69.818, gain_swing_db 61.797, cout_pf 0.38383
+     - ota_gain0 met on the schematic: 69.8177 dB (at least 66) at ss_hot_bcs; ota_gain_swing met on the schematic: 61.797 dB (at least 60) at ss_hot_bcs
      - met
-     - 2026-12-21 03:32 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:36 UTC, 9203491b17a9
    * - ota_loop
      - ss_hot_bcs
-     - ss_hot_bcs: ugf 3.988e+07, ph_d -97.206, ugf_cm 7.6838e+06, ph_c -85.976, pm_diff_deg 82.794, ugf_mhz 39.88, pm_cm_deg 94.024
-     - ota_pm_diff met on the schematic: 82.7938 deg (at least 60) at ss_hot_bcs; ota_pm_cm met on the schematic: 94.0244 deg (at least 45) at ss_hot_bcs
+     - ss_hot_bcs: ugf 3.9882e+07, ph_d -97.206, ugf_cm 7.5987e+06, ph_c -86.599, pm_diff_deg 82.794, ugf_mhz 39.882, pm_cm_deg 93.4
+     - ota_pm_diff met on the schematic: 82.7943 deg (at least 60) at ss_hot_bcs; ota_pm_cm met on the schematic: 93.4005 deg (at least 45) at ss_hot_bcs
      - met
-     - 2026-12-21 03:33 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:36 UTC, 9203491b17a9
    * - ota_settle
      - ss_hot_bcs
-     - ss_hot_bcs: v0 -5.4799e-05, vs -0.39975, vf -0.39979, settle_error_uv 34.6
-     - ota_settle met on the schematic: 34.6 uV (at most 100) at ss_hot_bcs
+     - ss_hot_bcs: v0 8.1377e-08, vs -0.3997, vf -0.39973, settle_error_uv 34.4
+     - ota_settle met on the schematic: 34.4 uV (at most 100) at ss_hot_bcs
      - met
-     - 2026-12-21 03:33 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:37 UTC, 9203491b17a9
    * - cmfb_settle
      - ss_hot_bcs
-     - ss_hot_bcs: e -0.00035943..0.22181, cm_cycles 16, cm_error_mv 0.35943
-     - cmfb_error met on the schematic: 0.359429 mV (at most 1) at ss_hot_bcs
+     - ss_hot_bcs: e -0.000367..0.22054, cm_cycles 15, cm_error_mv 0.367
+     - cmfb_error met on the schematic: 0.367002 mV (at most 1) at ss_hot_bcs
      - met
-     - 2026-12-21 03:33 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:37 UTC, 9203491b17a9
    * - stress
      - ss_hot_bcs
-     - ss_hot_bcs vdd=1.32: vmax_lv_v 1.3977, devices_checked 144
-     - stress met on the schematic: 1.39772 V (at most 1.45) at ss_hot_bcs vdd=1.32
+     - ss_hot_bcs vdd=1.32: vmax_lv_v 1.3805, worst_case 4, devices_checked 190, fingers_checked 775, fingers_schematic 772, devices_schematic 143
+     - stress met on the schematic: 1.38046 V (at most 1.45) at ss_hot_bcs vdd=1.32
      - met
-     - 2026-12-21 03:34 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:37 UTC, 9203491b17a9
    * - bootswitch
      - ff_hot_wcs
-     - ff_hot_wcs: vgsmin 0.94995..0.9589, dzero -8.2339e-08..-7.7872e-08, dpull 0.0069054..0.0069694, vgs_ratio 0.94995, ron_ohm 34.667, ron_var_pct 0.92624
-     - bootswitch_vgs met: 0.949945 V/V (at least 0.9) at ff_hot_wcs; bootswitch_ron met: 34.6674 ohm (at most 60) at ff_hot_wcs; bootswitch_ron_var met: 0.926244 % (at most 5) at ff_hot_wcs
+     - ff_hot_wcs: vgsmin 0.94322..0.95626, dzero -3.3313e-05..3.7555e-05, dpull 0.0068914..0.0070476, vgs_ratio 0.94322, ron_ohm 34.798, ron_var_pct 1.2322
+     - bootswitch_vgs met: 0.943221 V/V (at least 0.9) at ff_hot_wcs; bootswitch_ron met: 34.7983 ohm (at most 60) at ff_hot_wcs; bootswitch_ron_var met: 1.23219 % (at most 5) at ff_hot_wcs
      - met
-     - 2026-12-21 03:37 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:38 UTC, 9203491b17a9
    * - clkgen
      - ff_hot_wcs
-     - ff_hot_wcs: result 4.1961e-11..6.7305e-10, isupply -1.6195e-05, nonoverlap_min_ns 0.63142, nonoverlap_max_ns 0.67305, ph1e_lead_ns 0.42415, ph1e_lead_max_ns 0.42423, edge_ns 0.10273, vmax_lv_v 1.4267, idd_ua 16.195
-     - clkgen_nonoverlap_min met on the schematic: 0.631417 ns (at least 0.5) at ff_hot_wcs; clkgen_nonoverlap_max met on the schematic: 0.673048 ns (at most 1.5) at ff_hot_wcs; clkgen_ph1e_lead_min met on the schematic: 0.424152 ns (at least 0.3) at ff_hot_wcs; clkgen_ph1e_lead_max met on the schematic: 0.424233 ns (at most 0.6) at ff_hot_wcs; clkgen_edge met on the schematic: 0.102729 ns (at most 0.2) at ff_hot_wcs
+     - ff_hot_wcs: result 4.8284e-11..7.3805e-10, nonoverlap_min_ns 0.70882, nonoverlap_max_ns 0.73804, ph1e_lead_ns 0.43001, ph1e_lead_max_ns 0.43031, edge_ns 0.098981
+     - clkgen_nonoverlap_min met on the schematic: 0.708824 ns (at least 0.5) at ff_hot_wcs; clkgen_nonoverlap_max met on the schematic: 0.738045 ns (at most 1.5) at ff_hot_wcs; clkgen_ph1e_lead_min met on the schematic: 0.430013 ns (at least 0.3) at ff_hot_wcs; clkgen_ph1e_lead_max met on the schematic: 0.430313 ns (at most 0.6) at ff_hot_wcs; clkgen_edge met on the schematic: 0.0989813 ns (at most 0.2) at ff_hot_wcs
      - met
-     - 2026-12-21 03:37 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:38 UTC, 9203491b17a9
    * - ota_gain
      - ff_hot_wcs
-     - ff_hot_wcs: gain_zero 4134, gain_up 3544.7, gain_down 3544.7, gain0_db 72.328, gain_swing_db 70.992, cout_pf 0.36758
-     - ota_gain0 met on the schematic: 72.3275 dB (at least 66) at ff_hot_wcs; ota_gain_swing met on the schematic: 70.9915 dB (at least 60) at ff_hot_wcs
+     - ff_hot_wcs: gain_zero 4139.3, gain_up 3548.8, gain_down 3548.8, gain0_db 72.339, gain_swing_db 71.002, cout_pf 0.36763
+     - ota_gain0 met on the schematic: 72.3386 dB (at least 66) at ff_hot_wcs; ota_gain_swing met on the schematic: 71.0017 dB (at least 60) at ff_hot_wcs
      - met
-     - 2026-12-21 03:38 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:41 UTC, 9203491b17a9
    * - ota_loop
      - ff_hot_wcs
-     - ff_hot_wcs: ugf 4.1425e+07, ph_d -97.03, ugf_cm 9.3953e+06, ph_c -86.447, pm_diff_deg 82.97, ugf_mhz 41.425, pm_cm_deg 93.553
-     - ota_pm_diff met on the schematic: 82.97 deg (at least 60) at ff_hot_wcs; ota_pm_cm met on the schematic: 93.5526 deg (at least 45) at ff_hot_wcs
+     - ff_hot_wcs: ugf 4.1441e+07, ph_d -97.027, ugf_cm 9.3201e+06, ph_c -86.877, pm_diff_deg 82.973, ugf_mhz 41.441, pm_cm_deg 93.124
+     - ota_pm_diff met on the schematic: 82.9731 deg (at least 60) at ff_hot_wcs; ota_pm_cm met on the schematic: 93.1235 deg (at least 45) at ff_hot_wcs
      - met
-     - 2026-12-21 03:38 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:41 UTC, 9203491b17a9
    * - ota_settle
      - ff_hot_wcs
-     - ff_hot_wcs: v0 8.2034e-07, vs -0.3998, vf -0.3998, settle_error_uv 3.6
-     - ota_settle met on the schematic: 3.6 uV (at most 100) at ff_hot_wcs
+     - ff_hot_wcs: v0 6.6338e-09, vs -0.3998, vf -0.39981, settle_error_uv 3.4
+     - ota_settle met on the schematic: 3.4 uV (at most 100) at ff_hot_wcs
      - met
-     - 2026-12-21 03:38 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:41 UTC, 9203491b17a9
    * - cmfb_settle
      - ff_hot_wcs
-     - ff_hot_wcs: e -8.8756e-05..0.21461, cm_cycles 16, cm_error_mv 0.088756
-     - cmfb_error met on the schematic: 0.0887564 mV (at most 1) at ff_hot_wcs
+     - ff_hot_wcs: e -0.00010078..0.21369, cm_cycles 16, cm_error_mv 0.10078
+     - cmfb_error met on the schematic: 0.100781 mV (at most 1) at ff_hot_wcs
      - met
-     - 2026-12-21 03:38 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:41 UTC, 9203491b17a9
    * - stress
      - ff_hot_wcs
-     - ff_hot_wcs vdd=1.32: vmax_lv_v 1.4268, devices_checked 144
-     - stress met on the schematic: 1.42684 V (at most 1.45) at ff_hot_wcs vdd=1.32
+     - ff_hot_wcs vdd=1.32: vmax_lv_v 1.3814, worst_case 2, devices_checked 190, fingers_checked 775, fingers_schematic 772, devices_schematic 143
+     - stress met on the schematic: 1.38142 V (at most 1.45) at ff_hot_wcs vdd=1.32
      - met
-     - 2026-12-21 03:39 UTC, 20ff7f6b6a0a
+     - 2026-12-21 05:41 UTC, 9203491b17a9
