@@ -13,11 +13,12 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from gelhold import crossings
+
 CONFIG = Path("signoff/gelhold.toml")
 BENCHES = ("function", "sfdr", "settle", "startup", "offset", "power")
 TIGHTER = 10.0
 WORKERS = 4  # simulations at once, one ngspice thread each
-LINE = re.compile(r"^(\w+) (\w+): (.*)$")
 
 
 def tightened(text):
@@ -56,15 +57,14 @@ def tight_benches(config_text, folder):
 def figures(output, bench):
     """Figures of the first summary line 'BENCH CORNER: name=value, ...' of signoff sim."""
     for line in output.splitlines():
-        match = LINE.match(line.strip())
-        if match and match.group(1) == bench:
+        summary = crossings.summary_line(line)
+        if summary and summary[0] == bench:
             values = {}
-            for item in match.group(3).split(", "):
-                name, _, value = item.partition("=")
+            for name, value in summary[2].items():
                 try:
                     values[name] = float(value)
                 except ValueError:
-                    raise ValueError(f"{bench}: unparsed figure {item!r}") from None
+                    raise ValueError(f"{bench}: unparsed figure {name}={value!r}") from None
             return values
     raise ValueError(f"{bench}: no figures in the output of signoff sim")
 

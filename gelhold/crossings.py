@@ -79,17 +79,28 @@ def parse_output(text):
         if row:
             rows.append((row["row"], row["status"].strip(), row["text"].strip()))
             continue
-        match = FIGURES.match(line)
-        if not match or "=" not in match["figures"]:
-            continue
-        values = {}
-        for item in match["figures"].split(", "):
-            name, equals, value = item.partition("=")
-            if not equals:
-                raise ValueError(f"unparsed figure {item!r} in {line!r}")
-            values[name.strip()] = value.strip()
-        figures.append((match["where"], values))
+        summary = summary_line(line)
+        if summary:
+            _, where, values = summary
+            figures.append((where, values))
     return figures, rows
+
+
+def summary_line(line):
+    """(bench, where, {figure: text}) of a summary line 'BENCH WHERE: name=value, ...' of signoff sim.
+
+    Returns None for any other line, and raises ValueError for a summary item with no value.
+    """
+    match = FIGURES.match(line.strip())
+    if not match or "=" not in match["figures"]:
+        return None
+    values = {}
+    for item in match["figures"].split(", "):
+        name, equals, value = item.partition("=")
+        if not equals:
+            raise ValueError(f"unparsed figure {item!r} in {line!r}")
+        values[name.strip()] = value.strip()
+    return match["bench"], match["where"], values
 
 
 def verdict(rows):
