@@ -6,9 +6,12 @@ CORNER ?= tt
 CROSSINGS_WORKERS ?= 2
 LAYOUT := build/layout/gelhold_sampler.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+VERILATOR ?= verilator
+MODEL := build/model/gelhold_model
+MODEL_SOURCES := model/gelhold.sv model/gelhold_tb.sv
 export PATH := $(abspath $(BIN)):$(PATH)
 
-.PHONY: all test signoff sim designpoint reltol crossings plots clean layout ringcheck layout-plot
+.PHONY: all test signoff sim designpoint reltol crossings plots clean layout ringcheck layout-plot model
 
 all: signoff
 
@@ -39,6 +42,16 @@ clean:
 
 reltol: $(BIN)/.ready
 	$(BIN)/python -m gelhold.accuracy | tee build/reltol.md
+
+# The model compiles at -O2 (OPT_FAST) and the Verilator runtime at its own -Os. No -march flag
+# is passed, because gcc 12.2 miscompiles code under -march=native on some hosts.
+model: $(MODEL)
+
+$(MODEL): $(MODEL_SOURCES)
+	mkdir -p build/model
+	$(VERILATOR) --binary -Wall --timescale 1ns/1ps --top-module gelhold_tb --build-jobs 1 \
+	  -MAKEFLAGS OPT_FAST=-O2 --Mdir build/model -o gelhold_model $(MODEL_SOURCES) >build/model/build.log 2>&1 \
+	  || { tail -30 build/model/build.log; exit 1; }
 
 # Magic stops at the first Tcl error and leaves no GDS, so a missing file fails the target.
 layout:

@@ -476,3 +476,18 @@ xnf2b drain to source) at 500.9 ns, in the first case (input common mode VCM + 5
 the supply ramp ends. The other corners read 1.380 to 1.382 V. The bootswitch devices stay below
 these, because the pass PMOS now takes its gate from CKB. The faster phase drivers, which the
 extracted phase wiring asked for, did not move the worst figure above the 1.40 V aimed at.
+
+Real-number model build
+-----------------------
+
+The first build of model/gelhold.sv took about 2 minutes and produced 4 MB of C++. Verilator
+inlines every function call, and the table lookups took the 256-point tables as arguments, so
+each call site copied them element by element. The sample was also computed in an
+``always_comb`` block, which Verilator placed in three evaluation paths. The lookups now read the
+tables from the ports, and the sample is computed once in the clocked block. ``make model`` takes
+25 to 28 s with one build job on this machine, of which about 17 s is Verilator's own runtime.
+
+With Debian's Verilator 5.032, which CI installs when no Verilator is on the machine, every
+parameter file failed on its second line (``sample_rate_hz is given twice``). The line splitter's
+local queue kept the words of the previous call. The splitter now empties the queue before it
+starts, and 5.032 and 5.046 builds give bit-identical records.

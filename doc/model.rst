@@ -1,0 +1,179 @@
+Real-number model
+=================
+
+model/gelhold.sv is a real-valued SystemVerilog model of the sample-and-hold that Verilator
+builds. It computes one held sample per clock from a parameter set that the bench measures on
+the transistors. The testbench (model/gelhold_tb.sv) reads the parameter file, runs one coherent
+record and writes the held samples. ``make model`` builds build/model/gelhold_model, and
+gelhold/model.py writes parameter files, runs the binary and reads back the record.
+
+Equations
+---------
+
+Each side's input is ``vcm +- (amplitude/2) sin(2 pi k fs t / N)``, and sample n is taken at
+``t = n/fs``. For every sample the model goes through four steps.
+
+- Track. Each side's sampled node follows ``dv/dt = (vin(t) - v) / (Ron(vin(t)) Cs)`` over the
+  track window that ends at the sampling instant, in ``track_steps`` sub-steps. Each sub-step
+  takes the input as a straight line and Ron at its middle, and uses the exact exponential
+  solution, so a ramp is tracked without discretisation error. The track starts from
+  ``vcm +- vout/2`` of the previous hold, and the first sample of a record starts from vcm.
+- Sample. ``vs = vp - vn``, plus a Gaussian draw of ``sampled_noise_vrms`` when noise is on.
+- Static hold error. The target vt solves ``vt + G(vt)/beta = vs``, where G(v) is the integral
+  of 1/A from 0 to v. G is integrated exactly on the linear pieces of the gain table, and the
+  equation is solved by bracketed Newton iteration to 10 fV.
+- Slewing and settling. The output starts from 0 and moves towards vt for ``hold_time_s``. With
+  ``v_lin = SR tau``, a step up to v_lin settles linearly and leaves ``vt exp(-T/tau)``. A larger
+  step slews for ``(|vt| - v_lin)/SR`` first. When that takes the whole hold the error is
+  ``|vt| - SR T``, otherwise ``v_lin exp(-(T - t_slew)/tau)``, with the sign of vt. A Gaussian
+  draw of ``hold_noise_vrms`` is added to the held output when noise is on.
+
+Both tables are interpolated linearly and held flat outside their levels. The random draws come
+from a 64-bit xorshift generator seeded through splitmix64 and turned into Gaussian values by
+Box-Muller, four draws per sample whether or not noise is on. The same seed gives the same record
+to the last bit, with Verilator 5.032 and 5.046 alike.
+
+Parameter file
+--------------
+
+The file is plain text with one parameter a line, the name followed by its numbers. A ``#``
+starts a comment, and blank lines are ignored. Every name must appear exactly once. Units are SI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - name
+     - numbers
+     - meaning
+     - allowed
+   * - ``sample_rate_hz``
+     - 1
+     - sample rate fs
+     - above 0
+   * - ``record_length``
+     - 1
+     - samples in the record, N
+     - whole, at least 4
+   * - ``tone_bin``
+     - 1
+     - tone bin k
+     - whole, 1 to below N/2
+   * - ``amplitude_v``
+     - 1
+     - differential peak of the input
+     - at least 0
+   * - ``common_mode_v``
+     - 1
+     - input common mode
+     - at least 0
+   * - ``track_time_s``
+     - 1
+     - track window
+     - above 0
+   * - ``track_steps``
+     - 1
+     - sub-steps of the track window
+     - whole, 1 to 1000000
+   * - ``cs_f``
+     - 1
+     - sampling capacitance per side
+     - above 0
+   * - ``ron_level_v``
+     - 1 to 256
+     - switch input levels, single-ended
+     - strictly rising
+   * - ``ron_ohm``
+     - as ``ron_level_v``
+     - switch resistance at each level
+     - above 0
+   * - ``beta``
+     - 1
+     - feedback factor in hold
+     - above 0, at most 1
+   * - ``gain_level_v``
+     - 1 to 256
+     - differential output levels
+     - strictly rising
+   * - ``gain``
+     - as ``gain_level_v``
+     - incremental DC gain at each level, V/V
+     - above 0
+   * - ``slew_v_per_s``
+     - 1
+     - differential slew rate
+     - above 0
+   * - ``tau_s``
+     - 1
+     - linear settling time constant
+     - above 0
+   * - ``hold_time_s``
+     - 1
+     - hold window
+     - above 0
+   * - ``sampled_noise_vrms``
+     - 1
+     - sampled (kT/C) noise, differential
+     - at least 0
+   * - ``hold_noise_vrms``
+     - 1
+     - hold-phase noise at the output, differential
+     - at least 0
+   * - ``noise``
+     - 1
+     - noise draws off or on
+     - 0 or 1
+   * - ``seed``
+     - 1
+     - seed of the random draws
+     - whole, 0 to 2^53 - 1
+
+``track_time_s`` and ``hold_time_s`` together must fit in one sample period. A number is an
+optional sign, digits with an optional decimal point, and an optional exponent (``2.7e-12``).
+model/typical.params holds typical design figures at tt for trying the model out. It is not a
+measured set.
+
+A missing file, an unknown or repeated name, a missing name, a wrong count, a string that is not
+a number, or a value outside the table above stops the binary with a non-zero exit and a message
+that names the file and line. gelhold.model checks the same rules before a run and raises
+ValueError.
+
+Running
+-------
+
+The binary takes ``+params=FILE`` and ``+out=FILE``, and optionally ``+sampled=FILE`` for the
+sampled values. Each output file holds one sample a line in full precision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gelhold.model
+     - returns
+   * - ``check_parameters(parameters)``
+     - checked copy of the dict, tables as tuples
+   * - ``write_parameters(parameters, path)``
+     - path of the written file
+   * - ``read_parameters(path)``
+     - checked dict
+   * - ``parameter_text(parameters, check=True)``
+     - text of a parameter file
+   * - ``build()``
+     - path of the binary, after ``make model``
+   * - ``run(parameters, binary=None, include_sampled=False)``
+     - held samples in V (and the sampled values)
+   * - ``figures(samples, parameters)``
+     - ``gelhold.spectrum.Spectrum`` of the record
+   * - ``sfdr_snr(parameters, binary=None)``
+     - SFDR and SNR in dB of one run
+   * - ``coherent_bin(tone_bin, record_length, length)``
+     - tone bin of another record length
+
+``run`` raises ModelError when the binary exits non-zero, leaves no record or a record of the
+wrong length. From the command line::
+
+   python3 -m gelhold.model model/typical.params --length 4096 --noise
+
+prints ``sfdr_db = X`` and ``snr_db = Y``. With ``--length`` the tone moves to the coherent bin
+nearest its frequency (bin 1857 of 4096 for bin 29 of 64) unless ``--tone-bin`` is given.
+``--seed`` and ``--no-noise`` override the file, and ``--binary`` skips the build.
+
+A 64-point record runs in about 10 ms and a 4096-point record in about 0.3 s.

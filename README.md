@@ -45,7 +45,7 @@ Figures from the CI run of `bash .ci/run` on a clean clone, 2026-12-21 at 04:34 
 | untrimmed differential output offset under mismatch, reported as sigma | no limit | 0.77614 | mV | tt, sigma of 30 samples | 0.77614 | 0.77614 | measured on the schematic (stretch) | extracted |
 | area of the drawn sampling network, reported | no limit | 62542 | um2 | the bounding box of gelhold_sampler | 62542 | 62542 | measured (stretch) | extracted |
 
-The noise row also holds on the schematic alone, at 151.8 uV worst (ff_hot at 85 C, signoff/gelhold_schematic.toml), and the drawn network passes the kit's DRC and netgen's LVS with an area of 62542 um2 (signoff/sampler.toml). The model's rows wait for the model, which is not built yet, and stand in `signoff/pending` with every other open item. The block-level and review rows of our own configurations are in doc/datasheet.rst.
+The noise row also holds on the schematic alone, at 151.8 uV worst (ff_hot at 85 C, signoff/gelhold_schematic.toml), and the drawn network passes the kit's DRC and netgen's LVS with an area of 62542 um2 (signoff/sampler.toml). The model's rows wait for the bench that measures the model's parameters on the transistors, and stand in `signoff/pending` with every other open item. The block-level and review rows of our own configurations are in doc/datasheet.rst.
 
 ## Use
 
@@ -69,6 +69,8 @@ Other targets: `make designpoint` prints the sizing tool's design point, `make r
 dynamic benches at tt with tighter numerics (outside CI, result in doc/accuracy.rst),
 `make crossings` runs each block's shortest bench at the crossing corners (outside CI, result in
 doc/crossings.rst), and `make plots` redraws the datasheet's plots from the last sign-off run.
+`make model` builds the real-number model with Verilator into build/model/ in about 30 s, and
+`python3 -m gelhold.model model/typical.params --length 4096 --noise` runs it (doc/model.rst).
 
 The sampling network (gelhold_sampler) is drawn by a Magic script from the kit's device
 generators. `make layout` writes build/layout/gelhold_sampler.gds in about a second,
@@ -79,7 +81,7 @@ generators. `make layout` writes build/layout/gelhold_sampler.gds in about a sec
 
 ## CI
 
-`.ci/run` installs the Python packages into build/venv, runs `make test`, builds the layout and
+`.ci/run` installs the Python packages into build/venv, runs `make test` (which builds the model), builds the layout and
 runs the ring check, runs `signoff run` on each configuration in signoff/ and prints
 `signoff/pending`. The CI run of `bash .ci/run` on a clean clone, 2026-12-21 at 04:34 UTC
 (commit bf46f18), took 54 min 53 s on 8 cores (3293 s by its own count), against the 30 minutes
@@ -105,10 +107,11 @@ aimed at, which stays open in `signoff/pending`. Within it, the extracted sfdr r
 | circuits/ | one hand-written SPICE subcircuit per block |
 | layout/ | Magic script of the drawn sampling network, and the script of its plot |
 | benches/ | ngspice testbenches, whole SHA and block level |
+| model/ | real-number SystemVerilog model, its testbench and a typical parameter file |
 | gelhold/ | sizing tool, measurement code, ring check, crossings and table generators (Python) |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, run outside CI |
 | tests/ | pytest tests, with our own inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | datasheet, design review, design notes, accuracy and crossings records |
+| doc/ | datasheet, design review, design notes, model, accuracy and crossings records |
 
-Python packages: numpy, scipy, matplotlib, pillow, klayout and pytest, installed by the Makefile into build/venv.
+Python packages: numpy, scipy, matplotlib, pillow, klayout and pytest, installed by the Makefile into build/venv. The model needs Verilator 5, which CI installs from Debian when it is missing.
