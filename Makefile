@@ -28,7 +28,7 @@ designpoint: $(BIN)/.ready
 	$(BIN)/python -m gelhold.sizing
 
 # every configuration, the drawn layout built first
-signoff: $(BIN)/.ready layout ringcheck
+signoff: $(BIN)/.ready layout ringcheck model
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; exit $$status
 	@echo "Open items (signoff/pending):"

@@ -51,7 +51,7 @@ XSAMP inp inn outp outn xp xn vx ph1 ph1b ph1e ph2 ph2b vdd 0 gelhold_sampler
 
 .option method=gear reltol=1e-4
 .save v(vdd) v(inp) v(inn) v(xsamp.ap) v(xsamp.xbip.gate) v(xsamp.xbin.gate)
-.tran 20p 1.7u
+.tran 20p 1.7u 0 0.1n
 
 .control
 run
@@ -95,6 +95,14 @@ while idx < 7
     quit 1
   end
   let ron_list[idx] = (dpull - dzero) / 200u
+  let idx = idx + 1
+end
+compose ron_level values 0.34 0.40 0.50 0.60 0.70 0.80 0.91
+let idx = 0
+while idx < 7
+  let level_now = ron_level[idx]
+  let ron_now = ron_list[idx]
+  echo "ron at $&level_now V: $&ron_now"
   let idx = idx + 1
 end
 let ron_ohm = ron_list[3]

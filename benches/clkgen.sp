@@ -51,7 +51,7 @@ CWPH2B ph2b 0 10f
 .option method=gear reltol=1e-4
 .save v(vdd) v(inp) v(inn) v(outp) v(outn) v(ph1) v(ph1e) v(ph2)
 + v(xsamp.xbip.gate) v(xsamp.xbin.gate) v(xsamp.xbfp.gate) v(xsamp.xbfn.gate)
-.tran 10p 720n uic
+.tran 10p 720n 0 20p uic
 
 .control
 run

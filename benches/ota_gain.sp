@@ -44,6 +44,21 @@ else
   quit 1
 end
 
+* GAIN AGAINST OUTPUT LEVEL
+* for the model: one line a level, from -0.5 to 0.5 V differential
+let index = 0
+while index < 21
+  let level = -0.5 + 0.05 * index
+  let gain_level = -1
+  meas dc gain_level find gain when vod=$&level
+  if gain_level <= 0
+    echo "ota_gain: gain at $&level V not found"
+    quit 1
+  end
+  echo "gain at $&level V: $&gain_level"
+  let index = index + 1
+end
+
 * OUTPUT CAPACITANCE AT 1 MHZ, ZERO DIFFERENTIAL OUTPUT
 alter @iop[acmag] = 1
 alter @ion[acmag] = 1

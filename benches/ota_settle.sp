@@ -62,5 +62,27 @@ if (v0 = 99) | (vs = 99) | (vf = 99) | (abs(step) < 0.35)
 end
 let settle_error_uv = abs(vs - vf)*1e6
 echo "settle_error_uv = $&settle_error_uv"
+
+* SLEW RATE AND TIME CONSTANT
+* The slew rate is the steepest slope toward the final value. The time constant comes from the
+* error at 20 and 30 ns after the step, where the output has left slewing at every corner.
+let direction = step / abs(step)
+let slope = deriv(vod) * direction
+let slew = 0
+let v20 = 99
+let v30 = 99
+meas tran slew max slope from=11n to=40n
+meas tran v20 find vod at=30n
+meas tran v30 find vod at=40n
+let e20 = (vf - v20) * direction
+let e30 = (vf - v30) * direction
+if (slew <= 0) | (v20 = 99) | (v30 = 99) | (e30 <= 0) | (e30 >= e20)
+  echo "ota_settle: slew rate or time constant not measurable"
+  quit 1
+end
+let slew_v_per_us = slew * 1e-6
+let tau_ns = 10 / ln(e20 / e30)
+echo "slew_v_per_us = $&slew_v_per_us"
+echo "tau_ns = $&tau_ns"
 .endc
 .end

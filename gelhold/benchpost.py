@@ -94,13 +94,18 @@ def offset():
     emit("cm_drift_mv", drift * 1e3)
 
 
-def sfdr():
-    plot = rawfile.read_raw(run_folder() / "sfdr.raw")
-    outputs, _, drift = record_samples(plot, LEAD_IN, 64)
-    result = spectrum.analyse(outputs)
+def sfdr_record(folder):
+    """Spectrum of the sfdr record in folder, its lowest X level in V and its common-mode drift in V."""
+    plot = rawfile.read_raw(Path(folder) / "sfdr.raw")
+    outputs, _, drift = record_samples(plot, LEAD_IN, spectrum.RECORD_LENGTH)
     time = plot.scale_values()
     window = time >= LEAD_IN * PERIOD
     lowest = min(plot["v(xp)"][window].min(), plot["v(xn)"][window].min())
+    return spectrum.analyse(outputs), lowest, drift
+
+
+def sfdr():
+    result, lowest, drift = sfdr_record(run_folder())
     emit("sfdr_db", result.sfdr_db)
     emit("sndr_db", result.sndr_db)
     emit("spur_bin", result.worst_spur_bin)
@@ -227,7 +232,7 @@ def terms(path):
     return values
 
 
-def sampling_capacitance(folder):
+def sampling_capacitance(folder, report=True):
     """Cs of each side in the hold loop, from the bench's two AC excitations, and their mean."""
     loop = rawfile.read_raw(folder / "noise_cs_loop.raw")
     path = rawfile.read_raw(folder / "noise_cs_path.raw")
@@ -238,23 +243,32 @@ def sampling_capacitance(folder):
         first, second = ([plot[name][0] for name in (a_node, x_node, out_source, path_source)]
                          for plot in (loop, path))
         sides.append(noise.sampling_capacitance(frequency, first, second))
-    for side, (cs, cx) in zip("pn", sides):
-        emit(f"cs_{side}_pf", cs * 1e12)
-        emit(f"cx_{side}_ff", cx * 1e15)
+    if report:
+        for side, (cs, cx) in zip("pn", sides):
+            emit(f"cs_{side}_pf", cs * 1e12)
+            emit(f"cx_{side}_ff", cx * 1e15)
     return sum(cs for cs, _ in sides) / len(sides)
 
 
-def noise_figure():
-    folder = run_folder()
+def noise_terms(folder, kelvin, report=True):
+    """beta, cl, cs (F), and the sampled and hold-phase noise (Vrms) of the noise bench's run in folder."""
+    folder = Path(folder)
     measured = terms(folder / "noise_terms.txt")
-    measured["cs"] = sampling_capacitance(folder)
-    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    measured["cs"] = sampling_capacitance(folder, report)
     plot = rawfile.read_raw(folder / "noise.raw")
-    output = noise.integrate_density(plot.scale_values(), np.abs(plot["onoise_spectrum"]), unit="V/rtHz")
-    sampled = math.sqrt(noise.sampled_noise_power(measured["cs"], measured["beta"], kelvin))
+    measured["hold"] = noise.integrate_density(plot.scale_values(), np.abs(plot["onoise_spectrum"]),
+                                               unit="V/rtHz")
+    measured["sampled"] = math.sqrt(noise.sampled_noise_power(measured["cs"], measured["beta"], kelvin))
+    return measured
+
+
+def noise_figure():
+    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    measured = noise_terms(run_folder(), kelvin)
+    output = measured["hold"]
     total = noise.input_referred_noise(measured["cs"], measured["beta"], kelvin, output)
     factor = noise.excess_noise_factor(output**2, measured["beta"], measured["cl"], kelvin)
-    emit("sampled_uvrms", sampled * 1e6)
+    emit("sampled_uvrms", measured["sampled"] * 1e6)
     emit("hold_uvrms", output * 1e6)
     emit("f_implied", factor)
     emit("noise_uvrms", total * 1e6)

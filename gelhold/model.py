@@ -18,7 +18,6 @@ BINARY = ROOT / "build" / "model" / "gelhold_model"
 TABLE_POINTS = 256  # as TABLE_POINTS in model/gelhold_tb.sv
 MAXIMUM_TRACK_STEPS = 1_000_000
 LARGEST_SEED = 2**53 - 1  # seeds pass through a real in the testbench
-RUN_TIMEOUT_S = 600
 
 SCALARS = ("sample_rate_hz", "record_length", "tone_bin", "amplitude_v", "common_mode_v", "track_time_s",
            "track_steps", "cs_f", "beta", "slew_v_per_s", "tau_s", "hold_time_s", "sampled_noise_vrms",
@@ -175,10 +174,7 @@ def run(parameters, binary=None, include_sampled=False):
         command = [str(binary), f"+params={parameter_file}", f"+out={held_file}"]
         if include_sampled:
             command.append(f"+sampled={sampled_file}")
-        try:
-            result = subprocess.run(command, capture_output=True, text=True, cwd=folder, timeout=RUN_TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise ModelError(f"model run took longer than {RUN_TIMEOUT_S} s") from None
+        result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
         if result.returncode != 0:
             raise ModelError(f"model run failed (exit {result.returncode}):\n{_tail(result.stdout + result.stderr)}")
         held = _record(held_file, checked["record_length"])

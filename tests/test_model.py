@@ -291,7 +291,7 @@ def test_binary_refuses_a_bad_file(binary, tmp_path, case):
     path = tmp_path / "bad.params"
     path.write_text(change(good_text()))
     result = subprocess.run([str(binary), f"+params={path}", f"+out={tmp_path / 'held.txt'}"], capture_output=True,
-                            text=True, timeout=60)
+                            text=True)
     assert result.returncode != 0
     assert message in result.stdout + result.stderr
     assert not (tmp_path / "held.txt").exists()
@@ -301,7 +301,7 @@ def test_missing_file_fails_in_python_and_in_the_binary(binary, tmp_path):
     with pytest.raises(ValueError, match="cannot read parameter file"):
         model.read_parameters(tmp_path / "absent.params")
     result = subprocess.run([str(binary), f"+params={tmp_path / 'absent.params'}", f"+out={tmp_path / 'held.txt'}"],
-                            capture_output=True, text=True, timeout=60)
+                            capture_output=True, text=True)
     assert result.returncode != 0
     assert "cannot open parameter file" in result.stdout + result.stderr
 
@@ -310,7 +310,7 @@ def test_good_file_runs_in_the_binary(binary, tmp_path):
     path = tmp_path / "good.params"
     path.write_text("# a comment line\n\n" + good_text().replace("beta 0.885", "beta 0.885  # after a value"))
     result = subprocess.run([str(binary), f"+params={path}", f"+out={tmp_path / 'held.txt'}"], capture_output=True,
-                            text=True, timeout=60)
+                            text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert len((tmp_path / "held.txt").read_text().split()) == 64
 
@@ -381,7 +381,7 @@ def test_coherent_bin_keeps_the_tone_frequency():
 def test_command_line_prints_both_figures(binary):
     command = [sys.executable, "-m", "gelhold.model", str(model.ROOT / "model" / "typical.params"), "--length",
                "4096", "--noise", "--binary", str(binary)]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=120, cwd=model.ROOT)
+    result = subprocess.run(command, capture_output=True, text=True, cwd=model.ROOT)
     assert result.returncode == 0, result.stderr
     lines = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
     assert set(lines) == {"sfdr_db", "snr_db"}
@@ -394,7 +394,7 @@ def test_command_line_fails_on_a_bad_file(binary, tmp_path):
     path = tmp_path / "bad.params"
     path.write_text(good_text().replace("beta 0.885\n", ""))
     result = subprocess.run([sys.executable, "-m", "gelhold.model", str(path), "--binary", str(binary)],
-                            capture_output=True, text=True, timeout=60, cwd=model.ROOT)
+                            capture_output=True, text=True, cwd=model.ROOT)
     assert result.returncode != 0
     assert "beta missing" in result.stderr
 

@@ -1,0 +1,260 @@
+"""The model bench: block-bench parameters, the transistor sfdr record and the model at one corner.
+
+Run by signoff as a command bench, in the project root, with SIGNOFF_DIR, SIGNOFF_HEADER,
+SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_TEMP set. Every block deck and the sfdr deck run here
+again, through the header and netlist of this corner, because benches share no results. Any
+failed simulation, missing line or model error raises, so the command exits non-zero.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from gelhold import benchpost, model, spectrum
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCK_DECKS = ("bootswitch", "ota_gain", "ota_settle", "noise")
+RECORD_DECK = "sfdr"
+DRAWN_INSTANCE = "xsamp"
+DRAWN_CELL = "gelhold_sampler"
+
+# RECORD AND TIMING
+SAMPLE_RATE = 1e7
+AMPLITUDE = 0.4  # differential peak
+# The input switch conducts from PH1 rising to PH1E falling, and the hold runs from PH2 rising to
+# the reading 0.5 ns before the clock rises; both lose about 1.5 ns to the non-overlap and the
+# phase generator's delay out of the 50 ns half period.
+TRACK_TIME = 48e-9
+HOLD_TIME = benchpost.HOLD - benchpost.GUARD - 1.5e-9
+TRACK_STEPS = 256
+LONG_RECORD_SEED = 4096  # seed of the 4096-point run's noise draws
+GAIN_POINTS = 21
+RON_POINTS = 7
+
+INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)
+INNER_NAME = re.compile(rf"\b{DRAWN_INSTANCE}\.([A-Za-z0-9_.]+)")
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+
+
+# DECKS
+
+def inline(path, root=ROOT, depth=0):
+    """Deck lines with every project include written in place, so names inside them can be mapped."""
+    if depth > 8:
+        raise ValueError(f"{path}: includes nest too deep")
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match and not Path(match.group(1)).is_absolute():
+            target = root / match.group(1)
+            if not target.is_file():
+                raise FileNotFoundError(f"{path}: included file {match.group(1)} not found")
+            lines.extend(inline(target, root, depth + 1))
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuit_body(netlist, name):
+    """Lines of subcircuit name in netlist text, without its .subckt and .ends lines."""
+    body = None
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            body = [line]
+        elif body is not None and keyword == ".ends":
+            return body
+        elif body is not None:
+            body.append(line)
+    raise ValueError(f"subcircuit {name} not found in the netlist")
+
+
+def extracted_nodes(netlist):
+    """Node names of the drawn cell when the netlist holds its extraction, else None.
+
+    The schematic of the drawn cell places its sub-blocks as instances; the extraction is flat.
+    """
+    body = subcircuit_body(netlist, DRAWN_CELL)
+    if any(line.split()[0].lower().startswith("x") and line.split()[-1].lower() == "gelhold_bootswitch"
+           for line in body[1:] if line.split()):
+        return None
+    nodes = set()
+    for line in body:
+        nodes.update(word.lower() for word in line.split() if "=" not in word)
+    return nodes
+
+
+def map_inner_names(text, nodes):
+    """Names below the drawn instance as the extraction writes them (xsamp.xbip.gate to xsamp.xbip_gate)."""
+    if nodes is None:
+        return text
+
+    def mapped(match):
+        local = match.group(1).replace(".", "_")
+        if local.lower() not in nodes:
+            raise ValueError(f"{match.group(0)} has no node {local} in the extracted {DRAWN_CELL}")
+        return f"{DRAWN_INSTANCE}.{local}"
+
+    return INNER_NAME.sub(mapped, text)
+
+
+def prepare(name, folder, header, netlist_path, nodes):
+    """Write the bench deck name into folder, behind this corner's header and netlist."""
+    lines = inline(ROOT / "benches" / f"{name}.sp")
+    body = map_inner_names("\n".join(lines[1:]), nodes)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "run.sp"
+    deck.write_text(f"{lines[0]}\n.include \"{header}\"\n.include \"{netlist_path}\"\n{body}\n")
+    return deck
+
+
+def simulate(folder):
+    """Run ngspice on folder/run.sp; the log is returned and a failed run raises."""
+    log = folder / "run.log"
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit code {result.returncode}"
+        raise RuntimeError(f"{folder.name}: ngspice failed ({detail}); see {log}")
+    return text
+
+
+# PARAMETERS
+
+def table(text, pattern, count, what):
+    """(level, value) pairs of a deck's table lines, which must number count."""
+    rows = [(float(level), float(value)) for level, value in re.findall(pattern, text, re.MULTILINE)]
+    if len(rows) != count:
+        raise ValueError(f"{what}: found {len(rows)} table lines, expected {count}")
+    return rows
+
+
+def figures(text):
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return values
+
+
+def figure(values, name, bench):
+    if name not in values:
+        raise ValueError(f"{bench}: figure {name} not printed")
+    return values[name]
+
+
+def parameters(logs, noise_folder, vdd, kelvin):
+    """Model parameters from the block runs' logs and noise folder, each with the bench it came from."""
+    ron = table(logs["bootswitch"], r"^ron at (\S+) V: (\S+)$", RON_POINTS, "bootswitch")
+    gain = table(logs["ota_gain"], r"^gain at (\S+) V: (\S+)$", GAIN_POINTS, "ota_gain")
+    settle = figures(logs["ota_settle"])
+    measured = benchpost.noise_terms(noise_folder, kelvin, report=False)
+    values = {
+        "sample_rate_hz": SAMPLE_RATE,
+        "record_length": spectrum.RECORD_LENGTH,
+        "tone_bin": spectrum.TONE_BIN,
+        "amplitude_v": AMPLITUDE,
+        "common_mode_v": vdd / 2,
+        "track_time_s": TRACK_TIME,
+        "track_steps": TRACK_STEPS,
+        "cs_f": measured["cs"],
+        "ron_level_v": [level for level, _ in ron],
+        "ron_ohm": [value for _, value in ron],
+        "beta": measured["beta"],
+        "gain_level_v": [level for level, _ in gain],
+        "gain": [value for _, value in gain],
+        "slew_v_per_s": figure(settle, "slew_v_per_us", "ota_settle") * 1e6,
+        "tau_s": figure(settle, "tau_ns", "ota_settle") * 1e-9,
+        "hold_time_s": HOLD_TIME,
+        "sampled_noise_vrms": measured["sampled"],
+        "hold_noise_vrms": measured["hold"],
+        "noise": 0,
+        "seed": 1,
+    }
+    sources = {
+        "cs_f": "noise", "beta": "noise", "sampled_noise_vrms": "noise", "hold_noise_vrms": "noise",
+        "ron_level_v": "bootswitch", "ron_ohm": "bootswitch",
+        "gain_level_v": "ota_gain", "gain": "ota_gain",
+        "slew_v_per_s": "ota_settle", "tau_s": "ota_settle",
+    }
+    return values, sources
+
+
+# RUN
+
+def run_blocks(folder, header, netlist_path, nodes):
+    logs = {}
+    for name in BLOCK_DECKS:
+        run_folder = folder / name
+        prepare(name, run_folder, header, netlist_path, nodes)
+        logs[name] = simulate(run_folder)
+    return logs
+
+
+def run_record(folder, header, netlist_path, nodes):
+    run_folder = folder / RECORD_DECK
+    prepare(RECORD_DECK, run_folder, header, netlist_path, nodes)
+    simulate(run_folder)
+    result, _, _ = benchpost.sfdr_record(run_folder)
+    return result
+
+
+def main():
+    folder = benchpost.run_folder()
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    nodes = extracted_nodes(netlist_path.read_text())
+    binary = model.BINARY
+    if not binary.is_file():
+        raise FileNotFoundError(f"model binary {binary} is missing, run make model first")
+
+    # TRANSISTORS
+    # the record and the block runs go side by side, one ngspice thread each
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        record = pool.submit(run_record, folder, header, netlist_path, nodes)
+        blocks = pool.submit(run_blocks, folder, header, netlist_path, nodes)
+        transistors = record.result()
+        logs = blocks.result()
+
+    # MODEL
+    values, sources = parameters(logs, folder / "noise", vdd, kelvin)
+    model.write_parameters(values, folder / "model_parameters.txt")
+    short = model.figures(model.run(values, binary=binary), values)
+    long_values = dict(values, record_length=spectrum.LONG_RECORD_LENGTH, noise=1, seed=LONG_RECORD_SEED,
+                       tone_bin=model.coherent_bin(values["tone_bin"], values["record_length"],
+                                                   spectrum.LONG_RECORD_LENGTH))
+    model.write_parameters(long_values, folder / "model_parameters_long.txt")
+    long = model.figures(model.run(long_values, binary=binary), long_values)
+
+    for name, source in sources.items():
+        value = values[name]
+        shown = " ".join(f"{item:.6g}" for item in value) if isinstance(value, list) else f"{value:.6g}"
+        print(f"parameter {name}: {shown} (from the {source} bench)")
+    benchpost.emit("sfdr_transistor_db", transistors.sfdr_db)
+    benchpost.emit("sfdr_model_db", short.sfdr_db)
+    benchpost.emit("sfdr_gap_db", abs(short.sfdr_db - transistors.sfdr_db))
+    benchpost.emit("snr_db", long.snr_db)
+    benchpost.emit("slew_v_per_us", values["slew_v_per_s"] * 1e-6)
+    benchpost.emit("tau_ns", values["tau_s"] * 1e9)
+    benchpost.emit("cs_pf", values["cs_f"] * 1e12)
+    benchpost.emit("sampled_uvrms", values["sampled_noise_vrms"] * 1e6)
+    benchpost.emit("hold_uvrms", values["hold_noise_vrms"] * 1e6)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

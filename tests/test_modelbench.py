@@ -1,0 +1,86 @@
+import pytest
+
+from gelhold import modelbench
+
+SCHEMATIC = """* cells
+.subckt gelhold_sampler INP INN OUTP OUTN XP XN VX PH1 PH1B PH1E PH2 PH2B VDD VSS
+XBIP INP AP PH1 PH1B VDD VSS gelhold_bootswitch
+XMRP XP PH1E VX VSS sg13_lv_nmos w=4u l=0.13u
+.ends
+"""
+
+EXTRACTED = """* cells
+.subckt gelhold_sampler INP INN OUTP OUTN XP XN VX PH1 PH1B PH1E PH2 PH2B VDD VSS
+X0 AP xbip_gate INP xbip_well sg13_lv_nmos w=2u l=0.13u
+X1 xbip_top PH1B VDD xbip_top sg13_hv_pmos w=1u l=0.45u
+C0 xbip_gate VSS 1.2f
+.ends
+.subckt gelhold_ota INP INM OUTP OUTN CMFB VBP VBPC VBNC VBN VDD VSS
+.ends
+"""
+
+
+# NETLIST KIND
+
+def test_schematic_sampler_keeps_hierarchical_names():
+    nodes = modelbench.extracted_nodes(SCHEMATIC)
+    assert nodes is None
+    text = ".ic v(xsamp.xbip.gate)=1"
+    assert modelbench.map_inner_names(text, nodes) == text
+
+
+def test_extracted_sampler_names_are_flattened():
+    nodes = modelbench.extracted_nodes(EXTRACTED)
+    assert "xbip_gate" in nodes and "ap" in nodes
+    text = ".ic v(xsamp.xbip.gate)=1 v(xsamp.ap)=0.6 v(xperi.cmfb)=0.4"
+    assert modelbench.map_inner_names(text, nodes) == ".ic v(xsamp.xbip_gate)=1 v(xsamp.ap)=0.6 v(xperi.cmfb)=0.4"
+
+
+def test_unknown_inner_name_fails():
+    nodes = modelbench.extracted_nodes(EXTRACTED)
+    with pytest.raises(ValueError, match="xbfp_gate"):
+        modelbench.map_inner_names("save v(xsamp.xbfp.gate)", nodes)
+
+
+def test_missing_drawn_cell_fails():
+    with pytest.raises(ValueError, match="gelhold_sampler"):
+        modelbench.extracted_nodes(".subckt gelhold_ota A B\n.ends\n")
+
+
+# DECKS
+
+def test_includes_are_written_in_place(tmp_path):
+    (tmp_path / "inner.sp").write_text("C1 a 0 1p\n.include /opt/kit/models.lib\n")
+    (tmp_path / "deck.sp").write_text("title\n.include inner.sp\nR1 a 0 1k\n")
+    lines = modelbench.inline(tmp_path / "deck.sp", root=tmp_path)
+    assert lines == ["title", "C1 a 0 1p", ".include /opt/kit/models.lib", "R1 a 0 1k"]
+
+
+def test_missing_include_fails(tmp_path):
+    (tmp_path / "deck.sp").write_text("title\n.include nowhere.sp\n")
+    with pytest.raises(FileNotFoundError, match="nowhere.sp"):
+        modelbench.inline(tmp_path / "deck.sp", root=tmp_path)
+
+
+# TABLES AND FIGURES
+
+def test_table_reads_levels_and_values_in_order():
+    text = "ron at 0.34 V: 51.2\nnoise\nron at 0.91 V: 53.1\n"
+    assert modelbench.table(text, r"^ron at (\S+) V: (\S+)$", 2, "bootswitch") == [(0.34, 51.2), (0.91, 53.1)]
+
+
+def test_short_table_fails():
+    with pytest.raises(ValueError, match="found 1 table lines, expected 2"):
+        modelbench.table("ron at 0.34 V: 51.2\n", r"^ron at (\S+) V: (\S+)$", 2, "bootswitch")
+
+
+def test_garbled_table_value_fails():
+    with pytest.raises(ValueError):
+        modelbench.table("ron at 0.34 V: 5x1.2\nron at 0.4 V: 51\n", r"^ron at (\S+) V: (\S+)$", 2, "bootswitch")
+
+
+def test_missing_figure_fails():
+    values = modelbench.figures("slew_v_per_us = 46.2\nsettle_error_uv = 0.6\n")
+    assert values["slew_v_per_us"] == 46.2
+    with pytest.raises(ValueError, match="tau_ns"):
+        modelbench.figure(values, "tau_ns", "ota_settle")
