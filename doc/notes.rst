@@ -476,3 +476,106 @@ xnf2b drain to source) at 500.9 ns, in the first case (input common mode VCM + 5
 the supply ramp ends. The other corners read 1.380 to 1.382 V. The bootswitch devices stay below
 these, because the pass PMOS now takes its gate from CKB. The faster phase drivers, which the
 extracted phase wiring asked for, did not move the worst figure above the 1.40 V aimed at.
+
+Finger count and simulation time
+--------------------------------
+
+Every whole-SHA transient spends about 90 % of its time evaluating MOS models, so the number of
+MOS devices sets the run time. Magic extracts each drawn gate finger as its own device, and the
+extracted gelhold_sampler held 107 MOS devices against 44 MOS instances in its schematic, 40 of
+them in the main switches alone. With the parallel fingers of an extracted netlist merged, a
+function run took 94 s instead of 124 s.
+
+The bootswitch and the sampler core are now drawn with fewer, longer fingers at the same total
+width and length:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Fingers before
+     - Fingers now
+   * - XMS (20 um)
+     - 10
+     - 2
+   * - XMTG (14 um)
+     - 4
+     - 2
+   * - XMOFFC, XMOFF (6 um)
+     - 2
+     - 1
+   * - XMBIN (4 um)
+     - 2
+     - 1
+   * - XMRP, XMRN (4 um)
+     - 2
+     - 1
+   * - XMEP (8 um)
+     - 2
+     - 1
+
+The sampler schematic already gave XMRP, XMRN and XMEP one finger. The extracted sampler now
+holds 52 MOS devices, and the whole function deck 163 instead of 218.
+
+The switch row is taller with 10 um fingers but 7.6 um narrower. Its local tracks (GATE, TOP,
+MIDDLE) now sit just above the devices under their own span rather than above XMS, and the TOP
+plate drop moved next to the pass PMOS, so GATE carries 13.3 fF of wiring against 14.0 fF and TOP
+17.1 fF against 17.6 fF. The equaliser, the bottom lines and the hold loads moved up to just below
+the array, with the lines under the flip switches' boost capacitors. The cell is 308 by 180 um
+(55465 um2) against 323 by 194 um (62542 um2). X carries 46.0 fF per side against 45.9 fF, and
+the phase lines lose 2 to 3 fF each (``signoff extract``).
+
+Ron fell by 7 to 16 % at every corner with the same total width, which we take to be the
+model's dependence on finger width. Wire resistance is not extracted, so the longer Metal1
+source and drain columns of the 10 um fingers are not in these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Before
+     - Now
+   * - ``bootswitch.vgs_ratio``
+     - tt / ss_cold / ss_hot / ff_hot
+     - 0.936 / 0.927 / 0.925 / 0.935
+     - 0.936 / 0.928 / 0.925 / 0.936
+   * - ``bootswitch.ron_ohm``
+     - tt / ss_cold / ss_hot / ff_hot
+     - 35.7 / 45.3 / 52.0 / 35.1
+     - 32.0 / 38.1 / 45.4 / 32.5
+   * - ``bootswitch.ron_var_pct``
+     - tt / ss_cold / ss_hot / ff_hot
+     - 2.44 / 4.74 / 3.76 / 1.50
+     - 2.13 / 4.13 / 3.31 / 1.33
+   * - ``clkgen`` non-overlap
+     - ss_cold
+     - 1.373 to 1.471 ns
+     - 1.314 to 1.399 ns
+   * - ``clkgen`` non-overlap
+     - ff_hot
+     - 0.618 to 0.646 ns
+     - 0.614 to 0.640 ns
+   * - ``clkgen.ph1e_lead_ns``
+     - ss_cold / ff_hot
+     - 0.542 / 0.330 ns
+     - 0.540 / 0.329 ns
+   * - ``clkgen.edge_ns``
+     - ss_cold / ff_hot
+     - 0.160 / 0.098 ns
+     - 0.157 / 0.096 ns
+   * - ``function.held_error_uv``
+     - tt
+     - 1549.2 uV
+     - 1436.5 uV
+   * - function run, wall time
+     - tt
+     - 178 s
+     - 142 s
+
+The bootswitch figures come from ``signoff run signoff/sampler.toml`` on 2026-12-21 at 07:04 UTC
+(before) and 07:35 UTC (now), and both runs ended SIGNOFF PASS. The clkgen runs now were made at
+07:41 (ss_cold) and 07:44 UTC (ff_hot), and those before at 07:51 UTC on the drawing of the main
+branch. The two function runs ran side by side from 07:47 UTC, so they shared the machine's load.
+An earlier pair, on this drawing before the local tracks were lowered, took 180 s and 137 s
+(07:29 UTC). The function error is 113 uV lower, which we put down to the lower Ron.

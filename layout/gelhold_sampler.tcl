@@ -1,16 +1,16 @@
 # BOOTSWITCH DEVICE SIZES
 # total width (um), length (um) and finger count of every device of gelhold_bootswitch
-set size(XMS)    {20  0.13 10}
+set size(XMS)    {20  0.13 2}
 set size(XMWON)  {2   0.13 1}
 set size(XMWOFF) {1   0.13 1}
 set size(XCB)    {41  41}
-set size(XMBIN)  {4   0.13 2}
+set size(XMBIN)  {4   0.13 1}
 set size(XMBST)  {2   0.13 1}
 set size(XMBOFF) {2   0.13 1}
 set size(XMCHG)  {1   0.45 1}
-set size(XMTG)   {14  0.45 4}
-set size(XMOFFC) {6   0.45 2}
-set size(XMOFF)  {6   0.13 2}
+set size(XMTG)   {14  0.45 2}
+set size(XMOFFC) {6   0.45 1}
+set size(XMOFF)  {6   0.13 1}
 
 # BOOTSWITCH DEVICE TYPES
 set kind(XMOFFC) sg13_hv_nmos
@@ -18,9 +18,9 @@ set kind(XMOFFC) sg13_hv_nmos
 # SAMPLER DEVICE SIZES
 set unit_cap 20.36
 set hold_cap 31.6
-set size(XMRP) {4 0.13 2}
+set size(XMRP) {4 0.13 1}
 set size(XMEN) {4 1 1}
-set size(XMEP) {8 1 2}
+set size(XMEP) {8 1 1}
 
 set out_dir build/layout
 
@@ -92,6 +92,7 @@ proc is_hv {type} {return [string match *_hv_* $type]}
 proc build_row {cell devices groups x_start track_base track_pitch track_order {extra {}} {pad 0}} {
     global row_tracks row_box
     array unset risers
+    set obstacles {}
     array set group_style {}
     foreach group $groups {
         lassign $group gname style
@@ -140,6 +141,8 @@ proc build_row {cell devices groups x_start track_base track_pitch track_order {
         getcell $cellname($name) child 0 0 parent [snap $xc] [snap $yc]
 
         lappend group_devices($gname) [list $x0 $xn $wf $type]
+        lappend obstacles [list [expr {$x_gate - 0.3}] [expr {$x_gate + 0.3}] $wf $gate]
+        lappend obstacles [list [expr {$x0 - 0.5}] [expr {$x_source + 0.3}] $wf {}]
 
         # gate
         set y_gate [expr {$wf + 0.22}]
@@ -221,6 +224,7 @@ proc build_row {cell devices groups x_start track_base track_pitch track_order {
             rect nsc [expr {$dn_x0 + 0.57}] [expr {$tap_y - 0.18}] [expr {$dn_x1 + 0.13}] [expr {$tap_y + 0.18}]
             set x_ring [expr {$dn_x1 - 0.05}]
             stack $x_ring $tap_y 1 3
+            lappend obstacles [list [expr {$x_ring - 0.3}] [expr {$x_ring + 0.3}] [expr {$tap_y - 0.22}] VDD]
             lappend risers(VDD) [list $x_ring $tap_y]
         }
     }
@@ -250,46 +254,71 @@ proc build_row {cell devices groups x_start track_base track_pitch track_order {
     }
     set extra $resolved
 
-    # tracks, above the tallest gate contact
+    # tracks
+    # A local track sits 1 um above the tallest device under its own span, so the short devices
+    # beside the 10 um switch fingers keep short risers. It may pass below a gate contact of its
+    # own net. A global track clears every device and every local track.
     set tallest 0
     foreach dev $devices {
         lassign $dev name type wtot l nf
         set tallest [expr {max($tallest, double($wtot) / $nf)}]
     }
-    set y [expr {max($track_base, $tallest + 1.0)}]
+    set placed {}
     array unset row_tracks
     foreach entry $track_order {
         lassign $entry net width
         if {$width eq ""} {set width 0.36}
-        set y [expr {$y + $width / 2.0}]
         if {![info exists risers($net)]} {
             error "row $cell: net $net has no terminal"
         }
         set xs {}
+        foreach point $risers($net) {lappend xs [lindex $point 0]}
+        foreach point $extra {
+            lassign $point extra_net px
+            if {$extra_net eq $net} {lappend xs $px}
+        }
+        set local [expr {[lsearch -exact [lindex $entry 2] local] >= 0}]
+        if {$local} {
+            set tx0 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}]
+            set tx1 [expr {[tcl::mathfunc::max {*}$xs] + 0.18}]
+        } else {
+            set tx0 [expr {min([tcl::mathfunc::min {*}$xs] - 0.18, $x_start)}]
+            set tx1 [expr {max([tcl::mathfunc::max {*}$xs] + 0.18, $x_end)}]
+        }
+
+        set bottom [expr {max($track_base, $tallest + 1.0)}]
+        if {$local} {
+            set bottom $track_base
+            foreach obstacle $obstacles {
+                lassign $obstacle ox0 ox1 height owner
+                if {$owner ne $net && $ox1 > $tx0 && $ox0 < $tx1} {
+                    set bottom [expr {max($bottom, $height + 1.0)}]
+                }
+            }
+        }
+        foreach track $placed {
+            lassign $track px0 px1 top
+            if {$px1 > $tx0 - 0.5 && $px0 < $tx1 + 0.5} {
+                set bottom [expr {max($bottom, $top + $track_pitch)}]
+            }
+        }
+        set y [expr {$bottom + $width / 2.0}]
+
         foreach point $risers($net) {
             lassign $point px py
-            lappend xs $px
             vwire 3 $px [expr {$py - 0.18}] [expr {$y + 0.18}] 0.3
             stack $px $y 2 3
         }
-        set tx0 [expr {min([tcl::mathfunc::min {*}$xs], $x_start)}]
-        set tx1 [expr {max([tcl::mathfunc::max {*}$xs], $x_end)}]
-        if {[lsearch -exact [lindex $entry 2] local] >= 0} {
-            set tx0 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}]
-            set tx1 [expr {[tcl::mathfunc::max {*}$xs] + 0.18}]
-        }
         foreach point $extra {
             lassign $point extra_net px
-            if {$extra_net eq $net} {
-                stack $px $y 2 4
-                set tx0 [expr {min($tx0, $px - 0.18)}]
-                set tx1 [expr {max($tx1, $px + 0.18)}]
-            }
+            if {$extra_net eq $net} {stack $px $y 2 4}
         }
         hwire 2 $tx0 $tx1 $y $width
         set row_tracks($net) [list $y $width $tx0 $tx1]
-        set y [expr {$y + $width / 2.0 + $track_pitch}]
+        lappend placed [list $tx0 $tx1 [expr {$y + $width / 2.0}]]
     }
+    set y [expr {max($track_base, $tallest + 1.0)}]
+    foreach track $placed {set y [expr {max($y, [lindex $track 2] + $track_pitch)}]}
     set row_box($cell) [list $x_start $y $x_end]
     return $y
 }
@@ -342,7 +371,7 @@ set cap_cell [magic::gencell_makecell sg13g2::cap_cmim w $cb_w l $cb_l]
 set cb_half [expr {$cb_w / 2.0 + 0.6}]
 set cb_x [expr {$cb_half + 1.0}]
 set cb_y [expr {-4.5 - $cb_half}]
-set x_top_plate [expr {$cb_x + 6.0}]
+set x_top_plate [expr {$cb_x - 2.0}] ;# next to the pass PMOS, so TOP stays short
 set x_bottom_plate [expr {$cb_x + 16.0}]
 
 set boot_tracks {
@@ -596,7 +625,10 @@ foreach side {-1 1} {
 }
 
 # equaliser, hold loads and the bottom lines
-set equaliser_y [expr {$flip_y + $boot_bottom - 20.0}]
+# The equaliser's tracks and the bottom lines run just below the array, under the flip
+# switches' boost capacitors. They stay out from under the array, where they would couple
+# to the A plates.
+set equaliser_y [expr {$array_bottom - 3.0 - [lindex $equaliser_tracks(PH1B) 0] - 4.0}]
 box values [snap [expr {-$equaliser_width / 2.0}]] [snap $equaliser_y] [snap [expr {-$equaliser_width / 2.0}]] [snap $equaliser_y]
 getcell gelhold_equaliser child 0 0 parent [snap [expr {-$equaliser_width / 2.0}]] [snap $equaliser_y]
 identify XEQ
@@ -634,7 +666,8 @@ stack $ring_tie_x $ring_tie_y 4 5
 set hold_cell [magic::gencell_makecell sg13g2::cap_cmim w $hold_cap l $hold_cap]
 load gelhold_sampler
 set hold_half [expr {$hold_cap / 2.0 + 0.6}]
-set hold_y [expr {$equaliser_y - 4.0 - $hold_half}]
+# hold loads beside the equaliser, their tops just below the OUTP track
+set hold_y [expr {$equaliser_y + [lindex $equaliser_tracks(OUTP) 0] - 2.0 - $hold_half}]
 foreach side {-1 1} net {OUTP OUTN} {
     set hx [expr {$side * ($right + 6.0 + $hold_half)}]
     box values [snap $hx] [snap $hold_y] [snap $hx] [snap $hold_y]
