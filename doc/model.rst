@@ -13,12 +13,18 @@ Equations
 Each side's input is ``vcm +- (amplitude/2) sin(2 pi k fs t / N)``, and sample n is taken at
 ``t = n/fs``. For every sample the model goes through four steps.
 
-- Track. Each side's sampled node follows ``dv/dt = (vin(t) - v) / (Ron(vin(t)) Cs)`` over the
-  track window that ends at the sampling instant, in ``track_steps`` sub-steps. Each sub-step
-  takes the input as a straight line and Ron at its middle, and uses the exact exponential
-  solution, so a ramp is tracked without discretisation error. The track starts from
-  ``vcm +- vout/2`` of the previous hold, and the first sample of a record starts from vcm.
-- Sample. ``vs = vp - vn``, plus a Gaussian draw of ``sampled_noise_vrms`` when noise is on.
+- Track. The sampling capacitor's current i runs from the source through ``Rs + Ron(vin)`` onto
+  the A plate and leaves X through the reset switch, which lifts X by ``f(i) = R0 i + r3 i^3``.
+  The voltage c across Cs follows ``dc/dt = i/Cs`` with ``vin - c = (Rs + Ron + R0) i + r3 i^3``
+  over the track window that ends at the sampling instant, in ``track_steps`` sub-steps. Each
+  sub-step takes the input as a straight line and Ron at its middle, and uses the exact
+  exponential solution, so a ramp is tracked without discretisation error. The cubic drop takes
+  the current that the input's slope draws through Cs, which the tracked current reaches within
+  a few time constants. The track starts from ``vcm +- vout/2`` of the previous hold, and the
+  first sample of a record starts from vcm.
+- Sample. When PH1E opens, X keeps the charge of Cs and of its own capacitance, so each side
+  holds ``c - (1/beta - 1) f(i)``. ``vs`` is the difference of the sides, plus a Gaussian draw of
+  ``sampled_noise_vrms`` when noise is on.
 - Static hold error. The target vt solves ``vt + G(vt)/beta = vs``, where G(v) is the integral
   of 1/A from 0 to v. G is integrated exactly on the linear pieces of the gain table, and the
   equation is solved by bracketed Newton iteration to 10 fV.
@@ -32,6 +38,52 @@ Both tables are interpolated linearly and held flat outside their levels. The ra
 from a 64-bit xorshift generator seeded through splitmix64 and turned into Gaussian values by
 Box-Muller, four draws per sample whether or not noise is on. The same seed gives the same record
 to the last bit, with Verilator 5.032 and 5.046 alike.
+
+Parameters from the transistors
+-------------------------------
+
+The model bench (``python3 -m gelhold.modelbench``, bench ``model`` in signoff/gelhold.toml)
+runs at every corner of CI. It writes the block decks and the sfdr deck behind the corner's
+header and netlist (the drawn sampling network extracted, the other blocks as schematics), runs
+them with one ngspice thread each, the sfdr record beside the block decks, and fills the
+parameter file from what they print. Names inside the drawn network are written as its
+extraction spells them (``xsamp.xbip.gate`` becomes ``xsamp.xbip_gate``), and a name the
+extraction lacks stops the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - bench
+     - how
+   * - ``ron_level_v``, ``ron_ohm``
+     - bootswitch
+     - 200 uA pull on the A node at seven input levels from 0.34 to 0.91 V
+   * - ``reset_ohm``, ``reset_cubic_v_per_a3``
+     - xreset
+     - a 16 uA sine current at 7/16 of fs into XP and out of XN in track, read at 16 instants
+       and fitted to ``R0 i + r3 i^3`` with a lag term and a slow drift
+   * - ``gain_level_v``, ``gain``
+     - ota_gain
+     - incremental DC gain at 21 differential output levels from -0.5 to 0.5 V
+   * - ``slew_v_per_s``, ``tau_s``
+     - ota_settle
+     - steepest slope of the 0.4 V step, and the time constant from the error 20 and 30 ns
+       after it
+   * - ``cs_f``, ``beta``, ``sampled_noise_vrms``, ``hold_noise_vrms``
+     - noise
+     - Cs and beta from the AC excitations of the hold loop, 2kT/(beta Cs), and the .noise
+       estimate of the hold phase, at the corner's temperature
+   * - ``source_ohm``
+     - sfdr
+     - the 50 ohm source of each input
+
+The record's timing is fixed: 48 ns of track before the sampling instant, and 48 ns of hold
+from PH2 rising to the reading 0.5 ns before CLK rises. The 64-point model record runs with its
+noise off, because ngspice's devices are silent in a transient, and the 4096-point record runs
+with its noise on (seed 4096) for the SNR. The bench prints ``sfdr_gap_db``, the distance between
+the model's SFDR and the transistors' on the same 64-point record, ``snr_db``, and every
+parameter with the bench it came from, and keeps both parameter files in its run folder.
 
 Parameter file
 --------------
@@ -78,6 +130,18 @@ starts a comment, and blank lines are ignored. Every name must appear exactly on
      - 1
      - sampling capacitance per side
      - above 0
+   * - ``source_ohm``
+     - 1
+     - resistance of the driving source, per side
+     - at least 0
+   * - ``reset_ohm``
+     - 1
+     - small-signal resistance R0 of the X reset switch
+     - at least 0
+   * - ``reset_cubic_v_per_a3``
+     - 1
+     - cubic term r3 of the X reset switch, V/A^3
+     - any
    * - ``ron_level_v``
      - 1 to 256
      - switch input levels, single-ended

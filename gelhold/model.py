@@ -20,12 +20,12 @@ MAXIMUM_TRACK_STEPS = 1_000_000
 LARGEST_SEED = 2**53 - 1  # seeds pass through a real in the testbench
 
 SCALARS = ("sample_rate_hz", "record_length", "tone_bin", "amplitude_v", "common_mode_v", "track_time_s",
-           "track_steps", "cs_f", "beta", "slew_v_per_s", "tau_s", "hold_time_s", "sampled_noise_vrms",
+           "track_steps", "cs_f", "source_ohm", "reset_ohm", "reset_cubic_v_per_a3", "beta", "slew_v_per_s", "tau_s", "hold_time_s", "sampled_noise_vrms",
            "hold_noise_vrms", "noise", "seed")
 TABLES = (("ron_level_v", "ron_ohm"), ("gain_level_v", "gain"))
 NAMES = ("sample_rate_hz", "record_length", "tone_bin", "amplitude_v", "common_mode_v", "track_time_s",
-         "track_steps", "cs_f", "ron_level_v", "ron_ohm", "beta", "gain_level_v", "gain", "slew_v_per_s",
-         "tau_s", "hold_time_s", "sampled_noise_vrms", "hold_noise_vrms", "noise", "seed")
+         "track_steps", "cs_f", "source_ohm", "reset_ohm", "reset_cubic_v_per_a3", "ron_level_v", "ron_ohm", "beta",
+         "gain_level_v", "gain", "slew_v_per_s", "tau_s", "hold_time_s", "sampled_noise_vrms", "hold_noise_vrms", "noise", "seed")
 WHOLE_NUMBERS = ("record_length", "tone_bin", "track_steps", "noise", "seed")
 
 # the grammar that the testbench accepts
@@ -80,7 +80,8 @@ def check_parameters(parameters):
     for name in ("sample_rate_hz", "track_time_s", "hold_time_s", "cs_f", "slew_v_per_s", "tau_s"):
         if checked[name] <= 0.0:
             raise ValueError(f"{name} must be positive, got {checked[name]:g}")
-    for name in ("amplitude_v", "common_mode_v", "sampled_noise_vrms", "hold_noise_vrms"):
+    for name in ("amplitude_v", "common_mode_v", "source_ohm", "reset_ohm", "sampled_noise_vrms",
+                 "hold_noise_vrms"):
         if checked[name] < 0.0:
             raise ValueError(f"{name} must not be negative, got {checked[name]:g}")
     if not 0.0 < checked["beta"] <= 1.0:

@@ -13,10 +13,12 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from gelhold import benchpost, model, spectrum
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCK_DECKS = ("bootswitch", "ota_gain", "ota_settle", "noise")
+BLOCK_DECKS = ("bootswitch", "xreset", "ota_gain", "ota_settle", "noise")
 RECORD_DECK = "sfdr"
 DRAWN_INSTANCE = "xsamp"
 DRAWN_CELL = "gelhold_sampler"
@@ -30,6 +32,8 @@ AMPLITUDE = 0.4  # differential peak
 TRACK_TIME = 48e-9
 HOLD_TIME = benchpost.HOLD - benchpost.GUARD - 1.5e-9
 TRACK_STEPS = 256
+SOURCE_RESISTANCE = 50.0  # each input's source in the sfdr bench
+RESET_SAMPLES = 16
 LONG_RECORD_SEED = 4096  # seed of the 4096-point run's noise draws
 GAIN_POINTS = 21
 RON_POINTS = 7
@@ -129,12 +133,17 @@ def simulate(folder):
 
 # PARAMETERS
 
-def table(text, pattern, count, what):
-    """(level, value) pairs of a deck's table lines, which must number count."""
-    rows = [(float(level), float(value)) for level, value in re.findall(pattern, text, re.MULTILINE)]
+def table_rows(text, pattern, count, what):
+    """Numbers of a deck's table lines, one tuple a line, which must number count."""
+    rows = [tuple(float(value) for value in match) for match in re.findall(pattern, text, re.MULTILINE)]
     if len(rows) != count:
         raise ValueError(f"{what}: found {len(rows)} table lines, expected {count}")
     return rows
+
+
+def table(text, pattern, count, what):
+    """(level, value) pairs of a deck's table lines, which must number count."""
+    return table_rows(text, pattern, count, what)
 
 
 def figures(text):
@@ -155,12 +164,35 @@ def figure(values, name, bench):
     return values[name]
 
 
+def reset_terms(text):
+    """Small-signal resistance (ohm) and cubic term (V/A^3) of the X reset switch.
+
+    A least-squares fit of the xreset deck's X rise to R0 i + r3 i^3, with a quadrature term for
+    the X node's lag, and a constant, a slope and a curvature over the record for the bias
+    block's last drift.
+    """
+    rows = table_rows(text, r"^x at \S+ s: current (\S+) A, quadrature (\S+) A, rise (\S+) V$", RESET_SAMPLES,
+                      "xreset")
+    current, quadrature, rise = (np.array(column) for column in zip(*rows))
+    peak = float(np.max(np.hypot(current, quadrature)))
+    if peak <= 0:
+        raise ValueError("xreset: the deck drove no current")
+    record = np.linspace(-1.0, 1.0, current.size)
+    basis = np.column_stack([current / peak, quadrature / peak, (current / peak) ** 3, np.ones_like(current),
+                             record, record**2])
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, rise, rcond=None)
+    if rank < basis.shape[1]:
+        raise ValueError("xreset: the samples do not separate the linear and cubic terms")
+    return coefficients[0] / peak, coefficients[2] / peak**3
+
+
 def parameters(logs, noise_folder, vdd, kelvin):
     """Model parameters from the block runs' logs and noise folder, each with the bench it came from."""
     ron = table(logs["bootswitch"], r"^ron at (\S+) V: (\S+)$", RON_POINTS, "bootswitch")
     gain = table(logs["ota_gain"], r"^gain at (\S+) V: (\S+)$", GAIN_POINTS, "ota_gain")
     settle = figures(logs["ota_settle"])
     measured = benchpost.noise_terms(noise_folder, kelvin, report=False)
+    reset_ohm, reset_cubic = reset_terms(logs["xreset"])
     values = {
         "sample_rate_hz": SAMPLE_RATE,
         "record_length": spectrum.RECORD_LENGTH,
@@ -170,6 +202,9 @@ def parameters(logs, noise_folder, vdd, kelvin):
         "track_time_s": TRACK_TIME,
         "track_steps": TRACK_STEPS,
         "cs_f": measured["cs"],
+        "source_ohm": SOURCE_RESISTANCE,
+        "reset_ohm": reset_ohm,
+        "reset_cubic_v_per_a3": reset_cubic,
         "ron_level_v": [level for level, _ in ron],
         "ron_ohm": [value for _, value in ron],
         "beta": measured["beta"],
@@ -186,6 +221,7 @@ def parameters(logs, noise_folder, vdd, kelvin):
     sources = {
         "cs_f": "noise", "beta": "noise", "sampled_noise_vrms": "noise", "hold_noise_vrms": "noise",
         "ron_level_v": "bootswitch", "ron_ohm": "bootswitch",
+        "reset_ohm": "xreset", "reset_cubic_v_per_a3": "xreset",
         "gain_level_v": "ota_gain", "gain": "ota_gain",
         "slew_v_per_s": "ota_settle", "tau_s": "ota_settle",
     }
@@ -251,6 +287,7 @@ def main():
     benchpost.emit("slew_v_per_us", values["slew_v_per_s"] * 1e-6)
     benchpost.emit("tau_ns", values["tau_s"] * 1e9)
     benchpost.emit("cs_pf", values["cs_f"] * 1e12)
+    benchpost.emit("reset_ohm", values["reset_ohm"])
     benchpost.emit("sampled_uvrms", values["sampled_noise_vrms"] * 1e6)
     benchpost.emit("hold_uvrms", values["hold_noise_vrms"] * 1e6)
     return 0

@@ -1,7 +1,8 @@
 """Datasheet plots from a signoff run's folders.
 
-Run as ``python3 -m gelhold.plots RUN_FOLDER OUT_FOLDER``, where RUN_FOLDER is the spec folder of
-a run (for example build/signoff/gelhold/spec). Writes small PNG files that doc/datasheet.rst shows.
+Run as ``python3 -m gelhold.plots RUN_FOLDER OUT_FOLDER [RUN_NAME]``, where RUN_FOLDER is the spec
+folder of a run (for example build/signoff/gelhold/spec) and RUN_NAME names that run in each plot.
+Writes small PNG files that doc/datasheet.rst shows.
 """
 
 import sys
@@ -13,10 +14,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from gelhold import benchpost, rawfile  # noqa: E402
+from gelhold import benchpost, model, rawfile, spectrum  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-STAMP = "made by gelhold.plots from {}"
+STAMP = "made by gelhold.plots from {}{}"
 
 
 def corner_records(run, bench, raw_name, folder="{corner}"):
@@ -28,17 +29,18 @@ def corner_records(run, bench, raw_name, folder="{corner}"):
         yield corner, rawfile.read_raw(path)
 
 
-def finish(figure, axis, title, bench, path):
+def finish(figure, axis, title, bench, path, label=""):
     axis.set_title(title)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3, which="both")
-    figure.text(0.99, 0.01, STAMP.format(f"the {bench} bench"), ha="right", fontsize=6, color="grey")
+    figure.text(0.99, 0.01, STAMP.format(f"the {bench} bench", f", {label}" if label else ""), ha="right",
+                fontsize=6, color="grey")
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
 
 
-def spectrum_plot(run, out):
+def spectrum_plot(run, out, label=""):
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     for corner, plot in corner_records(run, "sfdr", "sfdr.raw"):
         outputs, _, _ = benchpost.record_samples(plot, benchpost.LEAD_IN, 64)
@@ -48,10 +50,10 @@ def spectrum_plot(run, out):
     axis.set_xlabel("bin (10 MS/s, 64 points)")
     axis.set_ylabel("dBc")
     axis.set_ylim(-160, 5)
-    finish(figure, axis, "Held output spectrum, 0.8 Vppd at 4.53125 MHz", "sfdr", out / "spectrum.png")
+    finish(figure, axis, "Held output spectrum, 0.8 Vppd at 4.53125 MHz", "sfdr", out / "spectrum.png", label)
 
 
-def settle_plot(run, out):
+def settle_plot(run, out, label=""):
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     for corner, plot in corner_records(run, "settle", "settle_vcm.raw"):
         time = plot.scale_values()
@@ -66,28 +68,60 @@ def settle_plot(run, out):
     axis.axhline(0.39, color="red", linestyle=":", linewidth=0.8)
     axis.set_xlabel("time into the hold (ns)")
     axis.set_ylabel("|error| against the long hold (mV)")
-    finish(figure, axis, "Settling of a +0.4 V differential step", "settle", out / "settle.png")
+    finish(figure, axis, "Settling of a +0.4 V differential step", "settle", out / "settle.png", label)
 
 
-def noise_plot(run, out):
+def noise_plot(run, out, label=""):
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     for corner, plot in corner_records(run, "noise", "noise.raw", folder="{corner}_temp_85"):
         axis.loglog(plot.scale_values(), np.abs(plot["onoise_spectrum"]) * 1e9, linewidth=0.8, label=corner)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("output noise (nV/rtHz)")
-    finish(figure, axis, "Hold-configuration differential output noise, 85 C", "noise", out / "noise.png")
+    finish(figure, axis, "Hold-configuration differential output noise, 85 C", "noise", out / "noise.png", label)
+
+
+def transistor_sfdr(folder):
+    """sfdr_transistor_db that the model bench printed in folder's command log."""
+    for line in (folder / "command.log").read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        if name.strip() == "sfdr_transistor_db":
+            return float(value)
+    raise ValueError(f"{folder}: no sfdr_transistor_db in the command log")
+
+
+def model_sweep_plot(run, out, label=""):
+    """SFDR of the model against input frequency, from each corner's measured parameters."""
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    bins = [k for k in range(1, spectrum.RECORD_LENGTH // 2) if k % 2]
+    for corner in CORNERS:
+        folder = run / "model" / corner
+        values = model.read_parameters(folder / "model_parameters.txt")
+        frequencies, sfdrs = [], []
+        for tone_bin in bins:
+            swept = dict(values, tone_bin=tone_bin)
+            frequencies.append(tone_bin * values["sample_rate_hz"] / values["record_length"] / 1e6)
+            sfdrs.append(model.figures(model.run(swept), swept).sfdr_db)
+        line, = axis.plot(frequencies, sfdrs, marker=".", linewidth=0.8, label=corner)
+        tone = spectrum.TONE_BIN * values["sample_rate_hz"] / values["record_length"] / 1e6
+        axis.plot([tone], [transistor_sfdr(folder)], marker="x", color=line.get_color(), linestyle="none")
+    axis.axhline(66, color="red", linestyle=":", linewidth=0.8)
+    axis.set_xlabel("input frequency (MHz), 10 MS/s, 64 points")
+    axis.set_ylabel("SFDR (dB)")
+    finish(figure, axis, "SFDR of the model (lines) and the transistors (x)", "model", out / "model_sfdr.png", label)
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python3 -m gelhold.plots RUN_FOLDER OUT_FOLDER", file=sys.stderr)
+    if len(argv) not in (2, 3):
+        print("usage: python3 -m gelhold.plots RUN_FOLDER OUT_FOLDER [RUN_NAME]", file=sys.stderr)
         return 2
     run, out = Path(argv[0]), Path(argv[1])
+    label = argv[2] if len(argv) == 3 else ""
     out.mkdir(parents=True, exist_ok=True)
-    spectrum_plot(run, out)
-    settle_plot(run, out)
-    noise_plot(run, out)
+    spectrum_plot(run, out, label)
+    settle_plot(run, out, label)
+    noise_plot(run, out, label)
+    model_sweep_plot(run, out, label)
     return 0
 
 

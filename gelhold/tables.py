@@ -66,24 +66,26 @@ def row_benches(config_texts):
     return benches
 
 
-def render(tables, limits_text, run, schematic_benches=(), config_texts=()):
+def render(tables, limits_text, run, schematic_benches=(), config_texts=(), model_benches=()):
     """tables: (table.md text, source) pairs, in the order their rows are listed.
 
-    Rows whose figure comes from one of schematic_benches (looked up in config_texts and the
-    limits file) are marked as schematic, whatever their table's source.
+    Rows whose figure comes from one of schematic_benches or model_benches (looked up in
+    config_texts and the limits file) are marked as schematic or model, whatever their table's
+    source.
     """
     benches = row_benches([limits_text, *config_texts])
+    named = {**{bench: "schematic" for bench in schematic_benches}, **{bench: "model" for bench in model_benches}}
     rows = []
     for table_text, source in tables:
         if not source:
             raise ValueError("every table needs its source")
         for cells in read_markdown_table(table_text):
-            if schematic_benches and cells[0] not in benches:
+            if named and cells[0] not in benches:
                 raise ValueError(f"no configuration names the figure of row {cells[0]!r}")
             if not cells[2]:
                 rows.append(cells + ["none"])
             else:
-                rows.append(cells + ["schematic" if benches.get(cells[0]) in schematic_benches else source])
+                rows.append(cells + [named.get(benches.get(cells[0]), source)])
     specification = locked_abouts(limits_text)
     locked = [row for row in rows if row[0] in specification]
     own = [row for row in rows if row[0] not in specification]
@@ -102,6 +104,8 @@ def main(arguments=None):
     parser.add_argument("run", help="the run that made the tables, named in the output")
     parser.add_argument("--schematic-bench", action="append", default=[],
                         help="a bench that simulates no drawn cell, so its rows are schematic")
+    parser.add_argument("--model-bench", action="append", default=[],
+                        help="a bench whose rows are figures of the model")
     parser.add_argument("--config", action="append", default=[], type=Path,
                         help="a configuration whose rows name their figures")
     options = parser.parse_args(arguments)
@@ -115,7 +119,7 @@ def main(arguments=None):
             parser.error(f"{entry}: give the table as TABLE.md=SOURCE")
         tables.append((Path(path).read_text(), source))
     Path(output).write_text(render(tables, Path(limits).read_text(), options.run, set(options.schematic_bench),
-                                   [path.read_text() for path in options.config]))
+                                   [path.read_text() for path in options.config], set(options.model_bench)))
     return 0
 
 

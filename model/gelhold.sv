@@ -12,6 +12,9 @@ module gelhold #(
   input  real         track_time_s,
   input  int          track_steps,
   input  real         cs_f,                        // per side
+  input  real         source_ohm,                  // driving source, per side
+  input  real         reset_ohm,                   // X reset switch, small-signal
+  input  real         reset_cubic_v_per_a3,        // X reset switch, cubic term
   input  int          ron_points,
   input  real         ron_level_v [TABLE_POINTS],
   input  real         ron_ohm [TABLE_POINTS],
@@ -66,23 +69,36 @@ module gelhold #(
   endfunction
 
   // TRACK
-  // The input is taken as a straight line across each sub-step and Ron at the sub-step's
-  // middle, so the update is exact for a ramp and the tracking lag comes out right even when
-  // a sub-step is longer than Ron Cs.
+  // The sampling capacitor's current i runs from the source through Rs + Ron(vin) onto the A
+  // plate and leaves X through the reset switch, which lifts X by f(i) = R0 i + r3 i^3. The
+  // voltage c across Cs follows dc/dt = i / Cs with vin - c = (Rs + Ron + R0) i + r3 i^3. The
+  // input is taken as a straight line across each sub-step and Ron at the sub-step's middle, so
+  // the update is exact for a ramp. The cubic drop takes the current that the ramp draws through
+  // Cs, which the tracked current reaches within a few Ron Cs and which cannot feed back.
+  function automatic real reset_rise(input real current);
+    return reset_ohm * current + reset_cubic_v_per_a3 * current * current * current;
+  endfunction
+
+  // When PH1E opens, X keeps the charge of Cs and of its own capacitance, which the hold
+  // reads as c - (1/beta - 1) f(i).
   function automatic real tracked(input real side, input real phase, input real start);
     real step = track_time_s / real'(track_steps);
     real v = start;
+    real current = 0.0;
     real input_start = side_input(side, phase, -track_time_s);
-    real input_end, middle, slope, tau;
+    real input_end, middle, slope, tau, cubic_drop, previous;
     for (int j = 0; j < track_steps; j++) begin
       input_end = side_input(side, phase, -track_time_s + real'(j + 1) * step);
       middle = side_input(side, phase, -track_time_s + (real'(j) + 0.5) * step);
-      tau = ron(middle) * cs_f;
+      tau = (source_ohm + ron(middle) + reset_ohm) * cs_f;
       slope = (input_end - input_start) / step;
-      v = input_end - slope * tau + (v - input_start + slope * tau) * $exp(-step / tau);
+      cubic_drop = reset_cubic_v_per_a3 * (cs_f * slope) * (cs_f * slope) * (cs_f * slope);
+      previous = v;
+      v = input_end - cubic_drop - slope * tau + (v - input_start + cubic_drop + slope * tau) * $exp(-step / tau);
+      current = cs_f * (v - previous) / step;
       input_start = input_end;
     end
-    return v;
+    return v - (1.0 / beta - 1.0) * reset_rise(current);
   endfunction
 
   // STATIC HOLD ERROR

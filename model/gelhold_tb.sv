@@ -4,13 +4,14 @@ module gelhold_tb;
   localparam int TABLE_POINTS = 256;
   localparam int MAXIMUM_TRACK_STEPS = 1000000;
   localparam real LARGEST_SEED = 9007199254740991.0;  // 2^53 - 1, held exactly by a real
-  localparam int NAME_COUNT = 20;
+  localparam int NAME_COUNT = 23;
 
   typedef string words_t[$];
 
   string names [NAME_COUNT] = '{
     "sample_rate_hz", "record_length", "tone_bin", "amplitude_v", "common_mode_v",
-    "track_time_s", "track_steps", "cs_f", "ron_level_v", "ron_ohm",
+    "track_time_s", "track_steps", "cs_f", "source_ohm", "reset_ohm", "reset_cubic_v_per_a3", "ron_level_v",
+    "ron_ohm",
     "beta", "gain_level_v", "gain", "slew_v_per_s", "tau_s",
     "hold_time_s", "sampled_noise_vrms", "hold_noise_vrms", "noise", "seed"
   };
@@ -19,6 +20,7 @@ module gelhold_tb;
   logic        clk;
   logic        restart;
   real         sample_rate_hz, amplitude_v, common_mode_v, track_time_s, cs_f, beta;
+  real         source_ohm, reset_ohm, reset_cubic_v_per_a3;
   real         slew_v_per_s, tau_s, hold_time_s, sampled_noise_vrms, hold_noise_vrms;
   int          record_length, tone_bin, track_steps, ron_points, gain_points;
   real         ron_level_v [TABLE_POINTS];
@@ -182,6 +184,8 @@ module gelhold_tb;
             "track_time_s and hold_time_s must fit in one sample period");
     require_whole("track_steps", 1.0, real'(MAXIMUM_TRACK_STEPS));
     require(scalar("cs_f") > 0.0, "cs_f must be positive");
+    require(scalar("source_ohm") >= 0.0, "source_ohm must not be negative");
+    require(scalar("reset_ohm") >= 0.0, "reset_ohm must not be negative");
     require_table("ron_level_v", "ron_ohm");
     require(scalar("beta") > 0.0 && scalar("beta") <= 1.0, "beta must lie above 0 and at most 1");
     require_table("gain_level_v", "gain");
@@ -202,6 +206,9 @@ module gelhold_tb;
     track_time_s = scalar("track_time_s");
     track_steps = int'(scalar("track_steps"));
     cs_f = scalar("cs_f");
+    source_ohm = scalar("source_ohm");
+    reset_ohm = scalar("reset_ohm");
+    reset_cubic_v_per_a3 = scalar("reset_cubic_v_per_a3");
     beta = scalar("beta");
     slew_v_per_s = scalar("slew_v_per_s");
     tau_s = scalar("tau_s");

@@ -21,7 +21,8 @@ def binary():
 def parameters(**changes):
     """Near-ideal switch, huge flat gain and fast settling, noise off."""
     values = dict(sample_rate_hz=10e6, record_length=64, tone_bin=29, amplitude_v=0.4, common_mode_v=0.6,
-                  track_time_s=48e-9, track_steps=256, cs_f=CS, ron_level_v=[0.6], ron_ohm=[1e-3], beta=BETA,
+                  track_time_s=48e-9, track_steps=256, cs_f=CS, source_ohm=0.0, reset_ohm=0.0,
+                  reset_cubic_v_per_a3=0.0, ron_level_v=[0.6], ron_ohm=[1e-3], beta=BETA,
                   gain_level_v=[0.0], gain=[1e12], slew_v_per_s=1e15, tau_s=1e-15, hold_time_s=46e-9,
                   sampled_noise_vrms=64e-6, hold_noise_vrms=122e-6, noise=0, seed=1)
     values.update(changes)
@@ -191,6 +192,33 @@ def test_ron_tilt_cancels_between_the_sides(binary):
     tilted = parameters(ron_level_v=list(levels), ron_ohm=list(level_dependent_ron(levels, tilt=20.0)))
     third = [harmonics(model.run(values, binary), values)["cos3"] for values in (curved, tilted)]
     assert third[1] == pytest.approx(third[0], rel=0.02)
+
+
+# X RESET SWITCH
+def tone_current(values):
+    """Peak current of each side's sampling capacitor for the record's tone."""
+    frequency = values["tone_bin"] * values["sample_rate_hz"] / values["record_length"]
+    return values["cs_f"] * 2 * np.pi * frequency * values["amplitude_v"] / 2
+
+
+def test_linear_track_path_delays_the_record_and_adds_no_harmonic(binary):
+    values = parameters(source_ohm=50.0, reset_ohm=300.0)
+    fit = harmonics(model.run(values, binary), values)
+    frequency = values["tone_bin"] * values["sample_rate_hz"] / values["record_length"]
+    # X keeps the charge of its own capacitance too, so the reset drop counts 1/beta times
+    delay = (50.0 + 300.0 / BETA) * CS
+    assert math.atan2(-fit["cos1"], fit["sin1"]) == pytest.approx(2 * np.pi * frequency * delay, rel=0.01)
+    assert abs(fit["sin3"]) < 1e-9 and abs(fit["cos3"]) < 1e-9
+
+
+@pytest.mark.parametrize("cubic", [1e9, 2e9, -1e9])
+def test_reset_cubic_term_gives_the_predicted_third_harmonic(binary, cubic):
+    values = parameters(reset_cubic_v_per_a3=cubic)
+    fit = harmonics(model.run(values, binary), values)
+    # each side samples vin - r3 i^3 / beta, and i^3 = I^3 (3 cos + cos 3) / 4 with opposite signs
+    expected = -cubic * tone_current(values) ** 3 / (2 * BETA)
+    assert fit["cos3"] == pytest.approx(expected, rel=0.02)
+    assert abs(fit["sin3"]) < 0.05 * abs(expected)
 
 
 def constant_input_parameters(track_time):
@@ -400,10 +428,13 @@ def test_command_line_fails_on_a_bad_file(binary, tmp_path):
 
 
 def test_build_passes_no_march_flag(binary):
+    # a build with nothing left to do logs no compile line, so the generated makefiles are read too
     log = (binary.parent / "build.log").read_text()
     compiles = [line for line in log.splitlines() if " -c " in line or line.startswith(("c++", "g++"))]
-    assert compiles
+    makefiles = sorted(binary.parent.glob("*.mk"))
+    assert makefiles
     assert not any("-march" in line for line in compiles)
+    assert not any("-march" in path.read_text() for path in makefiles)
 
 
 def test_figures_use_the_project_spectrum():

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from gelhold import modelbench
@@ -84,3 +86,36 @@ def test_missing_figure_fails():
     assert values["slew_v_per_us"] == 46.2
     with pytest.raises(ValueError, match="tau_ns"):
         modelbench.figure(values, "tau_ns", "ota_settle")
+
+
+# X RESET SWITCH FIT
+
+def reset_text(resistance, cubic, drift=0.0, count=16, peak=16e-6):
+    lines = []
+    for index in range(count):
+        instant = (10 + index) * 100e-9 + 44e-9
+        angle = 2 * math.pi * 7 / (16 * 100e-9) * instant
+        current, quadrature = peak * math.sin(angle), peak * math.cos(angle)
+        rise = resistance * current - 0.02 * resistance * quadrature + cubic * current**3 + drift * index
+        lines.append(f"x at {instant:.6g} s: current {current:.9g} A, quadrature {quadrature:.9g} A, "
+                     f"rise {rise:.9g} V")
+    return "noise line\n" + "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("resistance, cubic", [(300.0, -1.2e9), (600.0, -5e9), (300.0, 2e9)])
+def test_reset_fit_recovers_both_terms(resistance, cubic):
+    fitted_resistance, fitted_cubic = modelbench.reset_terms(reset_text(resistance, cubic, drift=2e-6))
+    assert fitted_resistance == pytest.approx(resistance, rel=1e-3)
+    assert fitted_cubic == pytest.approx(cubic, rel=0.02)
+
+
+def test_reset_fit_needs_every_sample():
+    text = reset_text(300.0, -1e9, count=15)
+    with pytest.raises(ValueError, match="found 15 table lines, expected 16"):
+        modelbench.reset_terms(text)
+
+
+def test_reset_fit_refuses_a_garbled_rise():
+    text = reset_text(300.0, -1e9).replace(" V\n", "x V\n", 1)
+    with pytest.raises(ValueError):
+        modelbench.reset_terms(text)

@@ -84,3 +84,17 @@ def test_unknown_row_with_schematic_benches_fails():
     with pytest.raises(ValueError, match="no configuration"):
         tables.render([((CASES / "table.md").read_text(), "extracted")], (CASES / "limits.toml").read_text(), "run",
                       {"ota_gain"}, [])
+
+
+def test_rows_of_model_benches_are_marked():
+    limits = (CASES / "limits.toml").read_text().replace('name = "sfdr"', 'name = "sfdr"\nfigure = "sfdr.sfdr_db"')
+    limits = limits.replace('name = "model"', 'name = "model"\nfigure = "model.sfdr_gap_db"')
+    table = (CASES / "table.md").read_text().replace("| model distance | at most 3 |  | dB |  |  |  | not measured |",
+                                                     "| model distance | at most 3 | 1.5 | dB | tt | 0.9 | 1.5 | met |")
+    config = '[[spec]]\nname = "drift"\nfigure = "sfdr.cm_drift_mv"\nabout = "held output common-mode drift"\n'
+    text = tables.render([(table, "extracted")], limits, "run", (), [config], {"model"})
+    specification = text.split("Rows of our own")[0]
+    model_row = specification.split("model distance")[1]
+    sfdr_row = specification.split("SFDR, 64-point record")[1].split("model distance")[0]
+    assert model_row.rstrip().splitlines()[-1] == "     - model"
+    assert sfdr_row.rstrip().splitlines()[-2] == "     - extracted"
