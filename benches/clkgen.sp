@@ -49,7 +49,7 @@ CWPH2B ph2b 0 10f
 .ic v(ph1)={vdd} v(ph1b)=0 v(ph2)=0 v(ph2b)={vdd}
 
 .option method=gear reltol=1e-4
-.save v(vdd) v(inp) v(inn) v(outp) v(outn) v(ph1) v(ph1e) v(ph2)
+.save v(vdd) v(clk) v(inp) v(inn) v(outp) v(outn) v(ph1) v(ph1e) v(ph2)
 + v(xsamp.xbip.gate) v(xsamp.xbin.gate) v(xsamp.xbfp.gate) v(xsamp.xbfn.gate)
 .tran 10p 720n 0 20p uic
 
@@ -71,6 +71,7 @@ let nonoverlap_max_ns = 0
 let ph1e_lead_ns = 1e30
 let lead_max = 0
 let edge_ns = 0
+let hold_start_sum = 0
 let cycle = 5
 while cycle < 7
   let tfall = cycle * 100n + 30n
@@ -95,6 +96,16 @@ while cycle < 7
     end
     let nonoverlap_min_ns = min(nonoverlap_min_ns, result / 1n)
     let nonoverlap_max_ns = max(nonoverlap_max_ns, result / 1n)
+  end
+  * hold start, from CLK falling to each flip switch's gate 0.3 V above its output, for the model
+  foreach gate gatefp gatefn
+    let result = 1e30
+    meas tran result trig v(clk) val=$&vhalf fall=1 td=$&tfall targ $gate val=0.3 rise=1 td=$&tfall
+    if result > 1e29
+      echo clkgen: hold start measure failed
+      quit 1
+    end
+    let hold_start_sum = hold_start_sum + result
   end
   let result = 1e30
   meas tran result trig v(ph1e) val=$&vhalf fall=1 td=$&tfall targ v(ph1) val=$&vhalf fall=1 td=$&tfall
@@ -126,5 +137,7 @@ echo "nonoverlap_max_ns = $&nonoverlap_max_ns"
 echo "ph1e_lead_ns = $&ph1e_lead_ns"
 echo "ph1e_lead_max_ns = $&lead_max"
 echo "edge_ns = $&edge_ns"
+let hold_start_ns = hold_start_sum / 4n
+echo "hold_start_ns = $&hold_start_ns"
 .endc
 .end

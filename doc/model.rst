@@ -74,13 +74,17 @@ extraction lacks stops the bench.
      - noise
      - Cs and beta from the AC excitations of the hold loop, 2kT/(beta Cs), and the .noise
        estimate of the hold phase, at the corner's temperature
+   * - ``hold_time_s``
+     - clkgen
+     - from the hold start (CLK falling to each flip switch's gate 0.3 V above its output,
+       ``hold_start_ns``) to the reading 0.5 ns before CLK rises
    * - ``source_ohm``
      - sfdr
      - the 50 ohm source of each input
 
-The record's timing is fixed: 48 ns of track before the sampling instant, and 48 ns of hold
-from PH2 rising to the reading 0.5 ns before CLK rises. The 64-point model record runs with its
-noise off, because ngspice's devices are silent in a transient, and the 4096-point record runs
+The track window is 48 ns before the sampling instant, more than 25 time constants of the
+track path (source, switch and reset switch into Cs) at every corner. The 64-point model record
+runs with its noise off, because ngspice's devices are silent in a transient, and the 4096-point record runs
 with its noise on (seed 4096) for the SNR. The bench prints ``sfdr_gap_db``, the distance between
 the model's SFDR and the transistors' on the same 64-point record, ``snr_db``, and every
 parameter with the bench it came from, and keeps both parameter files in its run folder.

@@ -18,7 +18,7 @@ import numpy as np
 from gelhold import benchpost, model, spectrum
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCK_DECKS = ("bootswitch", "xreset", "ota_gain", "ota_settle", "noise")
+BLOCK_DECKS = ("bootswitch", "xreset", "clkgen", "ota_gain", "ota_settle", "noise")
 RECORD_DECK = "sfdr"
 DRAWN_INSTANCE = "xsamp"
 DRAWN_CELL = "gelhold_sampler"
@@ -26,11 +26,9 @@ DRAWN_CELL = "gelhold_sampler"
 # RECORD AND TIMING
 SAMPLE_RATE = 1e7
 AMPLITUDE = 0.4  # differential peak
-# The input switch conducts from PH1 rising to PH1E falling, and the hold runs from PH2 rising to
-# the reading 0.5 ns before the clock rises; both lose about 1.5 ns to the non-overlap and the
-# phase generator's delay out of the 50 ns half period.
+# The input switch conducts from PH1 rising to PH1E falling, about 48 ns of the 50 ns half period.
+# The hold runs from the clkgen bench's hold start to the reading 0.5 ns before the clock rises.
 TRACK_TIME = 48e-9
-HOLD_TIME = benchpost.HOLD - benchpost.GUARD - 1.5e-9
 TRACK_STEPS = 256
 SOURCE_RESISTANCE = 50.0  # each input's source in the sfdr bench
 RESET_SAMPLES = 16
@@ -191,6 +189,7 @@ def parameters(logs, noise_folder, vdd, kelvin):
     ron = table(logs["bootswitch"], r"^ron at (\S+) V: (\S+)$", RON_POINTS, "bootswitch")
     gain = table(logs["ota_gain"], r"^gain at (\S+) V: (\S+)$", GAIN_POINTS, "ota_gain")
     settle = figures(logs["ota_settle"])
+    hold_start = figure(figures(logs["clkgen"]), "hold_start_ns", "clkgen") * 1e-9
     measured = benchpost.noise_terms(noise_folder, kelvin, report=False)
     reset_ohm, reset_cubic = reset_terms(logs["xreset"])
     values = {
@@ -212,7 +211,7 @@ def parameters(logs, noise_folder, vdd, kelvin):
         "gain": [value for _, value in gain],
         "slew_v_per_s": figure(settle, "slew_v_per_us", "ota_settle") * 1e6,
         "tau_s": figure(settle, "tau_ns", "ota_settle") * 1e-9,
-        "hold_time_s": HOLD_TIME,
+        "hold_time_s": benchpost.HOLD - benchpost.GUARD - hold_start,
         "sampled_noise_vrms": measured["sampled"],
         "hold_noise_vrms": measured["hold"],
         "noise": 0,
@@ -223,7 +222,7 @@ def parameters(logs, noise_folder, vdd, kelvin):
         "ron_level_v": "bootswitch", "ron_ohm": "bootswitch",
         "reset_ohm": "xreset", "reset_cubic_v_per_a3": "xreset",
         "gain_level_v": "ota_gain", "gain": "ota_gain",
-        "slew_v_per_s": "ota_settle", "tau_s": "ota_settle",
+        "slew_v_per_s": "ota_settle", "tau_s": "ota_settle", "hold_time_s": "clkgen",
     }
     return values, sources
 
