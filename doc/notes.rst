@@ -594,3 +594,47 @@ The bootswitch figures come from ``signoff run signoff/sampler.toml`` on 2026-12
 branch. The two function runs ran side by side from 07:47 UTC, so they shared the machine's load.
 An earlier pair, on this drawing before the local tracks were lowered, took 180 s and 137 s
 (07:29 UTC). The function error is 113 uV lower, which we put down to the lower Ron.
+
+Model third harmonic short of the transistors'
+----------------------------------------------
+
+The first model bench (commit 5f7a3e3, on the drawing with ten-finger switches) carried Ron(v),
+A(v), slewing and settling, and read a model SFDR 4.97 dB above the transistors' at tt and
+5.52 dB above at ss_hot (``signoff sim signoff/gelhold.toml model``, 2026-12-21 near 07:20 UTC).
+The same block runs gave 9.97 dB at ss_cold and 3.01 dB at ff_hot. Every gap had the model too
+clean. A copy of the sfdr deck that also saved the A nodes showed where the rest came from at
+ss_hot: the A nodes held the input to 0.3 uV of third harmonic, but the X nodes swung 10 mV per
+side in track with 6 uV of third harmonic, because the sampling capacitors' current crosses the
+X reset switches (about 600 ohm at ss_hot). The charge that X keeps when PH1E opens carries that
+swing into the held sample with a weight of 1/beta. The A(v) term was right: the cubic
+coefficient of X against the output at the end of the hold matched the ota_gain table to 1 % at
+tt.
+
+- The model now tracks through the source, Ron(v) and the reset switch's ``R0 i + r3 i^3``
+  (doc/model.rst), and benches/xreset.sp measures R0 and r3 with a sine current in track. A first
+  version stepped a DC current into X and read a resistance 6 % higher below 4 uA than above.
+  That curve gave a model SFDR of 76 dB at tt, which the transistor record does not show, so the
+  deck now drives a sine at the tone's frequency and the bench fits 16 samples. The fit also
+  carries a slope and a curvature over the record, because the bias block is still settling.
+- With the reset switch in, the gaps on the drawing with fewer fingers were 0.39, 2.48, 3.17 and
+  2.54 dB at tt, ss_cold, ss_hot and ff_hot (commit cb2cd37, 2026-12-21 near 08:09 UTC). The
+  slewing residue at the end of the hold grows by about 20 % a nanosecond at ss_hot, and the
+  fixed 48 ns window ignored the 1.8 to 2.7 ns that the phase generator and the flip switches'
+  boost take. The clkgen bench now prints ``hold_start_ns`` and the model's window starts there.
+- The gaps are then 0.37, 2.67, 2.83 and 2.57 dB (commit 92964fd, 2026-12-21 near 08:21 UTC),
+  with the model below the transistors at ss_cold and above them elsewhere.
+
+The reset switch's cubic term is the least certain parameter of the model. The fit's residual
+(9 uV at ss_hot) is as large as the cubic term itself, and the xreset deck gave other values
+under other numerics and amplitudes at ss_hot: r3 = -3.5e9 V/A^3 at reltol 1e-4 and 16 uA (the
+configuration's numerics, which the bench uses), -1.1e9 at reltol 1e-5, -0.6e9 at 1e-4 with
+24 uA, and +0.5e9 at 1e-5 with 24 uA (2026-12-21 near 08:30 UTC). The transistor record is not
+the uncertain side: at reltol 1e-5 and a 0.1 ns step the sfdr record at ss_hot read 83.93 dB
+against 83.92 dB, with the same 11.5 uV third harmonic across Cs (on the drawing before the
+finger change). The record also shows a 2f ripple of 0.3 mV on the X common mode in track, which
+a deck that forces opposite currents into XP and XN cannot reproduce, so the track-phase term
+may be a mixing of that ripple with the switch's resistance rather than a cubic I-V. A deck that
+drives the inputs with the sine instead read a third harmonic on X close to the record's
+(9 uV against 6 uV per side) but with a 20 uV residual over 16 samples. The model's agreement at
+the slow corners therefore rests on a term that is not yet measured robustly. A longer, better
+conditioned track-phase measurement is the next step. It was not made.
