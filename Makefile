@@ -70,5 +70,5 @@ crossings: $(BIN)/.ready
 	$(BIN)/python -m gelhold.crossings run $(CROSSINGS_WORKERS)
 	$(BIN)/python -m gelhold.crossings collect
 
-plots: $(BIN)/.ready
+plots: $(BIN)/.ready model
 	$(BIN)/python -m gelhold.plots build/signoff/gelhold/spec doc/plots

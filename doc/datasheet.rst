@@ -37,7 +37,7 @@ per side is the one seen from the OTA, 3.68 pF at tt and 3.87 pF at ss_hot: the 
 reads 3.53 pF at tt and 3.71 pF at ss_hot (``cl_pf`` at 85 C, CI run named under Results), so
 the optimum by the same equation is
 68.3 uA at tt and 83.9 uA at ss_hot, about 6 % more than the operating point gives at ss_hot
-(98.0 uA for the fixed one-third share). The settle row still reads 48.7 uV at ss_hot against
+(98.0 uA for the fixed one-third share). The settle row still reads 48.6 uV at ss_hot against
 390 uV. The design point has not been moved to the extracted load, and signoff/pending says so.
 
 The sampling network is drawn (``layout/gelhold_sampler.tcl``) and every whole-SHA figure below
@@ -47,12 +47,14 @@ nBuLay junction (77 fF per switch, on WELL) and the n-well under the boosted PMO
 (24 fF per switch, on TOP) are added as named capacitors in every testbench
 (``benches/include/wells.sp``), from the junction data of the kit's isolbox model at zero bias.
 The capacitor array is a 2 x 4 common-centroid core (P N N P over N P P N) of 625 fF units in a
-ring of 16 dummies. The drawn cell measures 62542 um2, most of it the four 2.5 pF boost
-capacitors, the two 1.5 pF hold loads and the array. Its extraction puts 45.9 fF of wiring on
+ring of 16 dummies. The drawn cell measures 55465 um2, most of it the four 2.5 pF boost
+capacitors, the two 1.5 pF hold loads and the array. Its extraction puts 46.0 fF of wiring on
 each X node against the 50 fF budgeted, and the noise bench finds Cs of 2.26 pF per side at
-ff_hot in the hold loop (2.5 pF drawn, 0.9 times at the bcs corner). The stress bench checks every
-sg13_lv device of the extracted netlist: 775 fingers against the schematic's 772, because the X
-reset switches and the equaliser's PMOS are drawn with two fingers where the schematic gives one.
+ff_hot in the hold loop (2.5 pF drawn, 0.9 times at the bcs corner). Magic extracts every gate
+finger as a device of its own, and the time of a whole-SHA run grows with the device count, so
+the main switches are drawn with two 10 um fingers and the other multi-finger devices of the
+network with as few as fit. The extracted network holds 52 MOS devices. The stress bench checks
+every sg13_lv device of the extracted netlist: 732 fingers, as many as the schematic gives.
 
 .. image:: plots/layout.png
 
@@ -118,10 +120,66 @@ ota_settle and noise decks, runs the transistors' 64-point sfdr record itself, a
 on the same record with its noise off, because ngspice's devices are silent in a transient, and
 on 4096 points with its noise on.
 
-MODEL_TABLE
+The model bench's figures and main parameters in the CI run named under Results:
 
-Records too long for CI use the model. The SFDR against input frequency below runs the 64-point
-model record at every odd bin with each corner's parameters from the CI run. The model's weakest
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors SFDR (dB)
+     - Model SFDR (dB)
+     - Gap (dB)
+     - Model SNR, 4096 points (dB)
+     - Slew rate (V/us)
+     - Time constant (ns)
+     - Hold window (ns)
+     - Reset switch R0 (ohm)
+     - Reset switch r3 (V/A^3)
+   * - tt
+     - 102.78
+     - 103.14
+     - 0.37
+     - 66.65
+     - 46.2
+     - 3.45
+     - 47.68
+     - 275
+     - -1.2e+09
+   * - ss_cold
+     - 91.74
+     - 89.07
+     - 2.67
+     - 68.00
+     - 44.4
+     - 5.22
+     - 46.72
+     - 537
+     - -5.8e+09
+   * - ss_hot
+     - 85.08
+     - 87.90
+     - 2.83
+     - 66.26
+     - 43.5
+     - 5.17
+     - 46.84
+     - 537
+     - -3.5e+09
+   * - ff_hot
+     - 105.50
+     - 108.07
+     - 2.57
+     - 65.50
+     - 47.1
+     - 3.59
+     - 48.14
+     - 215
+     - -2.3e+08
+
+The 4096-point SNR, with the sampled and hold-phase noise of each corner, reads 65.5 to
+68.0 dB. Records too long for CI use the model. The plot of SFDR against input frequency (under
+Plots) runs the 64-point model record at every odd bin with each corner's parameters from the CI
+run, and marks the transistors' figure at 4.53125 MHz. The model's weakest
 parameter is the reset switch's cubic term: its fit is as noisy as the term itself, and it moved
 by a factor of three with the simulator's tolerance, while the transistor record did not move
 (doc/notes.rst, "Model third harmonic short of the transistors'"). The agreement at the slow

@@ -190,7 +190,12 @@ item stands in ``signoff/pending``.
        output step, which cut a function record at tt from 4 min 10 s to 2 min 24 s and moved
        its figure by 0.1 %. The offset record is 29 % shorter and the clkgen record 720 ns
        instead of 1.6 us. The stress bench keeps the 0.1 ns bound, and with its four cases it is
-       now the longest run after sfdr. The clean-clone CI run took 54 min 53 s on 8 cores, under the 60 minutes but over the 30 aimed at, and stays open in signoff/pending.
+       now the longest run after sfdr. The clean-clone CI run took 54 min 53 s on 8 cores. Magic
+       extracts every gate finger as a device, so the drawn switches now have fewer, longer
+       fingers (52 extracted MOS devices instead of 107, a whole-SHA run about 21 % shorter),
+       and the bootswitch and clkgen decks bound their step at 0.1 ns and 20 ps. With the model
+       bench added, the clean-clone CI run of 2026-12-21 at 08:37 UTC took 43 min 56 s, under
+       the 60 minutes but over the 30 aimed at, and stays open in signoff/pending.
      - the README records the measured time of the whole CI run and of one extracted sfdr run.
    * - R22
      - The X-route and output-route wire estimates were written inside the sampler, so they

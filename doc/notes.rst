@@ -467,6 +467,16 @@ network itself costs most of the time. The cause is not found yet. Candidates ar
 count of the main switches (40 of the 123 MOS devices) and the 265 wiring capacitors. The CI time
 stays open in signoff/pending.
 
+A 2 us copy of that record settled the cause (2026-12-21 near 07:00 UTC). Without the 264 wiring
+capacitors it took 125 s, against 124 s with them. With the parallel fingers of the extracted network merged
+by hand it took 94 s, against 87 s with the sampling network as a schematic. Device evaluation
+took 110 of the 123 s, and the Newton iteration count stayed within 4 %, so the time follows the
+number of MOS devices. The drawn switches now have fewer, longer fingers ("Finger count and
+simulation time"), and the bootswitch and clkgen decks, which stepped at 20 and 10 ps over their
+whole records, are bounded at 0.1 ns and 20 ps. Their figures moved by less than 0.2 % (ron_var_pct 4.7286 against
+4.7352 % at ss_cold) and 3 ps, and their runs fell from about 190 and 240 s to 60 and 135 s. The
+clean-clone CI run of 2026-12-21 at 08:37 UTC, with the model bench, took 43 min 56 s.
+
 Stress on the extracted network
 -------------------------------
 

@@ -23,29 +23,29 @@ CMFB, a bias mirror from a bench current and a non-overlapping two-phase generat
 
 ## Results
 
-Figures from the CI run of `bash .ci/run` on a clean clone, 2026-12-21 at 04:34 UTC (commit bf46f18), copied from its spec/table.md. Every whole-SHA figure comes from the drawn sampling network, extracted by Magic with its wiring capacitance (C only), inside the schematics of the other blocks; signoff's status says "on the schematic" for those rows because the other blocks are schematics. No figure comes from the model yet.
+Figures from the CI run of `bash .ci/run` on a clean clone, 2026-12-21 at 08:37 UTC (commit 8208764), copied from its spec/table.md. Every whole-SHA figure comes from the drawn sampling network, extracted by Magic with its wiring capacitance (C only), inside the schematics of the other blocks; signoff's status says "on the schematic" for those rows because the other blocks are schematics. The two model rows come from the real-number model, whose bench measured its parameters on the same netlists at each corner (doc/model.rst). All three configurations ended SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| SFDR, 0.8 Vppd at 4.53125 MHz, 10 MS/s, 64-point coherent record, 1 pF per side | at least 66 | 83.917 | dB | ss_hot | 83.917 | 105.21 | met on the schematic | extracted |
-| SFDR under mismatch, fixed seeds, typical corner | at least 66 | 100.22 | dB | tt sample 4 | 100.22 | 103.59 | met on the schematic | extracted |
-| SFDR stretch goal | at least 72 | 83.917 | dB | ss_hot | 83.917 | 105.21 | met on the schematic (stretch) | extracted |
-| input-referred noise, differential rms, sampled kT/C plus hold-phase .noise estimate, 85 C | at most 180 | 150.34 | uV | ff_hot temp=85 | 137.66 | 150.34 | met on the schematic | extracted |
-| input-referred noise stretch goal, 85 C | at most 140 | 150.34 | uV | ff_hot temp=85 | 137.66 | 150.34 | missed on the schematic (stretch) | extracted |
-| held differential output at the end of hold against a hold four times longer, -0.4 to +0.4 V differential step | at most 390 | 48.746 | uV | ss_hot | 2.0615 | 48.746 | met on the schematic | extracted |
-| phase margin of the differential loop in hold configuration | at least 60 | 82.78 | deg | ff_hot | 82.78 | 83.48 | met on the schematic | extracted |
-| phase margin of the common-mode loop in hold configuration | at least 45 | 87.649 | deg | ss_cold | 87.649 | 90.621 | met on the schematic | extracted |
+| SFDR, 0.8 Vppd at 4.53125 MHz, 10 MS/s, 64-point coherent record, 1 pF per side | at least 66 | 85.076 | dB | ss_hot | 85.076 | 105.5 | met on the schematic | extracted |
+| SFDR under mismatch, fixed seeds, typical corner | at least 66 | 101.4 | dB | tt sample 5 | 101.4 | 104.21 | met on the schematic | extracted |
+| SFDR stretch goal | at least 72 | 85.076 | dB | ss_hot | 85.076 | 105.5 | met on the schematic (stretch) | extracted |
+| input-referred noise, differential rms, sampled kT/C plus hold-phase .noise estimate, 85 C | at most 180 | 150.26 | uV | ff_hot temp=85 | 137.51 | 150.26 | met on the schematic | extracted |
+| input-referred noise stretch goal, 85 C | at most 140 | 150.26 | uV | ff_hot temp=85 | 137.51 | 150.26 | missed on the schematic (stretch) | extracted |
+| held differential output at the end of hold against a hold four times longer, -0.4 to +0.4 V differential step | at most 390 | 48.604 | uV | ss_hot | 2.0426 | 48.604 | met on the schematic | extracted |
+| phase margin of the differential loop in hold configuration | at least 60 | 82.799 | deg | ff_hot | 82.799 | 83.52 | met on the schematic | extracted |
+| phase margin of the common-mode loop in hold configuration | at least 45 | 87.651 | deg | ss_cold | 87.651 | 90.621 | met on the schematic | extracted |
 | clock cycles from the supply ramp until the held output is right, from all nodes at zero | at most 32 | 17 | cycles | ss_hot | 14 | 17 | met on the schematic | extracted |
-| largest voltage across any terminal pair of any sg13_lv device, transients included, 1.32 V supply | at most 1.45 | 1.3945 | V | ss_cold vdd=1.32 | 1.3804 | 1.3945 | met on the schematic | extracted |
-| supply power at 10 MS/s, bench clock and bias source excluded | at most 1.2 | 0.59364 | mW | tt | 0.59364 | 0.59364 | met on the schematic | extracted |
-| largest held-output error against the sampled input, full-scale slow sine, typical corner | at most 8000 | 1549.2 | uV | tt | 1549.2 | 1549.2 | met on the schematic | extracted |
-| largest held-output error against the sampled input, full-scale slow sine | at most 8000 | 3259.3 | uV | ss_cold | 1105.8 | 3259.3 | met on the schematic | extracted |
-| distance between the model's SFDR and the transistors' on the same 64-point record | at most 3 |  | dB |  |  |  | not measured | none |
-| SNR of a 4096-point model run, reported | no limit |  | dB |  |  |  | not measured (stretch) | none |
-| untrimmed differential output offset under mismatch, reported as sigma | no limit | 0.77614 | mV | tt, sigma of 30 samples | 0.77614 | 0.77614 | measured on the schematic (stretch) | extracted |
-| area of the drawn sampling network, reported | no limit | 62542 | um2 | the bounding box of gelhold_sampler | 62542 | 62542 | measured (stretch) | extracted |
+| largest voltage across any terminal pair of any sg13_lv device, transients included, 1.32 V supply | at most 1.45 | 1.3952 | V | ss_cold vdd=1.32 | 1.3808 | 1.3952 | met on the schematic | extracted |
+| supply power at 10 MS/s, bench clock and bias source excluded | at most 1.2 | 0.59348 | mW | tt | 0.59348 | 0.59348 | met on the schematic | extracted |
+| largest held-output error against the sampled input, full-scale slow sine, typical corner | at most 8000 | 1436.5 | uV | tt | 1436.5 | 1436.5 | met on the schematic | extracted |
+| largest held-output error against the sampled input, full-scale slow sine | at most 8000 | 2921.7 | uV | ss_hot | 1053.4 | 2921.7 | met on the schematic | extracted |
+| distance between the model's SFDR and the transistors' on the same 64-point record | at most 3 | 2.8264 | dB | ss_hot | 0.36683 | 2.8264 | met on the schematic | model |
+| SNR of a 4096-point model run, reported | no limit | 66.652 | dB | tt | 65.496 | 68.004 | measured on the schematic (stretch) | model |
+| untrimmed differential output offset under mismatch, reported as sigma | no limit | 0.82635 | mV | tt, sigma of 30 samples | 0.82635 | 0.82635 | measured on the schematic (stretch) | extracted |
+| area of the drawn sampling network, reported | no limit | 55465 | um2 | the bounding box of gelhold_sampler | 55465 | 55465 | measured (stretch) | extracted |
 
-The noise row also holds on the schematic alone, at 151.8 uV worst (ff_hot at 85 C, signoff/gelhold_schematic.toml), and the drawn network passes the kit's DRC and netgen's LVS with an area of 62542 um2 (signoff/sampler.toml). The model's rows wait for the bench that measures the model's parameters on the transistors, and stand in `signoff/pending` with every other open item. The block-level and review rows of our own configurations are in doc/datasheet.rst.
+The noise row also holds on the schematic alone, at 151.7 uV worst (ff_hot at 85 C, signoff/gelhold_schematic.toml), and the drawn network passes the kit's DRC and netgen's LVS with an area of 55465 um2 (signoff/sampler.toml). The model agrees with the transistors' SFDR within 0.37 dB at tt and 2.57 to 2.83 dB at the other corners; its least certain parameter, the X reset switch's cubic term, is discussed in doc/datasheet.rst. The block-level and review rows of our own configurations are in doc/datasheet.rst.
 
 ## Use
 
@@ -57,9 +57,10 @@ make signoff
 make test
 ```
 
-`make signoff` needs `signoff`, the project's sign-off command, with ngspice, Magic, netgen and
-KLayout on the PATH and the IHP SG13G2 kit under `$PDK_ROOT`. It builds the layout and runs every
-configuration in signoff/: gelhold.toml (every row, with the drawn sampling network extracted),
+`make signoff` needs `signoff`, the project's sign-off command, with ngspice, Magic, netgen,
+KLayout and Verilator on the PATH and the IHP SG13G2 kit under `$PDK_ROOT`. It builds the layout
+and the model and runs every configuration in signoff/: gelhold.toml (every row, with the drawn
+sampling network extracted, and the model bench at every corner),
 gelhold_schematic.toml (the noise row with every block a schematic) and sampler.toml (DRC, LVS,
 area and the switch row of the drawn network alone). Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which
@@ -81,13 +82,16 @@ generators. `make layout` writes build/layout/gelhold_sampler.gds in about a sec
 
 ## CI
 
-`.ci/run` installs the Python packages into build/venv, runs `make test` (which builds the model), builds the layout and
-runs the ring check, runs `signoff run` on each configuration in signoff/ and prints
-`signoff/pending`. The CI run of `bash .ci/run` on a clean clone, 2026-12-21 at 04:34 UTC
-(commit bf46f18), took 54 min 53 s on 8 cores (3293 s by its own count), against the 30 minutes
-aimed at, which stays open in `signoff/pending`. Within it, the extracted sfdr run at tt took
-9 min 29 s beside seven other runs (from its run folder's times). The schematic CI run of
-2026-12-20 took 22 min 12 s, and one schematic sfdr run at tt 4 min 11 s.
+`.ci/run` installs the Python packages into build/venv and Verilator when it is missing, runs
+`make test` (which builds the model), builds the layout and the model and runs the ring check,
+runs `signoff run` on each configuration in signoff/ and prints `signoff/pending`. The CI run of
+`bash .ci/run` on a clean clone, 2026-12-21 at 08:37 UTC (commit 8208764), took 43 min 56 s on
+8 cores (2636 s by its own count), against the 30 minutes aimed at, which stays open in
+`signoff/pending`. Within it the rows of signoff/gelhold.toml took 2054 s and its two faults
+363 s. One model bench took 8 to 9 minutes a corner (478 to 555 s), its sfdr record beside its
+six block runs, and the extracted sfdr record at tt 6 min 27 s beside seven other runs (from
+their run folders' times). The run of 2026-12-21 at 04:34 UTC, before the drawn switches had fewer fingers and before
+the model, took 54 min 53 s.
 
 ## Ports
 
