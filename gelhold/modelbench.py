@@ -61,7 +61,7 @@ def inline(path, root=ROOT, depth=0):
 
 
 def subcircuit_body(netlist, name):
-    """Lines of subcircuit name in netlist text, without its .subckt and .ends lines."""
+    """Lines of subcircuit name in netlist text, from its .subckt line to the line before .ends."""
     body = None
     for line in netlist.splitlines():
         words = line.split()
@@ -139,10 +139,6 @@ def table_rows(text, pattern, count, what):
     return rows
 
 
-def table(text, pattern, count, what):
-    """(level, value) pairs of a deck's table lines, which must number count."""
-    return table_rows(text, pattern, count, what)
-
 
 def figures(text):
     values = {}
@@ -186,8 +182,8 @@ def reset_terms(text):
 
 def parameters(logs, noise_folder, vdd, kelvin):
     """Model parameters from the block runs' logs and noise folder, each with the bench it came from."""
-    ron = table(logs["bootswitch"], r"^ron at (\S+) V: (\S+)$", RON_POINTS, "bootswitch")
-    gain = table(logs["ota_gain"], r"^gain at (\S+) V: (\S+)$", GAIN_POINTS, "ota_gain")
+    ron = table_rows(logs["bootswitch"], r"^ron at (\S+) V: (\S+)$", RON_POINTS, "bootswitch")
+    gain = table_rows(logs["ota_gain"], r"^gain at (\S+) V: (\S+)$", GAIN_POINTS, "ota_gain")
     settle = figures(logs["ota_settle"])
     hold_start = figure(figures(logs["clkgen"]), "hold_start_ns", "clkgen") * 1e-9
     measured = benchpost.noise_terms(noise_folder, kelvin, report=False)

@@ -14,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from gelhold import benchpost, model, rawfile, spectrum  # noqa: E402
+from gelhold import benchpost, model, modelbench, rawfile, spectrum  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 STAMP = "made by gelhold.plots from {}{}"
@@ -80,15 +80,6 @@ def noise_plot(run, out, label=""):
     finish(figure, axis, "Hold-configuration differential output noise, 85 C", "noise", out / "noise.png", label)
 
 
-def transistor_sfdr(folder):
-    """sfdr_transistor_db that the model bench printed in folder's command log."""
-    for line in (folder / "command.log").read_text().splitlines():
-        name, _, value = line.partition(" = ")
-        if name.strip() == "sfdr_transistor_db":
-            return float(value)
-    raise ValueError(f"{folder}: no sfdr_transistor_db in the command log")
-
-
 def model_sweep_plot(run, out, label=""):
     """SFDR of the model against input frequency, from each corner's measured parameters."""
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
@@ -103,7 +94,9 @@ def model_sweep_plot(run, out, label=""):
             sfdrs.append(model.figures(model.run(swept), swept).sfdr_db)
         line, = axis.plot(frequencies, sfdrs, marker=".", linewidth=0.8, label=corner)
         tone = spectrum.TONE_BIN * values["sample_rate_hz"] / values["record_length"] / 1e6
-        axis.plot([tone], [transistor_sfdr(folder)], marker="x", color=line.get_color(), linestyle="none")
+        printed = modelbench.figures((folder / "command.log").read_text())
+        transistors = modelbench.figure(printed, "sfdr_transistor_db", "model")
+        axis.plot([tone], [transistors], marker="x", color=line.get_color(), linestyle="none")
     axis.axhline(66, color="red", linestyle=":", linewidth=0.8)
     axis.set_xlabel("input frequency (MHz), 10 MS/s, 64 points")
     axis.set_ylabel("SFDR (dB)")

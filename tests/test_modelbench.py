@@ -68,17 +68,17 @@ def test_missing_include_fails(tmp_path):
 
 def test_table_reads_levels_and_values_in_order():
     text = "ron at 0.34 V: 51.2\nnoise\nron at 0.91 V: 53.1\n"
-    assert modelbench.table(text, r"^ron at (\S+) V: (\S+)$", 2, "bootswitch") == [(0.34, 51.2), (0.91, 53.1)]
+    assert modelbench.table_rows(text, r"^ron at (\S+) V: (\S+)$", 2, "bootswitch") == [(0.34, 51.2), (0.91, 53.1)]
 
 
 def test_short_table_fails():
     with pytest.raises(ValueError, match="found 1 table lines, expected 2"):
-        modelbench.table("ron at 0.34 V: 51.2\n", r"^ron at (\S+) V: (\S+)$", 2, "bootswitch")
+        modelbench.table_rows("ron at 0.34 V: 51.2\n", r"^ron at (\S+) V: (\S+)$", 2, "bootswitch")
 
 
 def test_garbled_table_value_fails():
     with pytest.raises(ValueError):
-        modelbench.table("ron at 0.34 V: 5x1.2\nron at 0.4 V: 51\n", r"^ron at (\S+) V: (\S+)$", 2, "bootswitch")
+        modelbench.table_rows("ron at 0.34 V: 5x1.2\nron at 0.4 V: 51\n", r"^ron at (\S+) V: (\S+)$", 2, "bootswitch")
 
 
 def test_missing_figure_fails():
