@@ -18,7 +18,8 @@ Operation
 
 While CLK is high the part tracks. The bootstrapped input switches connect INP and INN to the
 bottom plates (A nodes) of the sampling capacitors, the X reset switches hold the top plates at
-VX (about 0.25 V), and the equaliser shorts OUTP to OUTN so each hold starts from VCM. The early
+VX (set near 0.25 V; 0.27 V at tt and 0.29 V at ss_hot in runs of the xreset deck of
+2026-12-21 near 08:09 UTC), and the equaliser shorts OUTP to OUTN so each hold starts from VCM. The early
 phase PH1E falls 0.3 to 0.6 ns before PH1 and opens the X reset switches, which sets the
 sampling instant. In hold the flip switches connect each A node to its own output, so the OTA
 drives the held charge onto the outputs with a gain of one, whatever the capacitors' mismatch.
@@ -54,7 +55,10 @@ ff_hot in the hold loop (2.5 pF drawn, 0.9 times at the bcs corner). Magic extra
 finger as a device of its own, and the time of a whole-SHA run grows with the device count, so
 the main switches are drawn with two 10 um fingers and the other multi-finger devices of the
 network with as few as fit. The extracted network holds 52 MOS devices. The stress bench checks
-every sg13_lv device of the extracted netlist: 732 fingers, as many as the schematic gives.
+every sg13_lv device of the extracted netlist: 732 fingers, as many as the schematic gives. The
+area, the X wiring, Cs, the device count and the finger count come from the CI run named under
+Results (signoff/sampler.toml for the area, the extracted netlist that signoff/gelhold.toml
+simulates for the wiring and devices, and the noise and stress benches).
 
 .. image:: plots/layout.png
 

@@ -244,4 +244,5 @@ prints ``sfdr_db = X`` and ``snr_db = Y``. With ``--length`` the tone moves to t
 nearest its frequency (bin 1857 of 4096 for bin 29 of 64) unless ``--tone-bin`` is given.
 ``--seed`` and ``--no-noise`` override the file, and ``--binary`` skips the build.
 
-A 64-point record runs in about 10 ms and a 4096-point record in about 0.3 s.
+A 64-point record of model/typical.params runs in about 10 ms and a 4096-point record in about
+0.23 s (a clean clone of commit 7704c14, 2026-12-21 at 09:27 UTC, where ``make model`` took 26 s).

@@ -495,7 +495,8 @@ inlines every function call, and the table lookups took the 256-point tables as 
 each call site copied them element by element. The sample was also computed in an
 ``always_comb`` block, which Verilator placed in three evaluation paths. The lookups now read the
 tables from the ports, and the sample is computed once in the clocked block. ``make model`` takes
-25 to 28 s with one build job on this machine, of which about 17 s is Verilator's own runtime.
+25 to 28 s with one build job on this machine (builds of 2026-12-21 near 07:20 UTC, and 26 s
+on a clean clone of commit 7704c14 at 09:27 UTC), of which about 17 s is Verilator's own runtime.
 
 With Debian's Verilator 5.032, which CI installs when no Verilator is on the machine, every
 parameter file failed on its second line (``sample_rate_hz is given twice``). The line splitter's

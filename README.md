@@ -45,7 +45,7 @@ Figures from the CI run of `bash .ci/run` on a clean clone, 2026-12-21 at 08:37 
 | untrimmed differential output offset under mismatch, reported as sigma | no limit | 0.82635 | mV | tt, sigma of 30 samples | 0.82635 | 0.82635 | measured on the schematic (stretch) | extracted |
 | area of the drawn sampling network, reported | no limit | 55465 | um2 | the bounding box of gelhold_sampler | 55465 | 55465 | measured (stretch) | extracted |
 
-The noise row also holds on the schematic alone, at 151.7 uV worst (ff_hot at 85 C, signoff/gelhold_schematic.toml), and the drawn network passes the kit's DRC and netgen's LVS with an area of 55465 um2 (signoff/sampler.toml). The model agrees with the transistors' SFDR within 0.37 dB at tt and 2.57 to 2.83 dB at the other corners; its least certain parameter, the X reset switch's cubic term, is discussed in doc/datasheet.rst. The block-level and review rows of our own configurations are in doc/datasheet.rst.
+In the same run, the noise row also holds on the schematic alone, at 151.7 uV worst (ff_hot at 85 C, signoff/gelhold_schematic.toml), and the drawn network passes the kit's DRC and netgen's LVS with an area of 55465 um2 (signoff/sampler.toml). The model agrees with the transistors' SFDR within 0.37 dB at tt and 2.57 to 2.83 dB at the other corners; its least certain parameter, the X reset switch's cubic term, is discussed in doc/datasheet.rst. The block-level and review rows of our own configurations are in doc/datasheet.rst.
 
 ## Use
 
@@ -70,7 +70,8 @@ Other targets: `make designpoint` prints the sizing tool's design point, `make r
 dynamic benches at tt with tighter numerics (outside CI, result in doc/accuracy.rst),
 `make crossings` runs each block's shortest bench at the crossing corners (outside CI, result in
 doc/crossings.rst), and `make plots` redraws the datasheet's plots from the last sign-off run.
-`make model` builds the real-number model with Verilator into build/model/ in about 30 s, and
+`make model` builds the real-number model with Verilator into build/model/ (26 s from a clean
+clone of commit 7704c14 on 2026-12-21 at 09:27 UTC), and
 `python3 -m gelhold.model model/typical.params --length 4096 --noise` runs it (doc/model.rst).
 
 The sampling network (gelhold_sampler) is drawn by a Magic script from the kit's device
