@@ -11,7 +11,7 @@ MODEL := build/model/gelhold_model
 MODEL_SOURCES := model/gelhold.sv model/gelhold_tb.sv
 export PATH := $(abspath $(BIN)):$(PATH)
 
-.PHONY: all test signoff sim designpoint reltol crossings plots clean layout ringcheck layout-plot model
+.PHONY: all test signoff sim designpoint reltol crossings plots clean layout ringcheck layout-plot model modelcheck
 
 all: signoff
 
@@ -65,6 +65,17 @@ ringcheck: $(BIN)/.ready
 
 layout-plot: $(BIN)/.ready
 	$(BIN)/python layout/plot_layout.py $(LAYOUT) doc/plots/layout.png
+
+# model against transistors at two more tone bins, at the slow corners, outside CI
+CHECK_CORNERS := ss_hot ss_cold
+modelcheck: $(BIN)/.ready layout model
+	mkdir -p build/modelcheck
+	for corner in $(CHECK_CORNERS); do \
+	  GELHOLD_CHECK_BINS="7 19" signoff sim $(CONFIG) model --corner $$corner --samples 0 \
+	    --out build/modelcheck/$$corner >build/modelcheck/$$corner.log 2>&1 & \
+	done; wait
+	grep -h "^model [a-z_]*:" build/modelcheck/*.log | tr ',' '\n' | grep -E "^model|sfdr_" | tee build/modelcheck.txt
+	test $$(grep -c "sfdr_gap_db_bin19" build/modelcheck.txt) -eq $(words $(CHECK_CORNERS))
 
 crossings: $(BIN)/.ready
 	$(BIN)/python -m gelhold.crossings run $(CROSSINGS_WORKERS)

@@ -43,9 +43,12 @@ alter vijp acmag = 0
 alter vijn acmag = 0
 
 * output noise in hold, referred to nothing: the stage gain is one
+* The summary count makes ngspice keep every generator's integrated noise, which the post
+* script adds up by device group.
 alter vinp acmag = 1
-noise v(outp, outn) vinp dec 20 1k 10g
+noise v(outp, outn) vinp dec 20 1k 10g 1
 print onoise_total
+print all > noise_devices.txt
 setplot previous
 write noise.raw frequency onoise_spectrum
 .endc

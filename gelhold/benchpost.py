@@ -94,14 +94,14 @@ def offset():
     emit("cm_drift_mv", drift * 1e3)
 
 
-def sfdr_record(folder):
+def sfdr_record(folder, tone_bin=spectrum.TONE_BIN):
     """Spectrum of the sfdr record in folder, its lowest X level in V and its common-mode drift in V."""
     plot = rawfile.read_raw(Path(folder) / "sfdr.raw")
     outputs, _, drift = record_samples(plot, LEAD_IN, spectrum.RECORD_LENGTH)
     time = plot.scale_values()
     window = time >= LEAD_IN * PERIOD
     lowest = min(plot["v(xp)"][window].min(), plot["v(xn)"][window].min())
-    return spectrum.analyse(outputs), lowest, drift
+    return spectrum.analyse(outputs, tone_bin=tone_bin), lowest, drift
 
 
 def sfdr():
@@ -272,6 +272,11 @@ def noise_figure():
     emit("hold_uvrms", output * 1e6)
     emit("f_implied", factor)
     emit("noise_uvrms", total * 1e6)
+
+    summary = (run_folder() / "noise_devices.txt").read_text()
+    powers = noise.group_noise(*noise.read_noise_summary(summary))
+    for group in [name for name, _ in noise.DEVICE_GROUPS] + [noise.BENCH_GROUP]:
+        emit(f"hold_{group}_uv", math.sqrt(powers.get(group, 0.0)) * 1e6)
 
 
 def stab():

@@ -36,6 +36,10 @@ LONG_RECORD_SEED = 4096  # seed of the 4096-point run's noise draws
 GAIN_POINTS = 21
 RON_POINTS = 7
 
+# Outside CI, make modelcheck names more tone bins here; each gets its own transistor record.
+CHECK_BINS_VARIABLE = "GELHOLD_CHECK_BINS"
+TONE = re.compile(r"ffreq=\{(\d+)/\(64\*tclk\)\}")
+
 INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)
 INNER_NAME = re.compile(rf"\b{DRAWN_INSTANCE}\.([A-Za-z0-9_.]+)")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
@@ -106,10 +110,17 @@ def map_inner_names(text, nodes):
     return INNER_NAME.sub(mapped, text)
 
 
-def prepare(name, folder, header, netlist_path, nodes):
-    """Write the bench deck name into folder, behind this corner's header and netlist."""
+def prepare(name, folder, header, netlist_path, nodes, tone_bin=None):
+    """Write the bench deck name into folder, behind this corner's header and netlist.
+
+    A tone_bin moves the deck's tone to that bin of the 64-point record.
+    """
     lines = inline(ROOT / "benches" / f"{name}.sp")
     body = map_inner_names("\n".join(lines[1:]), nodes)
+    if tone_bin is not None:
+        body, count = TONE.subn(f"ffreq={{{tone_bin}/(64*tclk)}}", body)
+        if count != 1:
+            raise ValueError(f"{name}: found {count} tone frequencies to move, expected 1")
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "run.sp"
     deck.write_text(f"{lines[0]}\n.include \"{header}\"\n.include \"{netlist_path}\"\n{body}\n")
@@ -234,12 +245,23 @@ def run_blocks(folder, header, netlist_path, nodes):
     return logs
 
 
-def run_record(folder, header, netlist_path, nodes):
-    run_folder = folder / RECORD_DECK
-    prepare(RECORD_DECK, run_folder, header, netlist_path, nodes)
+def run_record(folder, header, netlist_path, nodes, tone_bin=None):
+    run_folder = folder / (RECORD_DECK if tone_bin is None else f"{RECORD_DECK}_bin{tone_bin}")
+    prepare(RECORD_DECK, run_folder, header, netlist_path, nodes, tone_bin)
     simulate(run_folder)
-    result, _, _ = benchpost.sfdr_record(run_folder)
+    result, _, _ = benchpost.sfdr_record(run_folder, spectrum.TONE_BIN if tone_bin is None else tone_bin)
     return result
+
+
+def check_bins(text):
+    """Tone bins named for the model check, each odd and below half the record."""
+    bins = []
+    for word in text.split():
+        tone_bin = int(word)
+        if tone_bin % 2 == 0 or not 0 < tone_bin < spectrum.RECORD_LENGTH // 2:
+            raise ValueError(f"check bin {tone_bin} must be odd and lie between 0 and {spectrum.RECORD_LENGTH // 2}")
+        bins.append(tone_bin)
+    return bins
 
 
 def main():
@@ -253,13 +275,18 @@ def main():
     if not binary.is_file():
         raise FileNotFoundError(f"model binary {binary} is missing, run make model first")
 
+    bins = check_bins(os.environ.get(CHECK_BINS_VARIABLE, ""))
+
     # TRANSISTORS
-    # the record and the block runs go side by side, one ngspice thread each
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # the records and the block runs go side by side, one ngspice thread each
+    with ThreadPoolExecutor(max_workers=2 + len(bins)) as pool:
         record = pool.submit(run_record, folder, header, netlist_path, nodes)
         blocks = pool.submit(run_blocks, folder, header, netlist_path, nodes)
+        checks = {tone_bin: pool.submit(run_record, folder, header, netlist_path, nodes, tone_bin)
+                  for tone_bin in bins}
         transistors = record.result()
         logs = blocks.result()
+        checked = {tone_bin: future.result() for tone_bin, future in checks.items()}
 
     # MODEL
     values, sources = parameters(logs, folder / "noise", vdd, kelvin)
@@ -285,6 +312,14 @@ def main():
     benchpost.emit("reset_ohm", values["reset_ohm"])
     benchpost.emit("sampled_uvrms", values["sampled_noise_vrms"] * 1e6)
     benchpost.emit("hold_uvrms", values["hold_noise_vrms"] * 1e6)
+
+    # MODEL CHECK
+    for tone_bin, result in checked.items():
+        moved = dict(values, tone_bin=tone_bin)
+        modelled = model.figures(model.run(moved, binary=binary), moved)
+        benchpost.emit(f"sfdr_transistor_db_bin{tone_bin}", result.sfdr_db)
+        benchpost.emit(f"sfdr_model_db_bin{tone_bin}", modelled.sfdr_db)
+        benchpost.emit(f"sfdr_gap_db_bin{tone_bin}", abs(modelled.sfdr_db - result.sfdr_db))
     return 0
 
 

@@ -5,6 +5,7 @@ Analog-to-Digital Converters", section 3.1, for a flip-around stage of gain 1.
 Every figure is differential and input-referred, in V^2 or Vrms as named.
 """
 
+import bisect
 import math
 
 import numpy as np
@@ -125,3 +126,81 @@ def _checked_phasor(name, value):
     if not (math.isfinite(number.real) and math.isfinite(number.imag)):
         raise ValueError(f"{name} holds a value that is not finite")
     return number
+
+
+# HOLD NOISE BY DEVICE GROUP
+# Ordered: the first prefix that a device's instance path starts with names its group.
+DEVICE_GROUPS = (
+    ("input_pair", ("xperi.xota.xmip", "xperi.xota.xmim")),
+    ("sinks", ("xperi.xota.xms", "xperi.xota.xmf")),
+    ("sources", ("xperi.xota.xmt",)),
+    ("cascodes_boosters", ("xperi.xota.xmnc", "xperi.xota.xmpc", "xperi.xota.xmb", "xperi.xota.xcg")),
+    ("cmfb", ("xperi.xcmfb.",)),
+    ("switches", ("xsamp.",)),
+    ("bias", ("xperi.xbias.", "xperi.xota.xmr", "xperi.xclk.")),
+)
+BENCH_GROUP = "bench"
+TOTAL_NAME = "onoise_total"
+
+
+def device_group(instance):
+    """Group of a noise generator's instance path (xperi.xota.xmip); top-level elements are the bench's."""
+    path = instance.lower()
+    if "." not in path:
+        return BENCH_GROUP
+    for group, prefixes in DEVICE_GROUPS:
+        if path.startswith(prefixes):
+            return group
+    raise ValueError(f"no noise group for {instance!r}")
+
+
+def read_noise_summary(text):
+    """(total, [(name, value), ...]) of ngspice's integrated noise print, values in Vrms.
+
+    Each line reads 'onoise_total_NAME = VALUE'; the input-referred lines are skipped.
+    """
+    total, entries = None, []
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        name, equals, value = line.rpartition("=")
+        name = name.strip()
+        if not equals or not name:
+            raise ValueError(f"unparsed noise line {line!r}")
+        number = float(value)
+        if not math.isfinite(number) or number < 0:
+            raise ValueError(f"noise line {line!r} holds no rms value")
+        if name.startswith("inoise"):
+            continue
+        if name == TOTAL_NAME:
+            total = number
+        elif name.startswith(TOTAL_NAME + "_"):
+            entries.append((name[len(TOTAL_NAME) + 1:], number))
+        else:
+            raise ValueError(f"unexpected noise line {line!r}")
+    if total is None or not entries:
+        raise ValueError("the noise summary has no total or no device lines")
+    return total, entries
+
+
+def group_noise(total, entries, tolerance=0.01):
+    """Hold noise power of each device group in V^2, from the generators' rms values.
+
+    ngspice prints every generator (NAME_idid, NAME_thermal, ...) and a device line NAME
+    that is not their sum, so a name that starts another name's '_' suffix is skipped.
+    The generators must add up to the total within tolerance in power.
+    """
+    names = sorted(name for name, _ in entries)
+    powers = {}
+    for name, value in entries:
+        index = bisect.bisect_left(names, name + "_")
+        if index < len(names) and names[index].startswith(name + "_"):
+            continue
+        kind, _, path = name.partition(".")
+        instance = path.rsplit(".", 1)[0] if "." in path else kind
+        group = device_group(instance)
+        powers[group] = powers.get(group, 0.0) + value**2
+    added = sum(powers.values())
+    if abs(added - total**2) > tolerance * total**2:
+        raise ValueError(f"the generators add up to {math.sqrt(added):.4g} Vrms against a total of {total:.4g}")
+    return powers

@@ -119,3 +119,30 @@ def test_reset_fit_refuses_a_garbled_rise():
     text = reset_text(300.0, -1e9).replace(" V\n", "x V\n", 1)
     with pytest.raises(ValueError):
         modelbench.reset_terms(text)
+
+
+# MODEL CHECK BINS
+
+def test_check_bins_read_in_order():
+    assert modelbench.check_bins("7 19") == [7, 19]
+    assert modelbench.check_bins("19 7") == [19, 7]
+    assert modelbench.check_bins("") == []
+
+
+@pytest.mark.parametrize("text", ["8", "33", "0", "-7", "seven", "7.5"])
+def test_check_bins_refuse_bins_outside_the_record(text):
+    with pytest.raises(ValueError):
+        modelbench.check_bins(text)
+
+
+def test_prepare_moves_the_tone(tmp_path):
+    deck = modelbench.prepare("sfdr", tmp_path / "bin7", tmp_path / "header.sp", tmp_path / "cells.spice", None, 7)
+    text = deck.read_text()
+    assert "ffreq={7/(64*tclk)}" in text and "29/(64*tclk)" not in text
+    unmoved = modelbench.prepare("sfdr", tmp_path / "bin29", tmp_path / "header.sp", tmp_path / "cells.spice", None)
+    assert "ffreq={29/(64*tclk)}" in unmoved.read_text()
+
+
+def test_prepare_refuses_a_deck_without_a_tone(tmp_path):
+    with pytest.raises(ValueError, match="tone"):
+        modelbench.prepare("settle", tmp_path / "settle", tmp_path / "header.sp", tmp_path / "cells.spice", None, 7)

@@ -127,3 +127,68 @@ def test_sampling_capacitance_refuses_garbled_input(broken):
     loop = circuit_excitation(2.5e-12, 40e-15, 1.0, 0.88, 0.0)
     with pytest.raises(ValueError):
         noise.sampling_capacitance(1e6, loop, broken)
+
+
+# HOLD NOISE BY DEVICE GROUP
+SUMMARY = """inoise_total = 2.1e+02
+onoise_total = 5.0000000000e-06
+onoise_total_n.xperi.xota.xmip.nsg13_lv_pmos = 9.9e+01
+onoise_total_n.xperi.xota.xmip.nsg13_lv_pmos_idid = 3.0e-06
+onoise_total_n.xperi.xota.xmip.nsg13_lv_pmos_flicker = 0.0
+onoise_total_n.xperi.xota.xmtp.nsg13_lv_pmos = 7.0e+01
+onoise_total_n.xperi.xota.xmtp.nsg13_lv_pmos_idid = 4.0e-06
+inoise_total_n.xperi.xota.xmtp.nsg13_lv_pmos_idid = 1.0e+00
+"""
+
+
+def test_group_noise_known_answer():
+    total, entries = noise.read_noise_summary(SUMMARY)
+    assert total == pytest.approx(5e-6)
+    powers = noise.group_noise(total, entries)
+    assert powers == pytest.approx({"input_pair": 9e-12, "sources": 16e-12})
+
+
+def test_group_noise_order_does_not_matter():
+    total, entries = noise.read_noise_summary(SUMMARY)
+    assert noise.group_noise(total, list(reversed(entries))) == pytest.approx(noise.group_noise(total, entries))
+
+
+def test_group_noise_counts_resistor_generators_and_bench_elements():
+    text = ("onoise_total = 5e-06\n"
+            "onoise_total_n.xperi.xbias.xrbn.nr1 = 1.0\n"
+            "onoise_total_n.xperi.xbias.xrbn.nr1_body thermal noise = 3e-06\n"
+            "onoise_total_rib = 2.0\n"
+            "onoise_total_rib_thermal = 4e-06\n")
+    powers = noise.group_noise(*noise.read_noise_summary(text))
+    assert powers == pytest.approx({"bias": 9e-12, "bench": 16e-12})
+
+
+def test_device_groups():
+    assert noise.device_group("xperi.xota.xmim") == "input_pair"
+    assert noise.device_group("xperi.xota.xmt") == "sources"
+    assert noise.device_group("xperi.xota.xmfn") == "sinks"
+    assert noise.device_group("xperi.xota.xmbtp") == "cascodes_boosters"
+    assert noise.device_group("xperi.xota.xmrs") == "bias"
+    assert noise.device_group("xsamp.x62") == "switches"
+    assert noise.device_group("rvcm") == "bench"
+    with pytest.raises(ValueError):
+        noise.device_group("xperi.xnew.xm1")
+
+
+def test_group_noise_refuses_a_total_that_does_not_add_up():
+    total, entries = noise.read_noise_summary(SUMMARY)
+    with pytest.raises(ValueError):
+        noise.group_noise(2 * total, entries)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "onoise_total = 5e-06\n",
+    "onoise_total_n.xsamp.x1.nsg13_lv_nmos_idid = 5e-06\n",
+    "onoise_total = 5e-06\nonoise_total_n.xsamp.x1.nsg13_lv_nmos_idid 5e-06\n",
+    "onoise_total = 5e-06\nonoise_total_n.xsamp.x1.nsg13_lv_nmos_idid = nan\n",
+    "onoise_total = 5e-06\nonoise_spectrum = 5e-06\n",
+])
+def test_read_noise_summary_refuses_garbled_input(text):
+    with pytest.raises(ValueError):
+        noise.read_noise_summary(text)
