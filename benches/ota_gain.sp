@@ -7,8 +7,8 @@ ib 0 ibias 10u
 rb ibias 0 1meg
 xbias ibias vbp vbpc vbnc vbn vbcm vx vdd 0 gelhold_bias
 xota inp inm outp outn cmfb vbp vbpc vbnc vbn vdd 0 gelhold_ota
-cl1 outp 0 2.5p
-cl2 outn 0 2.5p
+cl1 outp 0 3.8p
+cl2 outn 0 3.8p
 
 * INPUT AND COMMON MODE
 vcm vcm 0 {vdd/2}
