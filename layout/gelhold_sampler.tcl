@@ -1,26 +1,26 @@
 # BOOTSWITCH DEVICE SIZES
 # total width (um), length (um) and finger count of every device of gelhold_bootswitch
-set size(XMS)    {20  0.13 2}
-set size(XMWON)  {2   0.13 1}
-set size(XMWOFF) {1   0.13 1}
-set size(XCB)    {41  41}
-set size(XMBIN)  {4   0.13 1}
-set size(XMBST)  {2   0.13 1}
-set size(XMBOFF) {2   0.13 1}
-set size(XMCHG)  {1   0.45 1}
-set size(XMTG)   {14  0.45 2}
-set size(XMOFFC) {6   0.45 1}
-set size(XMOFF)  {6   0.13 1}
+set size(XMS)    {27.5  0.13 2}
+set size(XMWON)  {2.75  0.13 1}
+set size(XMWOFF) {1.4   0.13 1}
+set size(XCB)    {47.82 47.82}
+set size(XMBIN)  {5.5   0.13 1}
+set size(XMBST)  {2.75  0.13 1}
+set size(XMBOFF) {2.75  0.13 1}
+set size(XMCHG)  {1.4   0.45 1}
+set size(XMTG)   {19.26 0.45 2} ;# 19.25 in the schematic, but a centred finger must be a multiple of 10 nm
+set size(XMOFFC) {8.25  0.45 1}
+set size(XMOFF)  {8.25  0.13 1}
 
 # BOOTSWITCH DEVICE TYPES
 set kind(XMOFFC) sg13_hv_nmos
 
 # SAMPLER DEVICE SIZES
-set unit_cap 20.36
-set hold_cap 31.6
-set size(XMRP) {4 0.13 1}
-set size(XMEN) {4 1 1}
-set size(XMEP) {8 1 1}
+set unit_cap 23.88
+set hold_cap 43.2
+set size(XMRP) {16 0.13 2}
+set size(XMEN) {5.5 1 1}
+set size(XMEP) {11 1 1}
 
 set out_dir build/layout
 
@@ -411,6 +411,7 @@ foreach net {IN CK CKB VDD VSS OUT} {
 array set boot_tracks_at [array get row_tracks]
 set boot_box $row_box(gelhold_bootswitch)
 set boot_bottom [expr {$cb_y - $cb_half}]
+set boot_right [expr {$cb_x + $cb_half}]
 
 # X RESET SWITCH
 # One reset switch drawn as its own row and placed twice, mirrored about the axis, so that
@@ -556,7 +557,8 @@ getcell gelhold_caparray child 0 0 parent 0 0
 lassign $boot_box boot_x0 boot_top boot_width
 set boot_height [expr {$boot_top - $boot_bottom}]
 set spine_x [expr {-$array_edge - 7.0}]
-set column_x [expr {$spine_x - 1.0 - $boot_width}]
+# The boost capacitor is wider than its row, so the column keeps it clear of the A stubs.
+set column_x [expr {$spine_x - 1.0 - max($boot_width, $boot_right + 1.0)}]
 set input_y [expr {$array_top - $boot_top}]
 set flip_y [expr {$input_y - $boot_height - 3.0}]
 foreach {name side y} [list XBIP -1 $input_y XBFP -1 $flip_y XBIN 1 $input_y XBFN 1 $flip_y] {
