@@ -416,7 +416,7 @@ set boot_right [expr {$cb_x + $cb_half}]
 # X RESET SWITCH
 # One reset switch drawn as its own row and placed twice, mirrored about the axis, so that
 # both X nodes see the same wires. Its X track ends in a via stack up to the X strap.
-set strap_x 2.0
+set strap_x 4.0
 set reset_devices [list [list XMRP sg13_lv_nmos {*}$size(XMRP) X PH1E VX sub]]
 set reset_pad 4.0
 build_row gelhold_reset $reset_devices {{sub sub VSS}} 0 3.0 0.4 \
@@ -439,15 +439,15 @@ set equaliser_width [lindex $row_box(gelhold_equaliser) 2]
 array set equaliser_tracks [array get row_tracks]
 
 # CAPACITOR ARRAY
-# 6 x 4 grid on a 26 um by 30 um pitch: a 2 x 4 core (P N N P over N P P N) in a ring of dummies.
+# 6 x 4 grid on a 29.5 um by 33.5 um pitch: a 2 x 4 core (P N N P over N P P N) in a ring of dummies.
 # Top plates (TopMetal1) of the outer units join on buses above and below the core, the inner
 # pairs join across the axis, and a TopMetal2 strap on each side of the axis ties the two.
 # Bottom plates (Metal5) join on two tracks in the middle channel, crossing under on Metal4.
 set unit_cell [magic::gencell_makecell sg13g2::cap_cmim w $unit_cap l $unit_cap]
 cellname create gelhold_caparray
 load gelhold_caparray
-set pitch 26.0
-set pitch_y 30.0
+set pitch 29.5
+set pitch_y 33.5
 set plate_m5 [expr {$unit_cap / 2.0 + 0.6}]
 set plate_tm1 [expr {$unit_cap / 2.0 - 0.2}]
 proc unit_x {c} {global pitch; return [expr {($c - 2.5) * $pitch}]}
@@ -514,8 +514,8 @@ foreach c {1 4} {
     vwire 6 [unit_x $c] [expr {[unit_y 2] + $plate_tm1 - 0.1}] $bus_y 2.0
     vwire 6 [unit_x $c] [expr {[unit_y 1] - $plate_tm1 + 0.1}] [expr {-$bus_y}] 2.0
 }
-rect m6 [expr {-$inner}] [expr {[unit_y 1] - 10.0}] $inner [expr {[unit_y 1] + 10.0}]
-rect m6 [expr {-$inner}] [expr {[unit_y 2] - 10.0}] $inner [expr {[unit_y 2] + 10.0}]
+rect m6 [expr {-$inner}] [expr {[unit_y 1] - 2.0}] $inner [expr {[unit_y 1] + 2.0}]
+rect m6 [expr {-$inner}] [expr {[unit_y 2] - 2.0}] $inner [expr {[unit_y 2] + 2.0}]
 set strap_top [expr {[unit_y 3] + $plate_m5 + 4.0}]
 vwire 7 [expr {-$strap_x}] [expr {-$bus_y - 1.0}] $strap_top 2.0
 vwire 7 $strap_x [expr {-$bus_y - 1.0}] $strap_top 2.0
@@ -527,8 +527,10 @@ stack $strap_x [expr {-$bus_y}] 6 7
 # bottom plates
 set gap_m5 [expr {$pitch_y / 2.0 - $plate_m5}]
 set array_edge [expr {[unit_x 5] + $plate_m5}]
-rect m5 [expr {-$gap_m5 - 0.1}] [expr {[unit_y 1] - $plate_m5}] [expr {$gap_m5 + 0.1}] [expr {[unit_y 1] + $plate_m5}]
-rect m5 [expr {-$gap_m5 - 0.1}] [expr {[unit_y 2] - $plate_m5}] [expr {$gap_m5 + 0.1}] [expr {[unit_y 2] + $plate_m5}]
+# The inner pairs join on a 3 um band at the channel edge, so that no Metal5 lies under an X bridge.
+set join_half [expr {$pitch / 2.0 - $plate_m5 + 1.0}]
+rect m5 [expr {-$join_half}] [expr {-$gap_m5 - 3.0}] $join_half [expr {-$gap_m5}]
+rect m5 [expr {-$join_half}] $gap_m5 $join_half [expr {$gap_m5 + 3.0}]
 hwire 5 [expr {-$array_edge - 6.0}] [expr {[unit_x 4] + 1.0}] 1.0 1.0
 hwire 5 [expr {[unit_x 1] - 1.0}] [expr {$array_edge + 6.0}] -1.0 1.0
 foreach c {1 4} {
