@@ -648,12 +648,13 @@ foreach net {PH1 PH1B VDD VSS} {
 }
 lassign $equaliser_tracks(VSS) vss_y
 set vss_y [expr {$equaliser_y + $vss_y}]
+# PH2 and PH2B run the full width of the cell, so they stand 4 um apart.
 set line_y [expr {$equaliser_y + [lindex $equaliser_tracks(PH1B) 0] + 2.0}]
 foreach net {PH2 PH2B} {
     hwire 2 [expr {[bus_x $net -1] - 0.3}] [expr {[bus_x $net 1] + 0.3}] $line_y 0.36
     foreach side {-1 1} {bus_tap $net $side $line_y}
     set phase_y($net) $line_y
-    set line_y [expr {$line_y + 2.0}]
+    set line_y [expr {$line_y + 4.0}]
 }
 foreach name [array names bus_ends] {
     lassign [split $name ,] net side
