@@ -256,7 +256,7 @@ proc build_row {cell devices groups x_start track_base track_pitch track_order {
 
     # tracks
     # A local track sits 1 um above the tallest device under its own span, so the short devices
-    # beside the 10 um switch fingers keep short risers. It may pass below a gate contact of its
+    # beside the 13.75 um switch fingers keep short risers. It may pass below a gate contact of its
     # own net. A global track clears every device and every local track.
     set tallest 0
     foreach dev $devices {
