@@ -19,9 +19,9 @@ XR1 D1A D1R VSS rppd w=0.5u l=21.5u b=0 ; 11.2 kohm, centres the PH1E lead over 
 XC1 D1R VSS cap_cmim w=3.6u l=3.6u ; 20 fF, RC delay varies less over corners than a gate delay
 XN1D D1B D1R VSS VSS sg13_lv_nmos w=3.4u l=0.13u ; fan-out of about five into the driver
 XP1D D1B D1R VDD VDD sg13_lv_pmos w=6.8u l=0.13u ng=2
-XN1E PH1B D1B VSS VSS sg13_lv_nmos w=11u l=0.13u ng=4 ; the extracted sampling network adds about 95 fF of wiring to PH1B and PH2B, and the switches are 1.375 times the first cut
+XN1E PH1B D1B VSS VSS sg13_lv_nmos w=11u l=0.13u ng=4 ; the extracted sampling network adds 101 fF of wiring to PH1B and 89 fF to PH2B, and the switches are 1.375 times the first cut
 XP1E PH1B D1B VDD VDD sg13_lv_pmos w=22u l=0.13u ng=8
-XN1F PH1 PH1B VSS VSS sg13_lv_nmos w=5.5u l=0.13u ng=2 ; and about 70 fF to PH1 and PH2
+XN1F PH1 PH1B VSS VSS sg13_lv_nmos w=5.5u l=0.13u ng=2 ; and 79 fF to PH1 and 61 fF to PH2
 XP1F PH1 PH1B VDD VDD sg13_lv_pmos w=11u l=0.13u ng=4
 
 * HOLD SIDE: NOR OF CLK AND DELAYED PH1
