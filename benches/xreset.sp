@@ -38,9 +38,9 @@ XSAMP inp inn outp outn xp xn vx ph1 ph1b ph1e ph2 ph2b vdd 0 gelhold_sampler
 
 .control
 run
-let rise = (v(xp) - v(xn)) / 2
-* as ipeak and fsine above
+* as ipeak above
 let peak = 22u
+let rise = (v(xp) - v(xn)) / 2
 let omega = 2 * pi * 7 / (16 * 100n)
 let cycle = 10
 while cycle < 26
@@ -54,6 +54,29 @@ while cycle < 26
   let current_now = peak * sin(omega * t0)
   let quadrature_now = peak * cos(omega * t0)
   echo "x at $&t0 s: current $&current_now A, quadrature $&quadrature_now A, rise $&rise_now V"
+  let cycle = cycle + 1
+end
+
+* The second run doubles the drive, so the fit can tell the switch's cubic from a part of the
+* third-order term that grows linearly with the current.
+alterparam ipeak=44u
+reset
+run
+let peak = 44u
+let rise = (v(xp) - v(xn)) / 2
+let omega = 2 * pi * 7 / (16 * 100n)
+let cycle = 10
+while cycle < 26
+  let t0 = cycle * 100n + 44n
+  let rise_now = 1e30
+  meas tran rise_now find rise at=$&t0
+  if rise_now > 1e29
+    echo xreset: measure failed
+    quit 1
+  end
+  let current_now = peak * sin(omega * t0)
+  let quadrature_now = peak * cos(omega * t0)
+  echo "x doubled at $&t0 s: current $&current_now A, quadrature $&quadrature_now A, rise $&rise_now V"
   let cycle = cycle + 1
 end
 .endc

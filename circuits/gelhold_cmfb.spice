@@ -1,7 +1,7 @@
 .subckt gelhold_cmfb OUTP OUTN VCM VBCM CMFB PH1 PH1B PH2 PH2B VDD VSS
 
 * SENSE CAPACITORS
-XCCP CMFB OUTP cap_cmim w=13.5u l=13.5u ; 275 fF, keeps the common-mode loop fast against the 44 um2 of steered sink gate per side
+XCCP CMFB OUTP cap_cmim w=13.5u l=13.5u ; 275 fF, keeps the common-mode loop fast against the 46 um2 of steered sink gate per side
 XCCN CMFB OUTN cap_cmim w=13.5u l=13.5u ; as XCCP
 
 * REFRESH CAPACITORS

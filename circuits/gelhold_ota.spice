@@ -1,25 +1,25 @@
 .subckt gelhold_ota INP INM OUTP OUTN CMFB VBP VBPC VBNC VBN VDD VSS
 
 * TAIL AND INPUT PAIR
-* Every branch but the FREF reference is 1.375 times the first cut at the same lengths, so gm/I,
-* beta and the excess noise factor stay and the hold noise power falls by that factor. FREF is
-* common to both halves, so its noise is common mode, and it keeps its size.
-XMT TAIL VBP VDD VDD sg13_lv_pmos w=528u l=2u ng=88 ; tail 220 uA, 11 times the VBP branch, the noise scale of 1.375 on the 160 uA first cut, L 2 um for low gm/I
-XMIP FOLDN INP TAIL TAIL sg13_lv_pmos w=110u l=0.5u ng=22 ; scaled with Cs, so gm/I and beta stay
-XMIM FOLDP INM TAIL TAIL sg13_lv_pmos w=110u l=0.5u ng=22 ; as XMIP, n-well on the common source
+* The main branches are 1.4375 times the first cut and the boosters 1.375 times, at the same
+* lengths, so gm/I and the excess noise factor stay while Cs and CL grow by 1.375 for the noise.
+* FREF is common to both halves, so its noise is common mode, and it keeps its size.
+XMT TAIL VBP VDD VDD sg13_lv_pmos w=552u l=2u ng=92 ; tail 230 uA, 11.5 times the VBP branch, for the joint optimum on the extracted load at ss_hot, L 2 um for low gm/I
+XMIP FOLDN INP TAIL TAIL sg13_lv_pmos w=115u l=0.5u ng=23 ; scaled with the tail, so gm/I stays
+XMIM FOLDP INM TAIL TAIL sg13_lv_pmos w=115u l=0.5u ng=23 ; as XMIP, n-well on the common source
 
 * FOLDING SINKS
-XMSP FOLDP VBN VSS VSS sg13_lv_nmos w=264u l=8u ng=66 ; fixed share, 16.5 times IBIAS (about 150 uA at tt), long and narrow for low gm/I (noise) and output resistance
-XMSN FOLDN VBN VSS VSS sg13_lv_nmos w=264u l=8u ng=66 ; as XMSP
-XMFP FOLDP CMFB VSS VSS sg13_lv_nmos w=22u l=2u ng=22 ; steered share, about 70 uA at tt, W/L 8 for low gm/I at a gate load the CMFB capacitors can drive
-XMFN FOLDN CMFB VSS VSS sg13_lv_nmos w=22u l=2u ng=22 ; as XMFP
+XMSP FOLDP VBN VSS VSS sg13_lv_nmos w=276u l=8u ng=69 ; fixed share, 17.25 times IBIAS (about 160 uA at tt), long and narrow for low gm/I (noise) and output resistance
+XMSN FOLDN VBN VSS VSS sg13_lv_nmos w=276u l=8u ng=69 ; as XMSP
+XMFP FOLDP CMFB VSS VSS sg13_lv_nmos w=23u l=2u ng=23 ; steered share, about 70 uA at tt, W/L 8 for low gm/I at a gate load the CMFB capacitors can drive
+XMFN FOLDN CMFB VSS VSS sg13_lv_nmos w=23u l=2u ng=23 ; as XMFP
 
 * NMOS CASCODES
 * The kit's NMOS keeps gm/gds between 20 and 40 at any length (hand estimate from tt operating
 * points), so a plain cascode cannot reach 66 dB. Each cascode gate is driven by a booster that
 * holds its folding node at FREF, and VBNC reaches the cascodes only through FREF.
-XMNCP OUTP GBP FOLDP VSS sg13_lv_nmos w=189u l=0.5u ng=63 ; 110 uA at tt, twice the scaled width for a low saturation voltage, which lifts gain_swing at ss_hot from 60.4 to 62.1 dB (ota_gain)
-XMNCN OUTN GBN FOLDN VSS sg13_lv_nmos w=189u l=0.5u ng=63 ; as XMNCP
+XMNCP OUTP GBP FOLDP VSS sg13_lv_nmos w=198u l=0.5u ng=66 ; 115 uA at tt, twice the scaled width for a low saturation voltage, which lifts gain_swing at ss_hot from 60.4 to 62.1 dB (ota_gain)
+XMNCN OUTN GBN FOLDN VSS sg13_lv_nmos w=198u l=0.5u ng=66 ; as XMNCP
 
 * FOLDING NODE REFERENCE
 * Copy of the bias replica that sets VBCM, so FREF lands on that replica's sink drain level and
@@ -53,10 +53,10 @@ XCGP GBP VSS cap_cmim w=13.5u l=13.5u ; 275 fF, scaled with the cascode gate
 XCGN GBN VSS cap_cmim w=13.5u l=13.5u ; as XCGP
 
 * PMOS CASCODES AND TOP SOURCES
-XMPCP OUTP VBPC TOPP VDD sg13_lv_pmos w=528u l=0.5u ng=88 ; 110 uA at tt, 1.33 times the scaled width for a low saturation voltage at 0.74 V out, ss_hot
-XMPCN OUTN VBPC TOPN VDD sg13_lv_pmos w=528u l=0.5u ng=88 ; as XMPCP
-XMTP TOPP VBP VDD VDD sg13_lv_pmos w=264u l=2u ng=44 ; 110 uA at tt, half the tail so both slewing directions run at I_tail/2, tail density, gm/I near 12 as low as the 0.34 V stack at ss_cold allows
-XMTN TOPN VBP VDD VDD sg13_lv_pmos w=264u l=2u ng=44 ; as XMTP
+XMPCP OUTP VBPC TOPP VDD sg13_lv_pmos w=552u l=0.5u ng=92 ; 115 uA at tt, 1.33 times the scaled width for a low saturation voltage at 0.74 V out, ss_hot
+XMPCN OUTN VBPC TOPN VDD sg13_lv_pmos w=552u l=0.5u ng=92 ; as XMPCP
+XMTP TOPP VBP VDD VDD sg13_lv_pmos w=276u l=2u ng=46 ; 115 uA at tt, half the tail so both slewing directions run at I_tail/2, tail density, gm/I near 12 as low as the 0.34 V stack at ss_cold allows
+XMTN TOPN VBP VDD VDD sg13_lv_pmos w=276u l=2u ng=46 ; as XMTP
 
 * WIRE ESTIMATES
 CWOP OUTP VSS 5f
