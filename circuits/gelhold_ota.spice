@@ -1,8 +1,9 @@
 .subckt gelhold_ota INP INM OUTP OUTN CMFB VBP VBPC VBNC VBN VDD VSS
 
 * TAIL AND INPUT PAIR
-* The main branches are 1.4375 times the first cut and the boosters 1.375 times, at the same
-* lengths, so gm/I and the excess noise factor stay while Cs and CL grow by 1.375 for the noise.
+* The main branches are 1.4375 times the first cut at the same lengths, so gm/I and the excess
+* noise factor stay while Cs and CL grow by 1.375 for the noise. The boosters keep the first
+* cut's 20 uA, which holds the power under 0.8 mW.
 * FREF is common to both halves, so its noise is common mode, and it keeps its size.
 XMT TAIL VBP VDD VDD sg13_lv_pmos w=552u l=2u ng=92 ; tail 230 uA, 11.5 times the VBP branch, for the joint optimum on the extracted load at ss_hot, L 2 um for low gm/I
 XMIP FOLDN INP TAIL TAIL sg13_lv_pmos w=115u l=0.5u ng=23 ; scaled with the tail, so gm/I stays
@@ -35,16 +36,16 @@ XMRF FREF FREFD VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ; 2.1 uA, steered share dens
 * Booster noise reaches the output through the folding node, so each booster runs 20 uA with
 * wide input devices against narrow mirror loads at low gm/I. Short loads keep the mirror pole
 * above the booster unity-gain frequency.
-XMBTP BTP VBP VDD VDD sg13_lv_pmos w=66u l=2u ng=11 ; 27.5 uA, tail density
-XMB1P GBP FOLDP BTP VDD sg13_lv_pmos w=22u l=1u ng=2 ; 13.8 uA at gm/I 13, n-well on VDD for drain room at GBP
-XMB2P BDP FREF BTP VDD sg13_lv_pmos w=22u l=1u ng=2 ; as XMB1P
-XMB3P GBP BDP VSS VSS sg13_lv_nmos w=2.05u l=2u ng=1 ; mirror load at gm/I near 6
-XMB4P BDP BDP VSS VSS sg13_lv_nmos w=2.05u l=2u ng=1 ; as XMB3P
-XMBTN BTN VBP VDD VDD sg13_lv_pmos w=66u l=2u ng=11 ; as XMBTP
-XMB1N GBN FOLDN BTN VDD sg13_lv_pmos w=22u l=1u ng=2 ; as XMB1P
-XMB2N BDN FREF BTN VDD sg13_lv_pmos w=22u l=1u ng=2 ; as XMB1P
-XMB3N GBN BDN VSS VSS sg13_lv_nmos w=2.05u l=2u ng=1 ; as XMB3P
-XMB4N BDN BDN VSS VSS sg13_lv_nmos w=2.05u l=2u ng=1 ; as XMB3P
+XMBTP BTP VBP VDD VDD sg13_lv_pmos w=48u l=2u ng=8 ; 20 uA, tail density, the first cut's for the power
+XMB1P GBP FOLDP BTP VDD sg13_lv_pmos w=16u l=1u ng=2 ; 10 uA at gm/I 13, n-well on VDD for drain room at GBP
+XMB2P BDP FREF BTP VDD sg13_lv_pmos w=16u l=1u ng=2 ; as XMB1P
+XMB3P GBP BDP VSS VSS sg13_lv_nmos w=1.5u l=2u ng=1 ; mirror load at gm/I near 6
+XMB4P BDP BDP VSS VSS sg13_lv_nmos w=1.5u l=2u ng=1 ; as XMB3P
+XMBTN BTN VBP VDD VDD sg13_lv_pmos w=48u l=2u ng=8 ; as XMBTP
+XMB1N GBN FOLDN BTN VDD sg13_lv_pmos w=16u l=1u ng=2 ; as XMB1P
+XMB2N BDN FREF BTN VDD sg13_lv_pmos w=16u l=1u ng=2 ; as XMB1P
+XMB3N GBN BDN VSS VSS sg13_lv_nmos w=1.5u l=2u ng=1 ; as XMB3P
+XMB4N BDN BDN VSS VSS sg13_lv_nmos w=1.5u l=2u ng=1 ; as XMB3P
 
 * BOOSTER COMPENSATION
 * Without it the booster loop peaks near 150 MHz against the folding node pole, and the output
