@@ -46,27 +46,25 @@ FIRST_CUT_NOISE = {"name": "ff_hot", "feedback_factor": 0.8566, "load_capacitanc
                    "sampled_noise": 71.44e-6, "hold_noise": 132.19e-6}
 FIRST_CUT_DRAWN_CS = 2.5e-12  # four 625 fF units
 
-# Share of the hold-phase noise power by device group, from .noise at ff_hot and 85 C on the
-# same first cut
-INPUT_PAIR = "input pair"
+# Share of the hold-phase noise power by device group, from the noise bench's device summary at
+# ff_hot and 85 C on the same first cut (hold_*_uv figures squared, against hold_uvrms squared)
+INPUT_PAIR = "input_pair"
 HOLD_NOISE_SHARES = {
-    INPUT_PAIR: 0.22,
-    "top current sources": 0.16,
-    "fixed folding sinks": 0.14,
-    "steered folding sinks": 0.08,
-    "cascodes": 0.11,
-    "gain boosters": 0.17,
-    "sampling network switches": 0.07,
-    "CMFB": 0.03,
-    "bias": 0.01,  # read as below 1 %, taken at 1 %
+    INPUT_PAIR: 0.306,
+    "sinks": 0.279,
+    "sources": 0.250,  # top sources and tail
+    "cascodes_boosters": 0.141,
+    "switches": 0.019,
+    "cmfb": 0.005,
 }
 
 # NOISE AIM
 NOISE_TEMPERATURE = 358.15  # 85 C
 NOISE_AIM = 130e-6
-# The measured hold term already includes the switches, CMFB and bias, so the allowance is margin
-# and is not scaled.
-NOISE_ALLOWANCE = 1.0e-9  # V^2
+# The measured terms hold every device of the first cut, switches, CMFB and bias included, so
+# nothing is allowed on top of them.
+NOISE_ALLOWANCE = 0.0  # V^2
+SCALE_STEP = 0.125  # the scale is rounded up to eighths, which keeps most finger counts whole
 SHARE_ROUNDING = 0.05  # the shares are whole percents, so their sum may miss 1 by this much
 
 
@@ -309,7 +307,7 @@ def corner_currents(corners, scale=1.0):
     return {"corners": figures, "worst": worst, "tail_current": tail_current(figures[worst]["optimum_current"])}
 
 
-def scaled_design(budget, first_cut, corners, shares, allowance, temperature):
+def scaled_design(budget, first_cut, corners, shares, allowance, temperature, scale_step=None):
     """Design scaled from the first cut so that its noise meets budget (Vrms at the noise corner).
 
     Returns the scale, Cs and the driven load at the noise corner, the excess
@@ -317,7 +315,11 @@ def scaled_design(budget, first_cut, corners, shares, allowance, temperature):
     with their tail current (see corner_currents).
     """
     sampled_power, hold_power = first_cut_noise(first_cut, temperature)
-    scale = noise_scale(budget, sampled_power, hold_power, allowance)
+    needed = noise_scale(budget, sampled_power, hold_power, allowance)
+    scale = needed
+    if scale_step is not None:
+        step = checked_positive("scale step", scale_step)
+        scale = math.ceil(needed / step * (1.0 - 1e-12)) * step
     beta = first_cut["feedback_factor"]
     load_side = _measured(first_cut, "load_capacitance")
     own = checked_number(f"{_corner_name(first_cut)} output capacitance", first_cut.get("output_capacitance"),
@@ -331,6 +333,7 @@ def scaled_design(budget, first_cut, corners, shares, allowance, temperature):
     sampled_scaled = sampled_power / scale
 
     design = {
+        "needed_scale": needed,
         "scale": scale,
         "sampling_capacitance": scale * first_cut["sampling_capacitance"],
         "noise_corner_load": scale * driven_load(load_side, own),
@@ -374,7 +377,7 @@ def design_point(budget=NOISE_AIM):
     """Settling at the first cut and the design scaled to meet budget, as dicts in SI units."""
     first_cut = corner_currents(SETTLING_CORNERS)
     scaled = scaled_design(budget, FIRST_CUT_NOISE, SETTLING_CORNERS, HOLD_NOISE_SHARES, NOISE_ALLOWANCE,
-                           NOISE_TEMPERATURE)
+                           NOISE_TEMPERATURE, SCALE_STEP)
     scaled["drawn_sampling_capacitance"] = scaled["scale"] * FIRST_CUT_DRAWN_CS
     scaled["budget"] = budget
     return first_cut, scaled
@@ -422,7 +425,8 @@ def print_design_point(stream=sys.stdout, budget=NOISE_AIM):
         ("input pair's own factor F_pair", f"{scaled['pair_factor']:.2f}"),
         ("allowance", f"{NOISE_ALLOWANCE:.2e} V^2"),
         (f"Noise results, scaled for {scaled['budget'] * 1e6:.1f} uVrms",),
-        ("scale s", f"{scaled['scale']:.4f}"),
+        ("scale s needed", f"{scaled['needed_scale']:.4f}"),
+        (f"scale s, rounded up to {SCALE_STEP:g}", f"{scaled['scale']:.4f}"),
         ("Cs drawn", f"{scaled['drawn_sampling_capacitance'] * 1e12:.3f} pF"),
         (f"Cs per side at {measured['name']}", f"{scaled['sampling_capacitance'] * 1e12:.3f} pF"),
         (f"load per side C_L at {measured['name']}", f"{scaled['noise_corner_load'] * 1e12:.2f} pF"),

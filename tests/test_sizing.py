@@ -191,7 +191,7 @@ TYPICAL_CORNER = {"name": "tt", "overdrive": 0.12, "feedback_factor": 0.885,
                   "load_capacitance": 3.53e-12, "output_capacitance": 0.373e-12}
 SLOW_HOT_CORNER = {"name": "ss_hot", "overdrive": 0.15, "feedback_factor": 0.899,
                    "load_capacitance": 3.71e-12, "output_capacitance": 0.384e-12}
-SHARES = {"input pair": 0.22, "top current sources": 0.16, "fixed folding sinks": 0.14,
+SHARES = {"input_pair": 0.22, "top current sources": 0.16, "fixed folding sinks": 0.14,
           "steered folding sinks": 0.08, "cascodes": 0.11, "gain boosters": 0.17,
           "sampling network switches": 0.07, "CMFB": 0.03, "bias": 0.01}
 
@@ -263,7 +263,7 @@ def test_excess_factor_follows_the_pair_gm_over_id():
     #   same gm/I: 2 * (1 + 3) = 8
     #   gm/I halved: 2 * (1 + 3 / 0.5) = 14
     #   gm/I doubled: 2 * (1 + 3 / 2) = 5
-    shares = {"input pair": 0.25, "others": 0.75}
+    shares = {"input_pair": 0.25, "others": 0.75}
     assert sizing.pair_noise_factor(8.0, shares) == pytest.approx(2.0, rel=1e-12)
     assert sizing.excess_noise_factor_at(8.0, shares) == pytest.approx(8.0, rel=1e-12)
     assert sizing.excess_noise_factor_at(8.0, shares, 0.5) == pytest.approx(14.0, rel=1e-12)
@@ -272,7 +272,7 @@ def test_excess_factor_follows_the_pair_gm_over_id():
 
 def test_rounded_shares_are_normalised():
     # 0.2 of a sum of 0.98 is 0.20408
-    shares = {"input pair": 0.2, "sinks": 0.5, "others": 0.28}
+    shares = {"input_pair": 0.2, "sinks": 0.5, "others": 0.28}
     assert sizing.pair_share(shares) == pytest.approx(0.20408, rel=1e-4)
     assert sizing.excess_noise_factor_at(7.0, shares) == pytest.approx(7.0, rel=1e-12)
 
@@ -333,13 +333,13 @@ def test_missing_first_cut_field_raises():
 @pytest.mark.parametrize("shares", [
     None,
     {},
-    [("input pair", 0.22), ("others", 0.78)],
+    [("input_pair", 0.22), ("others", 0.78)],
     {"pair": 0.22, "others": 0.78},
-    {"input pair": 0.0, "others": 1.0},
-    {"input pair": 0.22, "others": -0.1, "rest": 0.88},
-    {"input pair": 0.22, "others": 0.28},
-    {"input pair": 22, "others": 78},
-    {"input pair": "22 %", "others": 0.78},
+    {"input_pair": 0.0, "others": 1.0},
+    {"input_pair": 0.22, "others": -0.1, "rest": 0.88},
+    {"input_pair": 0.22, "others": 0.28},
+    {"input_pair": 22, "others": 78},
+    {"input_pair": "22 %", "others": 0.78},
 ])
 def test_garbled_shares_raise(shares):
     with pytest.raises(ValueError):
@@ -397,9 +397,28 @@ def test_command_prints_design_point():
         f"{scaled['corners'][slow]['load'] * 1e12:.2f} pF",
         f"{scaled['corners'][slow]['optimum_current'] * 1e6:.1f} uA",
         f"{scaled['tail_current'] * 1e6:.0f} uA",
-        f"{sizing.NOISE_AIM * 1e6:.2f} uVrms",
+        f"{scaled['needed_scale']:.4f}",
+        f"{scaled['noise_total'] * 1e6:.2f} uVrms",
     ]
     for figure in expected:
         assert figure in text
-    assert scaled["noise_total"] == pytest.approx(sizing.NOISE_AIM, rel=1e-9)
+    # the rounded scale meets the aim, and the needed one exactly
+    assert scaled["noise_total"] <= sizing.NOISE_AIM
+    assert scaled["needed_scale"] <= scaled["scale"] < scaled["needed_scale"] + sizing.SCALE_STEP
+    needed = sizing.scaled_design(sizing.NOISE_AIM, sizing.FIRST_CUT_NOISE, sizing.SETTLING_CORNERS,
+                                  sizing.HOLD_NOISE_SHARES, sizing.NOISE_ALLOWANCE, sizing.NOISE_TEMPERATURE)
+    assert needed["noise_total"] == pytest.approx(sizing.NOISE_AIM, rel=1e-9)
     assert scaled["tail_current"] >= 2 * scaled["corners"][slow]["optimum_current"]
+
+
+def test_scale_is_rounded_up_to_the_step():
+    exact = sizing.scaled_design(130e-6, FIRST_CUT, (TYPICAL_CORNER, SLOW_HOT_CORNER), SHARES, 1e-9, TEMPERATURE)
+    rounded = sizing.scaled_design(130e-6, FIRST_CUT, (TYPICAL_CORNER, SLOW_HOT_CORNER), SHARES, 1e-9, TEMPERATURE,
+                                   scale_step=0.125)
+    assert exact["scale"] == pytest.approx(1.419992, rel=1e-5)
+    assert rounded["scale"] == pytest.approx(1.5, rel=1e-12)
+    assert rounded["needed_scale"] == pytest.approx(exact["scale"], rel=1e-12)
+    assert rounded["noise_total"] < exact["noise_total"]
+    with pytest.raises(ValueError):
+        sizing.scaled_design(130e-6, FIRST_CUT, (TYPICAL_CORNER, SLOW_HOT_CORNER), SHARES, 1e-9, TEMPERATURE,
+                             scale_step=0.0)
