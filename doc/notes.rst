@@ -649,3 +649,88 @@ drives the inputs with the sine instead read a third harmonic on X close to the 
 (9 uV against 6 uV per side) but with a 20 uV residual over 16 samples. The model's agreement at
 the slow corners therefore rests on a term that is not yet measured robustly. A longer, better
 conditioned track-phase measurement is the next step. It was not made.
+
+Noise over the stretch goal at ff_hot
+-------------------------------------
+
+The first cut read 150.3 uV at ff_hot and 85 C on the extracted network, against the 140 uV
+stretch and the 130 uV that we aim at. The hold-phase term was 132.2 uV and the sampled term
+71.4 uV. The noise bench now adds up ngspice's integrated noise of every generator by device
+group (``hold_*_uv``), and the groups must add up to the total within 1 % in power. Before and
+after, in uV of the hold-phase term at ff_hot and 85 C, extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - First cut
+     - Scaled
+   * - input pair
+     - 73.0
+     - 60.3
+   * - folding sinks, fixed and steered
+     - 69.8
+     - 56.9
+   * - top sources and tail
+     - 66.0
+     - 54.5
+   * - cascodes and gain boosters
+     - 49.5
+     - 39.8
+   * - sampling network switches
+     - 18.1
+     - 16.1
+   * - CMFB
+     - 9.7
+     - 7.7
+   * - bias, phase generator and bench
+     - 0.4
+     - 0.3
+   * - hold-phase term
+     - 132.2
+     - 108.6
+
+The first cut's figures come from a copy of its noise deck with the device summary, run at
+ff_hot on 2026-12-21 at 12:52 UTC, and the scaled ones from ``signoff sim
+signoff/gelhold.toml noise --corner ff_hot`` near 13:35 UTC. The input pair carries only 31 % of
+the hold noise power. The sinks and the PMOS current sources carry as much each, because the
+1.08 V stacks leave them little overdrive, and a larger CL alone would have had the pair run at
+a lower gm/I and raised that share further. No group was cheap to quieten: the sinks' share is
+half induced gate noise of their 8 um gates, and the sources and sinks cannot lower their gm/I
+without headroom that the stacks do not have.
+
+We therefore scaled the design at constant gm/I. Cs, the hold loads and every switch of the
+sampling network are 1.375 times the first cut, and the OTA's main branches 1.4375 times, because
+the joint optimum on the scaled, extracted load asks a 230 uA tail (``python3 -m
+gelhold.sizing``). The scale needed for 130 uV from the first cut's terms is 1.336, rounded up to
+the next eighth. The gain boosters kept the first cut's 20 uA. At 27.5 uA the power was
+0.810 mW at tt, over the 0.8 mW aimed at (power, tt, near 13:30 UTC), and with 20 uA it is
+0.789 mW while the noise reads 124.6 uV at ff_hot (runs near 13:35 UTC). The excess noise factor
+stayed at 7.6, as the scaling intends.
+
+X reset switches four times wider
+---------------------------------
+
+The X reset switches carry the sampling capacitors' track current. At 4 um they had 537 ohm at
+ss, and the 10 mV of X swing per side that this gave at 4.53 MHz reached the held sample with a
+weight of 1/beta. They are now 16 um in two fingers, 121 ohm at ss_cold and 124 ohm at ss_hot
+(xreset deck in the model bench, 2026-12-21 near 13:15 UTC), with 1.375 times the current. The X
+swing is about a third of the first cut's.
+
+The wider switches add about 60 fF of gate to PH1E, so its driver is twice as wide. The RC delay
+that sets the PH1E lead was re-centred in two steps, because the extracted phase wiring moves the
+lead more than the schematic's estimates do. At 11.2 kohm the lead read 0.353 to 0.544 ns on
+the schematic, but 0.385 ns at ff_hot and 0.603 ns at ss_cold on the extracted sampler (clkgen,
+2026-12-21 near 13:18 UTC), over the 0.6 ns row. At 10.2 kohm the extracted sampler reads a lead
+of 0.352 ns at ff_hot and 0.547 ns at ss_cold, a non-overlap of 0.638 to 1.373 ns and edges of
+at most 0.137 ns (clkgen, near 13:22 UTC), more than 50 ps inside every row.
+
+Well junctions of an older drawing
+----------------------------------
+
+The bench capacitors for the well junctions that Magic leaves out (``benches/include/wells.sp``)
+still held 77 fF and 24 fF, the values of the drawing with ten-finger switches. The p-well of the
+drawing with two fingers was already larger (9.46 by 12.55 um), so the CI run of commit 8208764
+ran with low well capacitances. The values now come from the wells of the scaled drawing,
+measured on the GDS: 170 fF from each isolated p-well to nBuLay and 31 fF under each boosted
+n-well.
