@@ -63,7 +63,7 @@ end
 alter @iop[acmag] = 1
 alter @ion[acmag] = 1
 ac lin 1 1meg 1meg
-let cout = imag(1/v(outp))/(2*pi*1e6) - 2.5e-12
+let cout = imag(1/v(outp))/(2*pi*1e6) - 3.8e-12
 let cout_pf = cout*1e12
 if (cout_pf > 0.01) & (cout_pf < 2)
   echo "cout_pf = $&cout_pf"
