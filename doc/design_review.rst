@@ -203,3 +203,47 @@ item stands in ``signoff/pending``.
      - minor
      - They moved to gelhold_periphery in ``circuits/gelhold.spice``.
      - every whole-SHA row.
+   * - R23
+     - ff_hot at 85 C. Growing CL alone to bring the noise from 150 uV to 130 uV makes the input
+       pair run at a lower gm/I, while the sinks and top sources, whose gm/I the 1.08 V stacks
+       pin, add noise in step with their current, so F rises and the power nears 1.2 mW.
+     - serious
+     - Cs, the hold loads and every switch of the sampling network are 1.375 times the first
+       cut, the OTA's main branches 1.4375 times at the same lengths, so gm/I and F stay. The
+       sizing tool returns the scale from the first cut's measured terms (1.336, rounded up to
+       eighths) and the 230 uA tail from the joint optimum on the scaled, extracted load. The
+       noise bench prints the hold noise by device group.
+     - the noise row at every corner on the extracted network and the schematic configuration;
+       the sizing tool's scaling tests; power at tt.
+   * - R24
+     - The clean-clone CI run took 44 minutes, and the steps beyond the specification add IF
+       records, wake-up runs and two drawn cells, about 50 minutes against the 30 aimed at.
+     - serious
+     - Records start with fewer lead-in cycles, the offset and startup records are shorter, and
+       the turn-off cascode fault is judged by a terminal-stress row on the bootswitch bench
+       instead of the whole stress bench at four corners (doc/accuracy.rst). Every mismatch
+       sample count stays.
+     - the measured time of the clean-clone CI run in the README.
+   * - R25
+     - Power-down: with the bias off, the start-up block pulls VBP and VBPC down and drives
+       current into IBIAS, and the held phase drivers leak.
+     - serious
+     - Not built yet. The power-down step gates the start-up block with PD directly, keeps READY
+       low and IBIAS's path to VSS, and stops the clock at the phase generator's first stage.
+     - the power-down current row and the stress bench's power-down cases, which come with
+       power-down and stand in signoff/pending until then.
+   * - R26
+     - 16 um reset switches add about 60 fF of gate to PH1E, which roughly doubles its driver's
+       load, so the edge and lead rows, with under 30 ps to spare, would fail.
+     - serious
+     - The PH1E driver is twice as wide and the RC delay that sets the lead was re-centred on
+       the extracted sampler (10.2 kohm).
+     - the clkgen rows at every corner on the extracted sampler (0.352 to 0.547 ns of lead,
+       0.638 to 1.373 ns of non-overlap and edges of at most 0.137 ns at ff_hot and ss_cold).
+   * - R27
+     - Power-down parks: the CMFB node at VSS and the outputs at VCM leave Cc 0.5 V off its
+       start-up level, and an asynchronous PD release can cut a phase into a runt pulse.
+     - minor
+     - Not built yet. The power-down step parks both at VSS and releases PD at a clock edge
+       inside the phase generator.
+     - the wake-up row and the stress bench's PD edges, which come with power-down.
