@@ -13,16 +13,17 @@ RINN ingen inn 50
 ITEST xsamp.ap 0 pulse(0 200u 27n 0.2n 0.2n 18n 100n)
 
 * OTA SIDE
-* The OTA outputs as a mid-rail source through 1 kohm, with the next stage, the CMFB sense
-* capacitor and the output route on each. Each X node carries the OTA input and its route
-* (0.3 pF, from the hold loop's beta of 0.89 with Cs of 2.5 pF), and VX the bias block's 1.95 pF.
+* The OTA outputs as a mid-rail source through 1 kohm. Each output carries 1.29 pF: the 1 pF next
+* stage, the 275 fF CMFB sense capacitor and the output route. Each X node carries 0.41 pF for the
+* OTA input and its route, and VX the bias block's 1.95 pF. Both loads follow the OTA, CMFB and
+* switches scaled by 1.375 for noise.
 VOCM ocm 0 {vdd/2}
 ROP ocm outp 1k
 RON ocm outn 1k
-CLP outp 0 1.215p
-CLN outn 0 1.215p
-CXP xp 0 0.3p
-CXN xn 0 0.3p
+CLP outp 0 1.29p
+CLN outn 0 1.29p
+CXP xp 0 0.41p
+CXN xn 0 0.41p
 VVX vxgen 0 0.25
 RVX vxgen vx 25k
 CVX vx 0 1.95p
@@ -31,12 +32,20 @@ CVX vx 0 1.95p
 XSAMP inp inn outp outn xp xn vx ph1 ph1b ph1e ph2 ph2b vdd 0 gelhold_sampler
 .include benches/include/wells.sp
 
+* START
+* Every switch is open at the start, so the A and X nodes hold charge with no DC path, and the
+* operating point was reached only by ngspice's transient fallback. They start at the first input
+* level and at VX, where the first on phase takes them.
+.ic v(xsamp.ap)=0.6 v(xsamp.an)=0.6 v(xp)=0.25 v(xn)=0.25
+
 .option method=gear reltol=1e-4
-.save v(vdd) v(inp) v(inn) v(xsamp.ap) v(xsamp.xbip.gate) v(xsamp.xbin.gate)
 .tran 20p 1.7u 0 0.1n
 
+* Every node is written, because the post script reads each sg13_lv device's terminals for the
+* terminal stress of the sampling network.
 .control
 run
+write bootswitch.raw
 let vgsp = (v(xsamp.xbip.gate) - v(inp)) / v(vdd)
 let vgsn = (v(xsamp.xbin.gate) - v(inn)) / v(vdd)
 let vgs_ratio = 1e30

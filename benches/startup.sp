@@ -17,14 +17,15 @@ BINN vinn 0 V = v(vdd)/2 - {vdiff/2}
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(clk) v(ph1e) v(vdd) v(vcm) v(xperi.cmfb) v(xsamp.xbip.top)
-tran 0.1n 4.1u 0 0.5n uic
+* 35 cycles after the first, so that a part right from the 32nd still has the four that confirm it
+tran 0.1n 3.6u 0 0.5n uic
 write startup.raw v(outp) v(outn) v(inp) v(inn) v(clk) v(ph1e) v(vdd) v(vcm)
 
 * levels for the record starts, mid-track of the last cycle
-meas tran cmfb_end_v find v(xperi.cmfb) at=4.04u
-meas tran boost_top find v(xsamp.xbip.top) at=4.04u
-meas tran boost_in find v(inp) at=4.04u
-meas tran supply_end find v(vdd) at=4.04u
+meas tran cmfb_end_v find v(xperi.cmfb) at=3.54u
+meas tran boost_top find v(xsamp.xbip.top) at=3.54u
+meas tran boost_in find v(inp) at=3.54u
+meas tran supply_end find v(vdd) at=3.54u
 let boost_ratio = (boost_top - boost_in) / supply_end
 echo "boost_ratio = $&boost_ratio"
 .endc

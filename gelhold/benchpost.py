@@ -18,9 +18,12 @@ PERIOD = 100e-9
 HOLD = 50e-9
 FIRST_HOLD_START = 50e-9
 GUARD = 0.5e-9
-LEAD_IN = 16
+LEAD_IN = 4  # cycles before the first counted hold of the function and power records
+SETTLE_LEAD_IN = 6  # even, so that the first long hold starts with a step
+SFDR_LEAD_IN = 8  # the spectrum needs longer than the common mode
+FUNCTION_HOLDS = 16  # one period of the function deck's sine
 SETTLE_DRIFT_HOLDS = 8  # normal holds after the lead-in, ahead of the settle deck's long holds
-OFFSET_LEAD_IN = 14
+OFFSET_LEAD_IN = 10
 OFFSET_HOLDS = 3  # the fewest that the common-mode drift takes
 FUNCTION_ERROR = 8e-3  # the function row's limit, V
 STARTUP_COMMON_MODE = 10e-3
@@ -70,7 +73,7 @@ def record_samples(plot, first_cycle, count):
 
 def function():
     plot = rawfile.read_raw(run_folder() / "function.raw")
-    outputs, inputs, drift = record_samples(plot, LEAD_IN, 16)
+    outputs, inputs, drift = record_samples(plot, LEAD_IN, FUNCTION_HOLDS)
     emit("held_error_uv", np.max(np.abs(outputs - inputs)) * 1e6)
     emit("cm_drift_mv", drift * 1e3)
 
@@ -97,9 +100,9 @@ def offset():
 def sfdr_record(folder):
     """Spectrum of the sfdr record in folder, its lowest X level in V and its common-mode drift in V."""
     plot = rawfile.read_raw(Path(folder) / "sfdr.raw")
-    outputs, _, drift = record_samples(plot, LEAD_IN, spectrum.RECORD_LENGTH)
+    outputs, _, drift = record_samples(plot, SFDR_LEAD_IN, spectrum.RECORD_LENGTH)
     time = plot.scale_values()
-    window = time >= LEAD_IN * PERIOD
+    window = time >= SFDR_LEAD_IN * PERIOD
     lowest = min(plot["v(xp)"][window].min(), plot["v(xn)"][window].min())
     return spectrum.analyse(outputs), lowest, drift
 
@@ -140,7 +143,7 @@ def settle():
         emit(f"{name}_uv", errors.max() * 1e6)
         worst = max(worst, errors.max())
         drifts.append(held.common_mode_drift(time, plot["v(outp)"], plot["v(outn)"], PERIOD,
-                                             FIRST_HOLD_START + LEAD_IN * PERIOD, GUARD,
+                                             FIRST_HOLD_START + SETTLE_LEAD_IN * PERIOD, GUARD,
                                              count=SETTLE_DRIFT_HOLDS))
     emit("settle_error_uv", worst * 1e6)
     emit("cm_drift_mv", max(drifts) * 1e3)
@@ -197,19 +200,26 @@ def schematic_devices(deck, cells):
     return stress.expand(stress.read_netlist(deck, extra_files=cells, search_paths=[Path.cwd()]))
 
 
-def stress_figure():
-    folder = run_folder()
-    netlist = stress.read_netlist(folder / "run.sp", search_paths=[folder, Path.cwd()])
-    devices = stress.expand(netlist)
+def run_devices(folder):
+    """sg13_lv devices of the run's own netlist, extracted cells included."""
+    devices = stress.expand(stress.read_netlist(folder / "run.sp", search_paths=[folder, Path.cwd()]))
     if not devices:
         raise ValueError("no sg13_lv device found in the netlist")
+    return devices
+
+
+def raw_stress(devices, raw):
+    plot = rawfile.read_raw(raw)
+    return stress.terminal_stress(devices, plot.node_voltages(), plot.scale_values())
+
+
+def stress_figure():
+    folder = run_folder()
+    devices = run_devices(folder)
     raws = [folder / f"stress_{number}.raw" for number in range(1, STRESS_CASES + 1)]
     if (folder / f"stress_{STRESS_CASES + 1}.raw").exists():
         raise ValueError(f"the deck wrote more than {STRESS_CASES} stress cases")
-    results = []
-    for raw in raws:
-        plot = rawfile.read_raw(raw)
-        results.append(stress.terminal_stress(devices, plot.node_voltages(), plot.scale_values()))
+    results = [raw_stress(devices, raw) for raw in raws]
     number, result = worst_case(results)
     print(f"worst case {number} of {len(results)}", file=sys.stderr)
     print(stress.format_table(result, 8), file=sys.stderr)
@@ -219,6 +229,17 @@ def stress_figure():
     emit("devices_checked", len(devices))
     emit("fingers_checked", sum(device.fingers for device in devices))
     emit("fingers_schematic", sum(device.fingers for device in schematic))
+    emit("devices_schematic", len(schematic))
+
+
+def bootswitch():
+    folder = run_folder()
+    devices = run_devices(folder)
+    result = raw_stress(devices, folder / "bootswitch.raw")
+    print(stress.format_table(result, 8), file=sys.stderr)
+    schematic = schematic_devices(Path("benches/bootswitch.sp"), sorted(Path("circuits").glob("*.spice")))
+    emit("vmax_lv_v", result.worst.value)
+    emit("devices_checked", len(devices))
     emit("devices_schematic", len(schematic))
 
 
@@ -298,6 +319,7 @@ BENCHES = {
     "settle": settle,
     "startup": startup,
     "stress": stress_figure,
+    "bootswitch": bootswitch,
     "noise": noise_figure,
     "stab": stab,
 }

@@ -43,7 +43,7 @@ def finish(figure, axis, title, bench, path, label=""):
 def spectrum_plot(run, out, label=""):
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     for corner, plot in corner_records(run, "sfdr", "sfdr.raw"):
-        outputs, _, _ = benchpost.record_samples(plot, benchpost.LEAD_IN, 64)
+        outputs, _, _ = benchpost.record_samples(plot, benchpost.SFDR_LEAD_IN, 64)
         power = np.abs(np.fft.rfft(outputs)) ** 2
         decibels = 10 * np.log10(power / power.max() + 1e-30)
         axis.plot(np.arange(power.size), np.maximum(decibels, -160), marker=".", linewidth=0.8, label=corner)

@@ -1,10 +1,12 @@
+import re
 import shutil
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from gelhold import benchpost, stress
+from gelhold import benchpost, spectrum, stress
 
 PERIOD = benchpost.PERIOD
 
@@ -84,6 +86,25 @@ def test_startup_needs_confirming_cycles():
     inputs = np.full(10, 0.3)
     common = np.full(10, 0.6)
     assert benchpost.first_right_cycle(outputs, inputs, common, common) == 11
+
+
+def startup_held(cycles, first_right):
+    """Held outputs of a part that is right from cycle first_right (1-based) on, and its input and common mode."""
+    inputs = np.full(cycles, 0.3)
+    outputs = np.where(np.arange(cycles) < first_right - 1, 0.0, 0.3)
+    common = np.full(cycles, 0.6)
+    return outputs, inputs, common, common
+
+
+def test_startup_record_resolves_the_limit():
+    root = Path(__file__).resolve().parent.parent
+    stop = re.search(r"^tran\s+\S+\s+([0-9.]+)u\b", (root / "benches" / "startup.sp").read_text(), re.MULTILINE)
+    cycles = int(round(float(stop.group(1)) * 1e-6 / PERIOD)) - 1
+    with open(root / "signoff" / "gelhold.limits.toml", "rb") as stream:
+        rows = tomllib.load(stream)["spec"]
+    limit = int(next(row["max"] for row in rows if row["name"] == "startup"))
+    assert benchpost.first_right_cycle(*startup_held(cycles, limit)) == limit
+    assert benchpost.first_right_cycle(*startup_held(cycles, limit + 1)) > limit
 
 
 def test_startup_rejects_unequal_records():
@@ -267,3 +288,115 @@ def test_stress_figure_refuses_an_extra_case(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError, match="more than"):
         benchpost.stress_figure()
+
+
+# BOOTSWITCH STRESS
+
+ROOT = Path(__file__).resolve().parent.parent
+NAMING_NODES = ["ck", "inn", "inp", "outn", "outp", "vdd", "xdut.x1.bulk", "xdut.x1.gate", "xdut.xbs2.bulk",
+                "xdut.xbs2.gate"]
+
+
+def write_raw(path, waveforms, points=50):
+    names = ["time"] + list(waveforms)
+    lines = ["Title: hand-built stress record", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\tv({name})\tvoltage" if index else f"\t0\ttime\ttime" for index, name in enumerate(names)]
+    lines.append("Binary:")
+    table = np.column_stack([np.linspace(0.0, 1e-6, points)] + [waveforms[name] for name in names[1:]])
+    path.write_bytes(("\n".join(lines) + "\n").encode() + table.astype("<f8").tobytes())
+
+
+def bootswitch_folder(tmp_path, monkeypatch):
+    cases = ROOT / "tests" / "cases" / "stress"
+    for name in ("cells.spice", "devices.spice"):
+        shutil.copy(cases / name, tmp_path / name)
+    shutil.copy(cases / "deck.sp", tmp_path / "run.sp")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.chdir(ROOT)
+    return {name: np.full(50, 0.6) for name in NAMING_NODES}
+
+
+def printed(output):
+    return dict((name.strip(), float(value)) for name, value in
+                (line.split("=") for line in output.splitlines() if "=" in line))
+
+
+def test_bootswitch_stress_known_pair(tmp_path, monkeypatch, capsys):
+    waveforms = bootswitch_folder(tmp_path, monkeypatch)
+    waveforms["xdut.xbs2.gate"] = np.linspace(0.6, 2.23, 50)
+    waveforms["xdut.xbs2.bulk"] = np.full(50, 0.1)
+    write_raw(tmp_path / "bootswitch.raw", waveforms)
+    benchpost.bootswitch()
+    figures = printed(capsys.readouterr().out)
+    assert figures["vmax_lv_v"] == pytest.approx(2.13, abs=1e-5)
+    assert figures["devices_checked"] == 4
+
+
+@pytest.mark.parametrize("high, low", [("xdut.x1", "xdut.xbs2"), ("xdut.xbs2", "xdut.x1")])
+def test_bootswitch_stress_in_both_orders(tmp_path, monkeypatch, capsys, high, low):
+    waveforms = bootswitch_folder(tmp_path, monkeypatch)
+    waveforms[f"{high}.gate"] = np.full(50, 1.9)
+    waveforms[f"{low}.gate"] = np.full(50, 1.4)
+    write_raw(tmp_path / "bootswitch.raw", waveforms)
+    benchpost.bootswitch()
+    output = capsys.readouterr()
+    assert printed(output.out)["vmax_lv_v"] == pytest.approx(1.3, abs=1e-5)
+    assert output.err.splitlines()[1].startswith(f"{high}.")
+
+
+def test_bootswitch_stress_fails_without_its_record(tmp_path, monkeypatch):
+    bootswitch_folder(tmp_path, monkeypatch)
+    with pytest.raises(FileNotFoundError):
+        benchpost.bootswitch()
+
+
+def test_bootswitch_stress_fails_on_a_missing_node(tmp_path, monkeypatch):
+    waveforms = bootswitch_folder(tmp_path, monkeypatch)
+    del waveforms["xdut.x1.gate"]
+    write_raw(tmp_path / "bootswitch.raw", waveforms)
+    with pytest.raises(KeyError):
+        benchpost.bootswitch()
+
+
+def test_bootswitch_stress_fails_on_a_garbled_record(tmp_path, monkeypatch):
+    bootswitch_folder(tmp_path, monkeypatch)
+    (tmp_path / "bootswitch.raw").write_text("Title: cut short\nNo. Variables: two\n")
+    with pytest.raises(ValueError):
+        benchpost.bootswitch()
+
+
+# RECORD LENGTHS
+
+def deck_stop(name):
+    """Stop times in s of every tran line of a bench deck."""
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    return [float(value) * 1e-6 for value in re.findall(r"^tran\s+\S+\s+([0-9.]+)u\b", text, re.MULTILINE)]
+
+
+@pytest.mark.parametrize("name, cycles", [
+    ("sfdr", benchpost.SFDR_LEAD_IN + spectrum.RECORD_LENGTH),
+    ("function", benchpost.LEAD_IN + benchpost.FUNCTION_HOLDS),
+    ("power", benchpost.LEAD_IN + 16),
+    ("offset", benchpost.OFFSET_LEAD_IN + benchpost.OFFSET_HOLDS),
+])
+def test_record_ends_with_its_last_hold(name, cycles):
+    stops = deck_stop(name)
+    assert stops and all(stop == pytest.approx(cycles * PERIOD) for stop in stops)
+
+
+def test_settle_long_holds_follow_the_lead_in():
+    text = (ROOT / "benches" / "settle.sp").read_text()
+    normal = int(re.search(r"^\.param tlong=\{(\d+)\*tclk\}", text, re.MULTILINE).group(1))
+    assert normal == benchpost.SETTLE_LEAD_IN + benchpost.SETTLE_DRIFT_HOLDS
+    assert normal % 2 == 0
+    stops = deck_stop("settle")
+    assert len(stops) == 3
+    assert all(stop == pytest.approx(normal * PERIOD + 10 * benchpost.HOLD) for stop in stops)
+
+
+def test_power_averages_after_the_lead_in():
+    text = (ROOT / "benches" / "power.sp").read_text()
+    start, stop = re.search(r"avg supply_power from=([0-9.]+)u to=([0-9.]+)u", text).groups()
+    assert float(start) * 1e-6 == pytest.approx(benchpost.LEAD_IN * PERIOD)
+    assert float(stop) * 1e-6 == pytest.approx(deck_stop("power")[0])
