@@ -203,7 +203,7 @@ every corner and must see it fail.
      - Caught by
    * - ``lv_turnoff_cascode`` (circuit, drawn core)
      - the bootswitch's turn-off cascode drawn and listed as an sg13_lv device
-     - the stress row, on the rebuilt layout
+     - the ``bootswitch_stress`` row at 1.32 V on the bootswitch bench, on the rebuilt layout
    * - ``ring_gap`` (layout, signoff/sampler.toml)
      - a gap in the n-well ring around one isolated switch
      - the ring check (``make ringcheck``)

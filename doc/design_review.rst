@@ -40,7 +40,8 @@ item stands in ``signoff/pending``.
        capacitors sit at levels set by leakage. After 8 lead-in cycles the output common mode
        was still 84 mV high and moving 17 mV a sample.
      - serious
-     - Records start from ``.ic`` levels of a named startup run and keep 16 lead-in cycles.
+     - Records start from levels of named startup runs and keep a lead-in before the counted
+       holds (4 to 10 cycles, as each bench's figure needs).
        Cr grew to 50 fF. The startup limit is 32 cycles.
      - every record prints ``cm_drift_mv``, held at 1 mV by the own rows ``*_cm_drift``.
    * - R4

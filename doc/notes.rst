@@ -75,7 +75,8 @@ start-up kicks on the B plates that the stress row caught. A smaller Cc would cu
 the common-mode error that first asked for 200 fF was the slow PH2 switch pair, and undoing it
 needs a new design point and every row behind it.
 
-The offset record is 14 lead-in and 3 measured cycles (1.7 us) instead of 16 and 8 (2.4 us).
+The offset record was cut to 14 lead-in and 3 measured cycles (1.7 us) from 16 and 8 (2.4 us),
+and later to 10 lead-in cycles ("Record starts and lead-in after the 1.375 scaling").
 The differential offset is the same from the first hold to 0.3 uV, but the common mode closes
 on its own level by a third of its error a cycle from the record start, so the lead-in sets how
 close the common-mode figure comes. On the 2.4 us record of tt sample 1 (2026-12-21 at 02:23
@@ -203,8 +204,10 @@ Settle record common mode still moving at ss_hot
 
 The settle record measured its common-mode drift from the eighth cycle and read 1.88 mV at
 ss_hot, because the record start's CMFB level is a fit over supply alone and is 33 mV off at
-85 C. The settle record now has 16 lead-in cycles and 8 measured normal holds before its two
-long holds, like the other records, and reads 0.12 mV.
+85 C. The settle record then got 16 lead-in cycles and 8 measured normal holds before its two
+long holds, like the other records, and read 0.12 mV. Once the record start followed the
+temperature as well, 6 lead-in cycles were enough ("Record starts and lead-in after the 1.375
+scaling").
 
 Hold-configuration check reading its own sensing node
 -----------------------------------------------------
@@ -649,3 +652,79 @@ drives the inputs with the sine instead read a third harmonic on X close to the 
 (9 uV against 6 uV per side) but with a 20 uV residual over 16 samples. The model's agreement at
 the slow corners therefore rests on a term that is not yet measured robustly. A longer, better
 conditioned track-phase measurement is the next step. It was not made.
+
+Bootswitch bench operating point
+--------------------------------
+
+The bootswitch bench reached its operating point only through ngspice's transient fallback, after
+gmin and source stepping had failed. Every switch is open at the start of its record, so the A and
+X nodes had no DC path. The boost capacitor plates, gates and wells are not the cause in this
+bench, because the open switch ties each of them to VSS or VDD. The A nodes now start at the first
+input level (0.6 V) and X at VX (0.25 V) by ``.ic``, and the operating point converges by dynamic
+gmin stepping alone. At tt the figures stayed put: ``vgs_ratio`` 0.9364 and ``ron_ohm`` 31.976 ohm
+in both runs, and ``ron_var_pct`` 2.114 % against 2.135 % (bootswitch at tt, 2026-12-21 at 13:01
+UTC before and 13:04 UTC after, both with the scaled loads below).
+
+The bench's loads follow the OTA, CMFB and switches scaled by 1.375. Each X node carries 0.41 pF
+(OTA input and route) instead of 0.3 pF, and each output 1.29 pF (the 1 pF next stage, the 275 fF
+CMFB sense capacitor and the output route) instead of 1.215 pF.
+
+Terminal stress of the sampling network in the bootswitch bench
+---------------------------------------------------------------
+
+The lv_turnoff_cascode fault used to rerun the whole stress bench at four corners, about 9 minutes
+of the CI run with half the cores idle. The bootswitch bench now writes every node and prints
+``vmax_lv_v``, the largest voltage across any terminal pair of any sg13_lv device in its netlist,
+which holds the sampling network alone. The post script reads it with the same netlist expansion
+and stress code as the stress bench. The own row bootswitch_stress holds it to 1.45 V at 1.32 V at
+every corner, and the fault now names that row. The locked stress row is unchanged.
+
+The bench holds the OTA outputs at mid-rail, so the flip switches see no output swing here and
+the row is no substitute for the stress row, which covers every device through a supply ramp,
+full-scale tones and steps. At tt with 1.32 V the row reads 1.339 V against 1.216 V at 1.2 V, on
+36 extracted devices against 32 schematic instances, since the drawing's main switches have two
+fingers each and every finger is extracted as a device. With the turn-off cascode made an sg13_lv device in the layout script and
+the schematic of a copy, the row reads 2.19 to 2.21 V at the four corners, across the drain or
+source and bulk of the cascode's extracted device (bootswitch with ``--at vdd=1.32``, 2026-12-21
+from 14:03 to 14:06 UTC). Each corner took 44 to 48 s of processor time, where the stress bench
+took about 9 minutes a corner. These runs use the drawing on this branch, which predates the
+1.375 scaling of the schematics.
+
+Record starts and lead-in after the 1.375 scaling
+-------------------------------------------------
+
+After the OTA, CMFB and switches were scaled by 1.375, the startup bench read ``cmfb_end_v`` of
+0.4449 V at tt, 0.4922 V at ss_cold, 0.4664 V at ss_hot and 0.3991 V at ff_hot (startup,
+2026-12-21 between 12:56 and 13:05 UTC). The record start's fit over the supply alone was then 9
+to 23 mV off at every corner. In the sfdr record the first held common mode sat 10.7 mV (ss_hot)
+and 21.3 mV (ss_cold) from its final level and closed by about 30 % a cycle, so this error set
+the 16 lead-in cycles.
+
+The two slow corners share 1.08 V but lie 26 mV apart, and an ``.ic`` expression cannot read the
+temperature. The record start now holds the CMFB node through the operating point with a B
+source at 0.4448 - 0.2801 (VDD - 1.2) - 2.068e-4 (T - 27) V, which is within 0.15 mV of all four
+corners, and the source lets go at the first time step. The stab and noise benches switch it off
+(VCMSTART) before their own operating point, and the stab bench at ss_hot read the same phase
+margins and an ``op_cm_delta_mv`` of 1.299 mV against 1.300 mV (13:49 UTC). The input switches'
+boost nodes now start at 1.44 VDD instead of 1.42 VDD, after ``boost_ratio`` 0.939 at tt. The
+first held common mode of the sfdr record is now within 1.3 mV of its final level at ss_hot and
+1.1 mV at ss_cold.
+
+The common mode no longer sets the lead-in. The sfdr record's SNDR reads about 81 dB when the
+counted holds begin at the record start, and reaches its final level from about the sixth cycle
+at both slow corners, from the old start and the new one alike. Its cause was not looked for, and
+the sfdr record keeps 8 lead-in cycles. The function and power records need 4 and the settle
+record 6, an even count, so that the first long hold still starts with a step. The figures and
+their runs are in the accuracy record ("Record lengths").
+
+Under mismatch the record start cannot know a sample's own common-mode level. The two offset
+samples run here started 2.6 mV and 1.3 mV from it, against 25 to 29 mV from the old start. With
+10 lead-in cycles their ``cm_offset_mv`` figures lie within about 1 % of the level that the held common
+mode converges to. The old start's residue after 14 cycles was larger, and left the nominal
+figure at 0.64 mV against the 0.74 mV that the held common mode converges to.
+
+The startup record now ends 35 cycles after the first (3.6 us instead of 4.1 us), so that a part
+that is right from the 32nd cycle on still has the four cycles that confirm it, and a later one
+reads more than 32. A test reads the deck's stop time and checks both. The levels for the record
+starts are now taken at 3.54 us, and ``cmfb_end_v`` is the same as at 4.04 us to 0.01 mV at every
+corner.
