@@ -723,6 +723,13 @@ samples run here started 2.6 mV and 1.3 mV from it, against 25 to 29 mV from the
 mode converges to. The old start's residue after 14 cycles was larger, and left the nominal
 figure at 0.64 mV against the 0.74 mV that the held common mode converges to.
 
+The model bench's sfdr record follows the sfdr deck. At ss_hot it read a transistor SFDR of
+84.31 dB against 84.17 dB before these changes, and a gap to the model of 4.40 dB against
+4.54 dB, so the model_agreement row (3 dB) is missed at ss_hot on this branch with and without
+them (model bench at ss_hot, 2026-12-21 at 13:53 and 14:03 UTC). The noise bench at ff_hot and
+85 C, which goes through the hold-loop operating point, read 151.88 uV and an
+``op_cm_delta_mv`` of 2.872 mV both before and after the change (14:18 and 14:07 UTC).
+
 The startup record now ends 35 cycles after the first (3.6 us instead of 4.1 us), so that a part
 that is right from the 32nd cycle on still has the four cycles that confirm it, and a later one
 reads more than 32. A test reads the deck's stop time and checks both. The levels for the record
