@@ -149,18 +149,18 @@ CI run was made after the cuts.
      - 3.0 min more
 
 The fault's patch no longer applies on this branch, because the 1.375 scaling changed the lines
-that it edits, so ``signoff run --only faults`` stops at the patch (14:02 UTC). The fault run
-above makes the same change to the layout script and the bootswitch schematic in a copy, builds
-the layout and runs the bench with the row's 1.32 V.
+that it edits, so ``signoff run --only faults`` stops at the patch (14:02 UTC). The fault run above
+makes the same change to the layout script and the bootswitch schematic in a copy, builds the
+layout and runs the bench with the row's 1.32 V.
 
-The sfdr record is the sensitive one. From the fitted start its SNDR reaches its final level
-from about the sixth cycle at both slow corners, and with the counted holds starting at cycle 6
-instead of 8 the same run at ss_cold reads 90.01 dB instead of 89.38 dB. Both moves stay below
-the 1 dB that the reltol comparison above allows. The other figures moved by 0.1 % or less. The
-drift rows keep a margin of at least 4.6 times at both slow corners. After the cuts the drift
-also reads 0.045 and 0.143 mV (function), 0.130 and 0.180 mV (settle) and 0.089 and 0.078 mV
-(sfdr) at tt and ff_hot, with sfdr figures of 99.87 dB and 106.76 dB (runs from 14:10 to 14:17
-UTC). The model bench's sfdr record is the same deck and follows it. Together the cuts remove about 33 minutes of simulation from the rows and about
-33 minutes from the faults. At the CI run's 8 cores that is about 4 minutes of the rows and about
-8 minutes of the fault's wall time, which would bring the 43 min 56 s of that run to about
-32 minutes.
+The sfdr record is the sensitive one. From the fitted start its SNDR reaches its final level from
+about the sixth cycle at both slow corners, and with the counted holds starting at cycle 6 instead
+of 8 the same run at ss_cold reads 90.01 dB instead of 89.38 dB. Both moves stay below the 1 dB
+that the reltol comparison above allows. The other figures moved by 0.1 % or less. The drift rows
+keep a margin of at least 4.6 times at both slow corners. After the cuts the drift also reads 0.045
+and 0.143 mV (function), 0.130 and 0.180 mV (settle) and 0.089 and 0.078 mV (sfdr) at tt and
+ff_hot, with sfdr figures of 99.87 dB and 106.76 dB (runs from 14:10 to 14:17 UTC). The model
+bench's sfdr record is the same deck and follows it. Together the cuts remove about 33 minutes of
+simulation from the rows and about 33 minutes from the faults. At the CI run's 8 cores that is
+about 4 minutes of the rows and about 8 minutes of the fault's wall time, which would bring the
+43 min 56 s of that run to about 32 minutes.

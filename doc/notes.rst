@@ -662,8 +662,8 @@ X nodes had no DC path. The boost capacitor plates, gates and wells are not the 
 bench, because the open switch ties each of them to VSS or VDD. The A nodes now start at the first
 input level (0.6 V) and X at VX (0.25 V) by ``.ic``, and the operating point converges by dynamic
 gmin stepping alone. At tt the figures stayed put: ``vgs_ratio`` 0.9364 and ``ron_ohm`` 31.976 ohm
-in both runs, and ``ron_var_pct`` 2.114 % against 2.135 % (bootswitch at tt, 2026-12-21 at 13:01
-UTC before and 13:04 UTC after, both with the scaled loads below).
+in both runs, and ``ron_var_pct`` 2.114 % against 2.135 % (bootswitch at tt, 2026-12-21 at
+13:01 UTC before and 13:04 UTC after, both with the scaled loads below).
 
 The bench's loads follow the OTA, CMFB and switches scaled by 1.375. Each X node carries 0.41 pF
 (OTA input and route) instead of 0.3 pF, and each output 1.29 pF (the 1 pF next stage, the 275 fF
@@ -679,56 +679,56 @@ which holds the sampling network alone. The post script reads it with the same n
 and stress code as the stress bench. The own row bootswitch_stress holds it to 1.45 V at 1.32 V at
 every corner, and the fault now names that row. The locked stress row is unchanged.
 
-The bench holds the OTA outputs at mid-rail, so the flip switches see no output swing here and
-the row is no substitute for the stress row, which covers every device through a supply ramp,
-full-scale tones and steps. At tt with 1.32 V the row reads 1.339 V against 1.216 V at 1.2 V, on
-36 extracted devices against 32 schematic instances, since the drawing's main switches have two
-fingers each and every finger is extracted as a device. With the turn-off cascode made an sg13_lv device in the layout script and
-the schematic of a copy, the row reads 2.19 to 2.21 V at the four corners, across the drain or
-source and bulk of the cascode's extracted device (bootswitch with ``--at vdd=1.32``, 2026-12-21
-from 14:03 to 14:06 UTC). Each corner took 44 to 48 s of processor time, where the stress bench
-took about 9 minutes a corner. These runs use the drawing on this branch, which predates the
-1.375 scaling of the schematics.
+The bench holds the OTA outputs at mid-rail, so the flip switches see no output swing here and the
+row is no substitute for the stress row, which covers every device through a supply ramp,
+full-scale tones and steps. At tt with 1.32 V the row reads 1.339 V against 1.216 V at 1.2 V, on 36
+extracted devices against 32 schematic instances, since the drawing's main switches have two
+fingers each and every finger is extracted as a device. With the turn-off cascode made an sg13_lv
+device in the layout script and the schematic of a copy, the row reads 2.19 to 2.21 V at the four
+corners, across the drain or source and bulk of the cascode's extracted device (bootswitch with
+``--at vdd=1.32``, 2026-12-21 from 14:03 to 14:06 UTC). Each corner took 44 to 48 s of processor
+time, where the stress bench took about 9 minutes a corner. These runs use the drawing on this
+branch, which predates the 1.375 scaling of the schematics.
 
 Record starts and lead-in after the 1.375 scaling
 -------------------------------------------------
 
 After the OTA, CMFB and switches were scaled by 1.375, the startup bench read ``cmfb_end_v`` of
-0.4449 V at tt, 0.4922 V at ss_cold, 0.4664 V at ss_hot and 0.3991 V at ff_hot (startup,
-2026-12-21 between 12:56 and 13:05 UTC). The record start's fit over the supply alone was then 9
-to 23 mV off at every corner. In the sfdr record the first held common mode sat 10.7 mV (ss_hot)
-and 21.3 mV (ss_cold) from its final level and closed by about 30 % a cycle, so this error set
-the 16 lead-in cycles.
+0.4449 V at tt, 0.4922 V at ss_cold, 0.4664 V at ss_hot and 0.3991 V at ff_hot (startup, 2026-12-21
+between 12:56 and 13:05 UTC). The record start's fit over the supply alone was then 9 to 23 mV off
+at every corner. In the sfdr record the first held common mode sat 10.7 mV (ss_hot) and 21.3 mV
+(ss_cold) from its final level and closed by about 30 % a cycle, so this error set the 16 lead-in
+cycles.
 
 The two slow corners share 1.08 V but lie 26 mV apart, and an ``.ic`` expression cannot read the
-temperature. The record start now holds the CMFB node through the operating point with a B
-source at 0.4448 - 0.2801 (VDD - 1.2) - 2.068e-4 (T - 27) V, which is within 0.15 mV of all four
-corners, and the source lets go at the first time step. The stab and noise benches switch it off
-(VCMSTART) before their own operating point, and the stab bench at ss_hot read the same phase
-margins and an ``op_cm_delta_mv`` of 1.299 mV against 1.300 mV (13:49 UTC). The input switches'
-boost nodes now start at 1.44 VDD instead of 1.42 VDD, after ``boost_ratio`` 0.939 at tt. The
-first held common mode of the sfdr record is now within 1.3 mV of its final level at ss_hot and
-1.1 mV at ss_cold.
+temperature. The record start now holds the CMFB node through the operating point with a B source
+at 0.4448 - 0.2801 (VDD - 1.2) - 2.068e-4 (T - 27) V, which is within 0.15 mV of all four corners,
+and the source lets go at the first time step. The stab and noise benches switch it off (VCMSTART)
+before their own operating point, and the stab bench at ss_hot read the same phase margins and an
+``op_cm_delta_mv`` of 1.299 mV against 1.300 mV (both runs at 13:49 UTC). The input switches' boost
+nodes now start at 1.44 VDD instead of 1.42 VDD, after ``boost_ratio`` 0.939 at tt. The first held
+common mode of the sfdr record is now within 1.3 mV of its final level at ss_hot and 1.1 mV at
+ss_cold.
 
 The common mode no longer sets the lead-in. The sfdr record's SNDR reads about 81 dB when the
-counted holds begin at the record start, and reaches its final level from about the sixth cycle
-at both slow corners, from the old start and the new one alike. Its cause was not looked for, and
-the sfdr record keeps 8 lead-in cycles. The function and power records need 4 and the settle
-record 6, an even count, so that the first long hold still starts with a step. The figures and
-their runs are in the accuracy record ("Record lengths").
+counted holds begin at the record start, and reaches its final level from about the sixth cycle at
+both slow corners, from the old start and the new one alike. Its cause was not looked for, and the
+sfdr record keeps 8 lead-in cycles. The function and power records need 4 and the settle record 6,
+an even count, so that the first long hold still starts with a step. The figures and their runs are
+in the accuracy record ("Record lengths").
 
 Under mismatch the record start cannot know a sample's own common-mode level. The two offset
-samples run here started 2.6 mV and 1.3 mV from it, against 25 to 29 mV from the old start. With
-10 lead-in cycles their ``cm_offset_mv`` figures lie within about 1 % of the level that the held common
-mode converges to. The old start's residue after 14 cycles was larger, and left the nominal
+samples run here started 2.6 mV and 1.3 mV from it, against 25 to 29 mV from the old start. With 10
+lead-in cycles their ``cm_offset_mv`` figures lie within about 1 % of the level that the held
+common mode converges to. The old start's residue after 14 cycles was larger, and left the nominal
 figure at 0.64 mV against the 0.74 mV that the held common mode converges to.
 
 The model bench's sfdr record follows the sfdr deck. At ss_hot it read a transistor SFDR of
-84.31 dB against 84.17 dB before these changes, and a gap to the model of 4.40 dB against
-4.54 dB, so the model_agreement row (3 dB) is missed at ss_hot on this branch with and without
-them (model bench at ss_hot, 2026-12-21 at 13:53 and 14:03 UTC). The noise bench at ff_hot and
-85 C, which goes through the hold-loop operating point, read 151.88 uV and an
-``op_cm_delta_mv`` of 2.872 mV both before and after the change (14:18 and 14:07 UTC).
+84.31 dB against 84.17 dB before these changes, and a gap to the model of 4.40 dB against 4.54 dB,
+so the model_agreement row (3 dB) is missed at ss_hot on this branch with and without them (model
+bench at ss_hot, 2026-12-21 at 13:53 and 14:03 UTC). The noise bench at ff_hot and 85 C, which goes
+through the hold-loop operating point, read 151.88 uV and an ``op_cm_delta_mv`` of 2.872 mV both
+before and after the change (14:18 and 14:07 UTC).
 
 The startup record now ends 35 cycles after the first (3.6 us instead of 4.1 us), so that a part
 that is right from the 32nd cycle on still has the four cycles that confirm it, and a later one
