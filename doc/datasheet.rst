@@ -27,19 +27,23 @@ The switched-capacitor CMFB refreshes its capacitors between VCM and VBCM in tra
 the output common mode in hold.
 
 The OTA is a single-stage folded cascode with a PMOS input pair (80 um / 0.5 um), NMOS
-cascodes with gain boosters, and a 160 uA tail. That current is the sizing tool's joint optimum
-of slewing and linear settling (``python3 -m gelhold.sizing``): 63.8 uA per input device at tt
-and 78.4 uA at ss_hot, against 70.6 uA and 91.2 uA for a fixed one-third slewing share. Its load
-per side is the one seen from the OTA, 3.68 pF at tt and 3.87 pF at ss_hot: the noise bench's
-``cl_pf`` with the sampling network as a schematic (3.31 and 3.48 pF, runs of 2026-12-21 near
-03:45 and 02:59 UTC) plus the OTA's own output capacitance from the ota_gain bench (0.37 and
-0.38 pF, runs of 2026-12-21 near 02:03 UTC). The operating point of those design runs gives
-82.8 uA per input device at tt and 79.1 uA at ss_hot. On the extracted sampling network the noise bench
-reads 3.53 pF at tt and 3.71 pF at ss_hot (``cl_pf`` at 85 C, CI run named under Results), so
-the optimum by the same equation is
-68.3 uA at tt and 83.9 uA at ss_hot, about 6 % more than the operating point gives at ss_hot
-(98.0 uA for the fixed one-third share). The settle row still reads 48.6 uV at ss_hot against
-390 uV. The design point has not been moved to the extracted load, and signoff/pending says so.
+cascodes with gain boosters, and a 160 uA tail. That current was set at the sizing tool's joint
+optimum of slewing and linear settling (``python3 -m gelhold.sizing``) on the load with the
+sampling network as a schematic. The tool now takes the load measured on the extracted network,
+3.90 pF at tt and 4.09 pF at ss_hot with the OTA's own output capacitance (the noise bench's
+``cl_pf`` and the ota_gain bench's ``cout_pf``, CI run named under Results), and asks 67.6 uA per
+input device at tt and 83.0 uA at ss_hot, against 74.8 uA and 96.6 uA for a fixed one-third
+slewing share. The operating point gives 82.8 uA per input device at tt and 79.1 uA at ss_hot,
+about 5 % less than asked at ss_hot, and the settle row still reads 48.6 uV there against 390 uV.
+signoff/pending says so.
+
+The hold-phase noise is shared by the input pair (31 % of its power at ff_hot and 85 C), the
+folding sinks (28 %), the PMOS current sources (25 %), the cascodes and boosters (14 %) and the
+switches and CMFB (3 %), as the noise bench prints it by device group. For the 130 uV that we aim
+at, the sizing tool scales Cs, CL, every switch and every branch by 1.375 at constant gm/I, with a
+230 uA tail. That design met the noise and power aims but is held back, because the model does not
+yet follow it within the model_agreement row (doc/notes.rst, "Scaled design held back by the
+model's agreement").
 
 The sampling network is drawn (``layout/gelhold_sampler.tcl``) and every whole-SHA figure below
 comes from its extraction. Each bootswitch's isolated p-well sits in nBuLay inside an n-well

@@ -40,8 +40,7 @@ item stands in ``signoff/pending``.
        capacitors sit at levels set by leakage. After 8 lead-in cycles the output common mode
        was still 84 mV high and moving 17 mV a sample.
      - serious
-     - Records start from levels of named startup runs and keep a lead-in before the counted
-       holds (4 to 10 cycles, as each bench's figure needs).
+     - Records start from ``.ic`` levels of a named startup run and keep 16 lead-in cycles.
        Cr grew to 50 fF. The startup limit is 32 cycles.
      - every record prints ``cm_drift_mv``, held at 1 mV by the own rows ``*_cm_drift``.
    * - R4
@@ -209,21 +208,22 @@ item stands in ``signoff/pending``.
        pair run at a lower gm/I, while the sinks and top sources, whose gm/I the 1.08 V stacks
        pin, add noise in step with their current, so F rises and the power nears 1.2 mW.
      - serious
-     - Cs, the hold loads and every switch of the sampling network are 1.375 times the first
-       cut, the OTA's main branches 1.4375 times at the same lengths, so gm/I and F stay. The
-       sizing tool returns the scale from the first cut's measured terms (1.336, rounded up to
-       eighths) and the 230 uA tail from the joint optimum on the scaled, extracted load. The
-       noise bench prints the hold noise by device group.
-     - the noise row at every corner on the extracted network and the schematic configuration;
-       the sizing tool's scaling tests; power at tt.
+     - The noise bench prints the hold noise by device group, and the sizing tool returns the
+       scale at constant gm/I from the measured terms (1.336, rounded up to 1.375) and the
+       230 uA tail of the joint optimum on the scaled load. The scaled design met 124.6 uV and
+       0.789 mW on the extracted network but missed the model_agreement row at ss_cold and
+       ff_hot, so it is held back and the circuits are unchanged (design notes, "Scaled design
+       held back by the model's agreement").
+     - the noise row on the scaled design at ff_hot and 85 C; the sizing tool's scaling tests;
+       signoff/pending until the scaled design lands.
    * - R24
      - The clean-clone CI run took 44 minutes, and the steps beyond the specification add IF
        records, wake-up runs and two drawn cells, about 50 minutes against the 30 aimed at.
      - serious
-     - Records start with fewer lead-in cycles, the offset and startup records are shorter, and
-       the turn-off cascode fault is judged by a terminal-stress row on the bootswitch bench
-       instead of the whole stress bench at four corners (doc/accuracy.rst). Every mismatch
-       sample count stays.
+     - The turn-off cascode fault is judged by a terminal-stress row on the bootswitch bench
+       instead of the whole stress bench at four corners, and the startup record is shorter.
+       Shorter lead-ins were measured on the scaled design and go with it. Every mismatch sample
+       count stays.
      - the measured time of the clean-clone CI run in the README.
    * - R25
      - Power-down: with the bias off, the start-up block pulls VBP and VBPC down and drives
@@ -232,15 +232,15 @@ item stands in ``signoff/pending``.
      - Not built yet. The power-down step gates the start-up block with PD directly, keeps READY
        low and IBIAS's path to VSS, and stops the clock at the phase generator's first stage.
      - the power-down current row and the stress bench's power-down cases, which come with
-       power-down and stand in signoff/pending until then.
+       power-down.
    * - R26
      - 16 um reset switches add about 60 fF of gate to PH1E, which roughly doubles its driver's
        load, so the edge and lead rows, with under 30 ps to spare, would fail.
      - serious
-     - The PH1E driver is twice as wide and the RC delay that sets the lead was re-centred on
-       the extracted sampler (10.2 kohm).
-     - the clkgen rows at every corner on the extracted sampler (0.352 to 0.547 ns of lead,
-       0.638 to 1.373 ns of non-overlap and edges of at most 0.137 ns at ff_hot and ss_cold).
+     - On the scaled design the PH1E driver is twice as wide and the RC delay was re-centred on
+       the extracted sampler at 10.2 kohm. Not in the circuits until the scaled design lands.
+     - the clkgen rows on the scaled design's extracted sampler at ff_hot and ss_cold (lead 0.352
+       to 0.547 ns, non-overlap 0.638 to 1.373 ns, edges at most 0.137 ns).
    * - R27
      - Power-down parks: the CMFB node at VSS and the outputs at VCM leave Cc 0.5 V off its
        start-up level, and an asynchronous PD release can cut a phase into a runt pulse.

@@ -69,7 +69,8 @@ CI prints. While designing, `make sim BENCH=sfdr CORNER=tt` runs one bench at on
 Other targets: `make designpoint` prints the sizing tool's design point, `make reltol` reruns the
 dynamic benches at tt with tighter numerics (outside CI, result in doc/accuracy.rst),
 `make crossings` runs each block's shortest bench at the crossing corners (outside CI, result in
-doc/crossings.rst), and `make plots` redraws the datasheet's plots from the last sign-off run.
+doc/crossings.rst), `make modelcheck` compares model and transistors at tone bins 7 and 19 of 64 at ss_hot and
+ss_cold (outside CI, result in doc/model.rst), and `make plots` redraws the datasheet's plots from the last sign-off run.
 `make model` builds the real-number model with Verilator into build/model/ (26 s from a clean
 clone of commit 7704c14 on 2026-12-21 at 09:27 UTC), and
 `python3 -m gelhold.model model/typical.params --length 4096 --noise` runs it (doc/model.rst).
