@@ -766,7 +766,7 @@ the circuits stay at this design until the model follows. What we found:
 
 The model needs the hold's dynamic compression, measured on a deck that behaves like the SHA's
 hold, before the scaled design can replace this one. The scaled design, its drawing and its
-benches are kept on the branch ``scaled``, with the shorter records and the temperature-aware
+benches are in the project history at commit 5329974, with the shorter records and the temperature-aware
 record start that were fitted to it.
 
 X reset switch cubic from one drive
