@@ -40,8 +40,8 @@ signoff/pending says so.
 The hold-phase noise is shared by the input pair (31 % of its power at ff_hot and 85 C), the
 folding sinks (28 %), the PMOS current sources (25 %), the cascodes and boosters (14 %) and the
 switches and CMFB (3 %), as the noise bench prints it by device group. For the 130 uV that we aim
-at, the sizing tool scales Cs, CL, every switch and every branch by 1.375 at constant gm/I, with a
-230 uA tail. That design met the noise and power aims but is held back, because the model does not
+at, the sizing tool scales Cs, CL and every switch by 1.375 at constant gm/I, and the joint
+optimum on that load asks a 230 uA tail, with every OTA branch scaled in step. That design met the noise and power aims but is held back, because the model does not
 yet follow it within the model_agreement row (doc/notes.rst, "Scaled design held back by the
 model's agreement").
 
