@@ -145,8 +145,8 @@ The model bench's figures and main parameters in the CI run named under Results:
      - Reset switch r3 (V/A^3)
    * - tt
      - 102.78
-     - 103.14
-     - 0.37
+     - 103.13
+     - 0.35
      - 66.65
      - 46.2
      - 3.45
@@ -155,8 +155,8 @@ The model bench's figures and main parameters in the CI run named under Results:
      - -1.2e+09
    * - ss_cold
      - 91.74
-     - 89.07
-     - 2.67
+     - 89.04
+     - 2.70
      - 68.00
      - 44.4
      - 5.22
@@ -165,8 +165,8 @@ The model bench's figures and main parameters in the CI run named under Results:
      - -5.8e+09
    * - ss_hot
      - 85.08
-     - 87.90
-     - 2.83
+     - 87.89
+     - 2.81
      - 66.26
      - 43.5
      - 5.17

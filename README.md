@@ -23,7 +23,7 @@ CMFB, a bias mirror from a bench current and a non-overlapping two-phase generat
 
 ## Results
 
-Figures from the CI run of `bash .ci/run` on a clean clone, 2026-12-21 at 08:37 UTC (commit 8208764), copied from its spec/table.md. Every whole-SHA figure comes from the drawn sampling network, extracted by Magic with its wiring capacitance (C only), inside the schematics of the other blocks; signoff's status says "on the schematic" for those rows because the other blocks are schematics. The two model rows come from the real-number model, whose bench measured its parameters on the same netlists at each corner (doc/model.rst). All three configurations ended SIGNOFF PASS.
+Figures from the CI run of `bash .ci/run` on a clean clone, 2026-12-21 at 15:12 UTC (commit aa0e799), copied from its spec/table.md. Every whole-SHA figure comes from the drawn sampling network, extracted by Magic with its wiring capacitance (C only), inside the schematics of the other blocks; signoff's status says "on the schematic" for those rows because the other blocks are schematics. The two model rows come from the real-number model, whose bench measured its parameters on the same netlists at each corner (doc/model.rst). All three configurations ended SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -40,12 +40,12 @@ Figures from the CI run of `bash .ci/run` on a clean clone, 2026-12-21 at 08:37 
 | supply power at 10 MS/s, bench clock and bias source excluded | at most 1.2 | 0.59348 | mW | tt | 0.59348 | 0.59348 | met on the schematic | extracted |
 | largest held-output error against the sampled input, full-scale slow sine, typical corner | at most 8000 | 1436.5 | uV | tt | 1436.5 | 1436.5 | met on the schematic | extracted |
 | largest held-output error against the sampled input, full-scale slow sine | at most 8000 | 2921.7 | uV | ss_hot | 1053.4 | 2921.7 | met on the schematic | extracted |
-| distance between the model's SFDR and the transistors' on the same 64-point record | at most 3 | 2.8264 | dB | ss_hot | 0.36683 | 2.8264 | met on the schematic | model |
+| distance between the model's SFDR and the transistors' on the same 64-point record | at most 3 | 2.8138 | dB | ss_hot | 0.34851 | 2.8138 | met on the schematic | model |
 | SNR of a 4096-point model run, reported | no limit | 66.652 | dB | tt | 65.496 | 68.004 | measured on the schematic (stretch) | model |
 | untrimmed differential output offset under mismatch, reported as sigma | no limit | 0.82635 | mV | tt, sigma of 30 samples | 0.82635 | 0.82635 | measured on the schematic (stretch) | extracted |
 | area of the drawn sampling network, reported | no limit | 55465 | um2 | the bounding box of gelhold_sampler | 55465 | 55465 | measured (stretch) | extracted |
 
-In the same run, the noise row also holds on the schematic alone, at 151.7 uV worst (ff_hot at 85 C, signoff/gelhold_schematic.toml), and the drawn network passes the kit's DRC and netgen's LVS with an area of 55465 um2 (signoff/sampler.toml). The model agrees with the transistors' SFDR within 0.37 dB at tt and 2.57 to 2.83 dB at the other corners; its least certain parameter, the X reset switch's cubic term, is discussed in doc/datasheet.rst. The block-level and review rows of our own configurations are in doc/datasheet.rst.
+In the same run, the noise row also holds on the schematic alone, at 151.7 uV worst (ff_hot at 85 C, signoff/gelhold_schematic.toml), and the drawn network passes the kit's DRC and netgen's LVS with an area of 55465 um2 (signoff/sampler.toml). The model agrees with the transistors' SFDR within 0.35 dB at tt and 2.57 to 2.81 dB at the other corners; its least certain parameter, the X reset switch's cubic term, is discussed in doc/datasheet.rst. The block-level and review rows of our own configurations are in doc/datasheet.rst.
 
 ## Use
 
@@ -87,13 +87,12 @@ generators. `make layout` writes build/layout/gelhold_sampler.gds in about a sec
 `.ci/run` installs the Python packages into build/venv and Verilator when it is missing, runs
 `make test` (which builds the model), builds the layout and the model and runs the ring check,
 runs `signoff run` on each configuration in signoff/ and prints `signoff/pending`. The CI run of
-`bash .ci/run` on a clean clone, 2026-12-21 at 08:37 UTC (commit 8208764), took 43 min 56 s on
-8 cores (2636 s by its own count), against the 30 minutes aimed at, which stays open in
-`signoff/pending`. Within it the rows of signoff/gelhold.toml took 2054 s and its two faults
-363 s. One model bench took 8 to 9 minutes a corner (478 to 555 s), its sfdr record beside its
-six block runs, and the extracted sfdr record at tt 6 min 27 s beside seven other runs (from
-their run folders' times). The run of 2026-12-21 at 04:34 UTC, before the drawn switches had fewer fingers and before
-the model, took 54 min 53 s.
+`bash .ci/run` on a clean clone, 2026-12-21 at 15:12 UTC (commit aa0e799), took 39 min 52 s on
+8 cores (2392 s by its own count), against the 30 minutes aimed at, which stays open in
+`signoff/pending`. Within it the rows of signoff/gelhold.toml took 2135 s and its two faults 48 s,
+against 363 s before the turn-off cascode fault moved from the stress bench to the bootswitch
+bench's stress row. The run of 2026-12-21 at 08:37 UTC (commit 8208764) took 43 min 56 s, and the
+one at 04:34 UTC, before the drawn switches had fewer fingers and before the model, 54 min 53 s.
 
 ## Ports
 
