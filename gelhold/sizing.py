@@ -28,7 +28,7 @@ TAIL_STEP = 10e-6  # tail current is rounded up to this step
 
 # SETTLING CORNERS, FIRST CUT
 # load_capacitance is cl_pf of the noise bench at 85 C with the sampling network extracted, the
-# load from the OTA's outputs outward. output_capacitance is the OTA's own, cout_pf of the ota_gain
+# load from the OTA's outputs outward (clean-clone CI run of 2026-12-21 at 15:12 UTC, commit aa0e799). output_capacitance is the OTA's own, cout_pf of the ota_gain
 # bench (runs of 2026-12-21 near 02:03 UTC). beta is still the noise bench's with the network as a
 # schematic (runs of 2026-12-21 near 03:45 UTC at tt and 02:59 UTC at ss_hot).
 TYPICAL = {"name": "tt", "overdrive": 0.12, "feedback_factor": 0.885,
@@ -175,8 +175,6 @@ def load_capacitance(next_stage, hold_load, output_parasitic, sampling_capacitan
     cs = checked_positive("sampling capacitance", sampling_capacitance)
     cx = checked_number("X node capacitance", x_node_capacitance, minimum=0.0, allow_minimum=True)
     return sum(parts) + cs * cx / (cs + cx)
-
-
 
 
 # NOISE SCALE
@@ -343,7 +341,7 @@ def scaled_design(budget, first_cut, corners, shares, allowance, temperature, sc
         "excess_noise_factor": factor,
         "sampled_noise": math.sqrt(sampled_scaled),
         "hold_noise": math.sqrt(hold_scaled),
-        "noise_total": math.sqrt(sampled_scaled + hold_scaled + allowance),
+        "noise_total": scaled_noise(scale, sampled_power, hold_power, allowance),
     }
     design.update(corner_currents(corners, scale))
     return design
