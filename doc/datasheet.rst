@@ -39,7 +39,8 @@ signoff/pending says so.
 
 The hold-phase noise is shared by the input pair (31 % of its power at ff_hot and 85 C), the
 folding sinks (28 %), the PMOS current sources (25 %), the cascodes and boosters (14 %) and the
-switches and CMFB (3 %), as the noise bench prints it by device group. For the 130 uV that we aim
+switches and CMFB (3 %), as the noise bench prints it by device group (ff_hot, 2026-12-21 near
+14:58 UTC, and the same in the CI run named under Results). For the 130 uV that we aim
 at, the sizing tool scales Cs, CL and every switch by 1.375 at constant gm/I, and the joint
 optimum on that load asks a 230 uA tail, with every OTA branch scaled in step. That design met the noise and power aims but is held back, because the model does not
 yet follow it within the model_agreement row (doc/notes.rst, "Scaled design held back by the

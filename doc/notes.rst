@@ -708,7 +708,8 @@ switch of the sampling network were 1.375 times this design, the OTA's main bran
 (a 230 uA tail) at the same lengths, the gain boosters kept 20 uA, and the X reset switches were
 16 um wide. The drawn network passed DRC, LVS and the ring check at 69960 um2, with 47.3 fF of
 wiring on each X node. Its figures on the extracted network (``signoff sim signoff/gelhold.toml``
-on 2026-12-21 between 13:10 and 14:00 UTC, one bench at a time):
+on 2026-12-21 between 13:10 and 14:20 UTC, one bench at a time, and the operating point from a
+copy of the ota_settle deck):
 
 - noise 124.6 uV at ff_hot and 85 C, with the hold-phase term 108.6 uV, F still 7.6;
 - power 0.789 mW at tt;
@@ -745,7 +746,11 @@ The model did not follow it. The model bench read these SFDR figures:
      - 4.62
 
 The model_agreement row allows 3 dB at every corner, and a row once met must not be missed, so
-the circuits stay at this design until the model follows. What we found:
+the circuits stay at this design until the model follows. What we found, from the model bench with
+tone bin 7 added (ff_hot and ss_cold, 14:06 and 14:16 UTC) and from copies of its decks run by
+ngspice between 14:00 and 14:56 UTC (reltol 1e-5 records, ota_settle local time constants and
+amplitude steps, the hold-configuration DC sweep) and the model bench with 27.5 uA boosters
+(14:47 UTC):
 
 - Above 100 dB the third harmonic of each side is a few microvolts. At ff_hot the transistors
   read -103.6 dBc of third harmonic at 1.1 MHz and at 4.5 MHz alike, and -103.4 dBc with reltol
