@@ -15,8 +15,8 @@ XMFN FOLDN CMFB VSS VSS sg13_lv_nmos w=16u l=2u ng=16 ; as XMFP
 * The kit's NMOS keeps gm/gds between 20 and 40 at any length (hand estimate from tt operating
 * points), so a plain cascode cannot reach 66 dB. Each cascode gate is driven by a booster that
 * holds its folding node at FREF, and VBNC reaches the cascodes only through FREF.
-XMNCP OUTP GBP FOLDP VSS sg13_lv_nmos w=138u l=0.5u ng=46 ; 80 uA at tt, twice the scaled width for a low saturation voltage, which lifts gain_swing at ss_hot from 60.4 to 62.1 dB (ota_gain)
-XMNCN OUTN GBN FOLDN VSS sg13_lv_nmos w=138u l=0.5u ng=46 ; as XMNCP
+XMNCP OUTP NGP FOLDP VSS sg13_lv_nmos w=138u l=0.5u ng=46 ; 80 uA at tt, twice the scaled width for a low saturation voltage, which lifts gain_swing at ss_hot from 60.4 to 62.1 dB (ota_gain)
+XMNCN OUTN NGN FOLDN VSS sg13_lv_nmos w=138u l=0.5u ng=46 ; as XMNCP
 
 * FOLDING NODE REFERENCE
 * Copy of the bias replica that sets VBCM, so FREF lands on that replica's sink drain level and
@@ -48,6 +48,12 @@ XMB4N BDN BDN VSS VSS sg13_lv_nmos w=1.5u l=2u ng=1 ; as XMB3P
 * noise peaks with it.
 XCGP GBP VSS cap_cmim w=11.5u l=11.5u ; 200 fF
 XCGN GBN VSS cap_cmim w=11.5u l=11.5u ; as XCGP
+
+* BOOSTER LOOP PROBES
+* 0 V sources that break each booster loop between its output (GBP, GBN, the driving side) and
+* its cascode gate (NGP, NGN, the loop side), where the stab bench injects
+VPRGBP NGP GBP DC 0
+VPRGBN NGN GBN DC 0
 
 * PMOS CASCODES AND TOP SOURCES
 XMPCP OUTP VBPC TOPP VDD sg13_lv_pmos w=384u l=0.5u ng=64 ; 80 uA at tt, 1.33 times the scaled width for a low saturation voltage at 0.74 V out, ss_hot
