@@ -300,6 +300,52 @@ def noise_figure():
         emit(f"hold_{group}_uv", math.sqrt(powers.get(group, 0.0)) * 1e6)
 
 
+# each gain booster's local loop: its output (driving side) and cascode gate (loop side) in the OTA,
+# probed between them by VPRGBP and VPRGBN
+BOOSTER_LOOPS = {"gbp": "ngp", "gbn": "ngn"}
+LOW_FREQUENCY = 10e3  # where the booster loops' gain is reported, Hz
+
+
+def booster_loop(folder, loop):
+    """Unity-gain frequency in Hz, phase margin in deg and |T| at 10 kHz of one booster loop.
+
+    The probe v.xperi.xota.vpr<loop> runs from the cascode gate (loop side) to the booster
+    output <loop> (driving side), and the current run injects into the latter.
+    """
+    voltage = rawfile.read_raw(Path(folder) / f"stab_{loop}_v.raw")
+    current = rawfile.read_raw(Path(folder) / f"stab_{loop}_i.raw")
+    frequency = voltage.scale_values()
+    if not np.array_equal(frequency, current.scale_values()):
+        raise ValueError(f"the two runs of the {loop} loop have different frequencies")
+    driving = f"v(xperi.xota.{loop})"
+    loop_side = f"v(xperi.xota.{BOOSTER_LOOPS[loop]})"
+    probe = f"i(v.xperi.xota.vpr{loop})"
+    gain = loopgain.tian_loop_gain(voltage[driving], voltage[loop_side], -current[probe])
+    crossing, margin = loopgain.unity_gain_crossing(frequency, gain)
+    if not frequency[0] <= LOW_FREQUENCY <= frequency[-1]:
+        raise ValueError(f"the {loop} loop's runs do not reach {LOW_FREQUENCY:g} Hz")
+    low_gain = math.exp(np.interp(math.log(LOW_FREQUENCY), np.log(frequency), np.log(np.abs(gain))))
+    return crossing, margin, low_gain
+
+
+def worst_loop(results):
+    """Name of the loop with the lowest phase margin, from {name: (crossing, margin, ...)}."""
+    if not results:
+        raise ValueError("no loop to compare")
+    return min(results, key=lambda name: results[name][1])
+
+
+def booster_figures(folder):
+    results = {loop: booster_loop(folder, loop) for loop in BOOSTER_LOOPS}
+    for loop, (crossing, margin, low_gain) in results.items():
+        emit(f"pm_{loop}_deg", margin)
+        emit(f"ugf_{loop}_mhz", crossing / 1e6)
+        emit(f"t10k_{loop}", low_gain)
+    worst = worst_loop(results)
+    print(f"worst booster loop: {worst}", file=sys.stderr)
+    emit("pm_booster_deg", results[worst][1])
+
+
 def stab():
     folder = run_folder()
     for mode, sign in (("diff", -1.0), ("cm", 1.0)):
@@ -315,6 +361,7 @@ def stab():
         crossing, margin = loopgain.unity_gain_crossing(frequency, gain)
         emit(f"pm_{mode}_deg", margin)
         emit(f"ugf_{mode}_mhz", crossing / 1e6)
+    booster_figures(folder)
 
 
 BENCHES = {
