@@ -116,6 +116,43 @@ it measured at that corner.
 
 .. include:: results.rst
 
+Each gain booster's local loop (booster and NMOS cascode) is opened by a 0 V probe between the
+booster's output and the cascode gate, and measured by Tian's double injection in the stab
+bench's hold configuration; the ``pm_booster`` row holds the worse of the two loops at 45 deg.
+The CI run of the tables above predates that row, so its figures come from the runs
+``signoff sim signoff/gelhold.toml stab --corner CORNER --samples 0`` on commit 8d57762,
+2026-12-21 near 18:25 UTC, with the extracted sampling network. The two loops agree to
+0.001 deg, and their loop gain at 10 kHz is 19.7 (ss_hot) to 23.8 (ff_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - GBP loop margin (deg)
+     - GBP loop unity gain (MHz)
+     - GBN loop margin (deg)
+     - GBN loop unity gain (MHz)
+   * - tt
+     - 72.7
+     - 50.7
+     - 72.7
+     - 50.7
+   * - ss_cold
+     - 74.4
+     - 54.7
+     - 74.4
+     - 54.7
+   * - ss_hot
+     - 74.7
+     - 39.8
+     - 74.7
+     - 39.8
+   * - ff_hot
+     - 70.2
+     - 48.2
+     - 70.2
+     - 48.2
+
 Model
 -----
 

@@ -248,3 +248,15 @@ item stands in ``signoff/pending``.
      - Not built yet. The power-down step parks both at VSS and releases PD at a clock edge
        inside the phase generator.
      - the wake-up row and the stress bench's PD edges, which come with power-down.
+   * - R28
+     - The gain boosters' local loops (booster and cascode) had no stability row. The stab bench
+       opened only the differential and common-mode loops at the OTA outputs, so a booster loop
+       that peaks against the folding-node pole, as the first uncompensated boosters did near
+       150 MHz, would pass every margin row and show only as noise or ringing.
+     - serious
+     - A 0 V probe in the OTA between each booster's output and its cascode gate (VPRGBP,
+       VPRGBN), and Tian's double injection at each probe in the stab bench's hold
+       configuration. The locked row ``pm_booster`` holds the worse of the two loops at 45 deg.
+     - pm_booster row at every corner, and tests/test_stab.py. The stab runs of commit 8d57762
+       (2026-12-21 near 18:25 UTC) read 72.7, 74.4, 74.7 and 70.2 deg at tt, ss_cold, ss_hot and
+       ff_hot, with unity gain at 39.8 to 54.7 MHz.

@@ -832,3 +832,17 @@ The startup record now ends 35 cycles after the first (3.6 us instead of 4.1 us)
 that is right from the 32nd cycle on still has the four cycles that confirm it, and a later one
 reads more than 32. A test reads the deck's stop time and checks both. The levels for the record
 starts are taken at 3.54 us.
+
+Booster loop post reading the wrong gate node
+---------------------------------------------
+
+The first stab runs with the booster loop probes (tt and ff_hot, 2026-12-21 near 18:21 UTC) ran
+every AC analysis but printed no figure: the post built the cascode gate's vector name from the
+loop's name and asked for ``v(xperi.xota.nbp)`` where the deck writes ``v(xperi.xota.ngp)``, so
+the KeyError voided the existing stab rows too. The post now names each loop's driving and loop
+side in one table (``BOOSTER_LOOPS`` in gelhold/benchpost.py), and tests/test_stab.py checks that
+the deck writes what the post reads and that each probe in the OTA sits between the booster's
+output and the cascode gate and breaks the loop completely. The probes moved none of the other
+stab figures beyond their last digits (op_cm_delta_mv 1.794 mV with them against 1.7938 mV
+without at tt), nor power, ota_gain, ota_loop, ota_settle or ota_noise at tt (settle_error_uv
+0.7 uV with them against 0.6 uV, printed to 0.1 uV).
