@@ -21,12 +21,13 @@ LARGEST_SEED = 2**53 - 1  # seeds pass through a real in the testbench
 
 SCALARS = ("sample_rate_hz", "record_length", "tone_bin", "amplitude_v", "common_mode_v", "track_time_s",
            "track_steps", "cs_f", "source_ohm", "reset_ohm", "reset_cubic_v_per_a3", "beta", "slew_v_per_s", "tau_s", "hold_time_s", "sampled_noise_vrms",
-           "hold_noise_vrms", "noise", "seed")
+           "hold_noise_vrms", "noise", "frozen", "seed")
 TABLES = (("ron_level_v", "ron_ohm"), ("gain_level_v", "gain"))
 NAMES = ("sample_rate_hz", "record_length", "tone_bin", "amplitude_v", "common_mode_v", "track_time_s",
          "track_steps", "cs_f", "source_ohm", "reset_ohm", "reset_cubic_v_per_a3", "ron_level_v", "ron_ohm", "beta",
-         "gain_level_v", "gain", "slew_v_per_s", "tau_s", "hold_time_s", "sampled_noise_vrms", "hold_noise_vrms", "noise", "seed")
-WHOLE_NUMBERS = ("record_length", "tone_bin", "track_steps", "noise", "seed")
+         "gain_level_v", "gain", "slew_v_per_s", "tau_s", "hold_time_s", "sampled_noise_vrms", "hold_noise_vrms", "noise",
+         "frozen", "seed")
+WHOLE_NUMBERS = ("record_length", "tone_bin", "track_steps", "noise", "frozen", "seed")
 
 # the grammar that the testbench accepts
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?\Z")
@@ -71,7 +72,8 @@ def check_parameters(parameters):
 
     # ranges
     for name, lowest, highest in (("record_length", 4, 2**31 - 1), ("tone_bin", 1, 2**31 - 1),
-                                  ("track_steps", 1, MAXIMUM_TRACK_STEPS), ("noise", 0, 1), ("seed", 0, LARGEST_SEED)):
+                                  ("track_steps", 1, MAXIMUM_TRACK_STEPS), ("noise", 0, 1), ("frozen", 0, 1),
+                                  ("seed", 0, LARGEST_SEED)):
         if not lowest <= checked[name] <= highest:
             raise ValueError(f"{name} must be a whole number from {lowest} to {highest}, got {checked[name]}")
     if 2 * checked["tone_bin"] >= checked["record_length"]:

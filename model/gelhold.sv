@@ -26,6 +26,7 @@ module gelhold #(
   input  real         tau_s,
   input  real         hold_time_s,
   input  logic        noise,
+  input  logic        frozen,                      // each track sees its sampling instant's level
   input  real         sampled_noise_vrms,
   input  real         hold_noise_vrms,
   input  logic [63:0] seed,
@@ -65,6 +66,7 @@ module gelhold #(
   // INPUT
   function automatic real side_input(input real side, input real phase, input real offset_s);
     real omega = 2.0 * PI * real'(tone_bin) * sample_rate_hz / real'(record_length);
+    if (frozen) return common_mode_v + side * 0.5 * amplitude_v * $sin(phase);
     return common_mode_v + side * 0.5 * amplitude_v * $sin(phase + omega * offset_s);
   endfunction
 

@@ -4,7 +4,7 @@ module gelhold_tb;
   localparam int TABLE_POINTS = 256;
   localparam int MAXIMUM_TRACK_STEPS = 1000000;
   localparam real LARGEST_SEED = 9007199254740991.0;  // 2^53 - 1, held exactly by a real
-  localparam int NAME_COUNT = 23;
+  localparam int NAME_COUNT = 24;
 
   typedef string words_t[$];
 
@@ -13,7 +13,7 @@ module gelhold_tb;
     "track_time_s", "track_steps", "cs_f", "source_ohm", "reset_ohm", "reset_cubic_v_per_a3", "ron_level_v",
     "ron_ohm",
     "beta", "gain_level_v", "gain", "slew_v_per_s", "tau_s",
-    "hold_time_s", "sampled_noise_vrms", "hold_noise_vrms", "noise", "seed"
+    "hold_time_s", "sampled_noise_vrms", "hold_noise_vrms", "noise", "frozen", "seed"
   };
 
   // MODEL
@@ -28,6 +28,7 @@ module gelhold_tb;
   real         gain_level_v [TABLE_POINTS];
   real         gain [TABLE_POINTS];
   logic        noise;
+  logic        frozen;
   logic [63:0] seed;
   real         sampled_v, held_v;
 
@@ -194,6 +195,7 @@ module gelhold_tb;
     require(scalar("sampled_noise_vrms") >= 0.0, "sampled_noise_vrms must not be negative");
     require(scalar("hold_noise_vrms") >= 0.0, "hold_noise_vrms must not be negative");
     require(scalar("noise") == 0.0 || scalar("noise") == 1.0, "noise must be 0 or 1");
+    require(scalar("frozen") == 0.0 || scalar("frozen") == 1.0, "frozen must be 0 or 1");
     require_whole("seed", 0.0, LARGEST_SEED);
   endtask
 
@@ -216,6 +218,7 @@ module gelhold_tb;
     sampled_noise_vrms = scalar("sampled_noise_vrms");
     hold_noise_vrms = scalar("hold_noise_vrms");
     noise = scalar("noise") != 0.0;
+    frozen = scalar("frozen") != 0.0;
     seed = 64'(longint'(scalar("seed")));
 
     ron_points = values["ron_level_v"].size();

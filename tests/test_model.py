@@ -24,7 +24,7 @@ def parameters(**changes):
                   track_time_s=48e-9, track_steps=256, cs_f=CS, source_ohm=0.0, reset_ohm=0.0,
                   reset_cubic_v_per_a3=0.0, ron_level_v=[0.6], ron_ohm=[1e-3], beta=BETA,
                   gain_level_v=[0.0], gain=[1e12], slew_v_per_s=1e15, tau_s=1e-15, hold_time_s=46e-9,
-                  sampled_noise_vrms=64e-6, hold_noise_vrms=122e-6, noise=0, seed=1)
+                  sampled_noise_vrms=64e-6, hold_noise_vrms=122e-6, noise=0, frozen=0, seed=1)
     values.update(changes)
     return values
 
@@ -352,6 +352,7 @@ def test_good_file_runs_in_the_binary(binary, tmp_path):
     (dict(gain=[-3000.0]), "gain must be positive"),
     (dict(tone_bin=32), "below half the record length"),
     (dict(noise=2), "noise must be a whole number from 0 to 1"),
+    (dict(frozen=2), "frozen must be a whole number from 0 to 1"),
     (dict(track_time_s=80e-9), "fit in one sample period"),
     (dict(cs_f="2.7e-12x"), "not a number"),
     (dict(cs_f=float("nan")), "must be finite"),
@@ -441,3 +442,30 @@ def test_figures_use_the_project_spectrum():
     values = parameters()
     record = differential_input(values) + 1e-5 * np.sin(3 * phase(values))
     assert model.figures(record, values).sfdr_db == pytest.approx(spectrum.sfdr_db(record), abs=1e-12)
+
+
+# FROZEN INPUT
+def test_frozen_track_samples_the_level_itself(binary):
+    # a slow source and switch lag the moving tone by about R Cs of slope, and X keeps (1/beta - 1) of
+    # the reset switch's drop; the still level lags not at all
+    values = parameters(source_ohm=500.0, reset_ohm=100.0)
+    moving = model.run(dict(values, frozen=0), binary, include_sampled=True)[1]
+    still = model.run(dict(values, frozen=1), binary, include_sampled=True)[1]
+    expected = differential_input(values)
+    assert np.max(np.abs(still - expected)) < 1e-9
+    omega = 2 * np.pi * 29 / 64 * 10e6
+    tau = (500.0 + 1e-3 + 100.0) * CS
+    tracked = values["amplitude_v"] / np.hypot(1, omega * tau) * np.sin(phase(values) - np.arctan(omega * tau))
+    current = CS * omega * values["amplitude_v"] / np.hypot(1, omega * tau) * np.cos(phase(values) - np.arctan(omega * tau))
+    kept = (1 / BETA - 1) * 100.0 * current
+    lag = expected - (tracked - kept)
+    assert np.max(np.abs(lag)) > 0.015
+    assert np.max(np.abs(moving - (tracked - kept))) < 0.02 * np.max(np.abs(lag))
+
+
+def test_testbench_refuses_a_frozen_flag_of_two(binary, tmp_path):
+    path = tmp_path / "bad.params"
+    path.write_text(model.parameter_text(parameters(frozen=2), check=False))
+    result = subprocess.run([str(binary), f"+params={path}", f"+out={tmp_path / 'held.txt'}"], capture_output=True,
+                            text=True)
+    assert result.returncode != 0 and "frozen must be 0 or 1" in result.stdout + result.stderr
