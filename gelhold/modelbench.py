@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gelhold import benchpost, model, spectrum
+from gelhold import benchpost, model, rawfile, spectrum
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK_DECKS = ("bootswitch", "xreset", "clkgen", "ota_gain", "ota_settle", "noise")
@@ -38,7 +38,23 @@ RON_POINTS = 7
 
 # Outside CI, make modelcheck names more tone bins here; each gets its own transistor record.
 CHECK_BINS_VARIABLE = "GELHOLD_CHECK_BINS"
+
+# Outside CI, make frozencheck also runs the frozen-input record. Each of its tracks sees the sine's
+# value at its own sampling instant as a level, stepped in the middle of the hold before, which
+# separates what the hold does from what the moving input adds.
+FROZEN_CHECK_VARIABLE = "GELHOLD_FROZEN_CHECK"
+FROZEN_DECK = "sfdr_frozen"
+INPUT_SOURCES = re.compile(r"^VIN[PN]\s.*$\n?", re.MULTILINE | re.IGNORECASE)
+HOLD_MIDDLE = 25e-9  # from a sampling instant to the middle of the hold after it
+FROZEN_EDGE = 0.2e-9
 TONE = re.compile(r"ffreq=\{(\d+)/\(64\*tclk\)\}")
+
+# CONVERGED NUMERICS
+# The transistor records run at the first rung of the accuracy ladder at which the sfdr record has
+# converged (doc/accuracy.rst), because the model is compared with spurs of a few microvolts.
+RECORD_OPTIONS = ".option reltol=1e-6"
+RECORD_STEP_BOUND = "0.05n"
+TRAN = re.compile(r"^(tran\s+\S+\s+\S+\s+0\s+)(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
 
 INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)
 INNER_NAME = re.compile(rf"\b{DRAWN_INSTANCE}\.([A-Za-z0-9_.]+)")
@@ -110,10 +126,19 @@ def map_inner_names(text, nodes):
     return INNER_NAME.sub(mapped, text)
 
 
-def prepare(name, folder, header, netlist_path, nodes, tone_bin=None):
+def converged(body, name):
+    """Deck body with the converged rung's step bound on its one tran line, and its options line."""
+    body, count = TRAN.subn(rf"\g<1>{RECORD_STEP_BOUND}", body)
+    if count != 1:
+        raise ValueError(f"{name}: found {count} tran lines with a step bound, expected 1")
+    return f"{RECORD_OPTIONS}\n{body}"
+
+
+def prepare(name, folder, header, netlist_path, nodes, tone_bin=None, record=False):
     """Write the bench deck name into folder, behind this corner's header and netlist.
 
-    A tone_bin moves the deck's tone to that bin of the 64-point record.
+    A tone_bin moves the deck's tone to that bin of the 64-point record, and a record runs at the
+    converged numerics.
     """
     lines = inline(ROOT / "benches" / f"{name}.sp")
     body = map_inner_names("\n".join(lines[1:]), nodes)
@@ -121,6 +146,8 @@ def prepare(name, folder, header, netlist_path, nodes, tone_bin=None):
         body, count = TONE.subn(f"ffreq={{{tone_bin}/(64*tclk)}}", body)
         if count != 1:
             raise ValueError(f"{name}: found {count} tone frequencies to move, expected 1")
+    if record:
+        body = converged(body, name)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "run.sp"
     deck.write_text(f"{lines[0]}\n.include \"{header}\"\n.include \"{netlist_path}\"\n{body}\n")
@@ -222,6 +249,7 @@ def parameters(logs, noise_folder, vdd, kelvin):
         "sampled_noise_vrms": measured["sampled"],
         "hold_noise_vrms": measured["hold"],
         "noise": 0,
+        "frozen": 0,
         "seed": 1,
     }
     sources = {
@@ -247,10 +275,66 @@ def run_blocks(folder, header, netlist_path, nodes):
 
 def run_record(folder, header, netlist_path, nodes, tone_bin=None):
     run_folder = folder / (RECORD_DECK if tone_bin is None else f"{RECORD_DECK}_bin{tone_bin}")
-    prepare(RECORD_DECK, run_folder, header, netlist_path, nodes, tone_bin)
+    prepare(RECORD_DECK, run_folder, header, netlist_path, nodes, tone_bin, record=True)
     simulate(run_folder)
     result, _, _ = benchpost.sfdr_record(run_folder, spectrum.TONE_BIN if tone_bin is None else tone_bin)
     return result
+
+
+def frozen_sources(instants, common_mode, amplitude, frequency):
+    """VINP and VINN lines that hold the sine's value at each sampling instant (s) as a level.
+
+    amplitude is the differential peak. Each level starts in the middle of the hold before its
+    sampling instant, with a FROZEN_EDGE step, and the first one from time zero.
+    """
+    instants = np.asarray(instants, dtype=float)
+    if instants.size < 2 or np.any(np.diff(instants) <= 2 * HOLD_MIDDLE):
+        raise ValueError("the sampling instants must number at least two and lie a clock period apart")
+    levels = 0.5 * amplitude * np.sin(2 * np.pi * frequency * instants)
+    points = [(0.0, levels[0])]
+    for index in range(1, levels.size):
+        edge = instants[index - 1] + HOLD_MIDDLE
+        points += [(edge - FROZEN_EDGE / 2, levels[index - 1]), (edge + FROZEN_EDGE / 2, levels[index])]
+    lines = []
+    for name, node, sign in (("VINP", "vinp", 1.0), ("VINN", "vinn", -1.0)):
+        text = " ".join(f"{time:.9e} {common_mode + sign * level:.12f}" for time, level in points)
+        lines.append(f"{name} {node} 0 PWL({text})")
+    return "\n".join(lines)
+
+
+def freeze(deck_text, sources):
+    """The deck's text with its two input sources replaced by sources."""
+    found = INPUT_SOURCES.findall(deck_text)
+    if len(found) != 2:
+        raise ValueError(f"found {len(found)} input sources to freeze, expected VINP and VINN")
+    first = INPUT_SOURCES.search(deck_text)
+    return deck_text[:first.start()] + sources + "\n" + INPUT_SOURCES.sub("", deck_text[first.start():], count=2)
+
+
+def sampling_instants(folder):
+    """Every falling edge of the early phase in the sfdr record of folder, in s."""
+    plot = rawfile.read_raw(Path(folder) / "sfdr.raw")
+    time = plot.scale_values()
+    return benchpost.falling_crossings(time, plot["v(ph1e)"], 0.5 * plot["v(clk)"].max())
+
+
+def run_frozen(folder, header, netlist_path, nodes, sine_folder, vdd):
+    """The frozen-input copy of the sfdr record, at the sine record's own sampling instants."""
+    run_folder = folder / FROZEN_DECK
+    deck = prepare(RECORD_DECK, run_folder, header, netlist_path, nodes, record=True)
+    frequency = spectrum.TONE_BIN / (spectrum.RECORD_LENGTH / SAMPLE_RATE)
+    deck.write_text(freeze(deck.read_text(), frozen_sources(sampling_instants(sine_folder), vdd / 2, AMPLITUDE,
+                                                             frequency)))
+    simulate(run_folder)
+    result, _, _ = benchpost.sfdr_record(run_folder)
+    return result
+
+
+def switch(text, name):
+    """True for "1", False for "0"; anything else is refused."""
+    if text.strip() not in ("0", "1"):
+        raise ValueError(f"{name} must be 0 or 1, got {text!r}")
+    return text.strip() == "1"
 
 
 def check_bins(text):
@@ -276,6 +360,7 @@ def main():
         raise FileNotFoundError(f"model binary {binary} is missing, run make model first")
 
     bins = check_bins(os.environ.get(CHECK_BINS_VARIABLE, ""))
+    frozen_check = switch(os.environ.get(FROZEN_CHECK_VARIABLE, "0"), FROZEN_CHECK_VARIABLE)
 
     # TRANSISTORS
     # the records and the block runs go side by side, one ngspice thread each
@@ -287,6 +372,8 @@ def main():
         transistors = record.result()
         logs = blocks.result()
         checked = {tone_bin: future.result() for tone_bin, future in checks.items()}
+    if frozen_check:
+        frozen_transistors = run_frozen(folder, header, netlist_path, nodes, folder / RECORD_DECK, vdd)
 
     # MODEL
     values, sources = parameters(logs, folder / "noise", vdd, kelvin)
@@ -320,6 +407,12 @@ def main():
         benchpost.emit(f"sfdr_transistor_db_bin{tone_bin}", result.sfdr_db)
         benchpost.emit(f"sfdr_model_db_bin{tone_bin}", modelled.sfdr_db)
         benchpost.emit(f"sfdr_gap_db_bin{tone_bin}", abs(modelled.sfdr_db - result.sfdr_db))
+    if frozen_check:
+        held_levels = dict(values, frozen=1)
+        modelled = model.figures(model.run(held_levels, binary=binary), held_levels)
+        benchpost.emit("sfdr_transistor_db_frozen", frozen_transistors.sfdr_db)
+        benchpost.emit("sfdr_model_db_frozen", modelled.sfdr_db)
+        benchpost.emit("sfdr_gap_db_frozen", abs(modelled.sfdr_db - frozen_transistors.sfdr_db))
     return 0
 
 

@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from gelhold import modelbench
@@ -146,3 +147,78 @@ def test_prepare_moves_the_tone(tmp_path):
 def test_prepare_refuses_a_deck_without_a_tone(tmp_path):
     with pytest.raises(ValueError, match="tone"):
         modelbench.prepare("settle", tmp_path / "settle", tmp_path / "header.sp", tmp_path / "cells.spice", None, 7)
+
+
+# CONVERGED RECORD AND FROZEN INPUT
+
+SFDR_DECK = """* sfdr
+.param famp=0.2 ffreq={29/(64*tclk)}
+VINP vinp 0 SIN({vdd/2} {famp} {ffreq})
+VINN vinn 0 SIN({vdd/2} {-famp} {ffreq})
+.control
+tran 0.1n 7.2u 0 0.5n
+.endc
+"""
+
+
+def test_converged_record_tightens_the_step_bound_and_reltol():
+    body = modelbench.converged(SFDR_DECK, "sfdr")
+    assert body.startswith(".option reltol=1e-6\n")
+    assert "tran 0.1n 7.2u 0 0.05n" in body and "0.5n" not in body
+
+
+def test_converged_record_needs_exactly_one_bounded_tran():
+    with pytest.raises(ValueError, match="found 0 tran lines"):
+        modelbench.converged(SFDR_DECK.replace("tran 0.1n 7.2u 0 0.5n", "tran 0.1n 7.2u"), "sfdr")
+    with pytest.raises(ValueError, match="found 2 tran lines"):
+        modelbench.converged(SFDR_DECK + "tran 0.1n 1u 0 0.5n\n", "sfdr")
+
+
+def pwl_points(line):
+    numbers = [float(word) for word in line[line.index("PWL(") + 4:line.rindex(")")].split()]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+def test_frozen_sources_hold_the_sine_at_each_sampling_instant():
+    instants = [50.5e-9 + index * 100e-9 for index in range(4)]
+    frequency = 29 / 6.4e-6
+    positive, negative = modelbench.frozen_sources(instants, 0.6, 0.4, frequency).splitlines()
+    assert positive.startswith("VINP vinp 0 PWL(") and negative.startswith("VINN vinn 0 PWL(")
+    points = pwl_points(positive)
+    for index, instant in enumerate(instants):
+        level = 0.6 + 0.2 * math.sin(2 * math.pi * frequency * instant)
+        times, values = zip(*points)
+        assert abs(float(np.interp(instant, times, values)) - level) < 1e-12
+    # the step of sample 2 lies in the middle of the hold after sample 1, 0.2 ns wide
+    edges = [time for time, _ in points[1:]]
+    assert abs(edges[2] - (instants[1] + 25e-9 - 0.1e-9)) < 1e-15
+    assert abs(edges[3] - (instants[1] + 25e-9 + 0.1e-9)) < 1e-15
+    for (time_p, value_p), (time_n, value_n) in zip(points, pwl_points(negative)):
+        assert time_p == time_n and abs(value_p + value_n - 1.2) < 1e-12
+
+
+def test_frozen_sources_refuse_too_few_or_crowded_instants():
+    with pytest.raises(ValueError, match="at least two"):
+        modelbench.frozen_sources([50e-9], 0.6, 0.4, 1e6)
+    with pytest.raises(ValueError, match="a clock period apart"):
+        modelbench.frozen_sources([50e-9, 60e-9], 0.6, 0.4, 1e6)
+
+
+def test_freeze_replaces_both_input_sources_in_place():
+    text = modelbench.freeze(SFDR_DECK, "VINP vinp 0 PWL(0 0.7)\nVINN vinn 0 PWL(0 0.5)")
+    assert "SIN(" not in text
+    lines = text.splitlines()
+    assert lines[2] == "VINP vinp 0 PWL(0 0.7)" and lines[3] == "VINN vinn 0 PWL(0 0.5)"
+    assert lines[4].startswith(".control")
+
+
+def test_freeze_needs_both_sources():
+    with pytest.raises(ValueError, match="found 1 input sources"):
+        modelbench.freeze(SFDR_DECK.replace("VINN", "* VINN"), "VINP vinp 0 PWL(0 0.7)")
+
+
+def test_switch_takes_zero_or_one_only():
+    assert modelbench.switch("1", "X") is True and modelbench.switch("0", "X") is False
+    for text in ("", "2", "yes"):
+        with pytest.raises(ValueError, match="must be 0 or 1"):
+            modelbench.switch(text, "X")
