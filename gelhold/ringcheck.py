@@ -11,15 +11,8 @@ class RingCheckError(Exception):
     pass
 
 
-def _region(layout, top, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index)).merged()
-
-
-def ring_gaps(path):
-    """Return (wells, gaps): the isolated wells found and the places where a ring is open."""
+def read_top(path):
+    """Read a GDS and return (layout, top cell); it must have exactly one top cell."""
     layout = db.Layout()
     try:
         layout.read(str(path))
@@ -28,24 +21,46 @@ def ring_gaps(path):
     tops = layout.top_cells()
     if len(tops) != 1:
         raise RingCheckError(f"{path} has {len(tops)} top cells, expected one")
-    top = tops[0]
-    nwell = _region(layout, top, NWELL)
-    nbulay = _region(layout, top, NBULAY)
+    return layout, tops[0]
+
+
+def region(layout, top, layer):
+    """The merged shapes of one layer, flattened through the hierarchy under top."""
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index)).merged()
+
+
+def isolated_wells(nwell, nbulay):
+    """Yield (isolated, open_edges) for each nBuLay piece with p-type surface over it.
+
+    The isolated p-well is the nBuLay area that no NWell covers; open_edges is the part of its
+    outline on the nBuLay edge, where it would be open to the substrate (empty when the ring
+    is closed)."""
+    for buried in nbulay.each():
+        buried_region = db.Region(buried)
+        isolated = buried_region - nwell
+        if isolated.is_empty():
+            continue
+        yield isolated, (isolated.edges() & buried_region.edges()).merged()
+
+
+def ring_gaps(path):
+    """Return (wells, gaps): the isolated wells found and the places where a ring is open."""
+    layout, top = read_top(path)
+    nwell = region(layout, top, NWELL)
+    nbulay = region(layout, top, NBULAY)
     if nbulay.is_empty():
         raise RingCheckError(f"{path} has no nBuLay in {top.name}: nothing to check")
 
     scale = layout.dbu
     wells = 0
     gaps = []
-    for buried in nbulay.each():
-        buried_region = db.Region(buried)
-        isolated = buried_region - nwell
-        if isolated.is_empty():
-            continue
+    for _, open_edges in isolated_wells(nwell, nbulay):
         wells += 1
         # p-type surface over nBuLay that reaches the nBuLay edge is open to the substrate
-        open_edges = isolated.edges() & buried_region.edges()
-        for edge in open_edges.merged().each():
+        for edge in open_edges.each():
             box = edge.bbox()
             gaps.append((top.name, box.center().x * scale, box.center().y * scale))
     if wells == 0:

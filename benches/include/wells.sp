@@ -1,4 +1,7 @@
 * WELL JUNCTIONS OF THE SAMPLING NETWORK
+* These hand values belong to the drawing with ten-finger switches. wells_drawn.sp holds the
+* present drawing's (make wells), and the benches move to it once the model's agreement holds
+* with it (signoff/pending, wells_junction).
 * Magic's extraction for this kit carries no well capacitance, so the junctions of each
 * bootswitch's isolated p-well (to nBuLay, on VDD) and of the n-well under its boosted PMOS
 * devices (TOP to substrate) are written here, for the schematic and the extracted runs alike.
