@@ -11,7 +11,7 @@ MODEL := build/model/gelhold_model
 MODEL_SOURCES := model/gelhold.sv model/gelhold_tb.sv
 export PATH := $(abspath $(BIN)):$(PATH)
 
-.PHONY: all test signoff sim designpoint reltol crossings plots clean layout ringcheck layout-plot model modelcheck
+.PHONY: all test signoff sim designpoint reltol crossings plots clean layout ringcheck wells layout-plot model modelcheck frozencheck
 
 all: signoff
 
@@ -21,7 +21,9 @@ $(BIN)/.ready: pyproject.toml
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
-test: $(BIN)/.ready
+# The layout is built first, so that tests/test_wells.py compares benches/include/wells_drawn.sp with
+# the current drawing (Magic takes about a second).
+test: $(BIN)/.ready layout
 	$(BIN)/python -m pytest -q tests
 
 designpoint: $(BIN)/.ready
@@ -63,6 +65,10 @@ layout:
 ringcheck: $(BIN)/.ready
 	$(BIN)/python -m gelhold.ringcheck $(LAYOUT)
 
+# the well junction capacitors of the benches, from the drawing and the kit's junction data
+wells: $(BIN)/.ready layout
+	$(BIN)/python -m gelhold.wells --gds $(LAYOUT) --out benches/include/wells_drawn.sp
+
 layout-plot: $(BIN)/.ready
 	$(BIN)/python layout/plot_layout.py $(LAYOUT) doc/plots/layout.png
 
@@ -76,6 +82,17 @@ modelcheck: $(BIN)/.ready layout model
 	done; wait
 	grep -h "^model [a-z_]*:" build/modelcheck/*.log | tr ',' '\n' | grep -E "^model|sfdr_" | tee build/modelcheck.txt
 	test $$(grep -c "sfdr_gap_db_bin19" build/modelcheck.txt) -eq $(words $(CHECK_CORNERS))
+
+# model against transistors on the frozen-input record at every corner, outside CI
+FROZEN_CORNERS := tt ss_cold ss_hot ff_hot
+frozencheck: $(BIN)/.ready layout model
+	mkdir -p build/frozencheck
+	for corner in $(FROZEN_CORNERS); do \
+	  GELHOLD_FROZEN_CHECK=1 signoff sim $(CONFIG) model --corner $$corner --samples 0 \
+	    --out build/frozencheck/$$corner >build/frozencheck/$$corner.log 2>&1 & \
+	done; wait
+	grep -h "^model [a-z_]*:" build/frozencheck/*.log | tr ',' '\n' | grep -E "^model|sfdr_" | tee build/frozencheck.txt
+	test $$(grep -c "sfdr_gap_db_frozen" build/frozencheck.txt) -eq $(words $(FROZEN_CORNERS))
 
 crossings: $(BIN)/.ready
 	$(BIN)/python -m gelhold.crossings run $(CROSSINGS_WORKERS)

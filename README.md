@@ -77,15 +77,19 @@ clone of commit 7704c14 on 2026-12-21 at 09:27 UTC), and
 
 The sampling network (gelhold_sampler) is drawn by a Magic script from the kit's device
 generators. `make layout` writes build/layout/gelhold_sampler.gds in about a second,
-`make ringcheck` checks on that GDS that NWell closes around every nBuLay region, and
-`make layout-plot` redraws doc/plots/layout.png. No GDS is committed.
+`make ringcheck` checks on that GDS that NWell closes around every nBuLay region,
+`make wells` rewrites benches/include/wells.sp, the well junction capacitors that Magic's
+extraction leaves out, from that GDS and the kit's junction data (doc/notes.rst, "Well junctions
+from the drawing"), and `make layout-plot` redraws doc/plots/layout.png. No GDS is committed.
+`make test` builds the layout first and fails when benches/include/wells.sp differs from what
+`make wells` would write.
 
 ![gelhold_sampler as drawn](doc/plots/layout.png)
 
 ## CI
 
 `.ci/run` installs the Python packages into build/venv and Verilator when it is missing, runs
-`make test` (which builds the model), builds the layout and the model and runs the ring check,
+`make test` (which builds the layout), builds the layout and the model and runs the ring check,
 runs `signoff run` on each configuration in signoff/ and prints `signoff/pending`. The CI run of
 `bash .ci/run` on a clean clone, 2026-12-21 at 15:12 UTC (commit aa0e799), took 39 min 52 s on
 8 cores (2392 s by its own count), against the 30 minutes aimed at, which stays open in
