@@ -13,16 +13,17 @@ RINN ingen inn 50
 ITEST xsamp.ap 0 pulse(0 200u 27n 0.2n 0.2n 18n 100n)
 
 * OTA SIDE
-* The OTA outputs as a mid-rail source through 1 kohm, with the next stage, the CMFB sense
-* capacitor and the output route on each. Each X node carries the OTA input and its route
-* (0.3 pF, from the hold loop's beta of 0.89 with Cs of 2.5 pF), and VX the bias block's 1.95 pF.
+* The OTA outputs as a mid-rail source through 1 kohm. Each output carries 1.29 pF: the 1 pF next
+* stage, the 275 fF CMFB sense capacitor and the output route. Each X node carries 0.41 pF for the
+* OTA input and its route, and VX the bias block's 1.95 pF. Both loads follow the OTA, CMFB and
+* switches scaled by 1.375 for noise.
 VOCM ocm 0 {vdd/2}
 ROP ocm outp 1k
 RON ocm outn 1k
-CLP outp 0 1.215p
-CLN outn 0 1.215p
-CXP xp 0 0.3p
-CXN xn 0 0.3p
+CLP outp 0 1.29p
+CLN outn 0 1.29p
+CXP xp 0 0.41p
+CXN xn 0 0.41p
 VVX vxgen 0 0.25
 RVX vxgen vx 25k
 CVX vx 0 1.95p

@@ -21,8 +21,8 @@ ROUTP outpgen outp 1k ; OTA output, closed loop
 ROUTN outngen outn 1k
 CLP outp 0 1p
 CLN outn 0 1p
-CXP xp 0 0.3p ; OTA input and X route
-CXN xn 0 0.3p
+CXP xp 0 0.41p ; OTA input and X route
+CXN xn 0 0.41p
 VVX vxgen 0 0.25
 RVX vxgen vx 25k
 CVX vx 0 1.95p

@@ -10,7 +10,7 @@ VINN vinn 0 SIN({vdd/2} {-famp} {ffreq})
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(clk) v(ph1e)
-tran 0.1n 3.2u 0 0.5n
+tran 0.1n 2u 0 0.5n
 write function.raw v(outp) v(outn) v(inp) v(inn) v(clk) v(ph1e)
 .endc
 .end

@@ -7,8 +7,8 @@ ib 0 ibias 10u
 rb ibias 0 1meg
 xbias ibias vbp vbpc vbnc vbn vbcm vx vdd 0 gelhold_bias
 xota inp inm outp outn cmfb vbp vbpc vbnc vbn vdd 0 gelhold_ota
-cl1 outp 0 2.5p
-cl2 outn 0 2.5p
+cl1 outp 0 3.8p
+cl2 outn 0 3.8p
 
 * INPUT AND COMMON MODE
 vcm vcm 0 {vdd/2}
@@ -63,7 +63,7 @@ end
 alter @iop[acmag] = 1
 alter @ion[acmag] = 1
 ac lin 1 1meg 1meg
-let cout = imag(1/v(outp))/(2*pi*1e6) - 2.5e-12
+let cout = imag(1/v(outp))/(2*pi*1e6) - 3.8e-12
 let cout_pf = cout*1e12
 if (cout_pf > 0.01) & (cout_pf < 2)
   echo "cout_pf = $&cout_pf"

@@ -23,14 +23,14 @@ rph2 ph2s ph2 50
 rph2b ph2bs ph2b 50
 
 * FEEDBACK NETWORK AND LOADS
-cfp outp xm 2.5p
-cfn outn xp 2.5p
-cxp xp 0 0.02p ; reset switch and wire, estimate; with the OTA gate, beta is 0.89 as in the SHA
-cxm xm 0 0.02p
-clp outp 0 2.5p ; 1 pF next stage and 1.5 pF hold capacitor
-cln outn 0 2.5p
-cjp outp 0 0.2p ; flip switch and equaliser junctions, estimate, so the load is the SHA's 3.3 pF
-cjn outn 0 0.2p
+cfp outp xm 3.44p
+cfn outn xp 3.44p
+cxp xp 0 0.05p ; reset switch and wire, estimate; with the OTA gate, beta is 0.87 as in the SHA
+cxm xm 0 0.05p
+clp outp 0 3.8p ; 1 pF next stage and 2.8 pF hold capacitor
+cln outn 0 3.8p
+cjp outp 0 0.27p ; flip switch and equaliser junctions, estimate, so the load is the SHA's 4.6 pF
+cjn outn 0 0.27p
 
 * DC PATHS
 * X sits at VX, and the CMFB node closes on the output common mode through the

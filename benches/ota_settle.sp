@@ -26,14 +26,14 @@ vstepp sp 0 pwl(0 0 10n 0 10.2n 0.2)
 vstepn sn 0 pwl(0 0 10n 0 10.2n -0.2)
 estepp fp xm sp 0 -1
 estepn fn xp sn 0 -1
-cfp outp fp 2.5p
-cfn outn fn 2.5p
-cxp xp 0 0.02p ; reset switch and wire, estimate; with the OTA gate, beta is 0.89 as in the SHA
-cxm xm 0 0.02p
-clp outp 0 2.5p ; 1 pF next stage and 1.5 pF hold capacitor
-cln outn 0 2.5p
-cjp outp 0 0.2p ; flip switch and equaliser junctions, estimate, so the load is the SHA's 3.3 pF
-cjn outn 0 0.2p
+cfp outp fp 3.44p
+cfn outn fn 3.44p
+cxp xp 0 0.05p ; reset switch and wire, estimate; with the OTA gate, beta is 0.87 as in the SHA
+cxm xm 0 0.05p
+clp outp 0 3.8p ; 1 pF next stage and 2.8 pF hold capacitor
+cln outn 0 3.8p
+cjp outp 0 0.27p ; flip switch and equaliser junctions, estimate, so the load is the SHA's 4.6 pF
+cjn outn 0 0.27p
 
 * DC PATHS
 rxp xp vx 10meg

@@ -10,8 +10,8 @@ VINN vinn 0 SIN({vdd/2} {-famp} {ffreq})
 * the clock and bias sources are separate, so i(VDD) is the IP alone
 .control
 save i(vdd) v(vdd)
-tran 0.1n 3.2u 0 0.5n
+tran 0.1n 2u 0 0.5n
 let supply_power = -i(vdd) * v(vdd) * 1e3
-meas tran power_mw avg supply_power from=1.6u to=3.2u
+meas tran power_mw avg supply_power from=0.4u to=2u
 .endc
 .end

@@ -7,8 +7,9 @@ VDD vdd 0 {vdd}
 VIBS ibsup 0 {vdd}
 
 * CLOCK
-* 24 normal cycles (16 lead-in, 8 for the common-mode drift), then two cycles whose holds last 200 ns
-.param tlong={24*tclk}
+* 14 normal cycles (6 lead-in, 8 for the common-mode drift), then two cycles whose holds last 200 ns.
+* The normal count stays even, so that the first long hold starts with a step.
+.param tlong={14*tclk}
 VNORM clknorm 0 PULSE({vdd} 0 {thold-0.1n} 0.2n 0.2n {thold-0.2n} {tclk})
 VTAIL clktail 0 PWL(0 {vdd} {tlong+thold-0.1n} {vdd} {tlong+thold+0.1n} 0
 + {tlong+thold+4*thold-0.1n} 0 {tlong+thold+4*thold+0.1n} {vdd}
@@ -28,16 +29,16 @@ BINN vinn 0 V = {vdd/2+vcmoff} - {vstep}*v(sign)
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(clk) v(ph1e)
-tran 0.1n 2.9u 0 0.5n
+tran 0.1n 1.9u 0 0.5n
 write settle_vcm.raw v(outp) v(outn) v(inp) v(inn) v(clk) v(ph1e)
 alterparam vcmoff=0.05
 reset
-tran 0.1n 2.9u 0 0.5n
+tran 0.1n 1.9u 0 0.5n
 write settle_vcm50.raw v(outp) v(outn) v(inp) v(inn) v(clk) v(ph1e)
 * the lower edge raises X in hold and takes headroom from the OTA's tail
 alterparam vcmoff=-0.05
 reset
-tran 0.1n 2.9u 0 0.5n
+tran 0.1n 1.9u 0 0.5n
 write settle_vcm_m50.raw v(outp) v(outn) v(inp) v(inn) v(clk) v(ph1e)
 .endc
 .end

@@ -10,19 +10,19 @@ RINP vcmsrc inp 50
 RINN vcmsrc inn 50
 ROP vcmsrc outp 1k
 RON vcmsrc outn 1k
-CLP outp 0 1.215p
-CLN outn 0 1.215p
-CXP xp 0 0.3p
-CXN xn 0 0.3p
+CLP outp 0 1.29p
+CLN outn 0 1.29p
+CXP xp 0 0.41p
+CXN xn 0 0.41p
 IB vdd ibias 10u
 RB vdd ibias 1meg
 XBIAS ibias vbp vbpc vbnc vbn vbcm vx vdd 0 gelhold_bias
 
 * SINE CURRENT
-* 16 uA peak at 7/16 of 10 MS/s goes into XP and out of XN while PH1E is high, as the sampling
+* 22 uA peak at 7/16 of 10 MS/s goes into XP and out of XN while PH1E is high, as the sampling
 * capacitors' current does in track. 16 samples at 44 ns into each track phase form a coherent
 * record, whose third harmonic falls in bin 5.
-.param ipeak=16u fsine={7/(16*100n)}
+.param ipeak=22u fsine={7/(16*100n)}
 VGATE gate 0 pulse(0 1 5n 1n 1n 38n 100n)
 BIXP 0 xpull i = v(gate) * {ipeak} * sin(2 * pi * {fsine} * time)
 VXPULL xpull xp 0
@@ -38,9 +38,9 @@ XSAMP inp inn outp outn xp xn vx ph1 ph1b ph1e ph2 ph2b vdd 0 gelhold_sampler
 
 .control
 run
+* as ipeak above
+let peak = 22u
 let rise = (v(xp) - v(xn)) / 2
-* as ipeak and fsine above
-let peak = 16u
 let omega = 2 * pi * 7 / (16 * 100n)
 let cycle = 10
 while cycle < 26
@@ -54,6 +54,29 @@ while cycle < 26
   let current_now = peak * sin(omega * t0)
   let quadrature_now = peak * cos(omega * t0)
   echo "x at $&t0 s: current $&current_now A, quadrature $&quadrature_now A, rise $&rise_now V"
+  let cycle = cycle + 1
+end
+
+* The second run doubles the drive, so the fit can tell the switch's cubic from a part of the
+* third-order term that grows linearly with the current.
+alterparam ipeak=44u
+reset
+run
+let peak = 44u
+let rise = (v(xp) - v(xn)) / 2
+let omega = 2 * pi * 7 / (16 * 100n)
+let cycle = 10
+while cycle < 26
+  let t0 = cycle * 100n + 44n
+  let rise_now = 1e30
+  meas tran rise_now find rise at=$&t0
+  if rise_now > 1e29
+    echo xreset: measure failed
+    quit 1
+  end
+  let current_now = peak * sin(omega * t0)
+  let quadrature_now = peak * cos(omega * t0)
+  echo "x doubled at $&t0 s: current $&current_now A, quadrature $&quadrature_now A, rise $&rise_now V"
   let cycle = cycle + 1
 end
 .endc

@@ -6,12 +6,12 @@ XRBN IBIAS VBN VSS rppd w=0.5u l=2u b=0 ; about 1.3 kohm gate line to the sinks,
 CWBN VBN VSS 10f ; wire estimate
 
 * PMOS SOURCE LEVEL
-* Twice the current that the mirror ratios need, because VBP drives about 17 pF of gate and its
+* Twice the current that the mirror ratios need, because VBP drives about 24 pF of gate and its
 * settling time is that load over the diode's gm.
 * Diode and sink are left uncascoded, so this branch conducts as soon as IBIAS does and every
 * other branch follows from it. The cascoded branches below could otherwise rest at zero current.
-XMPS3 VBP VBP VDD VDD sg13_lv_pmos w=48u l=2u ng=8 ; 20 uA, the tail is 8 times this branch
-XMNS3 VBP VBN VSS VSS sg13_lv_nmos w=32u l=8u ng=8 ; 20 uA, sets the tail of the sizing tool design point, 78.4 uA per input device at ss_hot, tail 160 uA
+XMPS3 VBP VBP VDD VDD sg13_lv_pmos w=48u l=2u ng=8 ; 20 uA, the tail is 11.5 times this branch
+XMNS3 VBP VBN VSS VSS sg13_lv_nmos w=32u l=8u ng=8 ; 20 uA, sets the 230 uA tail
 CWBP VBP VSS 10f ; wire estimate
 
 * NMOS CASCODE LEVEL
@@ -47,7 +47,7 @@ XCX VX VSS cap_cmim w=36u l=36u ; about 1.95 pF (hand estimate) against the X re
 CWVX VX VSS 10f ; wire estimate
 
 * START-UP
-* The sink gates take about 35 pF and the top sources about 17 pF (hand estimate), which the bias
+* The sink gates take about 50 pF and the top sources about 24 pF (hand estimate), which the bias
 * currents charge in about 1 us. Until then the OTA's PMOS side starves and the switched-capacitor
 * CMFB drives its plates below VSS. While XMKP, an eighth of the VBP branch, carries less than
 * XMKN (0.66 to 0.79 uA at 1.32 V), that is while the branch is under about 30 % of its current,

@@ -1,22 +1,26 @@
 .subckt gelhold_ota INP INM OUTP OUTN CMFB VBP VBPC VBNC VBN VDD VSS
 
 * TAIL AND INPUT PAIR
-XMT TAIL VBP VDD VDD sg13_lv_pmos w=384u l=2u ng=64 ; sizing tool design point, 78.4 uA per input device at ss_hot, tail 160 uA (158 uA at ss_hot, 166 uA at tt in the operating point), L 2 um for low gm/I
-XMIP FOLDN INP TAIL TAIL sg13_lv_pmos w=80u l=0.5u ng=16 ; 82.8 uA at tt and 79.1 uA at ss_hot against the design point's 63.8 uA and 78.4 uA, width held near the old 78 um because the gate loads X and sets beta
-XMIM FOLDP INM TAIL TAIL sg13_lv_pmos w=80u l=0.5u ng=16 ; as XMIP, n-well on the common source
+* The main branches are 1.4375 times the first cut at the same lengths, so gm/I and the excess
+* noise factor stay while Cs and CL grow by 1.375 for the noise. The boosters keep the first
+* cut's 20 uA, which holds the power under 0.8 mW.
+* FREF is common to both halves, so its noise is common mode, and it keeps its size.
+XMT TAIL VBP VDD VDD sg13_lv_pmos w=552u l=2u ng=92 ; tail 230 uA, 11.5 times the VBP branch, for the joint optimum on the extracted load at ss_hot, L 2 um for low gm/I
+XMIP FOLDN INP TAIL TAIL sg13_lv_pmos w=115u l=0.5u ng=23 ; scaled with the tail, so gm/I stays
+XMIM FOLDP INM TAIL TAIL sg13_lv_pmos w=115u l=0.5u ng=23 ; as XMIP, n-well on the common source
 
 * FOLDING SINKS
-XMSP FOLDP VBN VSS VSS sg13_lv_nmos w=192u l=8u ng=48 ; fixed share, 12 times IBIAS (110 uA at tt), long and narrow for low gm/I (noise) and output resistance
-XMSN FOLDN VBN VSS VSS sg13_lv_nmos w=192u l=8u ng=48 ; as XMSP
-XMFP FOLDP CMFB VSS VSS sg13_lv_nmos w=16u l=2u ng=16 ; steered share, 52 uA at tt and 46 to 56 uA over the corners (operating point), W/L 8 for low gm/I at a gate load the CMFB capacitors can drive
-XMFN FOLDN CMFB VSS VSS sg13_lv_nmos w=16u l=2u ng=16 ; as XMFP
+XMSP FOLDP VBN VSS VSS sg13_lv_nmos w=276u l=8u ng=69 ; fixed share, 17.25 times IBIAS (about 160 uA at tt), long and narrow for low gm/I (noise) and output resistance
+XMSN FOLDN VBN VSS VSS sg13_lv_nmos w=276u l=8u ng=69 ; as XMSP
+XMFP FOLDP CMFB VSS VSS sg13_lv_nmos w=23u l=2u ng=23 ; steered share, about 70 uA at tt, W/L 8 for low gm/I at a gate load the CMFB capacitors can drive
+XMFN FOLDN CMFB VSS VSS sg13_lv_nmos w=23u l=2u ng=23 ; as XMFP
 
 * NMOS CASCODES
 * The kit's NMOS keeps gm/gds between 20 and 40 at any length (hand estimate from tt operating
 * points), so a plain cascode cannot reach 66 dB. Each cascode gate is driven by a booster that
 * holds its folding node at FREF, and VBNC reaches the cascodes only through FREF.
-XMNCP OUTP GBP FOLDP VSS sg13_lv_nmos w=138u l=0.5u ng=46 ; 80 uA at tt, twice the scaled width for a low saturation voltage, which lifts gain_swing at ss_hot from 60.4 to 62.1 dB (ota_gain)
-XMNCN OUTN GBN FOLDN VSS sg13_lv_nmos w=138u l=0.5u ng=46 ; as XMNCP
+XMNCP OUTP GBP FOLDP VSS sg13_lv_nmos w=198u l=0.5u ng=66 ; 115 uA at tt, twice the scaled width for a low saturation voltage, which lifts gain_swing at ss_hot from 60.4 to 62.1 dB (ota_gain)
+XMNCN OUTN GBN FOLDN VSS sg13_lv_nmos w=198u l=0.5u ng=66 ; as XMNCP
 
 * FOLDING NODE REFERENCE
 * Copy of the bias replica that sets VBCM, so FREF lands on that replica's sink drain level and
@@ -32,7 +36,7 @@ XMRF FREF FREFD VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ; 2.1 uA, steered share dens
 * Booster noise reaches the output through the folding node, so each booster runs 20 uA with
 * wide input devices against narrow mirror loads at low gm/I. Short loads keep the mirror pole
 * above the booster unity-gain frequency.
-XMBTP BTP VBP VDD VDD sg13_lv_pmos w=48u l=2u ng=8 ; 20 uA, tail density
+XMBTP BTP VBP VDD VDD sg13_lv_pmos w=48u l=2u ng=8 ; 20 uA, tail density, the first cut's for the power
 XMB1P GBP FOLDP BTP VDD sg13_lv_pmos w=16u l=1u ng=2 ; 10 uA at gm/I 13, n-well on VDD for drain room at GBP
 XMB2P BDP FREF BTP VDD sg13_lv_pmos w=16u l=1u ng=2 ; as XMB1P
 XMB3P GBP BDP VSS VSS sg13_lv_nmos w=1.5u l=2u ng=1 ; mirror load at gm/I near 6
@@ -46,14 +50,14 @@ XMB4N BDN BDN VSS VSS sg13_lv_nmos w=1.5u l=2u ng=1 ; as XMB3P
 * BOOSTER COMPENSATION
 * Without it the booster loop peaks near 150 MHz against the folding node pole, and the output
 * noise peaks with it.
-XCGP GBP VSS cap_cmim w=11.5u l=11.5u ; 200 fF
-XCGN GBN VSS cap_cmim w=11.5u l=11.5u ; as XCGP
+XCGP GBP VSS cap_cmim w=13.5u l=13.5u ; 275 fF, scaled with the cascode gate
+XCGN GBN VSS cap_cmim w=13.5u l=13.5u ; as XCGP
 
 * PMOS CASCODES AND TOP SOURCES
-XMPCP OUTP VBPC TOPP VDD sg13_lv_pmos w=384u l=0.5u ng=64 ; 80 uA at tt, 1.33 times the scaled width for a low saturation voltage at 0.74 V out, ss_hot
-XMPCN OUTN VBPC TOPN VDD sg13_lv_pmos w=384u l=0.5u ng=64 ; as XMPCP
-XMTP TOPP VBP VDD VDD sg13_lv_pmos w=192u l=2u ng=32 ; 80 uA at tt, half the tail so both slewing directions run at I_tail/2, tail density, gm/I near 12 as low as the 0.34 V stack at ss_cold allows
-XMTN TOPN VBP VDD VDD sg13_lv_pmos w=192u l=2u ng=32 ; as XMTP
+XMPCP OUTP VBPC TOPP VDD sg13_lv_pmos w=552u l=0.5u ng=92 ; 115 uA at tt, 1.33 times the scaled width for a low saturation voltage at 0.74 V out, ss_hot
+XMPCN OUTN VBPC TOPN VDD sg13_lv_pmos w=552u l=0.5u ng=92 ; as XMPCP
+XMTP TOPP VBP VDD VDD sg13_lv_pmos w=276u l=2u ng=46 ; 115 uA at tt, half the tail so both slewing directions run at I_tail/2, tail density, gm/I near 12 as low as the 0.34 V stack at ss_cold allows
+XMTN TOPN VBP VDD VDD sg13_lv_pmos w=276u l=2u ng=46 ; as XMTP
 
 * WIRE ESTIMATES
 CWOP OUTP VSS 5f

@@ -32,6 +32,7 @@ TRACK_TIME = 48e-9
 TRACK_STEPS = 256
 SOURCE_RESISTANCE = 50.0  # each input's source in the sfdr bench
 RESET_SAMPLES = 16
+RESET_PATTERN = r"^x {}at \S+ s: current (\S+) A, quadrature (\S+) A, rise (\S+) V$"
 LONG_RECORD_SEED = 4096  # seed of the 4096-point run's noise draws
 GAIN_POINTS = 21
 RON_POINTS = 7
@@ -169,15 +170,12 @@ def figure(values, name, bench):
     return values[name]
 
 
-def reset_terms(text):
-    """Small-signal resistance (ohm) and cubic term (V/A^3) of the X reset switch.
+def reset_fit(rows):
+    """R0 (ohm), the fitted third-order term at the drive's peak (V) and that peak (A) of one table.
 
-    A least-squares fit of the xreset deck's X rise to R0 i + r3 i^3, with a quadrature term for
-    the X node's lag, and a constant, a slope and a curvature over the record for the bias
-    block's last drift.
+    A least-squares fit of the X rise to R0 i + r3 i^3, with a quadrature term for the X node's
+    lag, and a constant, a slope and a curvature over the record for the bias block's last drift.
     """
-    rows = table_rows(text, r"^x at \S+ s: current (\S+) A, quadrature (\S+) A, rise (\S+) V$", RESET_SAMPLES,
-                      "xreset")
     current, quadrature, rise = (np.array(column) for column in zip(*rows))
     peak = float(np.max(np.hypot(current, quadrature)))
     if peak <= 0:
@@ -188,7 +186,27 @@ def reset_terms(text):
     coefficients, _, rank, _ = np.linalg.lstsq(basis, rise, rcond=None)
     if rank < basis.shape[1]:
         raise ValueError("xreset: the samples do not separate the linear and cubic terms")
-    return coefficients[0] / peak, coefficients[2] / peak**3
+    return coefficients[0] / peak, coefficients[2], peak
+
+
+def reset_terms(text):
+    """Small-signal resistance (ohm) and cubic term (V/A^3) of the X reset switch.
+
+    The deck drives the switch at two amplitudes. At one amplitude the fitted third-order term
+    also holds a part that grows linearly with the drive, which no cubic I-V gives and which
+    swamps the cubic of a wide switch, so the cubic is taken from how the term grows:
+    t = c1 p + r3 p^3 at both peaks p.
+    """
+    resistance, first_term, first_peak = reset_fit(
+        table_rows(text, RESET_PATTERN.format(""), RESET_SAMPLES, "xreset"))
+    _, second_term, second_peak = reset_fit(
+        table_rows(text, RESET_PATTERN.format("doubled "), RESET_SAMPLES, "xreset, doubled drive"))
+    if second_peak < 1.5 * first_peak:
+        raise ValueError(f"xreset: the second drive ({second_peak:g} A) is not larger than the first "
+                         f"({first_peak:g} A)")
+    cubic = ((second_term / second_peak - first_term / first_peak)
+             / (second_peak**2 - first_peak**2))
+    return resistance, cubic
 
 
 def parameters(logs, noise_folder, vdd, kelvin):

@@ -1,26 +1,26 @@
 # BOOTSWITCH DEVICE SIZES
 # total width (um), length (um) and finger count of every device of gelhold_bootswitch
-set size(XMS)    {20  0.13 2}
-set size(XMWON)  {2   0.13 1}
-set size(XMWOFF) {1   0.13 1}
-set size(XCB)    {41  41}
-set size(XMBIN)  {4   0.13 1}
-set size(XMBST)  {2   0.13 1}
-set size(XMBOFF) {2   0.13 1}
-set size(XMCHG)  {1   0.45 1}
-set size(XMTG)   {14  0.45 2}
-set size(XMOFFC) {6   0.45 1}
-set size(XMOFF)  {6   0.13 1}
+set size(XMS)    {27.5  0.13 2}
+set size(XMWON)  {2.75  0.13 1}
+set size(XMWOFF) {1.4   0.13 1}
+set size(XCB)    {47.82 47.82}
+set size(XMBIN)  {5.5   0.13 1}
+set size(XMBST)  {2.75  0.13 1}
+set size(XMBOFF) {2.75  0.13 1}
+set size(XMCHG)  {1.4   0.45 1}
+set size(XMTG)   {19.26 0.45 2} ;# 19.25 in the schematic, but a centred finger must be a multiple of 10 nm
+set size(XMOFFC) {8.25  0.45 1}
+set size(XMOFF)  {8.25  0.13 1}
 
 # BOOTSWITCH DEVICE TYPES
 set kind(XMOFFC) sg13_hv_nmos
 
 # SAMPLER DEVICE SIZES
-set unit_cap 20.36
-set hold_cap 31.6
-set size(XMRP) {4 0.13 1}
-set size(XMEN) {4 1 1}
-set size(XMEP) {8 1 1}
+set unit_cap 23.88
+set hold_cap 43.2
+set size(XMRP) {16 0.13 2}
+set size(XMEN) {5.5 1 1}
+set size(XMEP) {11 1 1}
 
 set out_dir build/layout
 
@@ -256,7 +256,7 @@ proc build_row {cell devices groups x_start track_base track_pitch track_order {
 
     # tracks
     # A local track sits 1 um above the tallest device under its own span, so the short devices
-    # beside the 10 um switch fingers keep short risers. It may pass below a gate contact of its
+    # beside the 13.75 um switch fingers keep short risers. It may pass below a gate contact of its
     # own net. A global track clears every device and every local track.
     set tallest 0
     foreach dev $devices {
@@ -411,11 +411,12 @@ foreach net {IN CK CKB VDD VSS OUT} {
 array set boot_tracks_at [array get row_tracks]
 set boot_box $row_box(gelhold_bootswitch)
 set boot_bottom [expr {$cb_y - $cb_half}]
+set boot_right [expr {$cb_x + $cb_half}]
 
 # X RESET SWITCH
 # One reset switch drawn as its own row and placed twice, mirrored about the axis, so that
 # both X nodes see the same wires. Its X track ends in a via stack up to the X strap.
-set strap_x 2.0
+set strap_x 4.0
 set reset_devices [list [list XMRP sg13_lv_nmos {*}$size(XMRP) X PH1E VX sub]]
 set reset_pad 4.0
 build_row gelhold_reset $reset_devices {{sub sub VSS}} 0 3.0 0.4 \
@@ -438,15 +439,15 @@ set equaliser_width [lindex $row_box(gelhold_equaliser) 2]
 array set equaliser_tracks [array get row_tracks]
 
 # CAPACITOR ARRAY
-# 6 x 4 grid on a 26 um by 30 um pitch: a 2 x 4 core (P N N P over N P P N) in a ring of dummies.
+# 6 x 4 grid on a 29.5 um by 33.5 um pitch: a 2 x 4 core (P N N P over N P P N) in a ring of dummies.
 # Top plates (TopMetal1) of the outer units join on buses above and below the core, the inner
 # pairs join across the axis, and a TopMetal2 strap on each side of the axis ties the two.
 # Bottom plates (Metal5) join on two tracks in the middle channel, crossing under on Metal4.
 set unit_cell [magic::gencell_makecell sg13g2::cap_cmim w $unit_cap l $unit_cap]
 cellname create gelhold_caparray
 load gelhold_caparray
-set pitch 26.0
-set pitch_y 30.0
+set pitch 29.5
+set pitch_y 33.5
 set plate_m5 [expr {$unit_cap / 2.0 + 0.6}]
 set plate_tm1 [expr {$unit_cap / 2.0 - 0.2}]
 proc unit_x {c} {global pitch; return [expr {($c - 2.5) * $pitch}]}
@@ -513,8 +514,8 @@ foreach c {1 4} {
     vwire 6 [unit_x $c] [expr {[unit_y 2] + $plate_tm1 - 0.1}] $bus_y 2.0
     vwire 6 [unit_x $c] [expr {[unit_y 1] - $plate_tm1 + 0.1}] [expr {-$bus_y}] 2.0
 }
-rect m6 [expr {-$inner}] [expr {[unit_y 1] - 10.0}] $inner [expr {[unit_y 1] + 10.0}]
-rect m6 [expr {-$inner}] [expr {[unit_y 2] - 10.0}] $inner [expr {[unit_y 2] + 10.0}]
+rect m6 [expr {-$inner}] [expr {[unit_y 1] - 2.0}] $inner [expr {[unit_y 1] + 2.0}]
+rect m6 [expr {-$inner}] [expr {[unit_y 2] - 2.0}] $inner [expr {[unit_y 2] + 2.0}]
 set strap_top [expr {[unit_y 3] + $plate_m5 + 4.0}]
 vwire 7 [expr {-$strap_x}] [expr {-$bus_y - 1.0}] $strap_top 2.0
 vwire 7 $strap_x [expr {-$bus_y - 1.0}] $strap_top 2.0
@@ -526,8 +527,10 @@ stack $strap_x [expr {-$bus_y}] 6 7
 # bottom plates
 set gap_m5 [expr {$pitch_y / 2.0 - $plate_m5}]
 set array_edge [expr {[unit_x 5] + $plate_m5}]
-rect m5 [expr {-$gap_m5 - 0.1}] [expr {[unit_y 1] - $plate_m5}] [expr {$gap_m5 + 0.1}] [expr {[unit_y 1] + $plate_m5}]
-rect m5 [expr {-$gap_m5 - 0.1}] [expr {[unit_y 2] - $plate_m5}] [expr {$gap_m5 + 0.1}] [expr {[unit_y 2] + $plate_m5}]
+# The inner pairs join on a 3 um band at the channel edge, so that no Metal5 lies under an X bridge.
+set join_half [expr {$pitch / 2.0 - $plate_m5 + 1.0}]
+rect m5 [expr {-$join_half}] [expr {-$gap_m5 - 3.0}] $join_half [expr {-$gap_m5}]
+rect m5 [expr {-$join_half}] $gap_m5 $join_half [expr {$gap_m5 + 3.0}]
 hwire 5 [expr {-$array_edge - 6.0}] [expr {[unit_x 4] + 1.0}] 1.0 1.0
 hwire 5 [expr {[unit_x 1] - 1.0}] [expr {$array_edge + 6.0}] -1.0 1.0
 foreach c {1 4} {
@@ -556,7 +559,8 @@ getcell gelhold_caparray child 0 0 parent 0 0
 lassign $boot_box boot_x0 boot_top boot_width
 set boot_height [expr {$boot_top - $boot_bottom}]
 set spine_x [expr {-$array_edge - 7.0}]
-set column_x [expr {$spine_x - 1.0 - $boot_width}]
+# The boost capacitor is wider than its row, so the column keeps it clear of the A stubs.
+set column_x [expr {$spine_x - 1.0 - max($boot_width, $boot_right + 1.0)}]
 set input_y [expr {$array_top - $boot_top}]
 set flip_y [expr {$input_y - $boot_height - 3.0}]
 foreach {name side y} [list XBIP -1 $input_y XBFP -1 $flip_y XBIN 1 $input_y XBFN 1 $flip_y] {
@@ -644,12 +648,13 @@ foreach net {PH1 PH1B VDD VSS} {
 }
 lassign $equaliser_tracks(VSS) vss_y
 set vss_y [expr {$equaliser_y + $vss_y}]
+# PH2 and PH2B run the full width of the cell, so they stand 4 um apart.
 set line_y [expr {$equaliser_y + [lindex $equaliser_tracks(PH1B) 0] + 2.0}]
 foreach net {PH2 PH2B} {
     hwire 2 [expr {[bus_x $net -1] - 0.3}] [expr {[bus_x $net 1] + 0.3}] $line_y 0.36
     foreach side {-1 1} {bus_tap $net $side $line_y}
     set phase_y($net) $line_y
-    set line_y [expr {$line_y + 2.0}]
+    set line_y [expr {$line_y + 4.0}]
 }
 foreach name [array names bus_ends] {
     lassign [split $name ,] net side

@@ -90,29 +90,60 @@ def test_missing_figure_fails():
 
 # X RESET SWITCH FIT
 
-def reset_text(resistance, cubic, drift=0.0, count=16, peak=16e-6):
+def reset_table(resistance, cubic, artifact, peak, label="", drift=0.0, count=16):
     lines = []
     for index in range(count):
         instant = (10 + index) * 100e-9 + 44e-9
         angle = 2 * math.pi * 7 / (16 * 100e-9) * instant
         current, quadrature = peak * math.sin(angle), peak * math.cos(angle)
-        rise = resistance * current - 0.02 * resistance * quadrature + cubic * current**3 + drift * index
-        lines.append(f"x at {instant:.6g} s: current {current:.9g} A, quadrature {quadrature:.9g} A, "
+        # a third-order part that grows linearly with the drive, as the deck shows
+        rise = (resistance * current - 0.02 * resistance * quadrature + cubic * current**3
+                + artifact * peak * (current / peak) ** 3 + drift * index)
+        lines.append(f"x {label}at {instant:.6g} s: current {current:.9g} A, quadrature {quadrature:.9g} A, "
                      f"rise {rise:.9g} V")
+    return lines
+
+
+def reset_text(resistance, cubic, artifact=0.0, drift=0.0, count=16, peaks=(22e-6, 44e-6)):
+    lines = (reset_table(resistance, cubic, artifact, peaks[0], "", drift, count)
+             + reset_table(resistance, cubic, artifact, peaks[1], "doubled ", drift, count))
     return "noise line\n" + "\n".join(lines) + "\n"
 
 
-@pytest.mark.parametrize("resistance, cubic", [(300.0, -1.2e9), (600.0, -5e9), (300.0, 2e9)])
-def test_reset_fit_recovers_both_terms(resistance, cubic):
-    fitted_resistance, fitted_cubic = modelbench.reset_terms(reset_text(resistance, cubic, drift=2e-6))
+@pytest.mark.parametrize("resistance, cubic, artifact", [
+    (120.0, -1.2e9, 0.0), (600.0, -5e9, 0.0), (120.0, 2e9, 0.0),
+    (120.0, 2e7, 1.2), (120.0, -2e7, -1.2),
+])
+def test_reset_fit_recovers_both_terms(resistance, cubic, artifact):
+    fitted_resistance, fitted_cubic = modelbench.reset_terms(reset_text(resistance, cubic, artifact, drift=2e-6))
     assert fitted_resistance == pytest.approx(resistance, rel=1e-3)
     assert fitted_cubic == pytest.approx(cubic, rel=0.02)
+
+
+def test_reset_fit_one_drive_would_take_the_linear_part_for_a_cubic():
+    # 1.2 V/A at 22 uA reads as a cubic of about -2.5e9 V/A^3 from one drive alone
+    rows = modelbench.table_rows(reset_text(120.0, 0.0, -1.2), modelbench.RESET_PATTERN.format(""),
+                                 16, "xreset")
+    _, term, peak = modelbench.reset_fit(rows)
+    assert term / peak**3 == pytest.approx(-1.2 / peak**2, rel=1e-3)
+    assert modelbench.reset_terms(reset_text(120.0, 0.0, -1.2))[1] == pytest.approx(0.0, abs=1e6)
 
 
 def test_reset_fit_needs_every_sample():
     text = reset_text(300.0, -1e9, count=15)
     with pytest.raises(ValueError, match="found 15 table lines, expected 16"):
         modelbench.reset_terms(text)
+
+
+def test_reset_fit_needs_the_doubled_drive():
+    text = "\n".join(line for line in reset_text(300.0, -1e9).splitlines() if "doubled" not in line)
+    with pytest.raises(ValueError, match="doubled"):
+        modelbench.reset_terms(text)
+
+
+def test_reset_fit_refuses_drives_in_the_wrong_order():
+    with pytest.raises(ValueError, match="not larger"):
+        modelbench.reset_terms(reset_text(300.0, -1e9, peaks=(44e-6, 22e-6)))
 
 
 def test_reset_fit_refuses_a_garbled_rise():

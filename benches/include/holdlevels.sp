@@ -35,6 +35,7 @@ alter rdcm = 1e7
 alter rdgp = 1e6
 alter rdgn = 1e6
 alter vclk dc = 0
+alter vcmstart dc = 0
 op
 let op_cm = (v(outp) + v(outn)) / 2
 let op_cm_delta_mv = abs(op_cm - $tran_cm) * 1e3
