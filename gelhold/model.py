@@ -20,13 +20,16 @@ MAXIMUM_TRACK_STEPS = 1_000_000
 LARGEST_SEED = 2**53 - 1  # seeds pass through a real in the testbench
 
 SCALARS = ("sample_rate_hz", "record_length", "tone_bin", "amplitude_v", "common_mode_v", "track_time_s",
-           "track_steps", "cs_f", "source_ohm", "reset_ohm", "reset_cubic_v_per_a3", "beta", "slew_v_per_s", "tau_s", "hold_time_s", "sampled_noise_vrms",
-           "hold_noise_vrms", "noise", "seed")
+           "track_steps", "cs_f", "source_ohm", "reset_ohm", "reset_cubic_v_per_a3", "beta", "slew_v_per_s",
+           "tau_fast_s", "tau_slow_s", "slow_share", "start_x_gain", "start_level_gain", "track_slope_term_s2_per_v2",
+           "hold_time_s", "sampled_noise_vrms", "hold_noise_vrms", "noise", "frozen", "seed")
 TABLES = (("ron_level_v", "ron_ohm"), ("gain_level_v", "gain"))
 NAMES = ("sample_rate_hz", "record_length", "tone_bin", "amplitude_v", "common_mode_v", "track_time_s",
          "track_steps", "cs_f", "source_ohm", "reset_ohm", "reset_cubic_v_per_a3", "ron_level_v", "ron_ohm", "beta",
-         "gain_level_v", "gain", "slew_v_per_s", "tau_s", "hold_time_s", "sampled_noise_vrms", "hold_noise_vrms", "noise", "seed")
-WHOLE_NUMBERS = ("record_length", "tone_bin", "track_steps", "noise", "seed")
+         "gain_level_v", "gain", "slew_v_per_s", "tau_fast_s", "tau_slow_s", "slow_share", "start_x_gain",
+         "start_level_gain", "track_slope_term_s2_per_v2", "hold_time_s", "sampled_noise_vrms", "hold_noise_vrms",
+         "noise", "frozen", "seed")
+WHOLE_NUMBERS = ("record_length", "tone_bin", "track_steps", "noise", "frozen", "seed")
 
 # the grammar that the testbench accepts
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?\Z")
@@ -71,13 +74,15 @@ def check_parameters(parameters):
 
     # ranges
     for name, lowest, highest in (("record_length", 4, 2**31 - 1), ("tone_bin", 1, 2**31 - 1),
-                                  ("track_steps", 1, MAXIMUM_TRACK_STEPS), ("noise", 0, 1), ("seed", 0, LARGEST_SEED)):
+                                  ("track_steps", 1, MAXIMUM_TRACK_STEPS), ("noise", 0, 1), ("frozen", 0, 1),
+                                  ("seed", 0, LARGEST_SEED)):
         if not lowest <= checked[name] <= highest:
             raise ValueError(f"{name} must be a whole number from {lowest} to {highest}, got {checked[name]}")
     if 2 * checked["tone_bin"] >= checked["record_length"]:
         raise ValueError(f"tone_bin {checked['tone_bin']} must lie below half the record length "
                          f"{checked['record_length']}")
-    for name in ("sample_rate_hz", "track_time_s", "hold_time_s", "cs_f", "slew_v_per_s", "tau_s"):
+    for name in ("sample_rate_hz", "track_time_s", "hold_time_s", "cs_f", "slew_v_per_s", "tau_fast_s",
+                 "tau_slow_s"):
         if checked[name] <= 0.0:
             raise ValueError(f"{name} must be positive, got {checked[name]:g}")
     for name in ("amplitude_v", "common_mode_v", "source_ohm", "reset_ohm", "sampled_noise_vrms",
@@ -156,13 +161,15 @@ def build():
     return BINARY
 
 
-def run(parameters, binary=None, include_sampled=False):
+def run(parameters, binary=None, include_sampled=False, include_start=False):
     """Run one record and return the held samples in V as a numpy array.
 
-    With include_sampled, the sampled differential values are returned too,
-    as a second array. binary defaults to build/model/gelhold_model, which
-    must exist. Raises ValueError for bad parameters and ModelError when the
-    run fails or leaves a record of the wrong length.
+    With include_sampled, the sampled differential values come back too, and
+    with include_start the differential output at the start of each hold,
+    in that order after the held samples. binary defaults to
+    build/model/gelhold_model, which must exist. Raises ValueError for bad
+    parameters and ModelError when the run fails or leaves a record of the
+    wrong length.
     """
     checked = check_parameters(parameters)
     binary = Path(binary).resolve() if binary is not None else BINARY
@@ -171,17 +178,21 @@ def run(parameters, binary=None, include_sampled=False):
     with tempfile.TemporaryDirectory(prefix="gelhold_model_") as folder:
         folder = Path(folder)
         parameter_file = write_parameters(checked, folder / "parameters.txt")
-        held_file, sampled_file = folder / "held.txt", folder / "sampled.txt"
+        held_file, sampled_file, start_file = folder / "held.txt", folder / "sampled.txt", folder / "start.txt"
         command = [str(binary), f"+params={parameter_file}", f"+out={held_file}"]
         if include_sampled:
             command.append(f"+sampled={sampled_file}")
+        if include_start:
+            command.append(f"+start={start_file}")
         result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
         if result.returncode != 0:
             raise ModelError(f"model run failed (exit {result.returncode}):\n{_tail(result.stdout + result.stderr)}")
-        held = _record(held_file, checked["record_length"])
+        records = [_record(held_file, checked["record_length"])]
         if include_sampled:
-            return held, _record(sampled_file, checked["record_length"])
-        return held
+            records.append(_record(sampled_file, checked["record_length"]))
+        if include_start:
+            records.append(_record(start_file, checked["record_length"]))
+        return tuple(records) if len(records) > 1 else records[0]
 
 
 def figures(samples, parameters):

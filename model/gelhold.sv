@@ -23,13 +23,20 @@ module gelhold #(
   input  real         gain_level_v [TABLE_POINTS], // differential output
   input  real         gain [TABLE_POINTS],
   input  real         slew_v_per_s,                // differential
-  input  real         tau_s,
+  input  real         tau_fast_s,
+  input  real         tau_slow_s,
+  input  real         slow_share,                  // part of linear settling that goes with tau_slow_s
+  input  real         start_x_gain,                // V/V of X difference at the sampling instant
+  input  real         start_level_gain,            // V/V of the sampled value
+  input  real         track_slope_term_s2_per_v2,
   input  real         hold_time_s,
   input  logic        noise,
+  input  logic        frozen,                      // each track sees a constant level
   input  real         sampled_noise_vrms,
   input  real         hold_noise_vrms,
   input  logic [63:0] seed,
   output real         sampled_v,                   // vp - vn at the sampling instant
+  output real         start_v,                     // differential output at the start of the hold
   output real         held_v                       // differential output at the end of the hold
 );
 
@@ -63,9 +70,23 @@ module gelhold #(
   endfunction
 
   // INPUT
+  function automatic real angular_frequency();
+    return 2.0 * PI * real'(tone_bin) * sample_rate_hz / real'(record_length);
+  endfunction
+
   function automatic real side_input(input real side, input real phase, input real offset_s);
-    real omega = 2.0 * PI * real'(tone_bin) * sample_rate_hz / real'(record_length);
-    return common_mode_v + side * 0.5 * amplitude_v * $sin(phase + omega * offset_s);
+    return common_mode_v + side * 0.5 * amplitude_v * $sin(phase + angular_frequency() * offset_s);
+  endfunction
+
+  // A frozen input holds every sub-step of a track at the level of its own sampling instant.
+  function automatic real track_input(input real side, input real phase, input real offset_s);
+    return side_input(side, phase, frozen ? 0.0 : offset_s);
+  endfunction
+
+  // d(vp - vn)/dt at the start of the track window
+  function automatic real track_start_slope(input real phase);
+    if (frozen) return 0.0;
+    return amplitude_v * angular_frequency() * $cos(phase - angular_frequency() * track_time_s);
   endfunction
 
   // TRACK
@@ -80,16 +101,16 @@ module gelhold #(
   endfunction
 
   // When PH1E opens, X keeps the charge of Cs and of its own capacitance, which the hold
-  // reads as c - (1/beta - 1) f(i).
-  function automatic real tracked(input real side, input real phase, input real start);
+  // reads as c - (1/beta - 1) f(i). rise hands f(i) back for the start of the hold.
+  function automatic real tracked(input real side, input real phase, input real start, output real rise);
     real step = track_time_s / real'(track_steps);
     real v = start;
     real current = 0.0;
-    real input_start = side_input(side, phase, -track_time_s);
+    real input_start = track_input(side, phase, -track_time_s);
     real input_end, middle, slope, tau, cubic_drop, previous;
     for (int j = 0; j < track_steps; j++) begin
-      input_end = side_input(side, phase, -track_time_s + real'(j + 1) * step);
-      middle = side_input(side, phase, -track_time_s + (real'(j) + 0.5) * step);
+      input_end = track_input(side, phase, -track_time_s + real'(j + 1) * step);
+      middle = track_input(side, phase, -track_time_s + (real'(j) + 0.5) * step);
       tau = (source_ohm + ron(middle) + reset_ohm) * cs_f;
       slope = (input_end - input_start) / step;
       cubic_drop = reset_cubic_v_per_a3 * (cs_f * slope) * (cs_f * slope) * (cs_f * slope);
@@ -98,7 +119,8 @@ module gelhold #(
       current = cs_f * (v - previous) / step;
       input_start = input_end;
     end
-    return v - (1.0 / beta - 1.0) * reset_rise(current);
+    rise = reset_rise(current);
+    return v - (1.0 / beta - 1.0) * rise;
   endfunction
 
   // STATIC HOLD ERROR
@@ -146,15 +168,20 @@ module gelhold #(
   endfunction
 
   // SLEWING AND SETTLING
-  function automatic real settling_error(input real delta);
-    real magnitude = absolute(delta);
-    real direction = (delta < 0.0) ? -1.0 : 1.0;
-    real linear_range = slew_v_per_s * tau_s;
+  function automatic real linear_error(input real step, input real elapsed_s);
+    return step * ((1.0 - slow_share) * $exp(-elapsed_s / tau_fast_s) + slow_share * $exp(-elapsed_s / tau_slow_s));
+  endfunction
+
+  // error left at the end of the hold for a step from the start state to the target
+  function automatic real hold_error(input real step);
+    real magnitude = absolute(step);
+    real direction = (step < 0.0) ? -1.0 : 1.0;
+    real linear_range = slew_v_per_s * tau_fast_s;
     real slewing_s;
-    if (magnitude <= linear_range) return delta * $exp(-hold_time_s / tau_s);
+    if (magnitude <= linear_range) return linear_error(step, hold_time_s);
     slewing_s = (magnitude - linear_range) / slew_v_per_s;
     if (slewing_s >= hold_time_s) return direction * (magnitude - slew_v_per_s * hold_time_s);
-    return direction * linear_range * $exp(-(hold_time_s - slewing_s) / tau_s);
+    return linear_error(direction * linear_range, hold_time_s - slewing_s);
   endfunction
 
   // RANDOM DRAWS
@@ -192,12 +219,13 @@ module gelhold #(
   // SAMPLE
   always_ff @(posedge clk) begin
     logic [63:0] draw [4];
-    real phase, positive, negative, sampled, target, held;
+    real phase, positive, negative, positive_rise, negative_rise, sampled, start, target, slope, held;
 
     if (restart) begin
       index <= 0;
       state <= seeded(seed);
       sampled_v <= 0.0;
+      start_v <= 0.0;
       held_v <= 0.0;
     end else begin
       phase = 2.0 * PI * real'((longint'(tone_bin) * index) % longint'(record_length)) / real'(record_length);
@@ -205,18 +233,23 @@ module gelhold #(
       for (int i = 1; i < 4; i++) draw[i] = xorshift(draw[i - 1]);
 
       // the input plates sat at the output during the last hold
-      positive = tracked(1.0, phase, common_mode_v + 0.5 * held_v);
-      negative = tracked(-1.0, phase, common_mode_v - 0.5 * held_v);
+      positive = tracked(1.0, phase, common_mode_v + 0.5 * held_v, positive_rise);
+      negative = tracked(-1.0, phase, common_mode_v - 0.5 * held_v, negative_rise);
       sampled = positive - negative;
       if (noise) sampled = sampled + sampled_noise_vrms * gaussian(draw[0], draw[1]);
 
+      // start of the hold
+      start = start_x_gain * (positive_rise - negative_rise) + start_level_gain * sampled;
+
       target = static_target(sampled);
-      held = target - settling_error(target);
+      slope = track_start_slope(phase);
+      held = target - hold_error(target - start) + track_slope_term_s2_per_v2 * target * slope * slope;
       if (noise) held = held + hold_noise_vrms * gaussian(draw[2], draw[3]);
 
       index <= index + 1;
       state <= draw[3];
       sampled_v <= sampled;
+      start_v <= start;
       held_v <= held;
     end
   end

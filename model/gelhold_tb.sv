@@ -4,7 +4,7 @@ module gelhold_tb;
   localparam int TABLE_POINTS = 256;
   localparam int MAXIMUM_TRACK_STEPS = 1000000;
   localparam real LARGEST_SEED = 9007199254740991.0;  // 2^53 - 1, held exactly by a real
-  localparam int NAME_COUNT = 23;
+  localparam int NAME_COUNT = 29;
 
   typedef string words_t[$];
 
@@ -12,8 +12,9 @@ module gelhold_tb;
     "sample_rate_hz", "record_length", "tone_bin", "amplitude_v", "common_mode_v",
     "track_time_s", "track_steps", "cs_f", "source_ohm", "reset_ohm", "reset_cubic_v_per_a3", "ron_level_v",
     "ron_ohm",
-    "beta", "gain_level_v", "gain", "slew_v_per_s", "tau_s",
-    "hold_time_s", "sampled_noise_vrms", "hold_noise_vrms", "noise", "seed"
+    "beta", "gain_level_v", "gain", "slew_v_per_s", "tau_fast_s", "tau_slow_s", "slow_share", "start_x_gain",
+    "start_level_gain", "track_slope_term_s2_per_v2",
+    "hold_time_s", "sampled_noise_vrms", "hold_noise_vrms", "noise", "frozen", "seed"
   };
 
   // MODEL
@@ -21,15 +22,16 @@ module gelhold_tb;
   logic        restart;
   real         sample_rate_hz, amplitude_v, common_mode_v, track_time_s, cs_f, beta;
   real         source_ohm, reset_ohm, reset_cubic_v_per_a3;
-  real         slew_v_per_s, tau_s, hold_time_s, sampled_noise_vrms, hold_noise_vrms;
+  real         slew_v_per_s, tau_fast_s, tau_slow_s, slow_share, hold_time_s, sampled_noise_vrms, hold_noise_vrms;
+  real         start_x_gain, start_level_gain, track_slope_term_s2_per_v2;
   int          record_length, tone_bin, track_steps, ron_points, gain_points;
   real         ron_level_v [TABLE_POINTS];
   real         ron_ohm [TABLE_POINTS];
   real         gain_level_v [TABLE_POINTS];
   real         gain [TABLE_POINTS];
-  logic        noise;
+  logic        noise, frozen;
   logic [63:0] seed;
-  real         sampled_v, held_v;
+  real         sampled_v, start_v, held_v;
 
   gelhold #(.TABLE_POINTS(TABLE_POINTS)) model (.*);
 
@@ -190,10 +192,12 @@ module gelhold_tb;
     require(scalar("beta") > 0.0 && scalar("beta") <= 1.0, "beta must lie above 0 and at most 1");
     require_table("gain_level_v", "gain");
     require(scalar("slew_v_per_s") > 0.0, "slew_v_per_s must be positive");
-    require(scalar("tau_s") > 0.0, "tau_s must be positive");
+    require(scalar("tau_fast_s") > 0.0, "tau_fast_s must be positive");
+    require(scalar("tau_slow_s") > 0.0, "tau_slow_s must be positive");
     require(scalar("sampled_noise_vrms") >= 0.0, "sampled_noise_vrms must not be negative");
     require(scalar("hold_noise_vrms") >= 0.0, "hold_noise_vrms must not be negative");
     require(scalar("noise") == 0.0 || scalar("noise") == 1.0, "noise must be 0 or 1");
+    require(scalar("frozen") == 0.0 || scalar("frozen") == 1.0, "frozen must be 0 or 1");
     require_whole("seed", 0.0, LARGEST_SEED);
   endtask
 
@@ -211,11 +215,17 @@ module gelhold_tb;
     reset_cubic_v_per_a3 = scalar("reset_cubic_v_per_a3");
     beta = scalar("beta");
     slew_v_per_s = scalar("slew_v_per_s");
-    tau_s = scalar("tau_s");
+    tau_fast_s = scalar("tau_fast_s");
+    tau_slow_s = scalar("tau_slow_s");
+    slow_share = scalar("slow_share");
+    start_x_gain = scalar("start_x_gain");
+    start_level_gain = scalar("start_level_gain");
+    track_slope_term_s2_per_v2 = scalar("track_slope_term_s2_per_v2");
     hold_time_s = scalar("hold_time_s");
     sampled_noise_vrms = scalar("sampled_noise_vrms");
     hold_noise_vrms = scalar("hold_noise_vrms");
     noise = scalar("noise") != 0.0;
+    frozen = scalar("frozen") != 0.0;
     seed = 64'(longint'(scalar("seed")));
 
     ron_points = values["ron_level_v"].size();
@@ -235,12 +245,14 @@ module gelhold_tb;
   end
 
   initial begin
-    string output_file, sampled_file;
+    string output_file, sampled_file, start_file;
     int descriptor;
     int sampled_descriptor;
+    int start_descriptor;
 
     restart = 1'b1;
     sampled_descriptor = 0;
+    start_descriptor = 0;
     if (!$value$plusargs("params=%s", parameter_file)) fail("no parameter file, give +params=FILE");
     if (!$value$plusargs("out=%s", output_file)) fail("no output file, give +out=FILE");
     read_file(parameter_file);
@@ -252,6 +264,10 @@ module gelhold_tb;
       sampled_descriptor = $fopen(sampled_file, "w");
       if (sampled_descriptor == 0) fail($sformatf("cannot write sampled-value file '%s'", sampled_file));
     end
+    if ($value$plusargs("start=%s", start_file)) begin
+      start_descriptor = $fopen(start_file, "w");
+      if (start_descriptor == 0) fail($sformatf("cannot write start-state file '%s'", start_file));
+    end
 
     @(posedge clk);
     @(negedge clk) restart = 1'b0;
@@ -259,10 +275,12 @@ module gelhold_tb;
       @(negedge clk);
       $fwrite(descriptor, "%.17e\n", held_v);
       if (sampled_descriptor != 0) $fwrite(sampled_descriptor, "%.17e\n", sampled_v);
+      if (start_descriptor != 0) $fwrite(start_descriptor, "%.17e\n", start_v);
     end
 
     $fclose(descriptor);
     if (sampled_descriptor != 0) $fclose(sampled_descriptor);
+    if (start_descriptor != 0) $fclose(start_descriptor);
     $finish;
   end
 

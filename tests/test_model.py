@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 import sys
 
@@ -18,15 +19,24 @@ def binary():
     return model.build()
 
 
+NEW_NAMES = ("tau_fast_s", "tau_slow_s", "slow_share", "start_x_gain", "start_level_gain",
+             "track_slope_term_s2_per_v2", "frozen")
+
+
 def parameters(**changes):
-    """Near-ideal switch, huge flat gain and fast settling, noise off."""
+    """Near-ideal switch, huge flat gain, fast settling from a zero start, no track term, noise off."""
     values = dict(sample_rate_hz=10e6, record_length=64, tone_bin=29, amplitude_v=0.4, common_mode_v=0.6,
                   track_time_s=48e-9, track_steps=256, cs_f=CS, source_ohm=0.0, reset_ohm=0.0,
                   reset_cubic_v_per_a3=0.0, ron_level_v=[0.6], ron_ohm=[1e-3], beta=BETA,
-                  gain_level_v=[0.0], gain=[1e12], slew_v_per_s=1e15, tau_s=1e-15, hold_time_s=46e-9,
-                  sampled_noise_vrms=64e-6, hold_noise_vrms=122e-6, noise=0, seed=1)
+                  gain_level_v=[0.0], gain=[1e12], slew_v_per_s=1e15, tau_fast_s=1e-15, tau_slow_s=1e-15,
+                  slow_share=0.0, start_x_gain=0.0, start_level_gain=0.0, track_slope_term_s2_per_v2=0.0,
+                  hold_time_s=46e-9, sampled_noise_vrms=64e-6, hold_noise_vrms=122e-6, noise=0, frozen=0, seed=1)
     values.update(changes)
     return values
+
+
+def omega(values):
+    return 2 * np.pi * values["tone_bin"] * values["sample_rate_hz"] / values["record_length"]
 
 
 def phase(values):
@@ -47,14 +57,31 @@ def harmonics(record, values):
     return dict(zip(("sin1", "cos1", "sin3", "cos3", "dc"), coefficients))
 
 
-def settling_error(delta, slew, tau, hold):
-    linear_range = slew * tau
-    if abs(delta) <= linear_range:
-        return delta * math.exp(-hold / tau)
-    slewing = (abs(delta) - linear_range) / slew
+def hold_error(step, slew, fast, slow, share, hold):
+    def linear(size, elapsed):
+        return size * ((1 - share) * math.exp(-elapsed / fast) + share * math.exp(-elapsed / slow))
+
+    linear_range = slew * fast
+    if abs(step) <= linear_range:
+        return linear(step, hold)
+    slewing = (abs(step) - linear_range) / slew
     if slewing >= hold:
-        return math.copysign(abs(delta) - slew * hold, delta)
-    return math.copysign(linear_range * math.exp(-(hold - slewing) / tau), delta)
+        return math.copysign(abs(step) - slew * hold, step)
+    return linear(math.copysign(linear_range, step), hold - slewing)
+
+
+def track_start_slope(values):
+    if values["frozen"]:
+        return np.zeros(values["record_length"])
+    return values["amplitude_v"] * omega(values) * np.cos(phase(values) - omega(values) * values["track_time_s"])
+
+
+def expected_held(values, sampled, start):
+    """Python copy of the hold for a flat gain table with noise off."""
+    target = sampled / (1 + 1 / (values["gain"][0] * values["beta"]))
+    errors = np.array([hold_error(level - begin, values["slew_v_per_s"], values["tau_fast_s"], values["tau_slow_s"],
+                                  values["slow_share"], values["hold_time_s"]) for level, begin in zip(target, start)])
+    return target - errors + values["track_slope_term_s2_per_v2"] * target * track_start_slope(values) ** 2
 
 
 # IDEAL BLOCKS
@@ -91,9 +118,9 @@ def test_slewing_follows_the_closed_form(binary, slew_divider):
     # for the whole hold.
     tau, hold = 4e-9, 20e-9
     slew = 0.399 / tau / slew_divider
-    values = parameters(slew_v_per_s=slew, tau_s=tau, hold_time_s=hold)
+    values = parameters(slew_v_per_s=slew, tau_fast_s=tau, tau_slow_s=3 * tau, hold_time_s=hold)
     held, sampled = model.run(values, binary, include_sampled=True)
-    expected = np.array([delta - settling_error(delta, slew, tau, hold) for delta in sampled])
+    expected = np.array([delta - hold_error(delta, slew, tau, 3 * tau, 0.0, hold) for delta in sampled])
     assert np.max(np.abs(held - expected)) < 1e-10
     slewing = np.abs(sampled) > slew * tau
     assert np.count_nonzero(slewing) == {1: 2, 2: 42, 8: 58}[slew_divider]
@@ -103,7 +130,7 @@ def test_halving_the_slew_rate_moves_the_peak_error(binary):
     tau, hold, slew = 4e-9, 20e-9, 0.399 / 4e-9
     errors = []
     for rate in (slew, slew / 2):
-        values = parameters(slew_v_per_s=rate, tau_s=tau, hold_time_s=hold)
+        values = parameters(slew_v_per_s=rate, tau_fast_s=tau, tau_slow_s=3 * tau, hold_time_s=hold)
         held, sampled = model.run(values, binary, include_sampled=True)
         peak = int(np.argmax(sampled))
         errors.append(sampled[peak] - held[peak])
@@ -113,6 +140,117 @@ def test_halving_the_slew_rate_moves_the_peak_error(binary):
     assert errors[0] == pytest.approx(0.399 * math.exp(-(hold - first_slewing) / tau), rel=1e-6)
     assert errors[1] == pytest.approx(0.1995 * math.exp(-(hold - second_slewing) / tau), rel=1e-6)
     assert errors[1] / errors[0] == pytest.approx(1.3626, abs=1e-3)
+
+
+# The peak sample is 0.4 V. Each case has tau_slow_s 8 ns, slow_share 0.25 and a 20 ns hold.
+# linear: v_lin = 2 V, E = 0.4 (0.75 exp(-10) + 0.25 exp(-2.5)) = 8.2221 mV
+# slews first: v_lin = 0.2 V for 2 ns, E = 0.2 (0.75 exp(-9) + 0.25 exp(-2.25)) = 5.2885 mV
+# slews the whole hold: v_lin = 20 mV, 38 ns of slewing, so the output ends at SR T = 0.2 V
+HOLD_CASES = {
+    "linear": (1e9, 0.39177788, 0),
+    "slews first": (1e8, 0.39471153, 42),
+    "slews the whole hold": (1e7, 0.2, 62),
+}
+
+
+@pytest.mark.parametrize("case", sorted(HOLD_CASES))
+def test_hold_error_regimes_follow_the_hand_worked_peak(binary, case):
+    slew, peak_held, slewing_count = HOLD_CASES[case]
+    values = parameters(slew_v_per_s=slew, tau_fast_s=2e-9, tau_slow_s=8e-9, slow_share=0.25, hold_time_s=20e-9)
+    held, sampled, start = model.run(values, binary, include_sampled=True, include_start=True)
+    peak = int(np.argmax(sampled))
+    assert sampled[peak] == pytest.approx(0.4, abs=1e-9)
+    assert held[peak] == pytest.approx(peak_held, abs=1e-8)
+    assert np.count_nonzero(np.abs(sampled) > slew * 2e-9) == slewing_count
+    assert np.max(np.abs(held - expected_held(values, sampled, start))) < 1e-12
+
+
+def test_slew_for_the_whole_hold_ends_at_slew_times_hold(binary):
+    values = parameters(slew_v_per_s=1e7, tau_fast_s=2e-9, tau_slow_s=8e-9, slow_share=0.25, hold_time_s=20e-9)
+    held, sampled = model.run(values, binary, include_sampled=True)
+    whole = np.abs(sampled) - 0.02 >= 0.2
+    assert np.count_nonzero(whole) == 42
+    np.testing.assert_allclose(held[whole], 0.2 * np.sign(sampled[whole]), rtol=0, atol=1e-15)
+
+
+@pytest.mark.parametrize("share", [-0.3, 0.25, 1.4])
+def test_slow_share_outside_the_unit_range_follows_the_equation(binary, share):
+    # a fitted split below 0 or above 1 describes a tail that undershoots
+    values = parameters(slew_v_per_s=1e8, tau_fast_s=2e-9, tau_slow_s=8e-9, slow_share=share, hold_time_s=20e-9)
+    held, sampled, start = model.run(values, binary, include_sampled=True, include_start=True)
+    assert np.max(np.abs(held - expected_held(values, sampled, start))) < 1e-12
+    peak = int(np.argmax(sampled))
+    tail = 0.2 * ((1 - share) * math.exp(-9) + share * math.exp(-2.25))
+    assert sampled[peak] - held[peak] == pytest.approx(tail, rel=1e-6)
+
+
+def realistic_hold(**changes):
+    """A track through 385 ohm and a hold that leaves percent-level errors, so every term shows."""
+    values = parameters(source_ohm=50.0, reset_ohm=300.0, ron_ohm=[35.0], gain=[3000.0], slew_v_per_s=200e6,
+                        tau_fast_s=4e-9, tau_slow_s=8e-9, slow_share=0.25, hold_time_s=20e-9)
+    values.update(changes)
+    return values
+
+
+@pytest.mark.parametrize("name, value", [("slow_share", 0.25), ("start_x_gain", 1.5), ("start_level_gain", 0.05),
+                                         ("track_slope_term_s2_per_v2", 1e-18)])
+def test_wrong_sign_or_factor_two_changes_the_record(binary, name, value):
+    records = {}
+    for factor in (1.0, -1.0, 2.0):
+        values = realistic_hold(**{name: factor * value})
+        held, sampled, start = model.run(values, binary, include_sampled=True, include_start=True)
+        assert np.max(np.abs(held - expected_held(values, sampled, start))) < 1e-12
+        records[factor] = held
+    assert np.max(np.abs(records[-1.0] - records[1.0])) > 1e-5
+    assert np.max(np.abs(records[2.0] - records[1.0])) > 5e-6
+
+
+# START STATE
+def test_start_state_follows_the_x_difference(binary):
+    # Each side's capacitor current is Cs times the slope of its tracked voltage, which lags the input
+    # by atan(w tau), read over the last sub-step h. X's difference is 2 R0 i.
+    values = realistic_hold(start_x_gain=1.0)
+    _, start = model.run(values, binary, include_start=True)
+    w = omega(values)
+    tau = (50.0 + 35.0 + 300.0) * CS
+    sub_step = values["track_time_s"] / values["track_steps"]
+    size = 300.0 * CS * 0.4 * math.sin(w * sub_step / 2) / (sub_step / 2) / math.hypot(1, w * tau)
+    lag = math.atan(w * tau) + w * sub_step / 2
+    assert size == pytest.approx(9.2205e-3, rel=1e-4)
+    fit = harmonics(start, values)
+    assert fit["cos1"] == pytest.approx(size * math.cos(lag), rel=1e-4)
+    assert fit["sin1"] == pytest.approx(size * math.sin(lag), rel=1e-3)
+    assert abs(fit["dc"]) < 1e-12
+
+
+def test_start_state_adds_both_gains(binary):
+    _, x_only = model.run(realistic_hold(start_x_gain=1.0), binary, include_start=True)
+    _, sampled, level_only = model.run(realistic_hold(start_level_gain=0.05), binary, include_sampled=True,
+                                       include_start=True)
+    _, both = model.run(realistic_hold(start_x_gain=-2.0, start_level_gain=0.05), binary, include_start=True)
+    np.testing.assert_allclose(level_only, 0.05 * sampled, rtol=0, atol=1e-15)
+    np.testing.assert_allclose(both, -2.0 * x_only + 0.05 * sampled, rtol=0, atol=1e-15)
+
+
+def test_no_start_gain_starts_the_hold_from_zero(binary):
+    _, start = model.run(realistic_hold(), binary, include_start=True)
+    assert np.array_equal(start, np.zeros(64))
+
+
+# TRACK TERM
+def test_track_term_gives_the_predicted_third_harmonic(binary):
+    # vt S^2 with vt = a sin x and S = a w cos(x - psi), psi = w track_time_s, holds
+    # (a^3 w^2 / 4) sin(3x - 2 psi) on the third harmonic
+    coefficient = 1e-18
+    values = parameters(track_slope_term_s2_per_v2=coefficient)
+    difference = model.run(values, binary) - model.run(parameters(), binary)
+    w = omega(values)
+    size = coefficient * 0.4**3 * w**2 / 4
+    twice_psi = 2 * w * values["track_time_s"]
+    assert size == pytest.approx(1.2969e-5, rel=1e-3)
+    fit = harmonics(difference, values)
+    assert fit["sin3"] == pytest.approx(size * math.cos(twice_psi), rel=1e-4)
+    assert fit["cos3"] == pytest.approx(-size * math.sin(twice_psi), rel=1e-4)
 
 
 def test_halving_the_gain_doubles_the_static_error(binary):
@@ -253,6 +391,34 @@ def test_tracking_a_constant_input_converges_to_it(binary):
     assert worst[-1] < 1e-9
 
 
+# FROZEN INPUT
+def frozen_parameters(**changes):
+    levels = np.linspace(0.34, 0.91, 20)
+    values = parameters(frozen=1, source_ohm=50.0, reset_ohm=300.0, reset_cubic_v_per_a3=1e9,
+                        ron_level_v=list(levels), ron_ohm=list(level_dependent_ron(levels)), start_x_gain=1.0,
+                        track_slope_term_s2_per_v2=1e-18)
+    values.update(changes)
+    return values
+
+
+def test_frozen_input_samples_the_input_at_each_instant(binary):
+    values = frozen_parameters()
+    held, sampled, start = model.run(values, binary, include_sampled=True, include_start=True)
+    np.testing.assert_allclose(sampled, differential_input(values), rtol=0, atol=1e-12)
+    # the settled track draws no current, so X holds no difference
+    assert np.max(np.abs(start)) < 1e-12
+    _, moving = model.run(frozen_parameters(frozen=0), binary, include_sampled=True)
+    assert np.max(np.abs(moving - differential_input(values))) > 1e-3
+
+
+def test_frozen_input_has_no_track_term(binary):
+    held = model.run(frozen_parameters(), binary)
+    assert np.array_equal(held, model.run(frozen_parameters(track_slope_term_s2_per_v2=0.0), binary))
+    moving = [model.run(frozen_parameters(frozen=0, track_slope_term_s2_per_v2=term), binary)
+              for term in (1e-18, 0.0)]
+    assert np.max(np.abs(moving[0] - moving[1])) > 1e-5
+
+
 # NOISE DRAWS
 def test_same_seed_repeats_and_another_differs(binary):
     first = model.run(parameters(noise=1, seed=7), binary)
@@ -299,7 +465,17 @@ BAD_FILES = {
     "unsorted levels": (lambda text: text.replace("gain_level_v 0.0\ngain 1000000000000.0",
                                                   "gain_level_v 0.1 0.0\ngain 3000 3000"), "must rise strictly"),
     "fractional length": (lambda text: text.replace("record_length 64", "record_length 64.5"), "whole number"),
+    "frozen two": (lambda text: text.replace("frozen 0", "frozen 2"), "frozen must be"),
+    "zero slow time constant": (lambda text: text.replace("tau_slow_s 1e-15", "tau_slow_s 0"),
+                                "tau_slow_s must be positive"),
+    "negative fast time constant": (lambda text: text.replace("tau_fast_s 1e-15", "tau_fast_s -1e-15"),
+                                    "tau_fast_s must be positive"),
+    "single time constant": (lambda text: text.replace("tau_fast_s 1e-15", "tau_s 1e-15"),
+                             "unknown parameter 'tau_s'"),
 }
+for new_name in NEW_NAMES:
+    BAD_FILES[f"missing {new_name}"] = (lambda text, name=new_name: re.sub(rf"^{name} .*\n", "", text, flags=re.M),
+                                        f"parameter {new_name}")
 
 
 @pytest.mark.parametrize("case", sorted(BAD_FILES))
@@ -352,6 +528,12 @@ def test_good_file_runs_in_the_binary(binary, tmp_path):
     (dict(gain=[-3000.0]), "gain must be positive"),
     (dict(tone_bin=32), "below half the record length"),
     (dict(noise=2), "noise must be a whole number from 0 to 1"),
+    (dict(frozen=2), "frozen must be a whole number from 0 to 1"),
+    (dict(frozen=0.5), "frozen must be a whole number, got 0.5"),
+    (dict(tau_fast_s=0.0), "tau_fast_s must be positive"),
+    (dict(tau_slow_s=0.0), "tau_slow_s must be positive"),
+    (dict(slow_share="0.2x"), "not a number"),
+    (dict(track_slope_term_s2_per_v2=float("inf")), "must be finite"),
     (dict(track_time_s=80e-9), "fit in one sample period"),
     (dict(cs_f="2.7e-12x"), "not a number"),
     (dict(cs_f=float("nan")), "must be finite"),
@@ -369,6 +551,20 @@ def test_python_check_refuses_missing_and_unknown_names():
         model.check_parameters(values)
     with pytest.raises(ValueError, match="unknown parameter gian"):
         model.check_parameters(parameters(gian=3000.0))
+    for name in NEW_NAMES:
+        values = parameters()
+        del values[name]
+        with pytest.raises(ValueError, match=f"parameter {name} missing"):
+            model.check_parameters(values)
+    with pytest.raises(ValueError, match="unknown parameter tau_s"):
+        model.check_parameters(parameters(tau_s=4e-9))
+
+
+def test_any_real_is_allowed_for_the_split_gains_and_track_term():
+    values = parameters(slow_share=-0.4, start_x_gain=-3.0, start_level_gain=1.5, track_slope_term_s2_per_v2=-2e-19)
+    checked = model.check_parameters(values)
+    assert checked["slow_share"] == -0.4 and checked["track_slope_term_s2_per_v2"] == -2e-19
+    assert model.check_parameters(parameters(slow_share=1.6))["slow_share"] == 1.6
 
 
 # RUNNER
@@ -388,6 +584,40 @@ def test_runner_raises_on_a_short_record(tmp_path):
     body = 'for argument in "$@"; do case "$argument" in +out=*) printf "0.1\\n0.2\\n" > "${argument#+out=}";; esac; done'
     with pytest.raises(model.ModelError, match="has 2 samples, 64 expected"):
         model.run(parameters(), fake_binary(tmp_path, body))
+
+
+WRITE_EACH_RECORD = """for argument in "$@"; do
+  case "$argument" in
+    +out=*) seq 64 | sed 's/.*/1.0/' > "${argument#+out=}";;
+    +sampled=*) seq 64 | sed 's/.*/2.0/' > "${argument#+sampled=}";;
+    +start=*) seq 64 | sed 's/.*/3.0/' > "${argument#+start=}";;
+  esac
+done"""
+
+
+def test_runner_returns_the_records_in_order(tmp_path):
+    script = fake_binary(tmp_path, WRITE_EACH_RECORD)
+    held = model.run(parameters(), script)
+    assert isinstance(held, np.ndarray) and np.all(held == 1.0)
+    records = model.run(parameters(), script, include_sampled=True, include_start=True)
+    assert [float(record[0]) for record in records] == [1.0, 2.0, 3.0]
+    records = model.run(parameters(), script, include_start=True)
+    assert [float(record[0]) for record in records] == [1.0, 3.0]
+
+
+def test_runner_raises_on_a_missing_start_record(tmp_path):
+    body = 'for argument in "$@"; do case "$argument" in +out=*) seq 64 > "${argument#+out=}";; esac; done'
+    with pytest.raises(model.ModelError, match="left no record start.txt"):
+        model.run(parameters(), fake_binary(tmp_path, body), include_start=True)
+
+
+def test_binary_writes_the_start_state_only_when_asked(binary, tmp_path):
+    path = model.write_parameters(realistic_hold(start_level_gain=0.05), tmp_path / "good.params")
+    command = [str(binary), f"+params={path}", f"+out={tmp_path / 'held.txt'}"]
+    assert subprocess.run(command, capture_output=True).returncode == 0
+    assert not (tmp_path / "start.txt").exists()
+    assert subprocess.run(command + [f"+start={tmp_path / 'start.txt'}"], capture_output=True).returncode == 0
+    assert len((tmp_path / "start.txt").read_text().split()) == 64
 
 
 def test_runner_raises_on_a_missing_record(tmp_path):
