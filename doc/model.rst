@@ -11,7 +11,7 @@ Equations
 ---------
 
 Each side's input is ``vcm +- (amplitude/2) sin(2 pi k fs t / N)``, and sample n is taken at
-``t = n/fs``. For every sample the model goes through four steps.
+``t = n/fs``. For every sample the model goes through six steps.
 
 - Track. The sampling capacitor's current i runs from the source through ``Rs + Ron(vin)`` onto
   the A plate and leaves X through the reset switch, which lifts X by ``f(i) = R0 i + r3 i^3``.
@@ -24,15 +24,30 @@ Each side's input is ``vcm +- (amplitude/2) sin(2 pi k fs t / N)``, and sample n
   first sample of a record starts from vcm.
 - Sample. When PH1E opens, X keeps the charge of Cs and of its own capacitance, so each side
   holds ``c - (1/beta - 1) f(i)``. ``vs`` is the difference of the sides, plus a Gaussian draw of
-  ``sampled_noise_vrms`` when noise is on.
+  ``sampled_noise_vrms`` when noise is on. The difference of X's rise on the two sides,
+  ``dX = f(i_p) - f(i_n)``, is kept for the hold.
+- Start state. The hold starts from the OTA's differential output
+  ``v0 = gx dX + gs vs``, with gx the ``start_x_gain`` and gs the ``start_level_gain``.
 - Static hold error. The target vt solves ``vt + G(vt)/beta = vs``, where G(v) is the integral
   of 1/A from 0 to v. G is integrated exactly on the linear pieces of the gain table, and the
   equation is solved by bracketed Newton iteration to 10 fV.
-- Slewing and settling. The output starts from 0 and moves towards vt for ``hold_time_s``. With
-  ``v_lin = SR tau``, a step up to v_lin settles linearly and leaves ``vt exp(-T/tau)``. A larger
-  step slews for ``(|vt| - v_lin)/SR`` first. When that takes the whole hold the error is
-  ``|vt| - SR T``, otherwise ``v_lin exp(-(T - t_slew)/tau)``, with the sign of vt. A Gaussian
-  draw of ``hold_noise_vrms`` is added to the held output when noise is on.
+- Slewing and settling. The output moves from v0 towards vt for ``hold_time_s`` (T), a step
+  ``s = vt - v0``. Linear settling has a fast and a slow part,
+  ``h(t) = (1 - k) exp(-t/tau_fast) + k exp(-t/tau_slow)`` with k the ``slow_share``. With
+  ``v_lin = SR tau_fast``, a step up to v_lin settles linearly and leaves the error ``E = s h(T)``.
+  A larger step slews for ``t_slew = (|s| - v_lin)/SR`` first. When that takes the whole hold
+  ``E = |s| - SR T``, otherwise ``E = v_lin h(T - t_slew)``, both with the sign of s. k may lie
+  below 0 or above 1, because a fitted split can describe a tail that undershoots.
+- Track term. The held output is ``vt - E + c vt S^2``, with c the
+  ``track_slope_term_s2_per_v2`` and S the slope of ``vp - vn`` at the start of the track window,
+  ``amplitude omega cos(omega (n/fs - track_time_s))`` with ``omega = 2 pi k fs / N``. It stands for the in-phase third harmonic
+  that the moving input adds, which is set near the start of the track. A Gaussian draw of
+  ``hold_noise_vrms`` is added to the held output when noise is on.
+
+With ``frozen`` set to 1, every sub-step of a track sees the input's value at its own sampling
+instant as a constant level. The sampled value then equals that level once the track has settled,
+X carries no current and S is 0, while the rest of the model is unchanged. This gives the model's
+side of the frozen-input record, in which the hold is seen without the moving input.
 
 Both tables are interpolated linearly and held flat outside their levels. The random draws come
 from a 64-bit xorshift generator seeded through splitmix64 and turned into Gaussian values by
@@ -170,10 +185,30 @@ starts a comment, and blank lines are ignored. Every name must appear exactly on
      - 1
      - differential slew rate
      - above 0
-   * - ``tau_s``
+   * - ``tau_fast_s``
      - 1
-     - linear settling time constant
+     - time constant of the fast part of linear settling
      - above 0
+   * - ``tau_slow_s``
+     - 1
+     - time constant of the slow part
+     - above 0
+   * - ``slow_share``
+     - 1
+     - share k of the slow part
+     - any
+   * - ``start_x_gain``
+     - 1
+     - output at the start of the hold per volt of dX, V/V
+     - any
+   * - ``start_level_gain``
+     - 1
+     - output at the start of the hold per volt of vs, V/V
+     - any
+   * - ``track_slope_term_s2_per_v2``
+     - 1
+     - track term c, s^2/V^2
+     - any
    * - ``hold_time_s``
      - 1
      - hold window
@@ -189,6 +224,10 @@ starts a comment, and blank lines are ignored. Every name must appear exactly on
    * - ``noise``
      - 1
      - noise draws off or on
+     - 0 or 1
+   * - ``frozen``
+     - 1
+     - input moving or frozen in each track
      - 0 or 1
    * - ``seed``
      - 1
@@ -209,7 +248,8 @@ Running
 -------
 
 The binary takes ``+params=FILE`` and ``+out=FILE``, and optionally ``+sampled=FILE`` for the
-sampled values. Each output file holds one sample a line in full precision.
+sampled values and ``+start=FILE`` for the start state v0. Each output file holds one sample a line
+in full precision.
 
 .. list-table::
    :header-rows: 1
@@ -226,8 +266,8 @@ sampled values. Each output file holds one sample a line in full precision.
      - text of a parameter file
    * - ``build()``
      - path of the binary, after ``make model``
-   * - ``run(parameters, binary=None, include_sampled=False)``
-     - held samples in V (and the sampled values)
+   * - ``run(parameters, binary=None, include_sampled=False, include_start=False)``
+     - held samples in V, then the sampled values and the start states if asked
    * - ``figures(samples, parameters)``
      - ``gelhold.spectrum.Spectrum`` of the record
    * - ``sfdr_snr(parameters, binary=None)``
