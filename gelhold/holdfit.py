@@ -205,7 +205,11 @@ def main(argv=None):
     benchpost.emit("fit_rms_uv", fitted_rms)
     for name, run, frozen in (("sine", arguments.sine_run, 0), ("frozen", arguments.frozen_run, 1)):
         values = dict(parameters, frozen=frozen)
-        modelled = model.figures(model.run(values, binary=arguments.binary), values).sfdr_db
+        samples, _, start = model.run(values, binary=arguments.binary, include_sampled=True, include_start=True)
+        modelled = model.figures(samples, values).sfdr_db
+        record = states(run / "sfdr.raw", LEAD_IN, spectrum.RECORD_LENGTH)
+        benchpost.emit(f"start_transistor_mv_{name}", float(np.std(record["start"])) * 1e3)
+        benchpost.emit(f"start_model_mv_{name}", float(np.std(start)) * 1e3)
         transistors = record_sfdr(run)
         benchpost.emit(f"sfdr_transistor_db_{name}", transistors)
         benchpost.emit(f"sfdr_model_db_{name}", modelled)
