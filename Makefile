@@ -40,8 +40,10 @@ sim: $(BIN)/.ready
 clean:
 	rm -rf build
 
-reltol: $(BIN)/.ready
-	$(BIN)/python -m gelhold.accuracy | tee build/reltol.md
+# the sfdr record's accuracy ladder at four corners and the other dynamic benches at tt under
+# tighter numerics, three simulations at once, outside CI (doc/accuracy.rst)
+reltol: $(BIN)/.ready layout
+	$(BIN)/python -m gelhold.accuracy >build/reltol.md; status=$$?; cat build/reltol.md; exit $$status
 
 # The model compiles at -O2 (OPT_FAST) and the Verilator runtime at its own -Os. No -march flag
 # is passed, because gcc 12.2 miscompiles code under -march=native on some hosts.

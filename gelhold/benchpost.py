@@ -97,13 +97,19 @@ def offset():
     emit("cm_drift_mv", drift * 1e3)
 
 
-def sfdr_record(folder, tone_bin=spectrum.TONE_BIN):
-    """Spectrum of the sfdr record in folder, its lowest X level in V and its common-mode drift in V."""
+def sfdr_samples(folder):
+    """Held differential outputs in V of the sfdr record in folder, its lowest X level in V and its common-mode drift in V."""
     plot = rawfile.read_raw(Path(folder) / "sfdr.raw")
     outputs, _, drift = record_samples(plot, SFDR_LEAD_IN, spectrum.RECORD_LENGTH)
     time = plot.scale_values()
     window = time >= SFDR_LEAD_IN * PERIOD
     lowest = min(plot["v(xp)"][window].min(), plot["v(xn)"][window].min())
+    return outputs, lowest, drift
+
+
+def sfdr_record(folder, tone_bin=spectrum.TONE_BIN):
+    """Spectrum of the sfdr record in folder, its lowest X level in V and its common-mode drift in V."""
+    outputs, lowest, drift = sfdr_samples(folder)
     return spectrum.analyse(outputs, tone_bin=tone_bin), lowest, drift
 
 

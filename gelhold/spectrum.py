@@ -79,6 +79,35 @@ def analyse(samples, tone_bin=TONE_BIN, length=RECORD_LENGTH, highest_harmonic=H
                     snr_db=snr, worst_spur_bin=worst, tone_bin=int(tone_bin), length=int(length))
 
 
+def difference_floor_dbc(samples, reference, tone_bin=TONE_BIN, length=RECORD_LENGTH):
+    """Largest bin of the spectrum of samples - reference outside DC and the tone's bin, in dBc.
+
+    The two records are subtracted sample by sample. The bin power is one-sided, as in analyse,
+    and is taken against the tone's bin power of the reference, which must be a coherent record
+    (analyse checks it). Returns -inf when the difference holds nothing outside DC and the tone.
+    Raises ValueError when either record is missing, garbled or of another length.
+    """
+    samples = checked_array("record", samples, minimum_length=4)
+    reference = checked_array("reference record", reference, minimum_length=4)
+    if samples.size != reference.size:
+        raise ValueError(f"records have {samples.size} and {reference.size} samples: they cannot be subtracted")
+    analyse(reference, tone_bin, length)  # the reference is a coherent record of this length and tone
+    tone = _bin_powers(reference)[tone_bin]
+    power = _bin_powers(samples - reference)
+    power[0] = 0.0
+    power[tone_bin] = 0.0
+    largest = float(power.max())
+    return 10 * math.log10(largest / tone) if largest > 0.0 else -math.inf
+
+
+def _bin_powers(samples):
+    # one-sided bin powers, Nyquist and DC counted once
+    length = samples.size
+    power = np.abs(np.fft.rfft(samples)) ** 2
+    power[1:(length + 1) // 2] *= 2.0
+    return power
+
+
 def sfdr_db(samples, tone_bin=TONE_BIN, length=RECORD_LENGTH):
     """SFDR in dB of the default 64-point record."""
     return analyse(samples, tone_bin, length).sfdr_db

@@ -400,3 +400,14 @@ def test_power_averages_after_the_lead_in():
     start, stop = re.search(r"avg supply_power from=([0-9.]+)u to=([0-9.]+)u", text).groups()
     assert float(start) * 1e-6 == pytest.approx(benchpost.LEAD_IN * PERIOD)
     assert float(stop) * 1e-6 == pytest.approx(deck_stop("power")[0])
+
+
+def test_sfdr_samples_fail_without_their_record(tmp_path):
+    with pytest.raises(OSError):
+        benchpost.sfdr_samples(tmp_path)
+
+
+def test_sfdr_samples_fail_on_a_garbled_record(tmp_path):
+    (tmp_path / "sfdr.raw").write_bytes(b"Title: cut short\nNo. Variables: 9\n")
+    with pytest.raises(ValueError):
+        benchpost.sfdr_samples(tmp_path)

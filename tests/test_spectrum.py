@@ -103,3 +103,47 @@ def test_long_record_snr():
     # the -60 dBc third harmonic costs SNDR about 2.1 dB but leaves SNR alone
     assert result.sndr_db == pytest.approx(-10 * math.log10(10 ** -6.2 + 10 ** -6), abs=0.3)
     assert result.sfdr_db == pytest.approx(60.0, abs=0.5)
+
+
+# DIFFERENCE OF TWO RECORDS
+
+def test_difference_floor_known_spur():
+    reference = tone(29)
+    record = reference + tone(11, AMPLITUDE * 10 ** (-110 / 20), phase=0.7)
+    assert spectrum.difference_floor_dbc(record, reference) == pytest.approx(-110.0, abs=0.01)
+
+
+def test_difference_floor_leaves_out_dc_and_the_tone():
+    reference = tone(29)
+    record = 1.001 * reference + 1e-3
+    assert spectrum.difference_floor_dbc(record, reference) < -250.0  # rounding alone
+    assert spectrum.difference_floor_dbc(reference, reference) == -math.inf
+
+
+def test_difference_floor_takes_the_largest_bin():
+    reference = tone(29)
+    record = (reference + tone(5, AMPLITUDE * 10 ** (-120 / 20)) + tone(23, AMPLITUDE * 10 ** (-105 / 20))
+              + tone(32, 0.0))
+    assert spectrum.difference_floor_dbc(record, reference) == pytest.approx(-105.0, abs=0.01)
+
+
+def test_difference_floor_in_both_orders():
+    first = tone(29) + tone(23, AMPLITUDE * 10 ** (-100 / 20))
+    second = tone(29) + tone(23, AMPLITUDE * 10 ** (-106 / 20))
+    expected = 20 * math.log10(10 ** (-100 / 20) - 10 ** (-106 / 20))
+    assert spectrum.difference_floor_dbc(first, second) == pytest.approx(expected, abs=0.01)
+    assert spectrum.difference_floor_dbc(second, first) == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("record, reference", [
+    (None, tone(29)),
+    (tone(29), None),
+    ("0.1 0.2", tone(29)),
+    (np.where(np.arange(64) == 5, np.nan, tone(29)), tone(29)),
+    (tone(29)[:63], tone(29)),
+    (tone(29, length=128), tone(29, length=128)),
+    (tone(29), tone(11)),
+])
+def test_difference_floor_refuses_missing_or_garbled_records(record, reference):
+    with pytest.raises(ValueError):
+        spectrum.difference_floor_dbc(record, reference)
