@@ -66,8 +66,9 @@ area and the switch row of the drawn network alone). Its last line is the verdic
 off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which
 CI prints. While designing, `make sim BENCH=sfdr CORNER=tt` runs one bench at one corner.
 
-Other targets: `make designpoint` prints the sizing tool's design point, `make reltol` reruns the
-dynamic benches at tt with tighter numerics (outside CI, result in doc/accuracy.rst),
+Other targets: `make designpoint` prints the sizing tool's design point, `make reltol` runs the sfdr
+record's accuracy ladder (five rungs of reltol, step bound and vntol at tt, ss_cold, ss_hot and
+ff_hot) and the other dynamic benches at tt with tighter numerics (outside CI, result in doc/accuracy.rst),
 `make crossings` runs each block's shortest bench at the crossing corners (outside CI, result in
 doc/crossings.rst), `make modelcheck` compares model and transistors at tone bins 7 and 19 of 64 at ss_hot and
 ss_cold (outside CI, result in doc/model.rst), and `make plots` redraws the datasheet's plots from the last sign-off run.
