@@ -51,8 +51,11 @@ converged. The spectra are those of gelhold/spectrum.py (``analyse``, and
 from each run's sfdr.raw (``sfdr_samples``), and the SFDR from sfdr.raw must agree with the one
 that ``signoff sim`` printed to within 0.01 dB.
 
-Run of 2026-12-21 from 18:23 to 19:11 UTC on commit e16ba64, copied from build/reltol.md. The
-machine: Intel(R) Xeon(R) Processor (family 6, model 207) under KVM, 8 CPUs, one thread per core,
+Run of 2026-12-21 from 18:23 to 19:11 UTC on commit e16ba64, copied from build/reltol.md. That
+commit carries the quiet design of commit 5329974, which is held back, so the ladder and the
+table of the other benches below describe that design. The ladder was not run on the circuits of
+record. The model bench runs its transistor records on rung 2 at every corner, the first rung
+that converged at every corner of the quiet design (doc/model.rst). The machine: Intel(R) Xeon(R) Processor (family 6, model 207) under KVM, 8 CPUs, one thread per core,
 23 GB (lscpu, free). Other sessions' simulations shared it: the load average stood near 8. Minutes
 are the wall time of each ``signoff sim``. The top rungs started first, and the run took 48
 minutes in all, the other benches' ten runs included.
@@ -131,7 +134,7 @@ The first converged rung is rung 0, the CI numerics, at tt, ss_hot and ff_hot, a
   (2 to 22 nV). The large steps are those of reltol and the step bound, from rung 0 to 1
   and, at ss_cold, from 1 to 2.
 
-Every SFDR agrees to 0.01 dB with the earlier single runs of this design: at ss_cold 106.42,
+Every SFDR agrees to 0.01 dB with the earlier single runs of the quiet design: at ss_cold 106.42,
 107.17, 108.95, 108.90 and 108.93 dB up the ladder, and on rung 2 tt 104.50, ss_hot 88.78 and
 ff_hot 103.28 dB.
 

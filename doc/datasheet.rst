@@ -254,13 +254,14 @@ every corner and must see it fail.
      - the ``ota_slew`` row on the ota_settle bench, whose slew rate is the model's
 
 Under the half-tail fault at ss_hot the ota_settle bench reads a slew rate of 24.3 V/us against
-the row's 40 V/us, and the model bench reads a model SFDR of 67.3 dB, 20.6 dB below the 87.9 dB
-without the fault, against the transistors' 45.7 dB. The model misses the transistors' figure by
-21.6 dB there. With half the tail the OTA alone leaves 3.06 mV of its step at 44 ns (ota_settle),
-far from the small errors at which the model was compared, and the cause of the difference was
-not traced. Both runs are ``signoff sim
-signoff/gelhold.toml model --corner ss_hot`` on commit 92964fd, with and without the patch,
-2026-12-21 near 08:21 and 08:29 UTC. There is no logic in gelhold, because the phase generator
+the row's 40 V/us, and the model bench reads a model SFDR of 67.3 dB against the transistors'
+45.7 dB (``signoff sim signoff/gelhold.toml model --corner ss_hot`` on a copy of commit e2f45dd
+with the patch applied, 2026-12-21 near 19:16 UTC, transistor record at reltol 1e-6 and a 0.05 ns
+step bound). The fault moves the model's SFDR by about 20 dB from the 87.9 dB without it, so the
+model follows the direction of the collapse but misses its depth by 21.6 dB, as it did at CI
+numerics on commit 92964fd. With half the tail the OTA alone leaves 3.06 mV of its step at 44 ns
+(ota_settle), far from the small errors at which the model was compared, and the cause of the
+difference was not traced. There is no logic in gelhold, because the phase generator
 is transistor-level, so there is no logic fault.
 
 Plots

@@ -260,3 +260,38 @@ item stands in ``signoff/pending``.
      - pm_booster row at every corner, and tests/test_stab.py. The stab runs of commit 8d57762
        (2026-12-21 near 18:25 UTC) read 72.7, 74.4, 74.7 and 70.2 deg at tt, ss_cold, ss_hot and
        ff_hot, with unity gain at 39.8 to 54.7 MHz.
+   * - R29
+     - The model's hold fitted level by level on a whole-SHA deck (a table of the end-of-hold
+       error at 32 levels) reproduces a 2.9 uV third harmonic to about 0.04 uV, so at tt, ss_hot
+       and ff_hot, where the hold sets the spur, the agreement row would compare the transistors
+       with a copy of themselves.
+     - serious
+     - No level table. The hold is written as equations (the static transfer from the ota_gain
+       table, slewing, two settling time constants and their split, the start state), and their
+       few parameters were fitted on a block deck of the hold loop (holdstep: eight levels, each
+       held still and from the sine passing through it rising and falling). The frozen-input
+       record is a check that no fit sees (``make frozencheck``). The three attempts missed at
+       ss_cold, so the quiet design stays held back (doc/model.rst, "Attempts on the quiet
+       design").
+     - ``make frozencheck`` at the four corners; the model_agreement row; the attempts' records.
+   * - R30
+     - The accuracy run tightened only reltol and the step bound, and its rule (at most 1 dB
+       against the next rung) passed CI numerics at ss_cold although the next pair of rungs moved
+       1.78 dB, while the spurs there are near ngspice's default vntol of 1 uV.
+     - serious
+     - ``make reltol`` runs a ladder of five rungs (reltol, step bound and vntol) at the four
+       corners, and a rung counts as converged only when the next tighter rung gives the same
+       worst spur within 1 dB, at least 10 dB above the spectrum of their difference. The model
+       bench's transistor records run at reltol 1e-6 with a 0.05 ns step bound in CI.
+     - the ladder in doc/accuracy.rst; the model bench's records in every CI run.
+   * - R31
+     - Each hold starts from the state that the track hands over, which the model left out: the
+       OTA's differential output at the end of the track follows the input's slope (7.9 mV rms at
+       ss_cold on the quiet design), and X's difference with it.
+     - serious
+     - The model can start each hold from ``v0 = gx dX + gv vs`` and carries an in-phase track
+       term in the slope at the track's start, each fitted on the holdstep deck. The three
+       attempts on the quiet design record the state at the four corners, transistors against
+       the model, and the decomposition of the sine-minus-frozen record. The attempts missed, so
+       these terms stay on the attempts' branch and not in the model of record.
+     - the records in doc/model.rst, "The quiet design's hold and track".

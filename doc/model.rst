@@ -34,6 +34,10 @@ Each side's input is ``vcm +- (amplitude/2) sin(2 pi k fs t / N)``, and sample n
   ``|vt| - SR T``, otherwise ``v_lin exp(-(T - t_slew)/tau)``, with the sign of vt. A Gaussian
   draw of ``hold_noise_vrms`` is added to the held output when noise is on.
 
+With ``frozen`` set, each track sees the input's value at its own sampling instant as a still
+level, so the track adds nothing that the input's motion causes and the record shows the hold
+alone. ``make frozencheck`` compares this record with the transistors' frozen-input record.
+
 Both tables are interpolated linearly and held flat outside their levels. The random draws come
 from a 64-bit xorshift generator seeded through splitmix64 and turned into Gaussian values by
 Box-Muller, four draws per sample whether or not noise is on. The same seed gives the same record
@@ -190,6 +194,10 @@ starts a comment, and blank lines are ignored. Every name must appear exactly on
      - 1
      - noise draws off or on
      - 0 or 1
+   * - ``frozen``
+     - 1
+     - input held at each sampling instant's level
+     - 0 or 1
    * - ``seed``
      - 1
      - seed of the random draws
@@ -253,7 +261,8 @@ Model check at other tone bins
 ``make modelcheck`` runs the model bench at ss_hot and ss_cold with two more tone bins, each with
 its own transistor record beside the CI record, and runs the model on that corner's measured
 parameters at each bin. It runs outside CI, in about 10 minutes on 8 cores. The run of
-2026-12-21 from 15:01 to 15:10 UTC on commit 0434694 read:
+2026-12-21 from 19:19 to 19:24 UTC on commit e2f45dd, with every record at reltol 1e-6 and a
+0.05 ns step bound, read:
 
 .. list-table::
    :header-rows: 1
@@ -265,36 +274,249 @@ parameters at each bin. It runs outside CI, in about 10 minutes on 8 cores. The 
      - Gap (dB)
    * - ss_hot
      - 7
-     - 88.56
+     - 88.59
      - 88.99
-     - 0.44
+     - 0.40
    * - ss_hot
      - 19
-     - 89.10
+     - 88.75
      - 88.90
-     - 0.20
+     - 0.16
    * - ss_hot
      - 29
-     - 85.08
+     - 84.95
      - 87.89
-     - 2.81
-   * - ss_cold
-     - 7
-     - 99.56
-     - 96.50
-     - 3.06
-   * - ss_cold
-     - 19
-     - 98.06
-     - 95.12
      - 2.94
    * - ss_cold
+     - 7
+     - 98.55
+     - 96.50
+     - 2.06
+   * - ss_cold
+     - 19
+     - 98.68
+     - 95.12
+     - 3.56
+   * - ss_cold
      - 29
-     - 91.74
+     - 91.90
      - 89.04
-     - 2.70
+     - 2.86
 
-At ss_cold the model is 2.7 to 3.1 dB below the transistors at every bin, and the gap at bin 7 is
-over the 3 dB that the model_agreement row allows at bin 29. At ss_hot the gap grows with the tone's
-frequency, so the model is short of a track-phase term there. Bin 29 is the CI record, and its
-figures equal the CI run's.
+At ss_cold the model spurs 2 to 3.6 dB higher than the transistors at every bin, and the gap at
+bin 19 is over the 3 dB that the model_agreement row allows at bin 29. At ss_hot the gap grows
+with the tone's frequency, so the model is short of a track-phase term there. Bin 29 is the CI
+record. The run of 15:01 to 15:10 UTC on commit 0434694, at CI numerics, had read gaps of 0.44,
+0.20, 3.06 and 2.94 dB at bins 7 and 19 of ss_hot and ss_cold.
+
+Transistor records at converged numerics
+----------------------------------------
+
+The model is compared with spurs of a few microvolts, near ngspice's default vntol of 1 uV, so
+the model bench runs its transistor records (the sfdr record and every check record) at reltol
+1e-6 with a 0.05 ns step bound, the first rung of the accuracy ladder that converged at every
+corner of the quiet design (doc/accuracy.rst). The block decks keep the configuration's numerics.
+The ladder was not run on this design, which uses the same rung.
+
+Frozen-input check
+------------------
+
+``make frozencheck`` runs the model bench at the four corners with ``GELHOLD_FROZEN_CHECK=1``. After
+the sine record it runs a frozen-input copy of it, whose tracks each see the sine's value at
+their own sampling instant (taken from the sine record's PH1E edges) as a level that steps in the
+middle of the hold before, and runs the model on the same levels with ``frozen`` set. No fit sees
+this record. Our aim is a gap of at most 1 dB. The runs of 2026-12-21 from 19:09 to 19:18 UTC on
+commit e2f45dd read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors, sine (dB)
+     - Model, sine (dB)
+     - Gap (dB)
+     - Transistors, frozen (dB)
+     - Model, frozen (dB)
+     - Gap (dB)
+   * - tt
+     - 102.55
+     - 103.13
+     - 0.57
+     - 106.43
+     - 106.44
+     - 0.01
+   * - ss_cold
+     - 91.90
+     - 89.04
+     - 2.86
+     - 100.93
+     - 96.50
+     - 4.43
+   * - ss_hot
+     - 84.95
+     - 87.89
+     - 2.94
+     - 88.54
+     - 88.99
+     - 0.45
+   * - ff_hot
+     - 105.29
+     - 108.07
+     - 2.79
+     - 106.21
+     - 108.25
+     - 2.04
+
+The aim is missed at ss_cold and ff_hot. At ss_cold the model's hold alone spurs 4.4 dB higher
+than the transistors', which is not traced on this design. At ff_hot it spurs 2.0 dB lower, as
+on the quiet design, where the missing compression was traced to the unsettled common-mode loop
+(below).
+
+The quiet design's hold and track
+---------------------------------
+
+The quiet design (commit 5329974) was run with its sfdr record and a frozen-input copy of it at
+reltol 1e-6 and a 0.05 ns step bound, one run of each at each corner (ngspice on copies of the
+model bench's decks with PH1 and PH2 saved, 2026-12-21 from 18:21 to 19:01 UTC). The frozen record
+holds each track at the sine's value at its own sampling instant, stepped in the middle of the
+hold before. Each record was projected on the harmonics of the fundamental's phase, and the
+third harmonic is given in ppm of the fundamental, in phase with the fundamental's cube (positive
+expands, negative compresses). "Track" is the sine record minus the frozen record, sample by
+sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sine (dB)
+     - Frozen (dB)
+     - Hold HD3 (ppm)
+     - Track HD3 in phase, quadrature (ppm)
+     - Start state, sine and frozen (mV rms)
+     - OTA output at the end of the track (mV rms)
+     - X difference at the sampling instant (mV rms)
+   * - tt
+     - 104.50
+     - 105.82
+     - -5.1
+     - -0.75, -0.94
+     - 4.41, 2.00
+     - 2.19
+     - 2.44
+   * - ss_cold
+     - 108.95 (HD5)
+     - 102.75
+     - +7.3
+     - -6.30, -2.63
+     - 12.69, 3.25
+     - 7.90
+     - 4.73
+   * - ss_hot
+     - 88.78
+     - 89.38
+     - -33.9
+     - -2.35, -1.26
+     - 10.38, 1.86
+     - 7.23
+     - 4.91
+   * - ff_hot
+     - 103.28
+     - 103.57
+     - -6.6
+     - -0.20, -0.50
+     - 2.51, 1.30
+     - 1.22
+     - 1.68
+
+The start state is the OTA's differential output when PH2 rises. In the frozen record the OTA
+output at the end of the track is below 0.2 mV rms at every corner, so the equaliser leaves
+nothing of the previous sample that matters.
+
+What the hold does at the read instant was found by reading the frozen records at instants
+through the hold:
+
+- The hold is not settled when it is read. At ss_cold the third harmonic of the held output goes
+  from -47 ppm 30 ns after PH2 rises to -1 ppm at 35 ns, +9.5 ppm at 40 ns and +7.3 ppm at the
+  read instant, while the linear error has settled to a few ppm. At ff_hot it goes from -30 ppm
+  at 30 ns to -8.0 ppm at 40 ns and -6.6 ppm at the read instant, falling with about 5 ns, where
+  the linear error falls with about 3 ns.
+- The output common mode swings with the level through the hold. At the flip X's common mode
+  falls from 274 mV to 141 mV (ss_cold) and the output common mode dips 35 mV, and their
+  level-dependent part (the second harmonic of the common mode) reaches -10.4 mV 15 ns after the
+  flip, -2.6 mV at 30 ns and +0.3 mV at the read instant, still moving. At ff_hot the output
+  common mode is still 2 to 3 mV below its final value at the read instant.
+- The static transfer from the ota_gain table gives -5.5 ppm at ss_cold and -1.9 ppm at ff_hot
+  on the frozen levels, against +7.3 ppm and -6.6 ppm in the records. We take the rest for the
+  unsettled common-mode loop acting on the differential gain, which no run has separated yet.
+
+So the third harmonic at the read instant looks like a snapshot of a common-mode transient that
+the level drives, and the track term at ss_cold like that snapshot taken from a start state that
+follows the input's slope. A hold written as slewing and a two-part settling of the differential
+output alone does not carry it.
+
+Attempts on the quiet design
+----------------------------
+
+The model was given the hold as equations, a start state and a track term (model/gelhold.sv on
+the attempts branch, commit efc608e, merged into the history without its changes):
+
+- the static transfer from the ota_gain table, unchanged;
+- slewing, then settling with a fast and a slow time constant and their split, from the start
+  state ``v0 = gx dX + gv vs`` (dX the X difference that the reset switches leave, vs the
+  sampled value);
+- a track term ``c vt S^2``, with S the input's slope at the start of the track window.
+
+Their parameters came from a block deck of the hold loop (benches/holdstep.sp on that branch):
+eight levels (+-0.05 to +-0.35 V) each held three times, once from a still input and once from
+the tone passing through the level rising and falling, in a fixed order so that each follows
+different levels. gx and gv come from a straight-line fit of the deck's start states, the hold's
+four parameters from a least-squares fit of the still holds' end values, and c from the moving
+holds, with the track's lag fitted beside it (``python3 -m gelhold.holdfit``). The holdstep deck
+ran at reltol 1e-6 and a 0.05 ns step bound (2026-12-21 from 18:35 to 18:38 UTC), the block
+parameters came from the model bench's runs near 18:30 UTC, and the records are those above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Fit residual (uV rms)
+     - tt gap, sine and frozen (dB)
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - single time constant from ota_settle, start at zero (the model of commit 5329974)
+     -
+     - 2.0
+     - 13.5
+     - 0.4
+     - 5.3
+   * - 1: two-part hold and start state, fitted on the still holds
+     - 30.6 to 39.6
+     - 3.96, 5.29
+     - 18.23, 12.02
+     - 3.39, 2.77
+     - 0.72, 1.00
+   * - 2: as 1, with the track term from the moving holds
+     - 30.6 to 39.6
+     - 3.80, 5.29
+     - 17.93, 12.02
+     - 3.39, 2.77
+     - 0.24, 1.00
+   * - 3: the hold and the track term fitted on all 24 holds at once
+     - 28.6 to 38.5
+     - 12.90, 14.22
+     - 24.99, 18.73
+     - 1.52, 2.13
+     - 9.96, 10.34
+
+The start state follows: the model's reads 3.48, 10.10, 8.02 and 2.08 mV rms on the sine record
+at tt, ss_cold, ss_hot and ff_hot, against the transistors' 4.41, 12.69, 10.38 and 2.51 mV, and
+1.81, 2.39, 1.00 and 1.19 mV on the frozen record against 2.00, 3.25, 1.86 and 1.30 mV. The hold
+does not. The still holds of the deck miss the fit by 30 to 40 uV rms, because their end values
+carry what the holds before them left in the common-mode loop, which no equation of the
+differential output holds, and the fitted time constants and splits are descriptors, not the
+OTA's (a 0.8 to 1.3 ns fast part, an 8 to 9 ns slow part). The fitted track terms are -3 to
+-6e-20 s^2/V^2 and move the ss_cold record by 0.3 dB, where the transistors' track term cancels
+a third harmonic of 7 ppm. With three attempts missed at ss_cold, the quiet design stays held
+back. A model that follows it needs the output common mode as a state of its own, driven by the
+level and the start state and acting on the differential gain.

@@ -784,16 +784,71 @@ both peaks p, which gave r3 = +5e6 V/A^3 at ss_cold, too small to matter for a 1
 design keeps the one-drive fit, on which its model agreement rests (doc/model.rst), and the
 two-drive deck goes with the scaled design.
 
-Well junctions of an older drawing
-----------------------------------
+Well junctions from the drawing
+-------------------------------
 
 The bench capacitors for the well junctions that Magic leaves out (``benches/include/wells.sp``)
-hold 77 fF and 24 fF, the values of the drawing with ten-finger switches. The p-well of the present
-drawing, with two fingers, is 9.46 by 12.55 um, which by the same junction data gives about 133 fF
-to nBuLay, so every whole-SHA run carries about 56 fF too little on each WELL node. The n-well
-under the boosted PMOS devices was not measured on this drawing. The values were left as they are,
-because every locked figure of this design was signed off with them, and signoff/pending lists
-the correction.
+were written by hand, so nothing tied them to the drawing, and they still hold the values of the
+drawing with ten-finger switches (77 fF and 24 fF). ``gelhold/wells.py`` (``make wells``) now
+writes ``benches/include/wells_drawn.sp`` from the drawing. It reads
+``build/layout/gelhold_sampler.gds`` with KLayout, and for each of the four ``gelhold_bootswitch``
+instances (named by their GDS instance names) takes the isolated p-well, which is the nBuLay inside
+the NWell ring (the ring check's own layers and helpers), and the one n-well of the instance over
+no nBuLay, which must hold a PMOS channel. It reads the junction data from the kit's
+``$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/diodes.lib``: the cj and cjsw of
+``dincaparea_mod``, ``doutcaparea_mod`` and ``doutcapcorner_mod`` at the isolbox's default
+xd = 0, and from the isolbox element lines the 3 um that ``dincaparea`` subtracts from the p-well
+perimeter and the 14.4 um of corners that ``doutcapcorner`` is fixed at. It fails when the GDS, a
+switch, a closed ring, the model file or any of these numbers is missing. ``make test`` builds
+the layout first, and ``tests/test_wells.py`` fails when the file differs from what the script
+makes of the current drawing.
+
+The method is the hand file's: zero-bias values, the p-well with its perimeter less 3 um, the
+isolbox's outer junction standing in for the plain n-well. Each p-well of this drawing is a plain
+rectangle of 9.46 by 12.55 um (118.72 um2, 44.02 um) with the VDD ring on all four sides, so
+114.83 + 17.88 = 132.7 fF to nBuLay, and the n-well under XMTG and XMCHG is 72.29 um2 and
+34.32 um, so 5.07 + 16.18 + 5.61 = 26.9 fF to the substrate. On the quiet design's drawing the
+same script gives 170.3 fF and 30.8 fF, where that design's hand file held 170 fF and 31 fF.
+
+The benches still include the hand file, because with the drawn values the locked
+model_agreement row misses. The model bench and the sfdr bench with ``wells_drawn.sp`` in place of
+``wells.sp`` (``signoff sim``, ``--samples 0``, 2026-12-21 between 18:50 and 19:07 UTC, this
+design with the model bench's records at reltol 1e-6 and a 0.05 ns step bound) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors, converged (dB)
+     - Model (dB)
+     - Gap (dB)
+     - sfdr bench at CI numerics (dB)
+   * - tt
+     - 102.07
+     - 103.12
+     - 1.05
+     - 100.49
+   * - ss_cold
+     - 91.79
+     - 89.04
+     - 2.75
+     - 91.52
+   * - ss_hot
+     - 84.96
+     - 87.89
+     - 2.93
+     - 84.70
+   * - ff_hot
+     - 104.94
+     - 108.07
+     - 3.13
+     - 105.08
+
+With the hand file the same records read 102.55, 91.90, 84.95 and 105.29 dB (model bench runs of
+18:33 to 18:50 UTC). The drawn wells therefore cost 0.35 dB at ff_hot, which takes the gap over
+3 dB there, and at CI numerics the gaps at ss_hot and ff_hot would be 3.19 and 2.99 dB. A row once met must not be
+missed, so the drawn values wait for a model that follows the hold (doc/model.rst, "The quiet
+design's hold and track"), and ``wells_junction`` stays in ``signoff/pending``.
 
 Bootswitch bench operating point
 --------------------------------

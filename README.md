@@ -66,12 +66,12 @@ area and the switch row of the drawn network alone). Its last line is the verdic
 off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which
 CI prints. While designing, `make sim BENCH=sfdr CORNER=tt` runs one bench at one corner.
 
-Other targets: `make designpoint` prints the sizing tool's design point, `make reltol` runs the sfdr
-record's accuracy ladder (five rungs of reltol, step bound and vntol at tt, ss_cold, ss_hot and
-ff_hot) and the other dynamic benches at tt with tighter numerics (outside CI, result in doc/accuracy.rst),
-`make crossings` runs each block's shortest bench at the crossing corners (outside CI, result in
-doc/crossings.rst), `make modelcheck` compares model and transistors at tone bins 7 and 19 of 64 at ss_hot and
-ss_cold (outside CI, result in doc/model.rst), and `make plots` redraws the datasheet's plots from the last sign-off run.
+Other targets run outside CI and their results are recorded in doc/. `make designpoint` prints
+the sizing tool's design point. `make reltol` runs the sfdr record's accuracy ladder at the four
+corners and the other dynamic benches at tt on its first two rungs (doc/accuracy.rst). `make crossings` runs each block's shortest bench at the crossing
+corners (doc/crossings.rst). `make modelcheck` compares model and transistors at tone bins 7 and
+19 of 64 at ss_hot and ss_cold, and `make frozencheck` on the frozen-input record at the four
+corners (doc/model.rst). `make plots` redraws the datasheet's plots from the last sign-off run.
 `make model` builds the real-number model with Verilator into build/model/ (26 s from a clean
 clone of commit 7704c14 on 2026-12-21 at 09:27 UTC), and
 `python3 -m gelhold.model model/typical.params --length 4096 --noise` runs it (doc/model.rst).
@@ -79,11 +79,12 @@ clone of commit 7704c14 on 2026-12-21 at 09:27 UTC), and
 The sampling network (gelhold_sampler) is drawn by a Magic script from the kit's device
 generators. `make layout` writes build/layout/gelhold_sampler.gds in about a second,
 `make ringcheck` checks on that GDS that NWell closes around every nBuLay region,
-`make wells` rewrites benches/include/wells.sp, the well junction capacitors that Magic's
-extraction leaves out, from that GDS and the kit's junction data (doc/notes.rst, "Well junctions
-from the drawing"), and `make layout-plot` redraws doc/plots/layout.png. No GDS is committed.
-`make test` builds the layout first and fails when benches/include/wells.sp differs from what
-`make wells` would write.
+`make wells` writes benches/include/wells_drawn.sp, the well junction capacitors that Magic's
+extraction leaves out, from that GDS and the kit's junction data, and `make layout-plot` redraws
+doc/plots/layout.png. No GDS is committed. `make test` builds the layout first and fails when
+wells_drawn.sp differs from what `make wells` would write. The benches still include the hand
+values of an older drawing (benches/include/wells.sp), because the model's agreement misses with
+the drawn ones (doc/notes.rst, "Well junctions from the drawing", and signoff/pending).
 
 ![gelhold_sampler as drawn](doc/plots/layout.png)
 
