@@ -146,6 +146,16 @@ figures came out the same (104.50 and 104.49 dB). A CI record took 1.7 to 2.0 mi
 ladder (47 s alone at tt just before it), a rung 2 or 3 record takes about 4.5 minutes, and a
 top-rung record took 8.3 to 9.0.
 
+Cost of the converged records in CI
+-----------------------------------
+
+The model bench runs its transistor record on rung 2 (reltol 1e-6, 0.05 ns) at every corner, the
+first rung that converged at every corner of the quiet design. In the clean-clone CI run of
+2026-12-21 at 19:26 UTC (commit c84c3e3, Intel Xeon Processor under KVM, 8 CPUs, one thread per
+core) these records took 248, 252, 247 and 228 s at tt, ss_cold, ss_hot and ff_hot, against 54,
+58, 54 and 52 s for the same 8 us record at CI numerics in that run's sfdr bench, so about 4.5
+times. They ran side by side with the other benches, and the whole run took 497 s.
+
 The other dynamic benches at tt
 -------------------------------
 

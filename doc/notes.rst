@@ -901,3 +901,26 @@ output and the cascode gate and breaks the loop completely. The probes moved non
 stab figures beyond their last digits (op_cm_delta_mv 1.794 mV with them against 1.7938 mV
 without at tt), nor power, ota_gain, ota_loop, ota_settle or ota_noise at tt (settle_error_uv
 0.7 uV with them against 0.6 uV, printed to 0.1 uV).
+
+Hold attempts on the quiet design
+---------------------------------
+
+Three attempts to make the model follow the quiet design's hold missed at ss_cold by 17.9 to
+25.0 dB (doc/model.rst, "Attempts on the quiet design"). Cause: the hold is read before the output
+common mode has settled, and its level-dependent part (-10.4 mV 15 ns after the flip at ss_cold,
+still 0.3 mV at the read instant) sets the third harmonic there, while the equations act on the
+differential output alone. Their fit on the still holds of the holdstep deck left 30 to 40 uV rms,
+because each hold also carries what the holds before it left in the common-mode loop. No fix yet:
+the next model needs the output common mode as a state, driven by the level and the start
+state and acting on the differential gain, or the design a common-mode loop that settles within
+the hold. The quiet design stays held back.
+
+Model bench at converged numerics
+---------------------------------
+
+The model bench's transistor records now run at reltol 1e-6 with a 0.05 ns step bound, the first
+rung of the accuracy ladder that converged at every corner of the quiet design. On this design
+they move the transistors' SFDR by -0.23 dB at tt, +0.16 dB at ss_cold, -0.13 dB at ss_hot and
+-0.21 dB at ff_hot against the CI run of commit aa0e799 (model bench runs of 2026-12-21 from 19:09
+to 19:18 UTC), and model_agreement reads 0.57, 2.86, 2.94 and 2.79 dB. A record takes about four
+times the processor time of one at CI numerics.

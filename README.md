@@ -23,29 +23,30 @@ CMFB, a bias mirror from a bench current and a non-overlapping two-phase generat
 
 ## Results
 
-Figures from the CI run of `bash .ci/run` on a clean clone, 2026-12-21 at 15:12 UTC (commit aa0e799), copied from its spec/table.md. Every whole-SHA figure comes from the drawn sampling network, extracted by Magic with its wiring capacitance (C only), inside the schematics of the other blocks; signoff's status says "on the schematic" for those rows because the other blocks are schematics. The two model rows come from the real-number model, whose bench measured its parameters on the same netlists at each corner (doc/model.rst). All three configurations ended SIGNOFF PASS.
+Figures from the CI run of `bash .ci/run` on a clean clone, 2026-12-21 at 19:26 UTC (commit c84c3e3), copied from its spec/table.md. Every whole-SHA figure comes from the drawn sampling network, extracted by Magic with its wiring capacitance (C only), inside the schematics of the other blocks; signoff's status says "on the schematic" for those rows because the other blocks are schematics. The two model rows come from the real-number model, whose bench measured its parameters on the same netlists at each corner and ran its transistor record at reltol 1e-6 with a 0.05 ns step bound (doc/model.rst). All three configurations ended SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| SFDR, 0.8 Vppd at 4.53125 MHz, 10 MS/s, 64-point coherent record, 1 pF per side | at least 66 | 85.076 | dB | ss_hot | 85.076 | 105.5 | met on the schematic | extracted |
-| SFDR under mismatch, fixed seeds, typical corner | at least 66 | 101.4 | dB | tt sample 5 | 101.4 | 104.21 | met on the schematic | extracted |
-| SFDR stretch goal | at least 72 | 85.076 | dB | ss_hot | 85.076 | 105.5 | met on the schematic (stretch) | extracted |
+| SFDR, 0.8 Vppd at 4.53125 MHz, 10 MS/s, 64-point coherent record, 1 pF per side | at least 66 | 85.048 | dB | ss_hot | 85.048 | 105.58 | met on the schematic | extracted |
+| SFDR under mismatch, fixed seeds, typical corner | at least 66 | 100.97 | dB | tt sample 2 | 100.97 | 103.91 | met on the schematic | extracted |
+| SFDR stretch goal | at least 72 | 85.048 | dB | ss_hot | 85.048 | 105.58 | met on the schematic (stretch) | extracted |
 | input-referred noise, differential rms, sampled kT/C plus hold-phase .noise estimate, 85 C | at most 180 | 150.26 | uV | ff_hot temp=85 | 137.51 | 150.26 | met on the schematic | extracted |
 | input-referred noise stretch goal, 85 C | at most 140 | 150.26 | uV | ff_hot temp=85 | 137.51 | 150.26 | missed on the schematic (stretch) | extracted |
-| held differential output at the end of hold against a hold four times longer, -0.4 to +0.4 V differential step | at most 390 | 48.604 | uV | ss_hot | 2.0426 | 48.604 | met on the schematic | extracted |
+| held differential output at the end of hold against a hold four times longer, -0.4 to +0.4 V differential step | at most 390 | 48.59 | uV | ss_hot | 2.0425 | 48.59 | met on the schematic | extracted |
 | phase margin of the differential loop in hold configuration | at least 60 | 82.799 | deg | ff_hot | 82.799 | 83.52 | met on the schematic | extracted |
 | phase margin of the common-mode loop in hold configuration | at least 45 | 87.651 | deg | ss_cold | 87.651 | 90.621 | met on the schematic | extracted |
+| phase margin of each gain booster's local loop (booster and cascode), the worst of them, in hold configuration | at least 45 | 70.182 | deg | ff_hot | 70.182 | 74.721 | met on the schematic | extracted |
 | clock cycles from the supply ramp until the held output is right, from all nodes at zero | at most 32 | 17 | cycles | ss_hot | 14 | 17 | met on the schematic | extracted |
 | largest voltage across any terminal pair of any sg13_lv device, transients included, 1.32 V supply | at most 1.45 | 1.3952 | V | ss_cold vdd=1.32 | 1.3808 | 1.3952 | met on the schematic | extracted |
 | supply power at 10 MS/s, bench clock and bias source excluded | at most 1.2 | 0.59348 | mW | tt | 0.59348 | 0.59348 | met on the schematic | extracted |
 | largest held-output error against the sampled input, full-scale slow sine, typical corner | at most 8000 | 1436.5 | uV | tt | 1436.5 | 1436.5 | met on the schematic | extracted |
-| largest held-output error against the sampled input, full-scale slow sine | at most 8000 | 2921.7 | uV | ss_hot | 1053.4 | 2921.7 | met on the schematic | extracted |
-| distance between the model's SFDR and the transistors' on the same 64-point record | at most 3 | 2.8138 | dB | ss_hot | 0.34851 | 2.8138 | met on the schematic | model |
+| largest held-output error against the sampled input, full-scale slow sine | at most 8000 | 2921.5 | uV | ss_hot | 1052.2 | 2921.5 | met on the schematic | extracted |
+| distance between the model's SFDR and the transistors' on the same 64-point record | at most 3 | 2.9412 | dB | ss_hot | 0.57458 | 2.9412 | met on the schematic | model |
 | SNR of a 4096-point model run, reported | no limit | 66.652 | dB | tt | 65.496 | 68.004 | measured on the schematic (stretch) | model |
 | untrimmed differential output offset under mismatch, reported as sigma | no limit | 0.82635 | mV | tt, sigma of 30 samples | 0.82635 | 0.82635 | measured on the schematic (stretch) | extracted |
 | area of the drawn sampling network, reported | no limit | 55465 | um2 | the bounding box of gelhold_sampler | 55465 | 55465 | measured (stretch) | extracted |
 
-In the same run, the noise row also holds on the schematic alone, at 151.7 uV worst (ff_hot at 85 C, signoff/gelhold_schematic.toml), and the drawn network passes the kit's DRC and netgen's LVS with an area of 55465 um2 (signoff/sampler.toml). The model agrees with the transistors' SFDR within 0.35 dB at tt and 2.57 to 2.81 dB at the other corners; its least certain parameter, the X reset switch's cubic term, is discussed in doc/datasheet.rst. The block-level and review rows of our own configurations are in doc/datasheet.rst.
+In the same run, the noise row also holds on the schematic alone, at 151.7 uV worst (ff_hot at 85 C, signoff/gelhold_schematic.toml), and the drawn network passes the kit's DRC and netgen's LVS with an area of 55465 um2 (signoff/sampler.toml). The model agrees with the transistors' SFDR within 0.57 dB at tt and 2.79 to 2.94 dB at the other corners. Its least certain parameter, the X reset switch's cubic term, is discussed in doc/datasheet.rst. Outside CI it misses our 1 dB aim on the frozen-input record at ss_cold and ff_hot (doc/model.rst). The block-level and review rows of our own configurations are in doc/datasheet.rst.
 
 ## Use
 
@@ -93,12 +94,13 @@ the drawn ones (doc/notes.rst, "Well junctions from the drawing", and signoff/pe
 `.ci/run` installs the Python packages into build/venv and Verilator when it is missing, runs
 `make test` (which builds the layout), builds the layout and the model and runs the ring check,
 runs `signoff run` on each configuration in signoff/ and prints `signoff/pending`. The CI run of
-`bash .ci/run` on a clean clone, 2026-12-21 at 15:12 UTC (commit aa0e799), took 39 min 52 s on
-8 cores (2392 s by its own count), against the 30 minutes aimed at, which stays open in
-`signoff/pending`. Within it the rows of signoff/gelhold.toml took 2135 s and its two faults 48 s,
-against 363 s before the turn-off cascode fault moved from the stress bench to the bootswitch
-bench's stress row. The run of 2026-12-21 at 08:37 UTC (commit 8208764) took 43 min 56 s, and the
-one at 04:34 UTC, before the drawn switches had fewer fingers and before the model, 54 min 53 s.
+`bash .ci/run` on a clean clone, 2026-12-21 at 19:26 UTC (commit c84c3e3), took 8 min 17 s (497 s
+by its own count) on an Intel Xeon Processor under KVM with 8 CPUs, one thread per core (lscpu).
+Within it the rows of signoff/gelhold.toml took 421 s and its two faults 8 s. The model bench's
+four transistor records, at reltol 1e-6 with a 0.05 ns step bound, ran side by side with the
+other benches and took 228 to 252 s each, against 52 to 58 s for the same record at CI numerics
+in the sfdr bench of the same run (doc/accuracy.rst). Earlier clean-clone runs named no machine: 39 min 52 s at
+15:12 UTC (commit aa0e799) and 43 min 56 s at 08:37 UTC (commit 8208764).
 
 ## Ports
 
