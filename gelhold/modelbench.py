@@ -50,8 +50,9 @@ FROZEN_EDGE = 0.2e-9
 TONE = re.compile(r"ffreq=\{(\d+)/\(64\*tclk\)\}")
 
 # CONVERGED NUMERICS
-# The transistor records run at the first rung of the accuracy ladder at which the sfdr record has
-# converged (doc/accuracy.rst), because the model is compared with spurs of a few microvolts.
+# The transistor records run at rung 2 of the accuracy ladder, the first rung at which the sfdr
+# record converged at every corner (doc/accuracy.rst), because the model is compared with spurs of
+# a few microvolts.
 RECORD_OPTIONS = ".option reltol=1e-6"
 RECORD_STEP_BOUND = "0.05n"
 TRAN = re.compile(r"^(tran\s+\S+\s+\S+\s+0\s+)(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
