@@ -50,8 +50,7 @@ def analyse(samples, tone_bin=TONE_BIN, length=RECORD_LENGTH, highest_harmonic=H
 
     # BIN POWERS
     transform = np.fft.rfft(samples)
-    power = np.abs(transform) ** 2
-    power[1:length // 2] *= 2.0
+    power = _bin_powers(samples)
     power[0] = 0.0
     tone = power[tone_bin]
     if tone <= 0.0:
