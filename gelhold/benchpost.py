@@ -55,11 +55,15 @@ def rising_crossings(time, wave, level):
     return falling_crossings(time, -wave, -level)
 
 
+def sampling_edges(plot):
+    """Every falling edge of the early phase in a record, in s: the sampling instants."""
+    return falling_crossings(plot.scale_values(), plot["v(ph1e)"], 0.5 * plot["v(clk)"].max())
+
+
 def record_samples(plot, first_cycle, count):
     """Held differential outputs and the inputs at their sampling instants."""
     time = plot.scale_values()
-    level = 0.5 * plot["v(clk)"].max()
-    sampling = falling_crossings(time, plot["v(ph1e)"], level)
+    sampling = sampling_edges(plot)
     sampling = sampling[sampling > FIRST_HOLD_START + (first_cycle - 0.5) * PERIOD][:count]
     if sampling.size != count:
         raise ValueError(f"found {sampling.size} sampling edges of the early phase, expected {count}")

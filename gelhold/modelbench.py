@@ -312,20 +312,13 @@ def freeze(deck_text, sources):
     return deck_text[:first.start()] + sources + "\n" + INPUT_SOURCES.sub("", deck_text[first.start():], count=2)
 
 
-def sampling_instants(folder):
-    """Every falling edge of the early phase in the sfdr record of folder, in s."""
-    plot = rawfile.read_raw(Path(folder) / "sfdr.raw")
-    time = plot.scale_values()
-    return benchpost.falling_crossings(time, plot["v(ph1e)"], 0.5 * plot["v(clk)"].max())
-
-
 def run_frozen(folder, header, netlist_path, nodes, sine_folder, vdd):
     """The frozen-input copy of the sfdr record, at the sine record's own sampling instants."""
     run_folder = folder / FROZEN_DECK
     deck = prepare(RECORD_DECK, run_folder, header, netlist_path, nodes, record=True)
     frequency = spectrum.TONE_BIN / (spectrum.RECORD_LENGTH / SAMPLE_RATE)
-    deck.write_text(freeze(deck.read_text(), frozen_sources(sampling_instants(sine_folder), vdd / 2, AMPLITUDE,
-                                                             frequency)))
+    instants = benchpost.sampling_edges(rawfile.read_raw(Path(sine_folder) / "sfdr.raw"))
+    deck.write_text(freeze(deck.read_text(), frozen_sources(instants, vdd / 2, AMPLITUDE, frequency)))
     simulate(run_folder)
     result, _, _ = benchpost.sfdr_record(run_folder)
     return result
