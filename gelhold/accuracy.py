@@ -137,18 +137,18 @@ def rung_config(config_text, rung, folder, benches):
     return config_text
 
 
-def _short(number):
+def short_number(number):
     """A tolerance as written by hand, 1e-5 rather than 1e-05."""
     return re.sub(r"e([+-])0*(\d)", lambda match: "e" + match.group(1).replace("+", "") + match.group(2), f"{number:g}")
 
 
 def settings(config_text, deck_text, rung):
     """The rung's numerics in words, such as 'reltol 1e-6, step 0.05 ns, vntol 1e-8'."""
-    reltol = _short(rung.reltol) if rung.reltol is not None else option_value(config_text, "reltol")
+    reltol = short_number(rung.reltol) if rung.reltol is not None else option_value(config_text, "reltol")
     bounds = sorted(set(deck_bounds(deck_text))) if rung.step_bound is None else [rung.step_bound]
     steps = ", ".join(re.sub(r"n$", " ns", bound) for bound in bounds)
     words = [f"reltol {reltol}", f"step {steps}"]
-    vntol = _short(rung.vntol) if rung.vntol is not None else option_value(config_text, "vntol")
+    vntol = short_number(rung.vntol) if rung.vntol is not None else option_value(config_text, "vntol")
     if vntol is not None:
         words.append(f"vntol {vntol}")
     return ", ".join(words)

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gelhold import benchpost, model, rawfile, spectrum
+from gelhold import accuracy, benchpost, model, rawfile, spectrum
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK_DECKS = ("bootswitch", "xreset", "clkgen", "ota_gain", "ota_settle", "noise")
@@ -53,9 +53,7 @@ TONE = re.compile(r"ffreq=\{(\d+)/\(64\*tclk\)\}")
 # The transistor records run at rung 2 of the accuracy ladder, the first rung at which the sfdr
 # record converged at every corner (doc/accuracy.rst), because the model is compared with spurs of
 # a few microvolts.
-RECORD_OPTIONS = ".option reltol=1e-6"
-RECORD_STEP_BOUND = "0.05n"
-TRAN = re.compile(r"^(tran\s+\S+\s+\S+\s+0\s+)(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
+RECORD_RUNG = accuracy.RUNGS[2]
 
 INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)
 INNER_NAME = re.compile(rf"\b{DRAWN_INSTANCE}\.([A-Za-z0-9_.]+)")
@@ -128,11 +126,12 @@ def map_inner_names(text, nodes):
 
 
 def converged(body, name):
-    """Deck body with the converged rung's step bound on its one tran line, and its options line."""
-    body, count = TRAN.subn(rf"\g<1>{RECORD_STEP_BOUND}", body)
+    """Deck body with the converged rung's step bound on its one tran line, and its reltol."""
+    count = len(accuracy.deck_bounds(body))
     if count != 1:
         raise ValueError(f"{name}: found {count} tran lines with a step bound, expected 1")
-    return f"{RECORD_OPTIONS}\n{body}"
+    reltol = accuracy.short_number(RECORD_RUNG.reltol)
+    return f".option reltol={reltol}\n{accuracy.step_bound(body, RECORD_RUNG.step_bound)}"
 
 
 def prepare(name, folder, header, netlist_path, nodes, tone_bin=None, record=False):
