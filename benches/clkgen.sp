@@ -29,13 +29,13 @@ CVX vx 0 1.95p
 
 * PHASE GENERATOR AND ITS LOADS
 * The sampling network and the CMFB switches, with an estimate of each phase route.
-XCLK clk ph1 ph1b ph1e ph2 ph2b vdd 0 gelhold_clkgen
+XCLK clk 0 ph1 ph1b ph1e ph2 ph2b park vdd 0 gelhold_clkgen
 XSAMP inp inn outp outn xp xn vx ph1 ph1b ph1e ph2 ph2b vdd 0 gelhold_sampler
 .include benches/include/wells.sp
 BVCM vcm 0 v = v(vdd) / 2
 VVBCM vbcm 0 0.38
 RCMFB cmfb vbcm 1meg
-XCMFB outp outn vcm vbcm cmfb ph1 ph1b ph2 ph2b vdd 0 gelhold_cmfb
+XCMFB outp outn vcm vbcm cmfb ph1 ph1b ph2 ph2b park vdd 0 gelhold_cmfb
 CWPH1 ph1 0 10f
 CWPH1B ph1b 0 10f
 CWPH1E ph1e 0 10f

@@ -5,7 +5,7 @@ gelhold OTA open-loop DC gain
 vdd vdd 0 {vdd}
 ib 0 ibias 10u
 rb ibias 0 1meg
-xbias ibias vbp vbpc vbnc vbn vbcm vx vdd 0 gelhold_bias
+xbias ibias 0 vbp vbpc vbnc vbn vbcm vx vdd 0 gelhold_bias
 xota inp inm outp outn cmfb vbp vbpc vbnc vbn vdd 0 gelhold_ota
 cl1 outp 0 2.5p
 cl2 outn 0 2.5p

@@ -3,9 +3,9 @@ gelhold OTA output noise in the hold configuration
 vdd vdd 0 {vdd}
 ib 0 ibias 10u
 rb ibias 0 1meg
-xbias ibias vbp vbpc vbnc vbn vbcm vx vdd 0 gelhold_bias
+xbias ibias 0 vbp vbpc vbnc vbn vbcm vx vdd 0 gelhold_bias
 xota xp xm outp outn cmfbc vbp vbpc vbnc vbn vdd 0 gelhold_ota
-xcmfb outp outn vcm vbcm cmfbc ph1 ph1b ph2 ph2b vdd 0 gelhold_cmfb
+xcmfb outp outn vcm vbcm cmfbc ph1 ph1b ph2 ph2b 0 vdd 0 gelhold_cmfb
 
 * HOLD PHASE LEVELS
 vcmsrc vcmsrc 0 {vdd/2} ac 1

@@ -5,6 +5,7 @@
 
 VDD vdd 0 {vdd}
 VIBS ibsup 0 {vdd}
+VPD pdsrc 0 0
 
 * CLOCK
 * 24 normal cycles (16 lead-in, 8 for the common-mode drift), then two cycles whose holds last 200 ns

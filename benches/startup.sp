@@ -6,6 +6,7 @@
 .param tramp=0.5u
 VDD vdd 0 PWL(0 0 {tramp} {vdd})
 VIBS ibsup 0 PWL(0 0 {tramp} {vdd})
+VPD pdsrc 0 0
 VCLK clkunit 0 PULSE(1 0 {thold-0.1n} 0.2n 0.2n {thold-0.2n} {tclk})
 BCLK clksrc 0 V = v(clkunit) * v(vdd)
 

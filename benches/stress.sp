@@ -1,4 +1,4 @@
-* gelhold stress: every sg13_lv terminal pair over a supply ramp, a full-scale tone near Nyquist and full steps
+* gelhold stress: every sg13_lv terminal pair over a supply ramp, a full-scale tone near Nyquist, full steps and power-down
 .include benches/include/drive.sp
 
 * SUPPLY RAMP
@@ -7,6 +7,12 @@ VDD vdd 0 PWL(0 0 {tramp} {vdd})
 VIBS ibsup 0 PWL(0 0 {tramp} {vdd})
 VCLK clkunit 0 PULSE(1 0 {thold-0.1n} 0.2n 0.2n {thold-0.2n} {tclk})
 BCLK clksrc 0 V = v(clkunit) * v(vdd)
+
+* POWER-DOWN
+* Off beyond the record unless a case sets its edges
+.param tpdon=10u tpdoff=11u
+VPDUNIT pdunit 0 PWL(0 0 {tpdon-0.1n} 0 {tpdon+0.1n} 1 {tpdoff-0.1n} 1 {tpdoff+0.1n} 0)
+BPD pdsrc 0 V = v(pdunit) * v(vdd)
 
 * INPUT
 * Full-scale tone from the start of the ramp, then full steps from the middle of the fourth hold
@@ -21,8 +27,10 @@ BINP vinp 0 V = v(vdd)/2 + {vcmoff} + v(tone)*v(window) + v(square)*(1-v(window)
 BINN vinn 0 V = v(vdd)/2 + {vcmoff} - v(tone)*v(window) - v(square)*(1-v(window))
 
 * CASES
-* Both common-mode edges, and the tone in four phases at the ramp. Every node is written,
-* because the post script reads each sg13_lv device's terminals from the netlist.
+* Both common-mode edges, and the tone in four phases at the ramp. Then power-down entered in a
+* track and left in a hold, and the other way round, once the part runs, each followed by the
+* wake-up. Every node is written, because the post script reads each sg13_lv device's terminals
+* from the netlist.
 .control
 tran 0.1n 1.2u uic
 write stress_1.raw
@@ -41,5 +49,18 @@ alterparam tonephase=270
 reset
 tran 0.1n 1.2u uic
 write stress_4.raw
+alterparam vcmoff=0.05
+alterparam tonephase=0
+alterparam tpdon=2.025u
+alterparam tpdoff=2.575u
+reset
+tran 0.1n 3.8u uic
+write stress_5.raw
+alterparam vcmoff=-0.05
+alterparam tpdon=2.075u
+alterparam tpdoff=2.525u
+reset
+tran 0.1n 3.8u uic
+write stress_6.raw
 .endc
 .end

@@ -16,7 +16,7 @@ CXP xp 0 0.3p
 CXN xn 0 0.3p
 IB vdd ibias 10u
 RB vdd ibias 1meg
-XBIAS ibias vbp vbpc vbnc vbn vbcm vx vdd 0 gelhold_bias
+XBIAS ibias 0 vbp vbpc vbnc vbn vbcm vx vdd 0 gelhold_bias
 
 * SINE CURRENT
 * 16 uA peak at 7/16 of 10 MS/s goes into XP and out of XN while PH1E is high, as the sampling

@@ -1,4 +1,4 @@
-.subckt gelhold_bias IBIAS VBP VBPC VBNC VBN VBCM VX VDD VSS
+.subckt gelhold_bias IBIAS PD VBP VBPC VBNC VBN VBCM VX VDD VSS
 
 * SINK REFERENCE
 XMR IBIAS IBIAS VSS VSS sg13_lv_nmos w=16u l=8u ng=4 ; 10 uA, the fixed sink share density and finger width
@@ -53,11 +53,28 @@ CWVX VX VSS 10f ; wire estimate
 * XMKN (0.66 to 0.79 uA at 1.32 V), that is while the branch is under about 30 % of its current,
 * READY stays low and the boosts charge VBN and pull VBP and VBPC down. Once READY is high every
 * boost is off.
+* PD gates STARTING and XMSUN itself. In power-down READY stays low, so XMKN carries nothing, and
+* the boosts would otherwise fight the shutdown and push current into IBIAS.
 XMKP READY VBP VDD VDD sg13_lv_pmos w=6u l=2u ng=1
 XMKN READY VDD VSS VSS sg13_lv_nmos w=0.15u l=40u ng=1 ; sets the threshold
-XMKIP STARTING READY VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
+XMKIP SK READY VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
+XMKIG STARTING PD SK VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 XMKIN STARTING READY VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
-XMSUN IBIAS READY VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 ; into the sink reference
+XMKIR STARTING PD VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+XMSUN SU READY VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 ; into the sink reference
+XMSUG IBIAS PD SU VDD sg13_lv_pmos w=4u l=0.5u ng=1 ; at the IBIAS side, so SU does not float at VDD when PD rises
 XMSUP VBP STARTING VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 XMSUC VBPC STARTING VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+
+* POWER-DOWN
+* Source gates to VDD and sink gates to VSS. IBIAS keeps its path to VSS through the gate line and
+* XMDN, because the pin is fed by a current source, so the diode sits near VSS. VBPC and VBNC
+* float. Pulled to VDD, VBPC kicked the PMOS cascodes' sources 0.18 V past VDD on entry, and
+* pulled to VSS it drew 10 uA through its own diode (stress and powerdown benches, ff_hot).
+* VX falls through XRX.
+XMDI PDB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMDIP PDB PD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMDP VBP PDB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ; 17 pF of gate in about 50 ns
+XMDN VBN PD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; takes IBIAS, about 0.15 kohm against the 1.3 kohm gate line
+XMDCM VBCM PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; the CMFB node parks here
 .ends gelhold_bias

@@ -1,10 +1,49 @@
-.subckt gelhold_clkgen CLK PH1 PH1B PH1E PH2 PH2B VDD VSS
+.subckt gelhold_clkgen CLK PD PH1 PH1B PH1E PH2 PH2B PARK VDD VSS
 
 * CLOCK INPUT
-XNIN CLKB CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; light load on the bench clock
-XPIN CLKB CLK VDD VDD sg13_lv_pmos w=1u l=0.13u
-XNBUF CLKI CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u
-XPBUF CLKI CLKB VDD VDD sg13_lv_pmos w=2u l=0.13u
+* CLKB and CLKI are NANDs with RUN, so both phases stop low in power-down. CLKI is taken from
+* CLKN, not from CLKB, so that RUN rising while CLK is high cannot pulse CLKI low.
+* The device gated by RUN or PD sits at the rail in every stack, so the node between does not
+* swing with the clock and kick RUN past VDD (0.28 V with the order reversed). A 25 fF capacitor
+* on each NMOS stack's middle node keeps the kick of RUN's falling edge within 0.1 V while the
+* node floats; without it the node went 0.15 V below VSS (stress bench, power-down entry).
+XNIN CLKB CLK NIN VSS sg13_lv_nmos w=1u l=0.13u ; twice the old inverter's NMOS, in series with RUN
+XNINR NIN RUN VSS VSS sg13_lv_nmos w=1u l=0.13u
+XCNIN NIN VSS cap_cmim w=4u l=4u ; 25 fF
+XPIN CLKB CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ; light load on the bench clock
+XPINR CLKB RUN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; holds CLKB high in power-down
+XNCN CLKN CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; keeps running in power-down, so it is small
+XPCN CLKN CLK VDD VDD sg13_lv_pmos w=1u l=0.13u
+XNBUF CLKI CLKN NBUF VSS sg13_lv_nmos w=2u l=0.13u
+XNBUFR NBUF RUN VSS VSS sg13_lv_nmos w=2u l=0.13u
+XCNBUF NBUF VSS cap_cmim w=4u l=4u ; 25 fF
+XPBUF CLKI CLKN VDD VDD sg13_lv_pmos w=2u l=0.13u
+XPBUFR CLKI RUN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+
+* POWER-DOWN RELEASE
+* A flip-flop with its input tied active and PD as its asynchronous clear: RUN falls as soon as
+* PD rises, and rises again only at a rising CLK edge after PD has fallen, so that the first
+* phase after power-down is a whole track.
+XNMD MASTER CLKN VSS VSS sg13_lv_nmos w=0.15u l=0.5u ; slow, so that the slave has closed before the master falls
+XPMB MA PD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPMA MASTERB MASTER MA VDD sg13_lv_pmos w=0.6u l=0.13u
+XNMA MASTERB MASTER VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XNMB MASTERB PD VSS VSS sg13_lv_nmos w=0.15u l=0.5u ; slow, see XNSB
+XNMK MASTERK MASTERB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; stronger than the slave's keeper
+XPMK MASTERK MASTERB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNMF MASTER CLK MASTERK VSS sg13_lv_nmos w=0.3u l=0.13u
+XPMF MASTER CLKN MASTERK VDD sg13_lv_pmos w=0.6u l=0.13u
+XCM MASTER VSS cap_cmim w=2.2u l=2.2u ; 8 fF, outweighs SLAVE when the two meet at the rising CLK edge
+XNSP SLAVE CLK MASTER VSS sg13_lv_nmos w=0.3u l=0.13u ; master to slave while CLK is high
+XPSP SLAVE CLKN MASTER VDD sg13_lv_pmos w=0.6u l=0.13u
+XPSB SA PD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPSA RUN SLAVE SA VDD sg13_lv_pmos w=0.6u l=0.13u
+XNSA RUN SLAVE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XNSB RUN PD VSS VSS sg13_lv_nmos w=0.15u l=0.5u ; RUN falls in about 1 ns, so the keeper holds SLAVE against the Miller kick
+XNSK SLAVEK RUN VSS VSS sg13_lv_nmos w=0.15u l=0.5u ; weak keeper, gives way to the master at the CLK edge
+XPSK SLAVEK RUN VDD VDD sg13_lv_pmos w=0.15u l=0.5u
+XNSF SLAVE CLKN SLAVEK VSS sg13_lv_nmos w=0.15u l=0.13u
+XPSF SLAVE CLK SLAVEK VDD sg13_lv_pmos w=0.15u l=0.13u
 
 * TRACK SIDE: NOR OF CLKB AND DELAYED PH2
 XN1A N1 CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u ; drives one inverter
@@ -62,13 +101,25 @@ XPEA SE D1A VDD VDD sg13_lv_pmos w=2u l=0.13u
 XPEB E1 PH1B SE VDD sg13_lv_pmos w=2u l=0.13u
 XNEC E2 E1 VSS VSS sg13_lv_nmos w=1u l=0.13u ; fan-out of three
 XPEC E2 E1 VDD VDD sg13_lv_pmos w=2u l=0.13u
-XNED PH1E E2 VSS VSS sg13_lv_nmos w=2u l=0.13u ; 30 fF load in 0.15 ns (hand estimate)
+XNED PH1E E2 NED VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; 30 fF load in 0.15 ns (hand estimate), twice the width in series with RUN
+XNEDR NED RUN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XCNED NED VSS cap_cmim w=4u l=4u ; 25 fF
 XPED PH1E E2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XPEDR PH1E RUN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; X reset switches closed in power-down
+
+* OUTPUT PARKING
+* High once both RUN and the delayed PH2 are low, so the outputs are pulled to VSS only after
+* the flip switches have opened.
+XNPA PARK RUN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XNPB PARK F2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPPA SP RUN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPPB PARK F2 SP VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * WIRE ESTIMATES
 * Without them the lightly loaded inner nets switched in 20 to 40 ps, and each inverter's
 * gate-drain coupling threw its output up to 0.1 V past a rail before it could respond.
 CWCLKB CLKB VSS 3f
+CWCLKN CLKN VSS 3f
 CWCLKI CLKI VSS 3f
 CWN1 N1 VSS 3f
 CWS1 S1 VSS 3f
@@ -85,5 +136,8 @@ CWF2 F2 VSS 3f
 CWE1 E1 VSS 3f
 CWSE SE VSS 3f
 CWE2 E2 VSS 3f
+CWSLAVE SLAVE VSS 1f
+CWRUN RUN VSS 3f
+CWPARK PARK VSS 5f ; route to the CMFB block
 
 .ends

@@ -1,4 +1,4 @@
-.subckt gelhold_cmfb OUTP OUTN VCM VBCM CMFB PH1 PH1B PH2 PH2B VDD VSS
+.subckt gelhold_cmfb OUTP OUTN VCM VBCM CMFB PH1 PH1B PH2 PH2B PARK VDD VSS
 
 * SENSE CAPACITORS
 XCCP CMFB OUTP cap_cmim w=11.5u l=11.5u ; 200 fF, keeps the common-mode loop fast against the 32 um2 of steered sink gate per side
@@ -42,6 +42,13 @@ XM6P BP PH2 CMFB VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
 XM4N AN PH2 OUTN VSS sg13_lv_nmos w=0.45u l=0.5u ng=1 ; as XM4P
 XM5N AN PH2B OUTN VDD sg13_lv_pmos w=0.9u l=0.5u ng=1 ; as XM5P
 XM6N BN PH2 CMFB VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; as XM6P
+
+* POWER-DOWN PARKING
+* Cc then holds no charge, as at the start of a supply ramp. CMFB parks on VBCM, which sits near
+* its level in operation, so the off switch leaks next to nothing into the charge-held node.
+XMPARKP OUTP PARK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; about 1 pF a side in 0.1 us
+XMPARKN OUTN PARK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMPARKC CMFB PARK VBCM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * WIRE ESTIMATES
 CWCM CMFB VSS 3f

@@ -99,10 +99,14 @@ Ports
      - input
      - CMOS, 10 MHz, 50 %
      - high for track
+   * - PD
+     - input
+     - CMOS
+     - high powers the part down at once, low restarts it at the next rising CLK edge
    * - IBIAS
      - input
      - 10 uA into the pin
-     - bias current into a diode-connected NMOS
+     - bias current into a diode-connected NMOS, returned to VSS in power-down
    * - VCM
      - input
      - VDD/2

@@ -194,7 +194,79 @@ def startup():
     emit("final_cm_error_mv", abs(common[-1] - reference[-1]) * 1e3)
 
 
-STRESS_CASES = 4  # common-mode edges and tone phases of the stress deck
+POWERDOWN_CASES = 3  # running before PD, floating nodes at VSS, at VDD
+POWERDOWN_SETTLE = 2e-6  # current read this long after PD rises, over the clock cycle before
+POWERDOWN_BLOCKS = (("sampler", "i(vprsamp)"), ("clkgen", "i(v.xperi.vprclk)"), ("bias", "i(v.xperi.vprbias)"),
+                    ("ota", "i(v.xperi.vprota)"), ("cmfb", "i(v.xperi.vprcmfb)"))
+
+
+def average(time, wave, start, stop):
+    """Time average of a waveform with nonuniform steps over [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"averaging window {start:.6g} to {stop:.6g} s lies outside the record "
+                         f"{time[0]:.6g} to {time[-1]:.6g} s")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, wave)
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
+def power_down_edges(time, power_down, supply):
+    """Instants in s of the one rising and the one falling PD edge of a record."""
+    rising = rising_crossings(time, power_down, supply / 2)
+    falling = falling_crossings(time, power_down, supply / 2)
+    if rising.size != 1 or falling.size != 1 or not rising[0] < falling[0]:
+        raise ValueError(f"expected one PD pulse, found {rising.size} rising and {falling.size} falling edges")
+    return rising[0], falling[0]
+
+
+def wakeup_cycles(plot):
+    """Cycles from PD falling until the held output stays right, by the startup bench's rule."""
+    time = plot.scale_values()
+    _, release = power_down_edges(time, plot["v(pd)"], plot["v(clk)"].max())
+    first_hold = FIRST_HOLD_START + math.ceil((release - FIRST_HOLD_START) / PERIOD) * PERIOD
+    count = int((time[-1] - first_hold - HOLD) // PERIOD) + 1
+    outputs = held.held_values(time, plot["v(outp)"], PERIOD, first_hold, GUARD,
+                               output_negative=plot["v(outn)"], count=count)
+    common = held.held_common_mode(time, plot["v(outp)"], plot["v(outn)"], PERIOD, first_hold, GUARD, count=count)
+    instants = held.hold_end_instants(time, PERIOD, first_hold, GUARD, count=count)
+    inputs = held.value_at(time, plot["v(inp)"] - plot["v(inn)"], instants)
+    reference = held.value_at(time, plot["v(vcm)"], instants)
+    return first_right_cycle(outputs, inputs, common, reference)
+
+
+def power_down_currents(plot):
+    """Supply current in A and each block's share, averaged over the clock cycle that ends
+    POWERDOWN_SETTLE after PD rises."""
+    time = plot.scale_values()
+    entry, release = power_down_edges(time, plot["v(pd)"], plot["v(clk)"].max())
+    stop = entry + POWERDOWN_SETTLE
+    if stop > release:
+        raise ValueError(f"PD falls {(release - entry) * 1e6:.3g} us after it rises, before the current is read")
+    start = stop - PERIOD
+    total = -average(time, plot["i(vdd)"], start, stop)
+    shares = {name: average(time, plot[vector], start, stop) for name, vector in POWERDOWN_BLOCKS}
+    return total, shares
+
+
+def powerdown():
+    folder = run_folder()
+    plots = [rawfile.read_raw(folder / f"powerdown_{number}.raw") for number in range(1, POWERDOWN_CASES + 1)]
+    if (folder / f"powerdown_{POWERDOWN_CASES + 1}.raw").exists():
+        raise ValueError(f"the deck wrote more than {POWERDOWN_CASES} powerdown cases")
+    total, shares = power_down_currents(plots[0])
+    cycles = [wakeup_cycles(plot) for plot in plots]
+    emit("current_ua", total * 1e6)
+    for name, value in shares.items():
+        emit(f"current_{name}_ua", value * 1e6)
+    emit("wakeup_cycles", max(cycles))
+    for case, value in zip(("running", "low", "high"), cycles):
+        emit(f"wakeup_{case}", value)
+
+
+STRESS_CASES = 6  # common-mode edges and tone phases of the stress deck, then two power-down cases
 
 
 def worst_case(results):
@@ -384,6 +456,7 @@ BENCHES = {
     "bootswitch": bootswitch,
     "noise": noise_figure,
     "stab": stab,
+    "powerdown": powerdown,
 }
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gelhold import benchpost, spectrum, stress
+from gelhold import benchpost, rawfile, spectrum, stress
 
 PERIOD = benchpost.PERIOD
 
@@ -411,3 +411,74 @@ def test_sfdr_samples_fail_on_a_garbled_record(tmp_path):
     (tmp_path / "sfdr.raw").write_bytes(b"Title: cut short\nNo. Variables: 9\n")
     with pytest.raises(ValueError):
         benchpost.sfdr_samples(tmp_path)
+
+
+# POWER-DOWN
+
+def power_down_plot(release_cycle, right_after, current=1e-6, step=0.5e-9, cycles=40, entry_cycle=8):
+    """A record with one PD pulse, whose held output is right from right_after cycles after PD falls."""
+    time = np.arange(0.0, cycles * PERIOD + step / 2, step)
+    entry = (entry_cycle + 0.25) * PERIOD
+    release = (release_cycle + 0.75) * PERIOD
+    clock = np.where((time % PERIOD) < benchpost.HOLD, 1.2, 0.0)
+    power_down = np.where((time > entry) & (time < release), 1.2, 0.0)
+    first_hold = benchpost.FIRST_HOLD_START + (release_cycle + 1) * PERIOD
+    right_from = first_hold + (right_after - 1) * PERIOD
+    difference = np.where(time >= right_from, 0.3, 0.0)
+    supply = np.where((time > entry) & (time < release), -current, -1e-3)
+    vectors = {"time": time, "v(clk)": clock, "v(pd)": power_down, "v(outp)": 0.6 + difference / 2,
+               "v(outn)": 0.6 - difference / 2, "v(inp)": np.full_like(time, 0.75),
+               "v(inn)": np.full_like(time, 0.45), "v(vcm)": np.full_like(time, 0.6), "i(vdd)": supply}
+    shares = (0.1, 0.2, 0.3, 0.25, 0.15)
+    for (name, vector), share in zip(benchpost.POWERDOWN_BLOCKS, shares):
+        vectors[vector] = -supply * share
+    return rawfile.RawPlot("powerdown", "Transient Analysis", "real", "time", vectors), shares
+
+
+def test_powerdown_average_of_known_ramp():
+    time = np.array([0.0, 1.0, 3.0, 4.0])
+    assert benchpost.average(time, time, 1.0, 3.0) == pytest.approx(2.0)
+    assert benchpost.average(time, 2 * time, 0.5, 4.0) == pytest.approx(4.5)
+
+
+def test_powerdown_average_outside_record_fails():
+    with pytest.raises(ValueError):
+        benchpost.average(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 0.5, 1.5)
+
+
+def test_powerdown_wakeup_counts_from_release():
+    for right_after in (3, 7):
+        plot, _ = power_down_plot(release_cycle=20, right_after=right_after)
+        assert benchpost.wakeup_cycles(plot) == right_after
+
+
+def test_powerdown_wakeup_dead_part_counts_past_record():
+    plot, _ = power_down_plot(release_cycle=20, right_after=100)
+    assert benchpost.wakeup_cycles(plot) > 16
+
+
+def test_powerdown_current_and_shares():
+    plot, shares = power_down_plot(release_cycle=30, right_after=3, current=1.5e-6)
+    total, found = benchpost.power_down_currents(plot)
+    assert total == pytest.approx(1.5e-6)
+    assert list(found.values()) == pytest.approx([1.5e-6 * share for share in shares])
+
+
+def test_powerdown_current_needs_two_microseconds_of_power_down():
+    for release_cycle, cycles in ((12, 14), (20, 40)):
+        plot, _ = power_down_plot(release_cycle=release_cycle, right_after=3, cycles=cycles)
+        with pytest.raises(ValueError):
+            benchpost.power_down_currents(plot)
+
+
+def test_powerdown_without_pulse_fails():
+    plot, _ = power_down_plot(release_cycle=20, right_after=3)
+    plot.vectors["v(pd)"] = np.zeros_like(plot.vectors["time"])
+    with pytest.raises(ValueError):
+        benchpost.wakeup_cycles(plot)
+
+
+def test_powerdown_missing_case_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(FileNotFoundError):
+        benchpost.powerdown()

@@ -3,6 +3,7 @@
 * CLOCK AND BIAS CURRENT
 .param tclk=100n thold={tclk/2}
 RCLK clksrc clk 50
+RPD pdsrc pd 50 ; each deck sets VPD
 IIB ibsup ibias 10u
 RIB ibsup ibias 1meg
 

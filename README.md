@@ -17,8 +17,8 @@ CMFB, a bias mirror from a bench current and a non-overlapping two-phase generat
   PH1                │              ├──[  folded   ]─┤
  OUTP ──[boot flip+]─┘       X- ────┘  [  cascode  ]─┴── OUTN        (minus half mirrored)
   PH2                  X+, X- ──[reset to VX]── PH1E    CMFB ──[SC CMFB]── VCM, VBCM
- CLK ──[phase generator]── PH1E PH1 PH2                 OUTP ──[equaliser, PH1]── OUTN
- IBIAS ──[bias]── VBP VBPC VBNC VBN VBCM VX
+ CLK, PD ──[phase generator]── PH1E PH1 PH2 PARK        OUTP ──[equaliser, PH1]── OUTN
+ IBIAS, PD ──[bias]── VBP VBPC VBNC VBN VBCM VX         OUTP, OUTN, CMFB ──[park, PARK]── VSS, VBCM
 ```
 
 ## Results
@@ -110,6 +110,7 @@ in the sfdr bench of the same run (doc/accuracy.rst). Earlier clean-clone runs n
 | INP, INN | input | VCM +- 0.2 V each | input, common mode within VCM +- 50 mV, 50 ohm source |
 | OUTP, OUTN | output | VCM +- 0.2 V each | held output, 1 pF next stage per side |
 | CLK | input | CMOS, 10 MHz | high for track, hold from the falling edge |
+| PD | input | CMOS | high powers the part down, low runs it from the next rising CLK edge |
 | IBIAS | input | 10 uA into the pin | bias current |
 | VCM | input | VDD/2 | common-mode reference |
 
