@@ -7,6 +7,7 @@ from gelhold import checked_array
 
 RECORD_LENGTH = 64
 TONE_BIN = 29  # 29/64 of fs, 4.53125 MHz at 10 MS/s
+IF_TONE_BIN = 137  # 137/64 of fs, 21.40625 MHz at 10 MS/s, alias bin 9
 LONG_RECORD_LENGTH = 4096
 HIGHEST_HARMONIC = 9  # harmonics 2 to 9 are left out of SNR
 COHERENCE_TOLERANCE = 0.01  # bins
@@ -20,6 +21,7 @@ class Spectrum:
     worst_spur_bin: int
     tone_bin: int
     length: int
+    alias_bin: int
 
 
 def harmonic_bin(order, tone_bin, length):
@@ -28,23 +30,41 @@ def harmonic_bin(order, tone_bin, length):
     return min(position, length - position)
 
 
+def alias_bin(tone_bin, length):
+    """Bin between 1 and length/2 into which tone_bin folds, for a tone in any Nyquist zone.
+
+    Raises ValueError for a tone that folds onto DC or onto length/2, where a real record
+    cannot tell its amplitude from its phase.
+    """
+    if isinstance(tone_bin, bool) or not isinstance(tone_bin, (int, np.integer)) or tone_bin < 1:
+        raise ValueError(f"tone bin must be a whole number of at least 1, got {tone_bin!r}")
+    if isinstance(length, bool) or not isinstance(length, (int, np.integer)) or length < 4:
+        raise ValueError(f"record length must be a whole number of at least 4, got {length!r}")
+    folded = harmonic_bin(1, int(tone_bin), int(length))
+    if folded == 0 or 2 * folded == length:
+        raise ValueError(f"tone bin {tone_bin} folds onto bin {folded} of a {length}-point record, "
+                         "which holds no tone")
+    return folded
+
+
 def analyse(samples, tone_bin=TONE_BIN, length=RECORD_LENGTH, highest_harmonic=HIGHEST_HARMONIC):
     """SFDR, SNDR and SNR in dB and the worst spur's bin of a coherent record.
 
-    No window is applied. Bin powers are one-sided and DC is left out.
-    SFDR is the tone's bin power over the largest other bin. SNDR counts
-    every other bin, and SNR every other bin but the aliased harmonics 2 to
-    highest_harmonic. Raises ValueError when the record has the wrong length,
-    the tone is not the largest bin, or the tone sits off its bin (leakage
-    that a coherent record cannot have).
+    No window is applied. Bin powers are one-sided and DC is left out. A
+    tone above half the record (undersampled) is read at its alias bin, and
+    its harmonics fold the same way. SFDR is the tone's bin power over the
+    largest other bin. SNDR counts every other bin, and SNR every other bin
+    but the aliased harmonics 2 to highest_harmonic. Raises ValueError when
+    the record has the wrong length, the tone folds onto DC or half the
+    record, the tone is not the largest bin, or the tone sits off its bin
+    (leakage that a coherent record cannot have).
     """
     samples = checked_array("record", samples, minimum_length=4)
     if isinstance(length, bool) or not isinstance(length, (int, np.integer)) or length < 4:
         raise ValueError(f"record length must be a whole number of at least 4, got {length!r}")
     if samples.size != length:
         raise ValueError(f"record has {samples.size} samples, {length} expected")
-    if isinstance(tone_bin, bool) or not isinstance(tone_bin, (int, np.integer)) or not 0 < tone_bin < length / 2:
-        raise ValueError(f"tone bin must lie between 1 and {length // 2 - 1}, got {tone_bin!r}")
+    folded = alias_bin(tone_bin, length)
     if math.gcd(int(tone_bin), int(length)) != 1:
         raise ValueError(f"tone bin {tone_bin} and length {length} share a factor, so the record repeats itself")
 
@@ -52,19 +72,19 @@ def analyse(samples, tone_bin=TONE_BIN, length=RECORD_LENGTH, highest_harmonic=H
     transform = np.fft.rfft(samples)
     power = _bin_powers(samples)
     power[0] = 0.0
-    tone = power[tone_bin]
+    tone = power[folded]
     if tone <= 0.0:
         raise ValueError("record holds no tone")
-    if int(np.argmax(power)) != tone_bin:
-        raise ValueError(f"largest bin is {int(np.argmax(power))}, not the tone bin {tone_bin}: "
+    if int(np.argmax(power)) != folded:
+        raise ValueError(f"largest bin is {int(np.argmax(power))}, not the tone bin {folded}: "
                          "the record is not coherent at the expected tone")
-    offset = _tone_offset(transform, tone_bin)
+    offset = _tone_offset(transform, folded)
     if abs(offset) > COHERENCE_TOLERANCE:
-        raise ValueError(f"tone sits {offset:+.3f} bins off bin {tone_bin}: the record is not coherent")
+        raise ValueError(f"tone sits {offset:+.3f} bins off bin {folded}: the record is not coherent")
 
     # FIGURES
     others = power.copy()
-    others[tone_bin] = 0.0
+    others[folded] = 0.0
     worst = int(np.argmax(others))
     if others[worst] <= 0.0:
         raise ValueError("record holds no spur or noise at all, so SFDR is unbounded")
@@ -75,7 +95,8 @@ def analyse(samples, tone_bin=TONE_BIN, length=RECORD_LENGTH, highest_harmonic=H
     noise_power = float(noise.sum())
     snr = 10 * math.log10(tone / noise_power) if noise_power > 0 else math.inf
     return Spectrum(sfdr_db=10 * math.log10(tone / others[worst]), sndr_db=10 * math.log10(tone / others.sum()),
-                    snr_db=snr, worst_spur_bin=worst, tone_bin=int(tone_bin), length=int(length))
+                    snr_db=snr, worst_spur_bin=worst, tone_bin=int(tone_bin), length=int(length),
+                    alias_bin=folded)
 
 
 def difference_floor_dbc(samples, reference, tone_bin=TONE_BIN, length=RECORD_LENGTH):
@@ -90,11 +111,11 @@ def difference_floor_dbc(samples, reference, tone_bin=TONE_BIN, length=RECORD_LE
     reference = checked_array("reference record", reference, minimum_length=4)
     if samples.size != reference.size:
         raise ValueError(f"records have {samples.size} and {reference.size} samples: they cannot be subtracted")
-    analyse(reference, tone_bin, length)  # the reference is a coherent record of this length and tone
-    tone = _bin_powers(reference)[tone_bin]
+    folded = analyse(reference, tone_bin, length).alias_bin  # a coherent record of this length and tone
+    tone = _bin_powers(reference)[folded]
     power = _bin_powers(samples - reference)
     power[0] = 0.0
-    power[tone_bin] = 0.0
+    power[folded] = 0.0
     largest = float(power.max())
     return 10 * math.log10(largest / tone) if largest > 0.0 else -math.inf
 

@@ -42,6 +42,58 @@ def test_aliased_third_harmonic():
     assert result.sfdr_db == pytest.approx(70.0, abs=0.1)
 
 
+# UNDERSAMPLED TONES
+@pytest.mark.parametrize("tone_bin, folded", [(29, 29), (35, 29), (137, 9), (55, 9), (73, 9), (119, 9),
+                                              (159, 31), (1, 1)])
+def test_alias_bin_known_answers(tone_bin, folded):
+    assert spectrum.alias_bin(tone_bin, 64) == folded
+
+
+def test_harmonics_of_an_undersampled_tone_fold_like_its_alias():
+    # 3 x 137 = 411 = 6 x 64 + 27, and 2 x 137 = 274 = 4 x 64 + 18
+    assert spectrum.harmonic_bin(3, 137, 64) == 27 == spectrum.harmonic_bin(3, 9, 64)
+    assert spectrum.harmonic_bin(2, 137, 64) == 18 == spectrum.harmonic_bin(2, 9, 64)
+    assert spectrum.harmonic_bin(5, 137, 64) == 19
+
+
+@pytest.mark.parametrize("tone_bin", [64, 128, 32, 96, 160, 0, -9, 9.0, True])
+def test_alias_bin_refuses_dc_half_the_record_and_bad_bins(tone_bin):
+    with pytest.raises(ValueError):
+        spectrum.alias_bin(tone_bin, 64)
+
+
+def test_undersampled_third_harmonic():
+    # the tone at 137/64 of fs, sampled, with a -70 dBc third harmonic folded from 411/64 to bin 27
+    c = 4 * 10 ** (-70 / 20) / AMPLITUDE**2
+    fundamental = tone(137)
+    result = spectrum.analyse(fundamental + c * fundamental**3, tone_bin=137)
+    expected = 20 * math.log10((AMPLITUDE + 0.75 * c * AMPLITUDE**3) / (0.25 * c * AMPLITUDE**3))
+    assert result.alias_bin == 9 and result.tone_bin == 137
+    assert result.worst_spur_bin == 27
+    assert result.sfdr_db == pytest.approx(expected, abs=0.01)
+
+
+def test_undersampled_tone_from_the_upper_half_of_its_zone():
+    # 119 = 2 x 64 - 9, so the tone folds to bin 9 with its phase mirrored
+    record = tone(119) + tone(5, AMPLITUDE * 10 ** (-60 / 20))
+    result = spectrum.analyse(record, tone_bin=119)
+    assert result.alias_bin == 9 and result.worst_spur_bin == 5
+    assert result.sfdr_db == pytest.approx(60.0, abs=0.01)
+
+
+def test_undersampled_tone_in_the_wrong_zone_is_caught():
+    # 139 folds to bin 11, where the record holds no tone
+    with pytest.raises(ValueError, match="not the tone bin 11"):
+        spectrum.analyse(tone(137), tone_bin=139)
+
+
+def test_difference_floor_of_undersampled_records():
+    reference = tone(137)
+    spur = AMPLITUDE * 10 ** (-90 / 20)
+    floor = spectrum.difference_floor_dbc(reference + tone(27, spur) + tone(9, 1e-3), reference, tone_bin=137)
+    assert floor == pytest.approx(-90.0, abs=0.01)
+
+
 def test_worst_spur_picked_in_both_orders():
     small, large = AMPLITUDE * 1e-4, AMPLITUDE * 1e-3
     first = spectrum.analyse(tone(29) + tone(5, large) + tone(17, small))
