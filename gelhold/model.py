@@ -76,8 +76,9 @@ def check_parameters(parameters):
                                   ("seed", 0, LARGEST_SEED)):
         if not lowest <= checked[name] <= highest:
             raise ValueError(f"{name} must be a whole number from {lowest} to {highest}, got {checked[name]}")
-    if 2 * checked["tone_bin"] >= checked["record_length"]:
-        raise ValueError(f"tone_bin {checked['tone_bin']} must lie below half the record length "
+    folded = checked["tone_bin"] % checked["record_length"]
+    if folded == 0 or 2 * folded == checked["record_length"]:
+        raise ValueError(f"tone_bin {checked['tone_bin']} folds onto DC or half the record length "
                          f"{checked['record_length']}")
     for name in ("sample_rate_hz", "track_time_s", "hold_time_s", "cs_f", "slew_v_per_s", "tau_s"):
         if checked[name] <= 0.0:
@@ -199,11 +200,18 @@ def sfdr_snr(parameters, binary=None):
 
 
 def coherent_bin(tone_bin, record_length, length):
-    """Bin of a length-point record nearest the tone's frequency that shares no factor with length."""
+    """Bin of a length-point record nearest the tone's frequency that shares no factor with length.
+
+    The bin stays in the tone's own Nyquist zone when the record allows it, so an undersampled tone
+    stays undersampled.
+    """
     target = tone_bin * length / record_length
-    candidates = [k for k in range(1, (length + 1) // 2) if math.gcd(k, length) == 1]
+    zone = int(2 * tone_bin // record_length)
+    lowest, highest = zone * length / 2, (zone + 1) * length / 2
+    candidates = [k for k in range(max(1, math.floor(lowest)), math.ceil(highest) + 1)
+                  if lowest < k < highest and math.gcd(k, length) == 1]
     if not candidates:
-        raise ValueError(f"a {length}-point record has no coherent tone bin")
+        raise ValueError(f"a {length}-point record has no coherent tone bin in Nyquist zone {zone + 1}")
     return min(candidates, key=lambda k: (abs(k - target), -k))
 
 

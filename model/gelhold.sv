@@ -88,16 +88,16 @@ module gelhold #(
     real v = start;
     real current = 0.0;
     real input_start = side_input(side, phase, -track_time_s);
-    real input_end, middle, slope, tau, cubic_drop, previous;
+    real input_end, middle, slope, tau, cubic_drop, transient;
     for (int j = 0; j < track_steps; j++) begin
       input_end = side_input(side, phase, -track_time_s + real'(j + 1) * step);
       middle = side_input(side, phase, -track_time_s + (real'(j) + 0.5) * step);
       tau = (source_ohm + ron(middle) + reset_ohm) * cs_f;
       slope = (input_end - input_start) / step;
       cubic_drop = reset_cubic_v_per_a3 * (cs_f * slope) * (cs_f * slope) * (cs_f * slope);
-      previous = v;
-      v = input_end - cubic_drop - slope * tau + (v - input_start + cubic_drop + slope * tau) * $exp(-step / tau);
-      current = cs_f * (v - previous) / step;
+      transient = (v - input_start + cubic_drop + slope * tau) * $exp(-step / tau);
+      v = input_end - cubic_drop - slope * tau + transient;
+      current = cs_f * (slope - transient / tau);
       input_start = input_end;
     end
     return v - (1.0 / beta - 1.0) * reset_rise(current);

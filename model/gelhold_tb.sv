@@ -174,8 +174,10 @@ module gelhold_tb;
     require(scalar("sample_rate_hz") > 0.0, "sample_rate_hz must be positive");
     require_whole("record_length", 4.0, 2147483647.0);
     require_whole("tone_bin", 1.0, 2147483647.0);
-    require(2.0 * scalar("tone_bin") < scalar("record_length"),
-            $sformatf("tone_bin %0.0f must lie below half the record length %0.0f", scalar("tone_bin"),
+    // a tone above half the record is undersampled and folds, but never onto DC or half the record
+    require(longint'(scalar("tone_bin")) % longint'(scalar("record_length")) != 0
+            && 2 * (longint'(scalar("tone_bin")) % longint'(scalar("record_length"))) != longint'(scalar("record_length")),
+            $sformatf("tone_bin %0.0f folds onto DC or half the record length %0.0f", scalar("tone_bin"),
                       scalar("record_length")));
     require(scalar("amplitude_v") >= 0.0, "amplitude_v must not be negative");
     require(scalar("common_mode_v") >= 0.0, "common_mode_v must not be negative");

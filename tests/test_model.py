@@ -350,7 +350,10 @@ def test_good_file_runs_in_the_binary(binary, tmp_path):
     (dict(ron_ohm=[40.0, 41.0]), "has 1 points and ron_ohm 2"),
     (dict(gain_level_v=[0.1, 0.0], gain=[3000.0, 3000.0]), "must rise strictly"),
     (dict(gain=[-3000.0]), "gain must be positive"),
-    (dict(tone_bin=32), "below half the record length"),
+    (dict(tone_bin=32), "folds onto DC or half the record length"),
+    (dict(tone_bin=64), "folds onto DC or half the record length"),
+    (dict(tone_bin=160), "folds onto DC or half the record length"),
+    (dict(tone_bin=0), "tone_bin must be a whole number from 1"),
     (dict(noise=2), "noise must be a whole number from 0 to 1"),
     (dict(frozen=2), "frozen must be a whole number from 0 to 1"),
     (dict(track_time_s=80e-9), "fit in one sample period"),
@@ -405,6 +408,13 @@ def test_coherent_bin_keeps_the_tone_frequency():
     assert model.coherent_bin(29, 64, 4096) == LONG_TONE_BIN
     assert model.coherent_bin(29, 64, 64) == 29
     assert math.gcd(model.coherent_bin(29, 64, 1000), 1000) == 1
+
+
+def test_coherent_bin_keeps_an_undersampled_tone_in_its_zone():
+    # 137/64 of fs is 8768/4096, and the nearest odd bins are 8767 and 8769
+    assert model.coherent_bin(137, 64, 4096) == 8769
+    assert model.coherent_bin(137, 64, 64) == 137
+    assert model.coherent_bin(33, 64, 4096) == 2113
 
 
 def test_command_line_prints_both_figures(binary):
@@ -469,3 +479,68 @@ def test_testbench_refuses_a_frozen_flag_of_two(binary, tmp_path):
     result = subprocess.run([str(binary), f"+params={path}", f"+out={tmp_path / 'held.txt'}"], capture_output=True,
                             text=True)
     assert result.returncode != 0 and "frozen must be 0 or 1" in result.stdout + result.stderr
+
+
+# UNDERSAMPLED TONE
+IF_TONE_BIN = 137  # 21.40625 MHz at 10 MS/s, alias bin 9
+
+
+def test_ideal_model_samples_an_undersampled_tone(binary):
+    # at the sampling instants 137/64 of fs and 9/64 of fs take the same values
+    held = model.run(parameters(tone_bin=IF_TONE_BIN), binary)
+    expected = differential_input(parameters(tone_bin=9))
+    assert np.max(np.abs(held - expected)) < 1e-6
+    assert model.figures(held, parameters(tone_bin=IF_TONE_BIN)).alias_bin == 9
+
+
+def track_transfer(values):
+    """Gain of the linear track at the tone: Cs through Rs + Ron + R0, less the charge X keeps."""
+    omega = 2 * np.pi * values["tone_bin"] * values["sample_rate_hz"] / values["record_length"]
+    tau = (values["source_ohm"] + values["ron_ohm"][0] + values["reset_ohm"]) * values["cs_f"]
+    kept = (1 / values["beta"] - 1) * values["reset_ohm"] * values["cs_f"]
+    return abs((1 - 1j * omega * kept) / (1 + 1j * omega * tau))
+
+
+def test_track_attenuation_of_an_undersampled_tone_is_no_distortion(binary):
+    # With a linear track the only harmonic is the hold's, which goes with the cube of the sampled
+    # amplitude. The track's bandwidth takes 0.87 dB off the tone at 137/64 of fs, so SFDR there
+    # must read 40 log10 of the attenuation above the alias bin's, and the spur stays at bin 27.
+    levels, gains = falling_gain_table()
+    base = parameters(source_ohm=1000.0, reset_ohm=300.0, gain_level_v=list(levels), gain=list(gains))
+    results, tones = {}, {}
+    for tone_bin in (9, IF_TONE_BIN):
+        values = dict(base, tone_bin=tone_bin)
+        held = model.run(values, binary)
+        results[tone_bin] = model.figures(held, values)
+        tones[tone_bin] = math.hypot(*list(harmonics(held, values).values())[:2])
+        assert results[tone_bin].worst_spur_bin == 27
+    attenuation = track_transfer(dict(base, tone_bin=IF_TONE_BIN)) / track_transfer(dict(base, tone_bin=9))
+    assert 20 * math.log10(attenuation) == pytest.approx(-0.87, abs=0.01)
+    assert tones[IF_TONE_BIN] / tones[9] == pytest.approx(attenuation, rel=1e-4)
+    assert results[IF_TONE_BIN].sfdr_db - results[9].sfdr_db == pytest.approx(-40 * math.log10(attenuation),
+                                                                               abs=0.02)
+
+
+def test_track_steps_resolve_the_highest_plotted_tone(binary):
+    # 159/64 of fs (24.84 MHz), the last odd bin below 5/2 of fs: each sub-step is exact for a
+    # ramp, so the error falls with the square of the step, and 256 steps keep it 80 dB below the peak
+    levels = np.linspace(0.34, 0.91, 7)
+    values = parameters(tone_bin=159, source_ohm=50.0, reset_ohm=300.0, reset_cubic_v_per_a3=-1e9,
+                        ron_level_v=list(levels), ron_ohm=list(level_dependent_ron(levels)))
+    reference = model.run(dict(values, track_steps=4096), binary, include_sampled=True)[1]
+    errors = {}
+    for steps in (128, 256):
+        sampled = model.run(dict(values, track_steps=steps), binary, include_sampled=True)[1]
+        errors[steps] = np.max(np.abs(sampled - reference))
+    assert errors[256] < values["amplitude_v"] * 1e-4
+    assert errors[128] / errors[256] == pytest.approx(4.0, rel=0.1)
+
+
+def test_binary_refuses_a_tone_folding_onto_half_the_record(binary, tmp_path):
+    for tone_bin in (160, 64):
+        path = tmp_path / "bad.params"
+        path.write_text(model.parameter_text(parameters(tone_bin=tone_bin), check=False))
+        result = subprocess.run([str(binary), f"+params={path}", f"+out={tmp_path / 'held.txt'}"],
+                                capture_output=True, text=True)
+        assert result.returncode != 0
+        assert "folds onto DC or half the record length" in result.stdout + result.stderr
