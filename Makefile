@@ -74,16 +74,18 @@ wells: $(BIN)/.ready layout
 layout-plot: $(BIN)/.ready
 	$(BIN)/python layout/plot_layout.py $(LAYOUT) doc/plots/layout.png
 
-# model against transistors at two more tone bins, at the slow corners, outside CI
+# model against transistors at two more tone bins and the IF tone (137/64 of fs), at the slow
+# corners, outside CI
 CHECK_CORNERS := ss_hot ss_cold
+CHECK_BINS := 7 19 137
 modelcheck: $(BIN)/.ready layout model
 	mkdir -p build/modelcheck
 	for corner in $(CHECK_CORNERS); do \
-	  GELHOLD_CHECK_BINS="7 19" signoff sim $(CONFIG) model --corner $$corner --samples 0 \
+	  GELHOLD_CHECK_BINS="$(CHECK_BINS)" signoff sim $(CONFIG) model --corner $$corner --samples 0 \
 	    --out build/modelcheck/$$corner >build/modelcheck/$$corner.log 2>&1 & \
 	done; wait
 	grep -h "^model [a-z_]*:" build/modelcheck/*.log | tr ',' '\n' | grep -E "^model|sfdr_" | tee build/modelcheck.txt
-	test $$(grep -c "sfdr_gap_db_bin19" build/modelcheck.txt) -eq $(words $(CHECK_CORNERS))
+	test $$(grep -c "sfdr_gap_db_bin" build/modelcheck.txt) -eq $$(( $(words $(CHECK_CORNERS)) * $(words $(CHECK_BINS)) ))
 
 # model against transistors on the frozen-input record at every corner, outside CI
 FROZEN_CORNERS := tt ss_cold ss_hot ff_hot

@@ -37,7 +37,10 @@ GAIN_POINTS = 21
 RON_POINTS = 7
 
 # Outside CI, make modelcheck names more tone bins here; each gets its own transistor record.
+# A bin above half the record is undersampled. Bins stop below 5/2 of the record, the highest
+# frequency at which the model's track step was checked.
 CHECK_BINS_VARIABLE = "GELHOLD_CHECK_BINS"
+HIGHEST_CHECK_BIN = 5 * spectrum.RECORD_LENGTH // 2 - 1
 
 # Outside CI, make frozencheck also runs the frozen-input record. Each of its tracks sees the sine's
 # value at its own sampling instant as a level, stepped in the middle of the hold before, which
@@ -331,12 +334,12 @@ def switch(text, name):
 
 
 def check_bins(text):
-    """Tone bins named for the model check, each odd and below half the record."""
+    """Tone bins named for the model check, each odd and from 1 to HIGHEST_CHECK_BIN."""
     bins = []
     for word in text.split():
         tone_bin = int(word)
-        if tone_bin % 2 == 0 or not 0 < tone_bin < spectrum.RECORD_LENGTH // 2:
-            raise ValueError(f"check bin {tone_bin} must be odd and lie between 0 and {spectrum.RECORD_LENGTH // 2}")
+        if tone_bin % 2 == 0 or not 0 < tone_bin <= HIGHEST_CHECK_BIN:
+            raise ValueError(f"check bin {tone_bin} must be odd and lie between 1 and {HIGHEST_CHECK_BIN}")
         bins.append(tone_bin)
     return bins
 
@@ -377,6 +380,8 @@ def main():
                                                    spectrum.LONG_RECORD_LENGTH))
     model.write_parameters(long_values, folder / "model_parameters_long.txt")
     long = model.figures(model.run(long_values, binary=binary), long_values)
+    undersampled_values = dict(values, tone_bin=spectrum.IF_TONE_BIN)
+    undersampled = model.figures(model.run(undersampled_values, binary=binary), undersampled_values)
 
     for name, source in sources.items():
         value = values[name]
@@ -386,6 +391,7 @@ def main():
     benchpost.emit("sfdr_model_db", short.sfdr_db)
     benchpost.emit("sfdr_gap_db", abs(short.sfdr_db - transistors.sfdr_db))
     benchpost.emit("snr_db", long.snr_db)
+    benchpost.emit("sfdr_if_db_model", undersampled.sfdr_db)
     benchpost.emit("slew_v_per_us", values["slew_v_per_s"] * 1e-6)
     benchpost.emit("tau_ns", values["tau_s"] * 1e9)
     benchpost.emit("cs_pf", values["cs_f"] * 1e12)

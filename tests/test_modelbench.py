@@ -130,10 +130,21 @@ def test_check_bins_read_in_order():
     assert modelbench.check_bins("") == []
 
 
-@pytest.mark.parametrize("text", ["8", "33", "0", "-7", "seven", "7.5"])
+def test_check_bins_take_undersampled_tones():
+    assert modelbench.check_bins("7 137") == [7, 137]
+    assert modelbench.check_bins("33 159") == [33, 159]
+
+
+@pytest.mark.parametrize("text", ["8", "160", "161", "0", "-7", "seven", "7.5", "7 138"])
 def test_check_bins_refuse_bins_outside_the_record(text):
     with pytest.raises(ValueError):
         modelbench.check_bins(text)
+
+
+def test_prepare_moves_the_tone_above_the_sample_rate(tmp_path):
+    deck = modelbench.prepare("sfdr", tmp_path / "bin137", tmp_path / "header.sp", tmp_path / "cells.spice", None,
+                              137, record=True)
+    assert "ffreq={137/(64*tclk)}" in deck.read_text()
 
 
 def test_prepare_moves_the_tone(tmp_path):
