@@ -30,10 +30,15 @@ def corner_records(run, bench, raw_name, folder="{corner}"):
 
 
 def finish(figure, axis, title, bench, path, label=""):
+    """Title, legend and stamp, then save. bench names one bench, or a tuple of several."""
+    if isinstance(bench, str):
+        source = f"the {bench} bench"
+    else:
+        source = f"the {', '.join(bench[:-1])} and {bench[-1]} benches"
     axis.set_title(title)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3, which="both")
-    figure.text(0.99, 0.01, STAMP.format(f"the {bench} bench", f", {label}" if label else ""), ha="right",
+    figure.text(0.99, 0.01, STAMP.format(source, f", {label}" if label else ""), ha="right",
                 fontsize=6, color="grey")
     figure.tight_layout()
     figure.savefig(path)
@@ -80,27 +85,42 @@ def noise_plot(run, out, label=""):
     finish(figure, axis, "Hold-configuration differential output noise, 85 C", "noise", out / "noise.png", label)
 
 
+def transistor_sfdr(run, bench, corner):
+    """SFDR in dB that a record bench printed at corner; a missing run or figure raises."""
+    path = run / bench / corner / "post.log"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing: the run holds no {bench} record at {corner}")
+    return modelbench.figure(modelbench.figures(path.read_text()), "sfdr_db", bench)
+
+
 def model_sweep_plot(run, out, label=""):
-    """SFDR of the model against input frequency, from each corner's measured parameters."""
+    """SFDR of the model against input frequency up to 5/2 of fs, from each corner's measured parameters.
+
+    The transistors' points come from the sfdr bench (29/64 of fs) and the sfdr_if bench (137/64).
+    """
+    points = {corner: [(spectrum.TONE_BIN, transistor_sfdr(run, "sfdr", corner)),
+                       (spectrum.IF_TONE_BIN, transistor_sfdr(run, "sfdr_if", corner))] for corner in CORNERS}
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    bins = [k for k in range(1, spectrum.RECORD_LENGTH // 2) if k % 2]
+    bins = [k for k in range(1, modelbench.HIGHEST_CHECK_BIN + 1) if k % 2]
     for corner in CORNERS:
-        folder = run / "model" / corner
-        values = model.read_parameters(folder / "model_parameters.txt")
-        frequencies, sfdrs = [], []
+        values = model.read_parameters(run / "model" / corner / "model_parameters.txt")
+        megahertz = values["sample_rate_hz"] / values["record_length"] / 1e6
+        sfdrs = []
         for tone_bin in bins:
             swept = dict(values, tone_bin=tone_bin)
-            frequencies.append(tone_bin * values["sample_rate_hz"] / values["record_length"] / 1e6)
             sfdrs.append(model.figures(model.run(swept), swept).sfdr_db)
-        line, = axis.plot(frequencies, sfdrs, marker=".", linewidth=0.8, label=corner)
-        tone = spectrum.TONE_BIN * values["sample_rate_hz"] / values["record_length"] / 1e6
-        printed = modelbench.figures((folder / "command.log").read_text())
-        transistors = modelbench.figure(printed, "sfdr_transistor_db", "model")
-        axis.plot([tone], [transistors], marker="x", color=line.get_color(), linestyle="none")
+        line, = axis.plot([k * megahertz for k in bins], sfdrs, linewidth=0.8, label=corner)
+        axis.plot([k * megahertz for k, _ in points[corner]], [sfdr for _, sfdr in points[corner]], marker="x",
+                  color=line.get_color(), linestyle="none")
+
+    # Nyquist zones
+    for zone in range(1, 5):
+        axis.axvline(zone * values["sample_rate_hz"] / 2e6, color="grey", linewidth=0.5)
     axis.axhline(66, color="red", linestyle=":", linewidth=0.8)
     axis.set_xlabel("input frequency (MHz), 10 MS/s, 64 points")
     axis.set_ylabel("SFDR (dB)")
-    finish(figure, axis, "SFDR of the model (lines) and the transistors (x)", "model", out / "model_sfdr.png", label)
+    finish(figure, axis, "SFDR of the model (lines) and the transistors (x)", ("model", "sfdr", "sfdr_if"),
+           out / "model_sfdr.png", label)
 
 
 def main(argv=None):
