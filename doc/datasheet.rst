@@ -300,8 +300,9 @@ Limitations
 - The model carries no charge injection, clock feedthrough, CMFB or mismatch, and its hold
   phase is a single pole with slewing. CI compares it with the transistors on the 64-point
   record at 4.53125 MHz only. Outside CI it was compared at tone bins 7 and 19 (``make
-  modelcheck``, 0.16 to 3.56 dB at ss_hot and ss_cold) and on the frozen-input record (``make
-  frozencheck``, 0.01 to 4.43 dB), both recorded in doc/model.rst. Its 4096-point SNR is not
+  modelcheck``, 0.16 to 3.56 dB at ss_hot and ss_cold), on the frozen-input record (``make
+  frozencheck``, 0.01 to 4.43 dB) and at the 21.41 MHz IF tone at ss_cold, where it reads
+  12.1 dB below the transistors, all recorded in doc/model.rst. Its 4096-point SNR is not
   checked against a transistor run, because such a record is too long for CI.
 - Not measured: long-record linearity (INL and DNL of a following stage), jitter, supply
   rejection, input-referred noise of the reference and bias sources, and behaviour beyond the

@@ -90,8 +90,9 @@ The track window is 48 ns before the sampling instant, more than 25 time constan
 track path (source, switch and reset switch into Cs) at every corner. The 64-point model record
 runs with its noise off, because ngspice's devices are silent in a transient, and the 4096-point record runs
 with its noise on (seed 4096) for the SNR. The bench prints ``sfdr_gap_db``, the distance between
-the model's SFDR and the transistors' on the same 64-point record, ``snr_db``, and every
-parameter with the bench it came from, and keeps both parameter files in its run folder.
+the model's SFDR and the transistors' on the same 64-point record, ``snr_db``,
+``sfdr_if_db_model`` (below, "Undersampled tones"), and every parameter with the bench it came
+from, and keeps both parameter files in its run folder.
 
 Parameter file
 --------------
@@ -117,7 +118,7 @@ starts a comment, and blank lines are ignored. Every name must appear exactly on
    * - ``tone_bin``
      - 1
      - tone bin k
-     - whole, 1 to below N/2
+     - whole, at least 1, not folding onto 0 or N/2
    * - ``amplitude_v``
      - 1
      - differential peak of the input
@@ -241,7 +242,7 @@ sampled values. Each output file holds one sample a line in full precision.
    * - ``sfdr_snr(parameters, binary=None)``
      - SFDR and SNR in dB of one run
    * - ``coherent_bin(tone_bin, record_length, length)``
-     - tone bin of another record length
+     - tone bin of another record length, in the same Nyquist zone
 
 ``run`` raises ModelError when the binary exits non-zero, leaves no record or a record of the
 wrong length. From the command line::
@@ -255,14 +256,112 @@ nearest its frequency (bin 1857 of 4096 for bin 29 of 64) unless ``--tone-bin`` 
 A 64-point record of model/typical.params runs in about 10 ms and a 4096-point record in about
 0.23 s (a clean clone of commit 7704c14, 2026-12-21 at 09:27 UTC, where ``make model`` took 26 s).
 
+Undersampled tones
+------------------
+
+A tone bin may lie above N/2, which puts the tone in a higher Nyquist zone (bin 137 of 64 is
+21.41 MHz at 10 MS/s, in the fifth zone). The samples then take the phases of the alias bin, the
+bin between 1 and N/2 into which k folds (bin 9 for bin 137), while the track sees the input at
+its own frequency. The track's bandwidth and its slope-driven terms therefore act at 21.41 MHz.
+gelhold.spectrum reads such a record at the alias bin, and its harmonics fold the same way (the
+third harmonic of bin 137 lands in bin 27). A bin that folds onto DC or onto N/2 leaves no tone
+that a real record can resolve, so the testbench, gelhold.model and gelhold.spectrum refuse it.
+
+The track's bandwidth lowers the tone, which is not counted as distortion. With a linear track,
+SFDR at bin 137 differs from that at the alias bin only by twice the track's loss in dB, because
+the hold's third harmonic follows the cube of the sampled amplitude. tests/test_model.py checks
+this against the closed form with a 0.87 dB loss.
+
+Each sub-step of the track is exact for a ramp, and the current that the reset switch carries at
+the sampling instant is the derivative of the last sub-step's solution, so the error falls with
+the square of the step. Against 65536 steps, the bench's 256 steps give the following on the tt
+parameters of the model bench run of 2026-12-21 from 20:31 to 20:36 UTC (commit d67198e):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone
+     - Largest error of a sampled value (uV)
+     - Below the peak (dB)
+     - SFDR shift (dB)
+   * - 4.53 MHz (bin 29)
+     - 1.06
+     - 111.6
+     - 0.002
+   * - 21.41 MHz (bin 137)
+     - 23.5
+     - 84.6
+     - 0.010
+   * - 24.84 MHz (bin 159)
+     - 31.6
+     - 82.0
+     - 0.013
+   * - 25.00 MHz (bin 10239 of 4096)
+     - 32.0
+     - 81.9
+     - 0.013
+
+The error sits almost wholly in the tone's own bin, since the spurs of the difference are 113 to
+118 dB below the tone at 21.41 and 25 MHz, so it is a gain and phase error of the track rather
+than distortion. 25 MHz itself is 5/2 of fs, which folds onto N/2 for any record length, so the
+last row is at 24.998 MHz. The SFDR plot (``make plots``) sweeps the odd bins up to 159 and
+marks the transistors' figures from the sfdr bench (bin 29) and the sfdr_if bench (bin 137). A run
+folder without either bench stops the plot with an error naming the missing folder, before any
+model run.
+
+The model bench prints ``sfdr_if_db_model``, the model's SFDR at bin 137 on the corner's own
+parameters, from a 64-point record with the noise off. The model bench runs no transistor record at
+this frequency (the sfdr_if bench does). The model bench runs at tt (above) and ss_cold read as
+follows, where the column with the reset cubic off is the model on the same parameters with r3 set
+to zero:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bin 29 (dB)
+     - Bin 137 (dB)
+     - Bin 137, reset cubic off (dB)
+     - r3 (V/A^3)
+     - IF current peak (uA)
+   * - tt
+     - 103.13
+     - 66.11
+     - 106.32
+     - -1.17e9
+     - 67.5
+   * - ss_cold
+     - 89.05
+     - 50.82
+     - 97.14
+     - -5.80e9
+     - 74.2
+
+The ss_cold run was made from 20:38 to 20:43 UTC on commit d72d291, whose model and bench are
+those of d67198e. At bin 137 the model's third harmonic comes almost wholly from the reset
+switch's cubic term, which the slope makes grow with the cube of the frequency. The IF tone draws
+four to five times the 16 uA peak at which the xreset deck fits r3, and the one-drive fit was seen
+to fall with the drive (doc/notes.rst, "X reset switch cubic from one drive"), so the model's IF
+figure rests on an extrapolation of that term.
+
+At ss_cold the transistors' record at bin 137 read 62.95 dB, its worst spur the third harmonic
+in bin 27, against the model's 50.82 dB, so the model is 12.13 dB pessimistic there. The record
+ran at reltol 1e-6 with a 0.05 ns step bound (2026-12-21 from 20:44 to 20:48 UTC, commit d72d291),
+from the deck that ``make modelcheck`` writes for bin 137 on the ss_cold run's header and netlist,
+run by hand beside a bin 29 copy that repeated the bench's 91.90 dB. The model meets the
+transistors there with r3 at -1.43e9 V/A^3, a quarter of the fitted -5.80e9 V/A^3, as a term that
+falls with the drive would. The model does not follow the IF tone until the reset switch is fitted
+near the IF current. ss_hot and the other two check bins were not run on this commit.
+
 Model check at other tone bins
 ------------------------------
 
-``make modelcheck`` runs the model bench at ss_hot and ss_cold with two more tone bins, each with
-its own transistor record beside the CI record, and runs the model on that corner's measured
-parameters at each bin. It runs outside CI, in about 10 minutes on 8 cores. The run of
-2026-12-21 from 19:19 to 19:24 UTC on commit e2f45dd, with every record at reltol 1e-6 and a
-0.05 ns step bound, read:
+``make modelcheck`` runs the model bench at ss_hot and ss_cold with three more tone bins (7, 19 and
+the IF tone 137, ``CHECK_BINS`` in the Makefile), each with its own transistor record beside the
+CI record, and runs the model on that corner's measured parameters at each bin. A check bin must
+be odd and at most 159. The check runs outside CI. With bins 7 and 19 alone it took about 10
+minutes on 8 cores. The run of 2026-12-21 from 19:19 to 19:24 UTC on commit e2f45dd, with every
+record at reltol 1e-6 and a 0.05 ns step bound, read:
 
 .. list-table::
    :header-rows: 1

@@ -70,8 +70,8 @@ CI prints. While designing, `make sim BENCH=sfdr CORNER=tt` runs one bench at on
 Other targets run outside CI and their results are recorded in doc/. `make designpoint` prints
 the sizing tool's design point. `make reltol` runs the sfdr record's accuracy ladder at the four
 corners and the other dynamic benches at tt on its first two rungs (doc/accuracy.rst). `make crossings` runs each block's shortest bench at the crossing
-corners (doc/crossings.rst). `make modelcheck` compares model and transistors at tone bins 7 and
-19 of 64 at ss_hot and ss_cold, and `make frozencheck` on the frozen-input record at the four
+corners (doc/crossings.rst). `make modelcheck` compares model and transistors at tone bins 7, 19
+and 137 (the 21.41 MHz IF tone) of 64 at ss_hot and ss_cold, and `make frozencheck` on the frozen-input record at the four
 corners (doc/model.rst). `make plots` redraws the datasheet's plots from the last sign-off run.
 `make model` builds the real-number model with Verilator into build/model/ (26 s from a clean
 clone of commit 7704c14 on 2026-12-21 at 09:27 UTC), and
