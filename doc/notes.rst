@@ -924,3 +924,28 @@ they move the transistors' SFDR by -0.23 dB at tt, +0.16 dB at ss_cold, -0.13 dB
 -0.21 dB at ff_hot against the CI run of commit aa0e799 (model bench runs of 2026-12-21 from 19:09
 to 19:18 UTC), and model_agreement reads 0.57, 2.86, 2.94 and 2.79 dB. A record takes about four
 times the processor time of one at CI numerics.
+
+Track current half a sub-step late
+----------------------------------
+
+With the tone at 21.41 MHz the model's sampled values were off by up to 73 dB below the peak at
+the bench's 256 track steps (model/typical.params against 65536 steps), and the error fell by only
+7 to 8 dB for each halving of the step. Cause: the current that sets the reset switch's drop at the
+sampling instant was the mean over the last sub-step, which lags the instant by half a step, a
+first-order error that grows with the tone's frequency. The current is now the derivative of the
+last sub-step's exact solution, so the error falls with the square of the step (85 dB below the
+peak at 21.41 MHz, 12 dB for each halving). At bin 29 this moved the model's SFDR by +0.008 dB at
+tt (103.126 to 103.133 dB) and +0.006 dB at ss_cold (89.043 to 89.049 dB), on the parameters of
+the model bench runs of 2026-12-21 at 20:31 and 20:38 UTC (commits d67198e and d72d291, the same
+model).
+
+Model 12 dB pessimistic at the IF tone
+--------------------------------------
+
+At 137/64 of fs (21.41 MHz) and ss_cold the model read 50.82 dB against the transistors' 62.95 dB,
+both with the third harmonic worst (doc/model.rst, "Undersampled tones"). Cause: the model's
+third harmonic there is the reset switch's cubic term, fitted by the xreset deck at a 16 uA peak
+and used at the 74 uA that the IF tone draws, while the one-drive term falls with the drive (above,
+"X reset switch cubic from one drive"). With the cubic at a quarter of the fit (-1.43e9 against
+-5.80e9 V/A^3) the model meets the transistors. No fix yet: the xreset deck needs a drive near the
+IF current, or two drives, before the model's IF figure can stand for the transistors'.
