@@ -949,3 +949,32 @@ and used at the 74 uA that the IF tone draws, while the one-drive term falls wit
 "X reset switch cubic from one drive"). With the cubic at a quarter of the fit (-1.43e9 against
 -5.80e9 V/A^3) the model meets the transistors. No fix yet: the xreset deck needs a drive near the
 IF current, or two drives, before the model's IF figure can stand for the transistors'.
+
+Power-down entry and exit past the 1.45 V limit
+-----------------------------------------------
+
+The first power-down circuit read 1.504 V in the stress bench at tt with 1.32 V, on the case that
+enters power-down in a track (``signoff sim`` runs of 2026-12-21 from 20:31 to 20:44 UTC). Four
+causes were found in the waveforms, one after the other:
+
+- VBPC and VBNC were pulled to the rails at once. VBPC rising 0.6 V in 10 ns carried the PMOS
+  cascodes' sources (TOPP, TOPN and the bias replicas' P4) to 1.50 V while the outputs were parked
+  at VSS, and VBNC falling took N2 to -0.19 V. Both cascode gates now float in power-down. Pulling
+  VBPC to VSS instead drew 10.6 uA at ff_hot through its own diode, since XMPT2 and XMPD2 both turn
+  on with their gates low (powerdown bench, 20:48 UTC).
+- The devices gated by RUN sat at the rail in the NMOS stacks, so the node between floated when RUN
+  fell and was kicked 0.15 V below VSS. With the order reversed those nodes swung with the clock
+  and kicked RUN 0.28 V above VDD at every PH1E edge (1.599 V). The gated devices stay at the rail,
+  and each stack's middle node carries 25 fF, which holds the kick to a few tens of millivolts.
+- The PMOS stacks of the release flip-flop's NORs had PD at the output, and the node between
+  floated 0.16 V above VDD after PD rose. PD now sits at VDD, where the node between follows the
+  output down. XMSUG, whose node would float at VDD with XMSUN off, moved to the IBIAS side.
+- MASTER and SLAVE were kicked 0.15 V below VSS by their NOR outputs falling at PD entry in a hold
+  (Miller coupling through the NORs' gates, 1.472 V at ff_hot). Those pull-downs are now slow
+  (0.15/0.5 um, about 1 ns), and MASTER carries 8 fF, which also lets it win against SLAVE when the
+  two meet at the rising CLK edge.
+- At wake-up the start-up block pulls VBPC down fast from where it floated, which took FREFD in the
+  OTA's FREF replica 0.14 V below VSS (1.458 V at tt). FREFD now carries 50 fF.
+
+The stress bench then read 1.395 to 1.412 V at the four corners with the power-down cases in
+(runs of 20:49 to 20:53 UTC), the worst a kick on CLKI while it is held high in power-down.
