@@ -101,9 +101,9 @@ def offset():
     emit("cm_drift_mv", drift * 1e3)
 
 
-def sfdr_samples(folder):
+def sfdr_samples(folder, raw="sfdr.raw"):
     """Held differential outputs in V of the sfdr record in folder, its lowest X level in V and its common-mode drift in V."""
-    plot = rawfile.read_raw(Path(folder) / "sfdr.raw")
+    plot = rawfile.read_raw(Path(folder) / raw)
     outputs, _, drift = record_samples(plot, SFDR_LEAD_IN, spectrum.RECORD_LENGTH)
     time = plot.scale_values()
     window = time >= SFDR_LEAD_IN * PERIOD
@@ -111,19 +111,26 @@ def sfdr_samples(folder):
     return outputs, lowest, drift
 
 
-def sfdr_record(folder, tone_bin=spectrum.TONE_BIN):
+def sfdr_record(folder, tone_bin=spectrum.TONE_BIN, raw="sfdr.raw"):
     """Spectrum of the sfdr record in folder, its lowest X level in V and its common-mode drift in V."""
-    outputs, lowest, drift = sfdr_samples(folder)
+    outputs, lowest, drift = sfdr_samples(folder, raw)
     return spectrum.analyse(outputs, tone_bin=tone_bin), lowest, drift
 
 
-def sfdr():
-    result, lowest, drift = sfdr_record(run_folder())
+def print_record(result, lowest, drift):
     emit("sfdr_db", result.sfdr_db)
     emit("sndr_db", result.sndr_db)
     emit("spur_bin", result.worst_spur_bin)
     emit("x_min_mv", lowest * 1e3)
     emit("cm_drift_mv", drift * 1e3)
+
+
+def sfdr():
+    print_record(*sfdr_record(run_folder()))
+
+
+def sfdr_if():
+    print_record(*sfdr_record(run_folder(), spectrum.IF_ALIAS_BIN, "sfdr_if.raw"))
 
 
 def long_hold_errors(time, clock, difference):
@@ -378,6 +385,7 @@ BENCHES = {
     "function": function,
     "offset": offset,
     "sfdr": sfdr,
+    "sfdr_if": sfdr_if,
     "settle": settle,
     "startup": startup,
     "stress": stress_figure,

@@ -7,6 +7,9 @@ from gelhold import checked_array
 
 RECORD_LENGTH = 64
 TONE_BIN = 29  # 29/64 of fs, 4.53125 MHz at 10 MS/s
+# 137/64 of fs (21.40625 MHz, fifth Nyquist zone) falls in bin 9, and each harmonic folds as its alias's
+IF_TONE_BIN = 137
+IF_ALIAS_BIN = IF_TONE_BIN % RECORD_LENGTH
 LONG_RECORD_LENGTH = 4096
 HIGHEST_HARMONIC = 9  # harmonics 2 to 9 are left out of SNR
 COHERENCE_TOLERANCE = 0.01  # bins

@@ -376,6 +376,7 @@ def deck_stop(name):
 
 @pytest.mark.parametrize("name, cycles", [
     ("sfdr", benchpost.SFDR_LEAD_IN + spectrum.RECORD_LENGTH),
+    ("sfdr_if", benchpost.SFDR_LEAD_IN + spectrum.RECORD_LENGTH),
     ("function", benchpost.LEAD_IN + benchpost.FUNCTION_HOLDS),
     ("power", benchpost.LEAD_IN + 16),
     ("offset", benchpost.OFFSET_LEAD_IN + benchpost.OFFSET_HOLDS),
@@ -411,3 +412,69 @@ def test_sfdr_samples_fail_on_a_garbled_record(tmp_path):
     (tmp_path / "sfdr.raw").write_bytes(b"Title: cut short\nNo. Variables: 9\n")
     with pytest.raises(ValueError):
         benchpost.sfdr_samples(tmp_path)
+
+
+# IF RECORD
+
+RECORD_NAMES = ["time", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(clk)", "v(ph1e)", "v(xp)", "v(xn)"]
+
+
+def if_record(path, third, drift=0.0, x_dip=0.0):
+    """An IF record of held samples at 137/64 of the sample rate with a third harmonic of relative size third.
+
+    The common mode ramps by drift over the measured holds, and XP dips to x_dip below VSS in one track.
+    """
+    cycles = benchpost.SFDR_LEAD_IN + spectrum.RECORD_LENGTH
+    angle = 2 * np.pi * spectrum.IF_TONE_BIN / spectrum.RECORD_LENGTH * (np.arange(cycles) - benchpost.SFDR_LEAD_IN)
+    difference = 0.4 * (np.sin(angle) + third * np.sin(3 * angle))
+    common = drift * np.clip(np.arange(cycles) - benchpost.SFDR_LEAD_IN, 0, None) / (spectrum.RECORD_LENGTH - 1)
+    time, positive, negative, clock = held_record(cycles, common, difference, 0.6)
+    xp = np.full_like(time, 0.25)
+    xp[(time > 30 * PERIOD) & (time < 30 * PERIOD + 10e-9)] = -x_dip
+    offset_raw(path, RECORD_NAMES, [time, positive, negative, np.full_like(time, 0.6), np.full_like(time, 0.6),
+                                    clock, clock, xp, np.full_like(time, 0.25)])
+
+
+def test_if_record_reads_its_alias(tmp_path, monkeypatch, capsys):
+    if_record(tmp_path / "sfdr_if.raw", 1e-3, drift=0.5e-3, x_dip=5e-3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    benchpost.sfdr_if()
+    figures = printed(capsys.readouterr().out)
+    assert figures["sfdr_db"] == pytest.approx(60.0, abs=0.01)
+    assert figures["spur_bin"] == 27  # 3 x 137 = 411, which is 27 modulo 64
+    assert figures["cm_drift_mv"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["x_min_mv"] == pytest.approx(-5.0, rel=1e-6)
+
+
+def test_if_record_smaller_spur_reads_higher(tmp_path, monkeypatch, capsys):
+    if_record(tmp_path / "sfdr_if.raw", 0.5e-3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    benchpost.sfdr_if()
+    assert printed(capsys.readouterr().out)["sfdr_db"] == pytest.approx(66.02, abs=0.01)
+
+
+def test_if_record_is_not_read_at_the_first_zone_bin(tmp_path):
+    if_record(tmp_path / "sfdr_if.raw", 1e-3)
+    with pytest.raises(ValueError):
+        benchpost.sfdr_record(tmp_path, spectrum.TONE_BIN, "sfdr_if.raw")
+
+
+def test_if_record_fails_without_its_own_record(tmp_path, monkeypatch):
+    if_record(tmp_path / "sfdr.raw", 1e-3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(OSError):
+        benchpost.sfdr_if()
+
+
+def test_if_record_fails_on_a_garbled_record(tmp_path, monkeypatch):
+    (tmp_path / "sfdr_if.raw").write_bytes(b"Title: cut short\nNo. Variables: 9\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        benchpost.sfdr_if()
+
+
+def test_if_deck_runs_the_record_at_137_of_64():
+    text = (ROOT / "benches" / "sfdr_if.sp").read_text()
+    assert re.search(rf"^\.param ffreq=\{{{spectrum.IF_TONE_BIN}/\(64\*tclk\)\}}$", text, re.MULTILINE)
+    assert re.search(r"^write sfdr_if\.raw$", text, re.MULTILINE)
+    assert spectrum.IF_ALIAS_BIN == 9
