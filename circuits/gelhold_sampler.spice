@@ -14,8 +14,8 @@ XCAP AP XP AN XN VSS gelhold_caparray
 * X RESET
 * PH1E opens these first, so their falling edge is the sampling instant.
 * Never made longer to cut leakage: a long NMOS has a 0.2 V threshold.
-XMRP XP PH1E VX VSS sg13_lv_nmos w=4u l=0.13u     ; about 250 ohm at Vgs 0.95 V, 14 uA tracking current
-XMRN XN PH1E VX VSS sg13_lv_nmos w=4u l=0.13u
+XMRP XP PH1E VX VSS sg13_lv_nmos w=16u l=0.13u ng=2 ; about 130 ohm at ss, so that X barely swings in track and its Ron barely moves with it
+XMRN XN PH1E VX VSS sg13_lv_nmos w=16u l=0.13u ng=2
 
 * OUTPUT EQUALISER
 * long channel for its lower threshold, so it still conducts at mid-rail at ss_cold
