@@ -924,3 +924,77 @@ they move the transistors' SFDR by -0.23 dB at tt, +0.16 dB at ss_cold, -0.13 dB
 -0.21 dB at ff_hot against the CI run of commit aa0e799 (model bench runs of 2026-12-21 from 19:09
 to 19:18 UTC), and model_agreement reads 0.57, 2.86, 2.94 and 2.79 dB. A record takes about four
 times the processor time of one at CI numerics.
+
+IF record third harmonic from the X reset switch
+------------------------------------------------
+
+The sfdr_if record (0.8 Vppd at 137/64 of 10 MS/s, 21.41 MHz, read at its alias in bin 9) missed
+66 dB at the slow corners with the first cut's 4 um X reset switches: 62.99 dB at ss_cold and
+65.70 dB at ss_hot, against 88.99 dB at tt and 106.43 dB at ff_hot. The worst spur was the third
+harmonic (bin 27) at every corner but ff_hot, where it was the fifth (bin 19). These are the runs
+of 2026-12-21 from 20:26 to 20:28 UTC on commit 14ed273, whose circuits are those of d18f2ca.
+
+Cause: in track the sampling capacitors' current, about 75 uA peak per side at 21.41 MHz, leaves
+X through the reset switch. At ss its Ron is about 500 to 620 ohm, so X swings about 60 mV rms
+differentially (up to 45 mV per side from VX), and Ron moves with X. Taking the current as
+Cs d(A - X)/dt with Cs = 2.75 pF, the ss_cold record gives about 505 ohm with X 20 mV below VX and
+about 620 ohm with X 45 mV above it. The charge that Cs keeps when PH1E opens is set by A - X, so
+X's third harmonic goes into the sample with the opposite sign.
+
+Evidence, from ``python3 -m gelhold.ifcheck`` on those runs (20:29 to 20:34 UTC), which reruns the
+record with the sampler's nodes saved beside its frozen-input copy. The third harmonic is given in
+ppm of the fundamental, in phase with the fundamental's cube and in quadrature (leading):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ss_hot
+     - tt
+   * - SFDR of the record (dB)
+     - 62.99
+     - 65.70
+     - 88.99
+   * - SFDR of the frozen-input copy (dB)
+     - 91.03
+     - 87.48
+     - 101.37
+   * - Track term: record minus frozen copy
+     - +614, +343
+     - +430, +356
+     - +23, +31
+   * - A - X at the sampling instants
+     - +552, +412
+     - +405, +351
+     - +16, +36
+   * - X alone at the sampling instants
+     - -514, -501
+     - -364, -430
+     - -24, -39
+   * - A alone at the sampling instants
+     - +38, -89
+     - +41, -79
+     - -7, -2
+   * - X difference at the sampling instants (mV rms)
+     - 59.6
+     - 59.9
+     - 28.6
+
+- The moving input sets the spur: the frozen copy's third harmonic is 5 ppm at ss_cold and 44 ppm
+  at ss_hot, against 703 and 558 ppm for the track term.
+- X carries it: A - X at PH1E's falling edge reproduces the track term within 15 %, and X alone
+  holds six to seven times the third harmonic of A.
+- The input switch's boost is not the cause. Its Vgs at the sampling instant is 1.014 V at
+  ss_cold, droops by less than 0.2 mV over the track and moves by -26 mV per volt of input
+  (-27 mV in the frozen copy). A's own third harmonic (97 ppm at ss_cold) includes what the sampling
+  network's load leaves on the input pins (56 ppm).
+- The sampling instant is not the cause. PH1E's falling crossing moves 2.7 ps peak to peak over
+  the record (1.4 ps in the frozen copy), and its third harmonic is under 0.04 ps, under 2 uV at
+  the input's 54 V/us.
+- The term falls steeply with Ron. At tt, with half the X swing and more overdrive, X's third
+  harmonic is 45 ppm.
+
+Fix: wider reset switches, which lower Ron and with it both X's swing and Ron's share of change
+over that swing. A wider switch loads PH1E, so the PH1E driver and the RC delays are resized with
+it (design review finding 19). The attempts are in doc/if_sampling.rst.
