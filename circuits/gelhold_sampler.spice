@@ -14,8 +14,8 @@ XCAP AP XP AN XN VSS gelhold_caparray
 * X RESET
 * PH1E opens these first, so their falling edge is the sampling instant.
 * Never made longer to cut leakage: a long NMOS has a 0.2 V threshold.
-XMRP XP PH1E VX VSS sg13_lv_nmos w=16u l=0.13u ng=2 ; about 130 ohm at ss, so that X barely swings in track and its Ron barely moves with it
-XMRN XN PH1E VX VSS sg13_lv_nmos w=16u l=0.13u ng=2
+XMRP XP PH1E VX VSS sg13_lv_nmos w=6u l=0.13u     ; X swings across Ron in track, and Ron moves with X, which sets the IF third harmonic
+XMRN XN PH1E VX VSS sg13_lv_nmos w=6u l=0.13u
 
 * OUTPUT EQUALISER
 * long channel for its lower threshold, so it still conducts at mid-rail at ss_cold
