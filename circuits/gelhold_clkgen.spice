@@ -15,7 +15,7 @@ XP1B N1 F2 S1 VDD sg13_lv_pmos w=3u l=0.13u
 * TRACK SIDE: DELAY AND DRIVERS
 XN1C D1A N1 VSS VSS sg13_lv_nmos w=1u l=0.13u ; stiff drive, so the resistor sets the delay
 XP1C D1A N1 VDD VDD sg13_lv_pmos w=2u l=0.13u
-XR1 D1A D1R VSS rppd w=0.5u l=19.5u b=0 ; 10.2 kohm, centres the PH1E lead over the corners with the extracted phase wiring
+XR1 D1A D1R VSS rppd w=0.5u l=19u b=0 ; 9.9 kohm, centres the PH1E lead over the corners with the extracted phase wiring
 XC1 D1R VSS cap_cmim w=3.6u l=3.6u ; 20 fF, RC delay varies less over corners than a gate delay
 XN1D D1B D1R VSS VSS sg13_lv_nmos w=2.5u l=0.13u ; fan-out of about five into the driver
 XP1D D1B D1R VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2
@@ -33,7 +33,7 @@ XP2B N2 F1 S2 VDD sg13_lv_pmos w=3u l=0.13u
 * HOLD SIDE: DELAY AND DRIVERS
 XN2C D2A N2 VSS VSS sg13_lv_nmos w=1u l=0.13u ; stiff drive, so the resistor sets the delay
 XP2C D2A N2 VDD VDD sg13_lv_pmos w=2u l=0.13u
-XR2 D2A D2R VSS rppd w=0.5u l=19.5u b=0
+XR2 D2A D2R VSS rppd w=0.5u l=19u b=0
 XC2 D2R VSS cap_cmim w=3.6u l=3.6u
 XN2D D2B D2R VSS VSS sg13_lv_nmos w=2.5u l=0.13u
 XP2D D2B D2R VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2
@@ -62,8 +62,8 @@ XPEA SE D1A VDD VDD sg13_lv_pmos w=2u l=0.13u
 XPEB E1 PH1B SE VDD sg13_lv_pmos w=2u l=0.13u
 XNEC E2 E1 VSS VSS sg13_lv_nmos w=1u l=0.13u ; fan-out of three
 XPEC E2 E1 VDD VDD sg13_lv_pmos w=2u l=0.13u
-XNED PH1E E2 VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2 ; 1.25 times the first cut for the 5 um reset switches
-XPED PH1E E2 VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2
+XNED PH1E E2 VSS VSS sg13_lv_nmos w=2u l=0.13u ; 30 fF load in 0.15 ns (hand estimate)
+XPED PH1E E2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 * WIRE ESTIMATES
 * Without them the lightly loaded inner nets switched in 20 to 40 ps, and each inverter's

@@ -14,8 +14,8 @@ XCAP AP XP AN XN VSS gelhold_caparray
 * X RESET
 * PH1E opens these first, so their falling edge is the sampling instant.
 * Never made longer to cut leakage: a long NMOS has a 0.2 V threshold.
-XMRP XP PH1E VX VSS sg13_lv_nmos w=5u l=0.13u     ; X swings across Ron in track, and Ron moves with X, which sets the IF third harmonic
-XMRN XN PH1E VX VSS sg13_lv_nmos w=5u l=0.13u
+XMRP XP PH1E VX VSS sg13_lv_nmos w=4u l=0.13u     ; about 250 ohm at Vgs 0.95 V, 14 uA tracking current
+XMRN XN PH1E VX VSS sg13_lv_nmos w=4u l=0.13u
 
 * OUTPUT EQUALISER
 * long channel for its lower threshold, so it still conducts at mid-rail at ss_cold

@@ -18,7 +18,7 @@ set kind(XMOFFC) sg13_hv_nmos
 # SAMPLER DEVICE SIZES
 set unit_cap 20.36
 set hold_cap 31.6
-set size(XMRP) {5 0.13 1}
+set size(XMRP) {4 0.13 1}
 set size(XMEN) {4 1 1}
 set size(XMEP) {8 1 1}
 
