@@ -76,6 +76,9 @@ corners (doc/model.rst). `make plots` redraws the datasheet's plots from the las
 `make model` builds the real-number model with Verilator into build/model/ (26 s from a clean
 clone of commit 7704c14 on 2026-12-21 at 09:27 UTC), and
 `python3 -m gelhold.model model/typical.params --length 4096 --noise` runs it (doc/model.rst).
+`python3 -m gelhold.ifcheck SINE_RUN OUT` takes a sfdr_if run folder of `signoff sim`, reruns the IF
+record with the sampler's nodes saved beside its frozen-input copy, and splits each by harmonic
+(doc/if_sampling.rst).
 
 The sampling network (gelhold_sampler) is drawn by a Magic script from the kit's device
 generators. `make layout` writes build/layout/gelhold_sampler.gds in about a second,
@@ -125,6 +128,6 @@ in the sfdr bench of the same run (doc/accuracy.rst). Earlier clean-clone runs n
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, run outside CI |
 | tests/ | pytest tests, with our own inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | datasheet, design review, design notes, model, accuracy and crossings records |
+| doc/ | datasheet, design review, design notes, model, accuracy, crossings and IF sampling records |
 
 Python packages: numpy, scipy, matplotlib, pillow, klayout and pytest, installed by the Makefile into build/venv. The model needs Verilator 5, which CI installs from Debian when it is missing.
