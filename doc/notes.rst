@@ -998,3 +998,14 @@ ppm of the fundamental, in phase with the fundamental's cube and in quadrature (
 Fix: wider reset switches, which lower Ron and with it both X's swing and Ron's share of change
 over that swing. A wider switch loads PH1E, so the PH1E driver and the RC delays are resized with
 it (design review finding 19). The attempts are in doc/if_sampling.rst.
+
+Model agreement lost with wider X reset switches
+------------------------------------------------
+
+Reset switches of 5, 6 and 16 um met the IF row at every corner but missed the model_agreement
+row at ss_cold by 8.96, 13.13 and 9.11 dB (doc/if_sampling.rst, "Attempts"). Cause: the wider
+switch removes the track term that limited the transistors' sfdr record at ss_cold, which then
+rises to the hold's level (98.9 to 104.0 dB), while the model's hold stays near 96.5 dB and its
+one-drive reset cubic term pulls it lower still. No fix yet: the model needs the reset term from
+two drives and a hold that follows at ss_cold before the wider switch can land. The circuits stay
+at 4 um.
