@@ -19,7 +19,10 @@ tone (the first cut holds 0.387 V of the 0.4 V peak at ss and 0.398 V at ff_hot)
 against the tone as held, so that loss does not count as distortion.
 
 The post prints the same figures as the sfdr record's: sfdr_db, sndr_db, spur_bin, x_min_mv (the
-lowest X level after the lead-in) and cm_drift_mv.
+lowest X level after the lead-in) and cm_drift_mv. Moving the sfdr deck's sine into the include
+left its figures as they were: 85.048 dB at ss_hot and 105.58 dB at ff_hot, the worst and best of
+the CI run of commit c84c3e3 (runs of 2026-12-21 at 20:27 UTC on commit 14ed273 and at 21:37 UTC
+on commit f78dc24).
 
 Cost
 ----
@@ -450,7 +453,7 @@ Widening the reset switch lifts the transistors' record there to 98.88, 104.03 a
 5, 6 and 16 um, where the hold sets it.
 The model does not follow for two reasons:
 
-- Its hold alone reads 96.39 to 96.49 dB at ss_cold in every attempt (the model run by hand on
+- Its hold alone reads 96.39 to 96.49 dB at ss_cold in every attempt (the model binary run on
   each attempt's model_parameters.txt with the reset switch's cubic term set to zero), against
   the transistors' 98.88 to 104.03 dB. The frozen-input check of the first cut had already put
   the model's hold 4.43 dB below the transistors' there.
@@ -459,7 +462,7 @@ The model does not follow for two reasons:
   94.83 dB. That term grows with the drive, which no cubic I-V does (doc/notes.rst, "X reset switch
   cubic from one drive").
 
-With the cubic term set to zero by hand, the 5 um attempt's model reads 96.49 dB, 2.39 dB from its
+With the cubic term set to zero, the 5 um attempt's model reads 96.49 dB, 2.39 dB from its
 transistors. This is a check of the parameter and not a figure of the row: the model bench
 measures the term, and a two-drive xreset fit would have to land first.
 
