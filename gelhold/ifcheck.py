@@ -104,6 +104,64 @@ def prepare(sine_run, out):
     return [out / name for name in folders], nodes
 
 
+# TRACK
+# Cs of one side at the slow corners' cap_wcs, 4 x 625 fF times 1.1, for the reset switch's current
+SIDE_CS = 2.75e-12
+TRACK_SETTLE = 10e-9  # from PH1 rising, past the flip's transient
+GRID_STEP = 0.05e-9
+LEVEL_BINS = (-0.03, -0.01, 0.01, 0.03, 0.05)  # X - VX, V
+SMALLEST_CURRENT = 10e-6  # below it the ratio is noise
+FEWEST_POINTS = 100  # a bin with fewer is left out
+
+
+def track_windows(time, ph1, ph1e, level):
+    """(start, end) in s of each track: TRACK_SETTLE after PH1 rises to the sampling instant."""
+    rises = benchpost.rising_crossings(time, ph1, level)
+    falls = benchpost.falling_crossings(time, ph1e, level)
+    windows = []
+    for rise in rises:
+        later = falls[falls > rise + TRACK_SETTLE]
+        if later.size:
+            windows.append((rise + TRACK_SETTLE, later[0]))
+    if not windows:
+        raise ValueError("no track window in the record")
+    return windows
+
+
+def reset_resistance(time, a, x, vx, windows, cs=SIDE_CS, bins=LEVEL_BINS):
+    """Median Ron in ohm of one side's reset switch in bins of X - VX, and the points in each.
+
+    A bin with fewer than FEWEST_POINTS points reads NaN.
+
+    The current is Cs d(A - X)/dt, which leaves X through the switch once the OTA's gate current
+    is neglected. Only instants inside windows with at least SMALLEST_CURRENT count.
+    """
+    time = checked_array("time", time, minimum_length=4)
+    grid = np.concatenate([np.arange(start, end, GRID_STEP) for start, end in windows])
+    a_grid, x_grid, vx_grid = (np.interp(grid, time, checked_array(name, wave, minimum_length=4))
+                               for name, wave in (("a", a), ("x", x), ("vx", vx)))
+    current = cs * np.gradient(a_grid - x_grid, GRID_STEP)
+    # np.gradient spans the joins between windows, so the points next to a join are left out
+    inside = np.ones(grid.size, dtype=bool)
+    joins = np.nonzero(np.diff(grid) > 1.5 * GRID_STEP)[0]
+    inside[joins] = inside[np.minimum(joins + 1, grid.size - 1)] = False
+    rise = x_grid - vx_grid
+    used = inside & (np.abs(current) >= SMALLEST_CURRENT)
+    results = []
+    for low, high in zip(bins[:-1], bins[1:]):
+        chosen = used & (rise > low) & (rise <= high)
+        ohm = float(np.median(rise[chosen] / current[chosen])) if chosen.sum() >= FEWEST_POINTS else math.nan
+        results.append((low, high, ohm, int(chosen.sum())))
+    return results
+
+
+def boost_droop(time, gate, source, windows):
+    """Vgs of an input switch at each window's start and end (its sampling instant), in V."""
+    vgs = checked_array("gate", gate, minimum_length=4) - checked_array("source", source, minimum_length=4)
+    starts, ends = zip(*windows)
+    return held.value_at(time, vgs, starts), held.value_at(time, vgs, ends)
+
+
 # PROBES
 
 def at_sampling(plot, names, nodes, first_cycle=benchpost.SFDR_LEAD_IN, count=spectrum.RECORD_LENGTH):
@@ -125,6 +183,23 @@ def at_sampling(plot, names, nodes, first_cycle=benchpost.SFDR_LEAD_IN, count=sp
 def print_terms(label, terms):
     for order, (in_phase, quadrature) in terms.items():
         print(f"{label} harmonic {order}: in phase {in_phase * 1e6:+.2f} ppm, quadrature {quadrature * 1e6:+.2f} ppm")
+
+
+def track(name, plot, nodes, instants):
+    """Reset switch Ron against X - VX, and the input switch's Vgs over the track, of one record."""
+    time = plot.scale_values()
+    wave = lambda node: plot[f"v({modelbench.map_inner_names(node, nodes)})"]
+    level = 0.5 * plot["v(clk)"].max()
+    windows = [window for window in track_windows(time, wave("ph1"), plot["v(ph1e)"], level)
+               if window[1] >= instants[0] - benchpost.PERIOD / 2]
+    for low, high, ohm, points in reset_resistance(time, wave("xsamp.ap"), plot["v(xp)"], wave("vx"), windows):
+        if math.isnan(ohm):
+            continue
+        print(f"{name} reset ron with x-vx {low * 1e3:+.0f} to {high * 1e3:+.0f} mV: {ohm:.0f} ohm ({points} points)")
+    early, late = boost_droop(time, wave("xsamp.xbip.gate"), plot["v(inp)"], windows)
+    benchpost.emit(f"{name}_boost_droop_mv", float(np.mean(early - late)) * 1e3)
+    slope = np.polyfit(held.value_at(time, plot["v(inp)"], [end for _, end in windows]) - level, late, 1)[0]
+    benchpost.emit(f"{name}_boost_slope_mv_per_v", slope * 1e3)
 
 
 def report(sine_folder, frozen_folder, nodes):
@@ -158,6 +233,7 @@ def report(sine_folder, frozen_folder, nodes):
         for side in ("boost_p", "boost_n"):
             benchpost.emit(f"{name}_{side}_mean_v", float(np.mean(values[side])))
             benchpost.emit(f"{name}_{side}_spread_mv", float(np.ptp(values[side])) * 1e3)
+        track(name, plot, nodes, instants)
         nominal = instants - np.round((instants - instants[0]) / benchpost.PERIOD) * benchpost.PERIOD
         shift = nominal - np.mean(nominal)
         benchpost.emit(f"{name}_instant_spread_ps", float(np.ptp(shift)) * 1e12)
