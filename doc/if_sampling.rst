@@ -326,7 +326,8 @@ drawn sampler is 56081 um2. Runs of 2026-12-21 from 20:54:28 to 21:08:15 UTC:
 
 The IF row is met at every corner, 74.15 dB at worst (ss_cold). The model's agreement misses at
 ss_cold (13.13 dB) and meets the 3 dB row at ff_hot by 0.01 dB. ``python3 -m gelhold.ifcheck`` on
-the ss_cold IF run (21:08 to 21:10 UTC) confirms the mechanism: X swings 38.8 mV rms against
+the ss_cold IF run (21:08 to 21:10 UTC, its Ron bins from the code of commit 16c0120) confirms the
+mechanism: X swings 38.8 mV rms against
 59.6 mV with 4 um, Ron moves from about 315 to 360 ohm over the swing, and X's third harmonic
 falls from 718 to 214 ppm of the tone.
 

@@ -937,8 +937,9 @@ of 2026-12-21 from 20:26 to 20:28 UTC on commit 14ed273, whose circuits are thos
 Cause: in track the sampling capacitors' current, about 75 uA peak per side at 21.41 MHz, leaves
 X through the reset switch. At ss its Ron is about 500 to 620 ohm, so X swings about 60 mV rms
 differentially (up to 45 mV per side from VX), and Ron moves with X. Taking the current as
-Cs d(A - X)/dt with Cs = 2.75 pF, the ss_cold record gives about 505 ohm with X 20 mV below VX and
-about 620 ohm with X 45 mV above it. The charge that Cs keeps when PH1E opens is set by A - X, so
+Cs d(A - X)/dt with Cs = 2.75 pF, the ss_cold record gives a median Ron of 506 ohm with X 10 to
+30 mV below VX and 621 ohm with X 30 to 50 mV above it (``python3 -m gelhold.ifcheck``, run of
+21:40 UTC on commit 16c0120). The charge that Cs keeps when PH1E opens is set by A - X, so
 X's third harmonic goes into the sample with the opposite sign.
 
 Evidence, from ``python3 -m gelhold.ifcheck`` on those runs (20:29 to 20:34 UTC), which reruns the
@@ -986,8 +987,8 @@ ppm of the fundamental, in phase with the fundamental's cube and in quadrature (
 - X carries it: A - X at PH1E's falling edge reproduces the track term within 15 %, and X alone
   holds six to seven times the third harmonic of A.
 - The input switch's boost is not the cause. Its Vgs at the sampling instant is 1.014 V at
-  ss_cold, droops by less than 0.2 mV over the track and moves by -26 mV per volt of input
-  (-27 mV in the frozen copy). A's own third harmonic (97 ppm at ss_cold) includes what the sampling
+  ss_cold, changes by less than 0.2 mV from 10 ns into the track to the sampling instant, and moves
+  by -26 mV per volt of input (-27 mV in the frozen copy). A's own third harmonic (97 ppm at ss_cold) includes what the sampling
   network's load leaves on the input pins (56 ppm).
 - The sampling instant is not the cause. PH1E's falling crossing moves 2.7 ps peak to peak over
   the record (1.4 ps in the frozen copy), and its third harmonic is under 0.04 ps, under 2 uV at
