@@ -988,25 +988,27 @@ ppm of the fundamental, in phase with the fundamental's cube and in quadrature (
   holds six to seven times the third harmonic of A.
 - The input switch's boost is not the cause. Its Vgs at the sampling instant is 1.014 V at
   ss_cold, changes by less than 0.2 mV from 10 ns into the track to the sampling instant, and moves
-  by -26 mV per volt of input (-27 mV in the frozen copy). A's own third harmonic (97 ppm at ss_cold) includes what the sampling
-  network's load leaves on the input pins (56 ppm).
+  by -26 mV per volt of input (-27 mV in the frozen copy). A's own third harmonic (97 ppm at
+  ss_cold) includes what the sampling network's load leaves on the input pins (56 ppm).
 - The sampling instant is not the cause. PH1E's falling crossing moves 2.7 ps peak to peak over
   the record (1.4 ps in the frozen copy), and its third harmonic is under 0.04 ps, under 2 uV at
   the input's 54 V/us.
 - The term falls steeply with Ron. At tt, with half the X swing and more overdrive, X's third
   harmonic is 45 ppm.
 
-Fix: wider reset switches, which lower Ron and with it both X's swing and Ron's share of change
-over that swing. A wider switch loads PH1E, so the PH1E driver and the RC delays are resized with
-it (design review finding 19). The attempts are in doc/if_sampling.rst.
+Fix, not landed: wider reset switches, which lower Ron and with it both X's swing and Ron's share
+of change over that swing. A wider switch loads PH1E, so the PH1E driver and the RC delays are
+resized with it (design review finding 19). Three attempts met the IF row and missed the model's
+agreement (below, and doc/if_sampling.rst).
 
 Model agreement lost with wider X reset switches
 ------------------------------------------------
 
-Reset switches of 5, 6 and 16 um met the IF row at every corner but missed the model_agreement
-row at ss_cold by 8.96, 13.13 and 9.11 dB (doc/if_sampling.rst, "Attempts"). Cause: the wider
-switch removes the track term that limited the transistors' sfdr record at ss_cold, which then
-rises to the hold's level (98.9 to 104.0 dB), while the model's hold stays near 96.5 dB and its
-one-drive reset cubic term pulls it lower still. No fix yet: the model needs the reset term from
-two drives and a hold that follows at ss_cold before the wider switch can land. The circuits stay
-at 4 um.
+Reset switches of 5, 6 and 16 um met the IF row at every corner, but the model_agreement row read
+8.96, 13.13 and 9.11 dB at ss_cold against its 3 dB (doc/if_sampling.rst, "Attempts").
+
+Cause: the wider switch removes the track term that limited the transistors' sfdr record at
+ss_cold, which then rises to the hold's level (98.9 to 104.0 dB), while the model's hold stays
+near 96.5 dB and its one-drive reset cubic term pulls it lower still. No fix yet: the model needs
+the reset term from two drives and a hold that follows at ss_cold before the wider switch can
+land. The circuits stay at 4 um.
