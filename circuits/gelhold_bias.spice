@@ -64,7 +64,7 @@ XMKIR STARTING PD VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 XMSUN SU READY VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 ; into the sink reference
 XMSUG IBIAS PD SU VDD sg13_lv_pmos w=4u l=0.5u ng=1 ; at the IBIAS side, so SU does not float at VDD when PD rises
 XMSUP VBP STARTING VSS VSS sg13_lv_nmos w=1u l=2u ng=1
-XMSUC VBPC STARTING VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMSUC VBPC STARTING VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 ; slow, because VBPC falling fast from its power-down level kicks the OTA's FREFD below VSS at wake-up
 
 * POWER-DOWN
 * Source gates to VDD and sink gates to VSS. IBIAS keeps its path to VSS through the gate line and

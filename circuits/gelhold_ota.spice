@@ -27,7 +27,6 @@ XMRC FREFD VBNC FREF VSS sg13_lv_nmos w=3u l=0.5u ng=1 ; 5 uA, same device as th
 XMRI FREF VBP VDD VDD sg13_lv_pmos w=12u l=2u ng=2 ; 5 uA, stands in for the half-tail share
 XMRS FREF VBN VSS VSS sg13_lv_nmos w=12u l=8u ng=3 ; 7.5 uA, fixed share density and finger width
 XMRF FREF FREFD VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ; 2.1 uA, steered share density
-XCRF FREFD VSS cap_cmim w=5.7u l=5.7u ; 50 fF, holds FREFD when the bias gates move fast at wake-up from power-down
 
 * BOOSTERS
 * Booster noise reaches the output through the folding node, so each booster runs 20 uA with

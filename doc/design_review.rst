@@ -229,25 +229,35 @@ item stands in ``signoff/pending``.
      - Power-down: with the bias off, the start-up block pulls VBP and VBPC down and drives
        current into IBIAS, and the held phase drivers leak.
      - serious
-     - Not built yet. The power-down step gates the start-up block with PD directly, keeps READY
-       low and IBIAS's path to VSS, and stops the clock at the phase generator's first stage.
-     - the power-down current row and the stress bench's power-down cases, which come with
-       power-down.
+     - PD gates STARTING and XMSUN itself and READY stays low, so XMKN carries nothing. IBIAS
+       returns to VSS through the gate line and a pull-down on VBN, so the diode and every sink
+       are off. The clock stops at the phase generator's first stage (CLKB and CLKI are NANDs
+       with RUN), and the held phase drivers' share is budgeted below.
+     - the ``powerdown_current`` row at ff_hot (printed at every corner by
+       ``powerdown_current_all``), the stress bench's two power-down cases, and the
+       ``vbn_pulldown_missing`` fault, which reads 25.6 uA (powerdown bench on a patched copy,
+       2026-12-21 near 21:00 UTC).
    * - R26
      - 16 um reset switches add about 60 fF of gate to PH1E, which roughly doubles its driver's
        load, so the edge and lead rows, with under 30 ps to spare, would fail.
      - serious
      - On the scaled design the PH1E driver is twice as wide and the RC delay was re-centred on
-       the extracted sampler at 10.2 kohm. Not in the circuits until the scaled design lands.
+       the extracted sampler at 10.2 kohm. The three IF attempts on the first cut (16, 6 and 5 um
+       switches) resized the PH1E driver and both delays with the switch. None is in the
+       circuits, because each missed the model's agreement (doc/if_sampling.rst).
      - the clkgen rows on the scaled design's extracted sampler at ff_hot and ss_cold (lead 0.352
-       to 0.547 ns, non-overlap 0.638 to 1.373 ns, edges at most 0.137 ns).
+       to 0.547 ns, non-overlap 0.638 to 1.373 ns, edges at most 0.137 ns), and on each IF
+       attempt at the four corners (lead 0.335 to 0.559 ns, edges at most 0.177 ns).
    * - R27
      - Power-down parks: the CMFB node at VSS and the outputs at VCM leave Cc 0.5 V off its
        start-up level, and an asynchronous PD release can cut a phase into a runt pulse.
      - minor
-     - Not built yet. The power-down step parks both at VSS and releases PD at a clock edge
-       inside the phase generator.
-     - the wake-up row and the stress bench's PD edges, which come with power-down.
+     - Both park at VSS (the outputs through PARK, the CMFB node through PARK to VBCM, which the
+       bias pulls down). PD asserts at once and a flip-flop in the phase generator releases it
+       at the next rising CLK edge, so the first phase after power-down is a whole track.
+     - the ``wakeup`` row at every corner, from a running record and from the refresh capacitors'
+       plates and the sampling capacitors' input side clamped to either rail; the stress bench's
+       cases with PD rising in a track and falling in a hold, and the other way round.
    * - R28
      - The gain boosters' local loops (booster and cascode) had no stability row. The stab bench
        opened only the differential and common-mode loops at the OTA outputs, so a booster loop
@@ -295,3 +305,39 @@ item stands in ``signoff/pending``.
        the model, and the decomposition of the sine-minus-frozen record. The attempts missed, so
        these terms stay on the attempts' branch and not in the model of record.
      - the records in doc/model.rst, "The quiet design's hold and track".
+   * - R32
+     - Parking X and the CMFB node with new devices adds leakage to nodes that only hold charge:
+       at ff_hot an NMOS held off with 0.3 to 0.45 V across leaks 1 to 10 nA, 10 to 100 mV on the
+       hold configuration's common mode against the 5 mV stab_op_cm and noise_op_cm rows.
+     - serious
+     - No device is added to X: its own reset switches park it, with PH1E held high and VX
+       falling through its resistor. The CMFB node parks through one switch to VBCM, which sits
+       near the CMFB level in operation, so the off switch has almost nothing across it. Only
+       OUTP and OUTN get switches to VSS, driven by PARK once the delayed PH2 is low.
+     - ``stab_op_cm`` and ``noise_op_cm`` at ff_hot with the power-down devices in place: 2.819
+       and 2.818 mV (stab and noise at 85 C, 2026-12-21 near 20:31 and 21:03 UTC, commit
+       7554508), against 2.821 mV before them.
+   * - R33
+     - Power-down, minor: with IBIAS on its diode VBN stays live and a pull-up on VBP makes a
+       sink draw about 20 uA; the doubled phase drivers leak 1 to 2 uA at ff_hot; the wake-up
+       was not estimated; a PD input on each NOR adds a series PMOS to the non-overlap path.
+     - minor
+     - VBN is pulled low and IBIAS returns through the gate line. The share of each block was
+       budgeted by hand from the kit's off-state currents at ff and 85 C (1.9 nA/um for the
+       minimum-length NMOS, 4.3 nA/um for the PMOS): 0.55 uA in all, mostly the phase generator
+       (0.17 uA static and about 0.15 uA of the still-running clock input and flip-flop) and the
+       bias (0.15 uA, its long VBP sink). The wake-up was estimated at about 12 cycles, the
+       startup bench's 14 to 17 less its ramp. The clock is gated at the first stage, off the
+       non-overlap path.
+     - the powerdown bench prints each block's share beside ``current_ua``; the clkgen rows at
+       every corner (non-overlap 0.613 to 1.403 ns, lead 0.330 to 0.539 ns at ff_hot and
+       ss_cold, 2026-12-21 near 20:41 UTC).
+   * - R34
+     - The model and its check bins refused tone bins above half the record, so the model could
+       give no figure at the IF point.
+     - minor
+     - The model and the spectrum analysis take undersampled tones, read at the alias bin, and
+       the model bench prints ``sfdr_if_db_model`` at 137/64 of fs. ``make modelcheck`` includes
+       the IF bin. The track's time step keeps 24.84 MHz 82 dB below the peak.
+     - tests/test_spectrum.py and tests/test_model.py (folding, undersampled records); the
+       model's IF figure beside the transistors' in the datasheet.

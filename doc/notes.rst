@@ -973,8 +973,15 @@ causes were found in the waveforms, one after the other:
   (Miller coupling through the NORs' gates, 1.472 V at ff_hot). Those pull-downs are now slow
   (0.15/0.5 um, about 1 ns), and MASTER carries 8 fF, which also lets it win against SLAVE when the
   two meet at the rising CLK edge.
-- At wake-up the start-up block pulls VBPC down fast from where it floated, which took FREFD in the
-  OTA's FREF replica 0.14 V below VSS (1.458 V at tt). FREFD now carries 50 fF.
+- At wake-up the start-up block pulled VBPC down fast from where it floated, which took FREFD in
+  the OTA's FREF replica 0.14 V below VSS (1.458 V at tt). A 50 fF capacitor on FREFD held it, but
+  it slowed the replica's loop and cost the transistors' sfdr record 0.78 dB at ff_hot (105.27
+  against 104.51 dB at reltol 1e-6, model bench runs of 22:09 to 22:14 UTC), which put the
+  model's agreement at 3.53 dB there (clean-clone CI run of 21:50 UTC, commit d0aa74f). 15 fF
+  left 1.444 V at tt. XMSUC, the start-up's pull on VBPC, is now a quarter as wide (0.5/2 um),
+  so VBPC falls more slowly, and the stress bench reads 1.417 V at tt and 1.424 V at ss_cold
+  (runs of 22:14 UTC), with start-up at 14 to 18 cycles against 14 to 17 and the wake-up
+  unchanged. Half the width (1/2 um) left 1.444 V at ss_cold.
 
 The stress bench then read 1.395 to 1.412 V at the four corners with the power-down cases in
 (runs of 20:49 to 20:53 UTC), the worst a kick on CLKI while it is held high in power-down.

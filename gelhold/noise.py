@@ -137,7 +137,7 @@ DEVICE_GROUPS = (
     ("cascodes_boosters", ("xperi.xota.xmnc", "xperi.xota.xmpc", "xperi.xota.xmb", "xperi.xota.xcg")),
     ("cmfb", ("xperi.xcmfb.",)),
     ("switches", ("xsamp.",)),
-    ("bias", ("xperi.xbias.", "xperi.xota.xmr", "xperi.xota.xcrf", "xperi.xclk.")),
+    ("bias", ("xperi.xbias.", "xperi.xota.xmr", "xperi.xclk.")),
 )
 BENCH_GROUP = "bench"
 TOTAL_NAME = "onoise_total"

@@ -169,7 +169,6 @@ def test_device_groups():
     assert noise.device_group("xperi.xota.xmfn") == "sinks"
     assert noise.device_group("xperi.xota.xmbtp") == "cascodes_boosters"
     assert noise.device_group("xperi.xota.xmrs") == "bias"
-    assert noise.device_group("xperi.xota.xcrf") == "bias"
     assert noise.device_group("xsamp.x62") == "switches"
     assert noise.device_group("rvcm") == "bench"
     with pytest.raises(ValueError):
