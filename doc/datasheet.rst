@@ -129,10 +129,9 @@ it measured at that corner.
 Each gain booster's local loop (booster and NMOS cascode) is opened by a 0 V probe between the
 booster's output and the cascode gate, and measured by Tian's double injection in the stab
 bench's hold configuration; the ``pm_booster`` row holds the worse of the two loops at 45 deg.
-The CI run of the tables above predates that row, so its figures come from the runs
-``signoff sim signoff/gelhold.toml stab --corner CORNER --samples 0`` on commit 8d57762,
-2026-12-21 near 18:25 UTC, with the extracted sampling network. The two loops agree to
-0.001 deg, and their loop gain at 10 kHz is 19.7 (ss_hot) to 23.8 (ff_hot).
+The figures below come from the stab bench in the CI run named above, with the extracted
+sampling network. The two loops agree to 0.001 deg, and their loop gain at 10 kHz is 19.7
+(ss_hot) to 23.8 (ff_hot).
 
 .. list-table::
    :header-rows: 1
@@ -162,6 +161,136 @@ The CI run of the tables above predates that row, so its figures come from the r
      - 48.2
      - 70.2
      - 48.2
+
+Power-down
+----------
+
+PD high powers the part down at once. The phase generator stops at its first stage, where CLKB
+and CLKI are NAND gates with RUN, so PH1 and PH2 fall and every boosted gate goes to VSS. PH1E
+stays high, so the X reset switches hold X at VX, which falls to VSS through its resistor. Once
+the delayed PH2 is low, PARK pulls OUTP and OUTN to VSS and joins the CMFB node to VBCM. The bias
+pulls VBP to VDD and VBN and VBCM to VSS, and the start-up block is held off by PD itself, so it
+neither pulls VBP down nor drives current into IBIAS. IBIAS keeps its path to VSS through the sink
+gate line. The cascode gates VBPC and VBNC float.
+
+PD low restarts the part at the next rising CLK edge. A flip-flop in the phase generator, cleared
+by PD, releases RUN at that edge, so the first phase after power-down is a whole track and no
+phase restarts as a runt pulse. The start-up block then brings the bias up as after a supply ramp.
+
+The powerdown bench runs three records at each corner with the clock running and +0.3 V
+differential at the input. The first runs for eight cycles, enters power-down in a track, leaves
+it in a hold 2 us later and runs on. The other two clamp the nodes that float in power-down (the
+plates of the CMFB's refresh capacitors and the input side of the sampling capacitors) to VSS or
+to VDD until just before PD falls. ``current_ua`` is the supply current averaged over the clock
+cycle that ends 2 us after PD rises, and each block's share comes from a 0 V probe in its supply
+branch. ``wakeup_cycles`` counts the cycles from PD falling until the held output is right by the
+startup bench's rule, the worst of the three records.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply current (uA)
+     - Phase generator (uA)
+     - Bias (uA)
+     - OTA (uA)
+     - Sampling network and CMFB (uA)
+     - Wake-up (cycles)
+   * - tt
+     - 0.327
+     - 0.303
+     - 0.039
+     - -0.014
+     - under 0.001
+     - 7
+   * - ss_cold
+     - 0.278
+     - 0.269
+     - 0.020
+     - -0.011
+     - under 0.001
+     - 10
+   * - ss_hot
+     - 0.326
+     - 0.272
+     - 0.059
+     - -0.005
+     - under 0.001
+     - 12
+   * - ff_hot
+     - 0.849
+     - 0.557
+     - 0.232
+     - 0.060
+     - 0.001
+     - 6
+
+The supply current row (at most 2 uA at ff_hot, 85 C and 1.32 V) and the wake-up row (at most 16
+cycles at every corner) are met. The figures come from the powerdown bench in the CI run named
+under Results, on the extracted sampling network. The wake-up is the worst of the three records;
+the records with the floating nodes clamped to a rail took at most one cycle less than the running
+record.
+
+The hand budget at ff_hot, from the kit's off-state currents at ff and 85 C (1.9 nA/um for a
+minimum-length NMOS and 4.3 nA/um for the PMOS), was 0.55 uA. The phase generator's share came
+out higher than budgeted, because its clock input and the release flip-flop keep switching with
+the bench clock. The OTA's share is slightly negative at tt and the slow corners, where a few
+nodes inside it sit a little above VDD or below VSS in power-down and return current to the
+supply. The stress bench enters and leaves power-down at 1.32 V with PD rising in a track and
+falling in a hold, and the other way round, after the part has started from its supply ramp.
+
+IF sampling
+-----------
+
+The sfdr_if bench runs the sfdr record with the tone at 137/64 of the sample rate (21.41 MHz, the
+fifth Nyquist zone), 0.8 Vppd, and reads it at its alias in bin 9. SFDR is taken against the tone
+as held, so the track bandwidth's attenuation of the tone does not count as distortion. The
+first cut meets our 66 dB aim at tt and ff_hot but not at the slow corners, where the third
+harmonic of X's track swing across the 4 um reset switches sets the spur (doc/notes.rst, "IF
+record third harmonic from the X reset switch"). Wider reset switches met the aim at every corner
+in three recorded attempts, but each missed the model's agreement at ss_cold, so the circuits
+stay at the first cut and the aim stands in signoff/pending (doc/if_sampling.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors, 4.53 MHz (dB)
+     - Transistors, 21.41 MHz (dB)
+     - Model, 21.41 MHz (dB)
+     - Gap at 21.41 MHz (dB)
+   * - tt
+     - 102.11
+     - 91.59
+     - 66.09
+     - 25.50
+   * - ss_cold
+     - 91.44
+     - 63.05
+     - 50.83
+     - 12.21
+   * - ss_hot
+     - 84.93
+     - 65.88
+     - 54.01
+     - 11.87
+   * - ff_hot
+     - 106.17
+     - 100.15
+     - 82.69
+     - 17.46
+
+The transistors' figures are those of the sfdr and sfdr_if benches, at CI numerics, and the
+model's are the model bench's ``sfdr_if_db_model``, on the parameters that it measured at each
+corner, all in the CI run named under Results. The third harmonic is the worst spur of every IF
+record. Figures above about 100 dB are near the numerical floor of CI numerics (doc/accuracy.rst).
+
+The model is pessimistic at the IF tone by 12 to 25 dB, because its reset switch cubic is fitted
+at one drive, about a quarter of the IF tone's current (doc/notes.rst, "Model 12 dB pessimistic
+at the IF tone"). Its IF figure therefore does not stand for the transistors'. The plot below gives the model's SFDR against input frequency up to
+2.5 times the sample rate, with the transistors' points at 4.53 and 21.41 MHz.
+
+.. image:: plots/model_sfdr.png
 
 Model
 -----
@@ -193,50 +322,51 @@ The model bench's figures and main parameters in the CI run named under Results:
      - Reset switch R0 (ohm)
      - Reset switch r3 (V/A^3)
    * - tt
-     - 102.55
+     - 102.54
      - 103.13
-     - 0.57
+     - 0.59
      - 66.65
      - 46.2
      - 3.45
-     - 47.68
+     - 47.71
      - 275
      - -1.2e+09
    * - ss_cold
-     - 91.90
-     - 89.04
-     - 2.86
-     - 68.00
-     - 44.4
+     - 91.84
+     - 89.07
+     - 2.78
+     - 68.01
+     - 44.3
      - 5.22
-     - 46.72
+     - 46.76
      - 537
      - -5.8e+09
    * - ss_hot
-     - 84.95
-     - 87.89
-     - 2.94
+     - 84.96
+     - 87.59
+     - 2.64
      - 66.26
      - 43.5
      - 5.17
-     - 46.84
-     - 537
-     - -3.5e+09
+     - 46.88
+     - 538
+     - -4.0e+09
    * - ff_hot
-     - 105.29
+     - 105.27
      - 108.07
-     - 2.79
+     - 2.80
      - 65.50
      - 47.1
      - 3.59
-     - 48.14
+     - 48.16
      - 215
      - -2.3e+08
 
 The 4096-point SNR, with the sampled and hold-phase noise of each corner, reads 65.5 to
 68.0 dB. Records too long for CI use the model. The plot of SFDR against input frequency (under
-Plots) runs the 64-point model record at every odd bin with each corner's parameters from the CI
-run, and marks the transistors' figure at 4.53125 MHz. The model's weakest
+IF sampling) runs the 64-point model record at every odd bin up to 2.5 times the sample rate with
+each corner's parameters from the CI run, and marks the transistors' figures at 4.53125 and
+21.40625 MHz. The model's weakest
 parameter is the reset switch's cubic term: its fit is as noisy as the term itself, and it moved
 by a factor of three with the simulator's tolerance, while the transistor record did not move
 (doc/notes.rst, "Model third harmonic short of the transistors'"). The agreement at the slow
@@ -263,6 +393,10 @@ every corner and must see it fail.
    * - ``half_tail`` (circuit, moves the model)
      - the OTA tail drawn at the size of one top current source, so it carries half its current
      - the ``ota_slew`` row on the ota_settle bench, whose slew rate is the model's
+   * - ``vbn_pulldown_missing`` (circuit, power-down)
+     - the sink gate line VBN left without its power-down pull-down, so IBIAS keeps the sinks biased
+     - the ``powerdown_current`` row at ff_hot, which reads 25.6 uA under the fault in the CI run
+       named under Results
 
 Under the half-tail fault at ss_hot the ota_settle bench reads a slew rate of 24.3 V/us against
 the row's 40 V/us, and the model bench reads a model SFDR of 67.3 dB against the transistors'
@@ -286,8 +420,6 @@ run folders of the CI run named above.
 .. image:: plots/settle.png
 
 .. image:: plots/noise.png
-
-.. image:: plots/model_sfdr.png
 
 Limitations
 -----------

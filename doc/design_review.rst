@@ -235,8 +235,8 @@ item stands in ``signoff/pending``.
        with RUN), and the held phase drivers' share is budgeted below.
      - the ``powerdown_current`` row at ff_hot (printed at every corner by
        ``powerdown_current_all``), the stress bench's two power-down cases, and the
-       ``vbn_pulldown_missing`` fault, which reads 25.6 uA (powerdown bench on a patched copy,
-       2026-12-21 near 21:00 UTC).
+       ``vbn_pulldown_missing`` fault, which reads 25.6 uA (CI run of 2026-12-21 at 22:20 UTC,
+       commit bb9bc0a).
    * - R26
      - 16 um reset switches add about 60 fF of gate to PH1E, which roughly doubles its driver's
        load, so the edge and lead rows, with under 30 ps to spare, would fail.
@@ -314,9 +314,9 @@ item stands in ``signoff/pending``.
        falling through its resistor. The CMFB node parks through one switch to VBCM, which sits
        near the CMFB level in operation, so the off switch has almost nothing across it. Only
        OUTP and OUTN get switches to VSS, driven by PARK once the delayed PH2 is low.
-     - ``stab_op_cm`` and ``noise_op_cm`` at ff_hot with the power-down devices in place: 2.819
-       and 2.818 mV (stab and noise at 85 C, 2026-12-21 near 20:31 and 21:03 UTC, commit
-       7554508), against 2.821 mV before them.
+     - ``stab_op_cm`` and ``noise_op_cm`` at ff_hot with the power-down devices in place: 2.819 mV
+       in both (stab, and noise at 85 C, in the CI run of 2026-12-21 at 22:20 UTC, commit
+       bb9bc0a), against 2.821 mV before them (CI run of commit c84c3e3).
    * - R33
      - Power-down, minor: with IBIAS on its diode VBN stays live and a pull-up on VBP makes a
        sink draw about 20 uA; the doubled phase drivers leak 1 to 2 uA at ff_hot; the wake-up
@@ -329,9 +329,9 @@ item stands in ``signoff/pending``.
        bias (0.15 uA, its long VBP sink). The wake-up was estimated at about 12 cycles, the
        startup bench's 14 to 17 less its ramp. The clock is gated at the first stage, off the
        non-overlap path.
-     - the powerdown bench prints each block's share beside ``current_ua``; the clkgen rows at
-       every corner (non-overlap 0.613 to 1.403 ns, lead 0.330 to 0.539 ns at ff_hot and
-       ss_cold, 2026-12-21 near 20:41 UTC).
+     - the powerdown bench prints each block's share beside ``current_ua`` (0.85 uA at ff_hot,
+       0.56 uA of it the phase generator, in the CI run of commit bb9bc0a); the clkgen rows at
+       every corner (non-overlap 0.613 to 1.403 ns, lead 0.330 to 0.539 ns, in the same run).
    * - R34
      - The model and its check bins refused tone bins above half the record, so the model could
        give no figure at the IF point.

@@ -29,14 +29,14 @@ def corner_records(run, bench, raw_name, folder="{corner}"):
         yield corner, rawfile.read_raw(path)
 
 
-def finish(figure, axis, title, bench, path, label=""):
+def finish(figure, axis, title, bench, path, label="", legend="best"):
     """Title, legend and stamp, then save. bench names one bench, or a tuple of several."""
     if isinstance(bench, str):
         source = f"the {bench} bench"
     else:
         source = f"the {', '.join(bench[:-1])} and {bench[-1]} benches"
     axis.set_title(title)
-    axis.legend(fontsize=8)
+    axis.legend(fontsize=8, loc=legend)
     axis.grid(alpha=0.3, which="both")
     figure.text(0.99, 0.01, STAMP.format(source, f", {label}" if label else ""), ha="right",
                 fontsize=6, color="grey")
@@ -120,7 +120,7 @@ def model_sweep_plot(run, out, label=""):
     axis.set_xlabel("input frequency (MHz), 10 MS/s, 64 points")
     axis.set_ylabel("SFDR (dB)")
     finish(figure, axis, "SFDR of the model (lines) and the transistors (x)", ("model", "sfdr", "sfdr_if"),
-           out / "model_sfdr.png", label)
+           out / "model_sfdr.png", label, legend="lower left")
 
 
 def main(argv=None):

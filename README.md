@@ -23,30 +23,30 @@ CMFB, a bias mirror from a bench current and a non-overlapping two-phase generat
 
 ## Results
 
-Figures from the CI run of `bash .ci/run` on a clean clone, 2026-12-21 at 19:26 UTC (commit c84c3e3), copied from its spec/table.md. Every whole-SHA figure comes from the drawn sampling network, extracted by Magic with its wiring capacitance (C only), inside the schematics of the other blocks; signoff's status says "on the schematic" for those rows because the other blocks are schematics. The two model rows come from the real-number model, whose bench measured its parameters on the same netlists at each corner and ran its transistor record at reltol 1e-6 with a 0.05 ns step bound (doc/model.rst). All three configurations ended SIGNOFF PASS.
+Figures from the CI run of `bash .ci/run` on a clean clone, 2026-12-21 at 22:20 UTC (commit bb9bc0a), copied from its spec/table.md. Every whole-SHA figure comes from the drawn sampling network, extracted by Magic with its wiring capacitance (C only), inside the schematics of the other blocks; signoff's status says "on the schematic" for those rows because the other blocks are schematics. The two model rows come from the real-number model, whose bench measured its parameters on the same netlists at each corner and ran its transistor record at reltol 1e-6 with a 0.05 ns step bound (doc/model.rst). All three configurations ended SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| SFDR, 0.8 Vppd at 4.53125 MHz, 10 MS/s, 64-point coherent record, 1 pF per side | at least 66 | 85.048 | dB | ss_hot | 85.048 | 105.58 | met on the schematic | extracted |
-| SFDR under mismatch, fixed seeds, typical corner | at least 66 | 100.97 | dB | tt sample 2 | 100.97 | 103.91 | met on the schematic | extracted |
-| SFDR stretch goal | at least 72 | 85.048 | dB | ss_hot | 85.048 | 105.58 | met on the schematic (stretch) | extracted |
-| input-referred noise, differential rms, sampled kT/C plus hold-phase .noise estimate, 85 C | at most 180 | 150.26 | uV | ff_hot temp=85 | 137.51 | 150.26 | met on the schematic | extracted |
-| input-referred noise stretch goal, 85 C | at most 140 | 150.26 | uV | ff_hot temp=85 | 137.51 | 150.26 | missed on the schematic (stretch) | extracted |
-| held differential output at the end of hold against a hold four times longer, -0.4 to +0.4 V differential step | at most 390 | 48.59 | uV | ss_hot | 2.0425 | 48.59 | met on the schematic | extracted |
-| phase margin of the differential loop in hold configuration | at least 60 | 82.799 | deg | ff_hot | 82.799 | 83.52 | met on the schematic | extracted |
-| phase margin of the common-mode loop in hold configuration | at least 45 | 87.651 | deg | ss_cold | 87.651 | 90.621 | met on the schematic | extracted |
-| phase margin of each gain booster's local loop (booster and cascode), the worst of them, in hold configuration | at least 45 | 70.182 | deg | ff_hot | 70.182 | 74.721 | met on the schematic | extracted |
-| clock cycles from the supply ramp until the held output is right, from all nodes at zero | at most 32 | 17 | cycles | ss_hot | 14 | 17 | met on the schematic | extracted |
-| largest voltage across any terminal pair of any sg13_lv device, transients included, 1.32 V supply | at most 1.45 | 1.3952 | V | ss_cold vdd=1.32 | 1.3808 | 1.3952 | met on the schematic | extracted |
-| supply power at 10 MS/s, bench clock and bias source excluded | at most 1.2 | 0.59348 | mW | tt | 0.59348 | 0.59348 | met on the schematic | extracted |
-| largest held-output error against the sampled input, full-scale slow sine, typical corner | at most 8000 | 1436.5 | uV | tt | 1436.5 | 1436.5 | met on the schematic | extracted |
-| largest held-output error against the sampled input, full-scale slow sine | at most 8000 | 2921.5 | uV | ss_hot | 1052.2 | 2921.5 | met on the schematic | extracted |
-| distance between the model's SFDR and the transistors' on the same 64-point record | at most 3 | 2.9412 | dB | ss_hot | 0.57458 | 2.9412 | met on the schematic | model |
-| SNR of a 4096-point model run, reported | no limit | 66.652 | dB | tt | 65.496 | 68.004 | measured on the schematic (stretch) | model |
-| untrimmed differential output offset under mismatch, reported as sigma | no limit | 0.82635 | mV | tt, sigma of 30 samples | 0.82635 | 0.82635 | measured on the schematic (stretch) | extracted |
+| SFDR, 0.8 Vppd at 4.53125 MHz, 10 MS/s, 64-point coherent record, 1 pF per side | at least 66 | 84.928 | dB | ss_hot | 84.928 | 106.17 | met on the schematic | extracted |
+| SFDR under mismatch, fixed seeds, typical corner | at least 66 | 101.53 | dB | tt sample 7 | 101.53 | 103.68 | met on the schematic | extracted |
+| SFDR stretch goal | at least 72 | 84.928 | dB | ss_hot | 84.928 | 106.17 | met on the schematic (stretch) | extracted |
+| input-referred noise, differential rms, sampled kT/C plus hold-phase .noise estimate, 85 C | at most 180 | 150.24 | uV | ff_hot temp=85 | 137.49 | 150.24 | met on the schematic | extracted |
+| input-referred noise stretch goal, 85 C | at most 140 | 150.24 | uV | ff_hot temp=85 | 137.49 | 150.24 | missed on the schematic (stretch) | extracted |
+| held differential output at the end of hold against a hold four times longer, -0.4 to +0.4 V differential step | at most 390 | 48.363 | uV | ss_hot | 2.0411 | 48.363 | met on the schematic | extracted |
+| phase margin of the differential loop in hold configuration | at least 60 | 82.8 | deg | ff_hot | 82.8 | 83.522 | met on the schematic | extracted |
+| phase margin of the common-mode loop in hold configuration | at least 45 | 87.653 | deg | ss_cold | 87.653 | 90.631 | met on the schematic | extracted |
+| phase margin of each gain booster's local loop (booster and cascode), the worst of them, in hold configuration | at least 45 | 70.179 | deg | ff_hot | 70.179 | 74.72 | met on the schematic | extracted |
+| clock cycles from the supply ramp until the held output is right, from all nodes at zero | at most 32 | 18 | cycles | ss_hot | 14 | 18 | met on the schematic | extracted |
+| largest voltage across any terminal pair of any sg13_lv device, transients included, 1.32 V supply | at most 1.45 | 1.424 | V | ss_cold vdd=1.32 | 1.3956 | 1.424 | met on the schematic | extracted |
+| supply power at 10 MS/s, bench clock and bias source excluded | at most 1.2 | 0.59373 | mW | tt | 0.59373 | 0.59373 | met on the schematic | extracted |
+| largest held-output error against the sampled input, full-scale slow sine, typical corner | at most 8000 | 1437.2 | uV | tt | 1437.2 | 1437.2 | met on the schematic | extracted |
+| largest held-output error against the sampled input, full-scale slow sine | at most 8000 | 2922 | uV | ss_hot | 1053.2 | 2922 | met on the schematic | extracted |
+| distance between the model's SFDR and the transistors' on the same 64-point record | at most 3 | 2.8025 | dB | ff_hot | 0.58612 | 2.8025 | met on the schematic | model |
+| SNR of a 4096-point model run, reported | no limit | 66.653 | dB | tt | 65.498 | 68.005 | measured on the schematic (stretch) | model |
+| untrimmed differential output offset under mismatch, reported as sigma | no limit | 0.91686 | mV | tt, sigma of 30 samples | 0.91686 | 0.91686 | measured on the schematic (stretch) | extracted |
 | area of the drawn sampling network, reported | no limit | 55465 | um2 | the bounding box of gelhold_sampler | 55465 | 55465 | measured (stretch) | extracted |
 
-In the same run, the noise row also holds on the schematic alone, at 151.7 uV worst (ff_hot at 85 C, signoff/gelhold_schematic.toml), and the drawn network passes the kit's DRC and netgen's LVS with an area of 55465 um2 (signoff/sampler.toml). The model agrees with the transistors' SFDR within 0.57 dB at tt and 2.79 to 2.94 dB at the other corners. Its least certain parameter, the X reset switch's cubic term, is discussed in doc/datasheet.rst. Outside CI it misses our 1 dB aim on the frozen-input record at ss_cold and ff_hot (doc/model.rst). The block-level and review rows of our own configurations are in doc/datasheet.rst.
+In the same run, the noise row also holds on the schematic alone, at 151.7 uV worst (ff_hot at 85 C, signoff/gelhold_schematic.toml), and the drawn network passes the kit's DRC and netgen's LVS with an area of 55465 um2 (signoff/sampler.toml). The model agrees with the transistors' SFDR within 0.59 dB at tt and 2.64 to 2.80 dB at the other corners. Its least certain parameter, the X reset switch's cubic term, is discussed in doc/datasheet.rst. Outside CI it misses our 1 dB aim on the frozen-input record at ss_cold and ff_hot (doc/model.rst). In power-down the part draws 0.85 uA at ff_hot, 85 C and 1.32 V (at most 2 uA) and wakes in 6 to 12 cycles (at most 16). At 21.41 MHz (137/64 of the sample rate) the SFDR reads 63.05 dB at ss_cold and 65.88 dB at ss_hot, short of our 66 dB aim, which stands in signoff/pending with three recorded attempts (doc/if_sampling.rst). The block-level and review rows of our own configurations are in doc/datasheet.rst.
 
 ## Use
 
@@ -97,13 +97,21 @@ the drawn ones (doc/notes.rst, "Well junctions from the drawing", and signoff/pe
 `.ci/run` installs the Python packages into build/venv and Verilator when it is missing, runs
 `make test` (which builds the layout), builds the layout and the model and runs the ring check,
 runs `signoff run` on each configuration in signoff/ and prints `signoff/pending`. The CI run of
-`bash .ci/run` on a clean clone, 2026-12-21 at 19:26 UTC (commit c84c3e3), took 8 min 17 s (497 s
-by its own count) on an Intel Xeon Processor under KVM with 8 CPUs, one thread per core (lscpu).
-Within it the rows of signoff/gelhold.toml took 421 s and its two faults 8 s. The model bench's
-four transistor records, at reltol 1e-6 with a 0.05 ns step bound, ran side by side with the
-other benches and took 228 to 252 s each, against 52 to 58 s for the same record at CI numerics
-in the sfdr bench of the same run (doc/accuracy.rst). Earlier clean-clone runs named no machine: 39 min 52 s at
-15:12 UTC (commit aa0e799) and 43 min 56 s at 08:37 UTC (commit 8208764).
+`bash .ci/run` on a clean clone, 2026-12-21 at 22:20 UTC (commit bb9bc0a), took 27 min 15 s
+(1635 s by its own count) on an Intel Xeon Processor under KVM with 8 CPUs, one thread per core
+(lscpu), but it shared the machine with other simulations started by hand for most of its run,
+and the model bench at tt took 20 minutes of it against 6.3 minutes with the machine to itself
+(`signoff sim` at 22:51 UTC).
+
+Power-down and the IF record added time. Measured in the CI run of 2026-12-21 at 21:50 UTC
+(commit d0aa74f, the same benches, which failed the model's agreement at ff_hot by a capacitor
+removed since), whose whole run took 13 min 28 s, each
+corner's powerdown bench took 1.5 to 1.6 minutes, each sfdr_if record 1.1 to 1.2 minutes, and the
+stress bench, with its two power-down cases, 3.4 to 3.7 minutes against about 1 minute before.
+The model bench's four transistor records, at reltol 1e-6 with a 0.05 ns step bound, take
+about 5 to 6 minutes a corner. Earlier clean-clone runs: 8 min 17 s at 19:26 UTC (commit
+c84c3e3) on this machine; 39 min 52 s at 15:12 UTC (commit aa0e799) and 43 min 56 s at 08:37 UTC
+(commit 8208764) named no machine.
 
 ## Ports
 
