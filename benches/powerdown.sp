@@ -3,7 +3,8 @@
 .include benches/include/start.sp
 
 * SUPPLY, CLOCK AND POWER-DOWN
-* PD rises in the middle of a track and falls in the middle of a hold. The clock keeps running.
+* PD rises in the middle of a track and falls in the middle of a hold, 2 us later in the first
+* case and 0.55 us later in the clamped ones. The clock keeps running.
 .param tpdon={8*tclk+thold/2} tpdoff={28*tclk+thold+thold/2}
 VDD vdd 0 {vdd}
 VIBS ibsup 0 {vdd}
@@ -36,16 +37,17 @@ SCLSN xsamp.an railsrc clamp 0 clampswitch
 + i(v.xperi.vprclk) i(v.xperi.vprbias) i(v.xperi.vprota) i(v.xperi.vprcmfb)
 
 .control
-tran 0.1n 5.6u 0 0.5n
+tran 0.1n 5.1u 0 0.5n
 write powerdown_1.raw
+alterparam tpdoff=1.375u
 alterparam clamping=1
 alterparam rail=0
 reset
-tran 0.1n 5.6u 0 0.5n
+tran 0.1n 3.6u 0 0.5n
 write powerdown_2.raw
 alterparam rail=1
 reset
-tran 0.1n 5.6u 0 0.5n
+tran 0.1n 3.6u 0 0.5n
 write powerdown_3.raw
 .endc
 .end

@@ -54,13 +54,13 @@ alterparam tonephase=0
 alterparam tpdon=2.025u
 alterparam tpdoff=2.575u
 reset
-tran 0.1n 3.8u uic
+tran 0.1n 3.4u uic
 write stress_5.raw
 alterparam vcmoff=-0.05
 alterparam tpdon=2.075u
 alterparam tpdoff=2.525u
 reset
-tran 0.1n 3.8u uic
+tran 0.1n 3.4u uic
 write stress_6.raw
 .endc
 .end

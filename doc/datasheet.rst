@@ -16,6 +16,15 @@ and the longer nets carry estimated wire capacitances.
 Operation
 ---------
 
+::
+
+    INP ──[boot in+]── A+ ──┤Cs+├── X+ ──┐                ┌── OUTP ──┤CH├── VSS
+     PH1                │              ├──[  folded   ]─┤
+    OUTP ──[boot flip+]─┘       X- ────┘  [  cascode  ]─┴── OUTN        (minus half mirrored)
+     PH2                  X+, X- ──[reset to VX]── PH1E    CMFB ──[SC CMFB]── VCM, VBCM
+    CLK, PD ──[phase generator]── PH1E PH1 PH2 PARK        OUTP ──[equaliser, PH1]── OUTN
+    IBIAS, PD ──[bias]── VBP VBPC VBNC VBN VBCM VX         OUTP, OUTN, CMFB ──[park, PARK]── VSS, VBCM
+
 While CLK is high the part tracks. The bootstrapped input switches connect INP and INN to the
 bottom plates (A nodes) of the sampling capacitors, the X reset switches hold the top plates at
 VX (set near 0.25 V; 0.27 V at tt and 0.29 V at ss_hot in runs of the xreset deck of
@@ -179,9 +188,9 @@ phase restarts as a runt pulse. The start-up block then brings the bias up as af
 
 The powerdown bench runs three records at each corner with the clock running and +0.3 V
 differential at the input. The first runs for eight cycles, enters power-down in a track, leaves
-it in a hold 2 us later and runs on. The other two clamp the nodes that float in power-down (the
-plates of the CMFB's refresh capacitors and the input side of the sampling capacitors) to VSS or
-to VDD until just before PD falls. ``current_ua`` is the supply current averaged over the clock
+it in a hold 2 us later and runs on. The other two leave power-down after 0.55 us, with the nodes
+that float in power-down (the plates of the CMFB's refresh capacitors and the input side of the
+sampling capacitors) clamped to VSS or to VDD until just before PD falls. ``current_ua`` is the supply current averaged over the clock
 cycle that ends 2 us after PD rises, and each block's share comes from a 0 V probe in its supply
 branch. ``wakeup_cycles`` counts the cycles from PD falling until the held output is right by the
 startup bench's rule, the worst of the three records.

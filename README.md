@@ -101,7 +101,13 @@ runs `signoff run` on each configuration in signoff/ and prints `signoff/pending
 (1635 s by its own count) on an Intel Xeon Processor under KVM with 8 CPUs, one thread per core
 (lscpu), but it shared the machine with other simulations started by hand for most of its run,
 and the model bench at tt took 20 minutes of it against 6.3 minutes with the machine to itself
-(`signoff sim` at 22:51 UTC).
+(`signoff sim` at 22:51 UTC). The next clean-clone run, of commit eb2efd4 at 23:00 UTC with the
+same benches and nothing else running, took 18 min 36 s (1116 s), with every configuration
+SIGNOFF PASS. That is 19 s over the 18 min 17 s that our aim allows (the 8 min 17 s below plus
+10 minutes), because every bench ran about 1.4 times slower than in the run of 21:50 UTC, which
+took 13 min 28 s. The powerdown and stress benches were shortened after it (the clamped
+power-down records leave after 0.55 us, and the stress bench's power-down cases end 8 cycles
+after PD falls instead of 12).
 
 Power-down and the IF record added time. Measured in the CI run of 2026-12-21 at 21:50 UTC
 (commit d0aa74f, the same benches, which failed the model's agreement at ff_hot by a capacitor
