@@ -235,8 +235,8 @@ item stands in ``signoff/pending``.
        with RUN), and the held phase drivers' share is budgeted below.
      - the ``powerdown_current`` row at ff_hot (printed at every corner by
        ``powerdown_current_all``), the stress bench's two power-down cases, and the
-       ``vbn_pulldown_missing`` fault, which reads 25.6 uA (CI run of 2026-12-21 at 22:20 UTC,
-       commit bb9bc0a).
+       ``vbn_pulldown_missing`` fault, which reads 25.6 uA (CI run of 2026-12-21 at 23:24 UTC,
+       commit d9533d7).
    * - R26
      - 16 um reset switches add about 60 fF of gate to PH1E, which roughly doubles its driver's
        load, so the edge and lead rows, with under 30 ps to spare, would fail.
@@ -315,8 +315,8 @@ item stands in ``signoff/pending``.
        near the CMFB level in operation, so the off switch has almost nothing across it. Only
        OUTP and OUTN get switches to VSS, driven by PARK once the delayed PH2 is low.
      - ``stab_op_cm`` and ``noise_op_cm`` at ff_hot with the power-down devices in place: 2.819 mV
-       in both (stab, and noise at 85 C, in the CI run of 2026-12-21 at 22:20 UTC, commit
-       bb9bc0a), against 2.821 mV before them (CI run of commit c84c3e3).
+       in both (stab, and noise at 85 C, in the CI run of 2026-12-21 at 23:24 UTC, commit
+       d9533d7), against 2.821 mV before them (CI run of commit c84c3e3).
    * - R33
      - Power-down, minor: with IBIAS on its diode VBN stays live and a pull-up on VBP makes a
        sink draw about 20 uA; the doubled phase drivers leak 1 to 2 uA at ff_hot; the wake-up
@@ -330,7 +330,7 @@ item stands in ``signoff/pending``.
        startup bench's 14 to 17 less its ramp. The clock is gated at the first stage, off the
        non-overlap path.
      - the powerdown bench prints each block's share beside ``current_ua`` (0.85 uA at ff_hot,
-       0.56 uA of it the phase generator, in the CI run of commit bb9bc0a); the clkgen rows at
+       0.56 uA of it the phase generator, in the CI run of commit d9533d7); the clkgen rows at
        every corner (non-overlap 0.613 to 1.403 ns, lead 0.330 to 0.539 ns, in the same run).
    * - R34
      - The model and its check bins refused tone bins above half the record, so the model could

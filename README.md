@@ -23,7 +23,7 @@ CMFB, a bias mirror from a bench current and a non-overlapping two-phase generat
 
 ## Results
 
-Figures from the CI run of `bash .ci/run` on a clean clone, 2026-12-21 at 22:20 UTC (commit bb9bc0a), copied from its spec/table.md. Every whole-SHA figure comes from the drawn sampling network, extracted by Magic with its wiring capacitance (C only), inside the schematics of the other blocks; signoff's status says "on the schematic" for those rows because the other blocks are schematics. The two model rows come from the real-number model, whose bench measured its parameters on the same netlists at each corner and ran its transistor record at reltol 1e-6 with a 0.05 ns step bound (doc/model.rst). All three configurations ended SIGNOFF PASS.
+Figures from the CI run of `bash .ci/run` on a clean clone, 2026-12-21 at 23:24 UTC (commit d9533d7), copied from its spec/table.md. Every whole-SHA figure comes from the drawn sampling network, extracted by Magic with its wiring capacitance (C only), inside the schematics of the other blocks; signoff's status says "on the schematic" for those rows because the other blocks are schematics. The two model rows come from the real-number model, whose bench measured its parameters on the same netlists at each corner and ran its transistor record at reltol 1e-6 with a 0.05 ns step bound (doc/model.rst). All three configurations ended SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -97,17 +97,14 @@ the drawn ones (doc/notes.rst, "Well junctions from the drawing", and signoff/pe
 `.ci/run` installs the Python packages into build/venv and Verilator when it is missing, runs
 `make test` (which builds the layout), builds the layout and the model and runs the ring check,
 runs `signoff run` on each configuration in signoff/ and prints `signoff/pending`. The CI run of
-`bash .ci/run` on a clean clone, 2026-12-21 at 22:20 UTC (commit bb9bc0a), took 27 min 15 s
-(1635 s by its own count) on an Intel Xeon Processor under KVM with 8 CPUs, one thread per core
-(lscpu), but it shared the machine with other simulations started by hand for most of its run,
-and the model bench at tt took 20 minutes of it against 6.3 minutes with the machine to itself
-(`signoff sim` at 22:51 UTC). The next clean-clone run, of commit eb2efd4 at 23:00 UTC with the
-same benches and nothing else running, took 18 min 36 s (1116 s), with every configuration
-SIGNOFF PASS. That is 19 s over the 18 min 17 s that our aim allows (the 8 min 17 s below plus
-10 minutes), because every bench ran about 1.4 times slower than in the run of 21:50 UTC, which
-took 13 min 28 s. The powerdown and stress benches were shortened after it (the clamped
-power-down records leave after 0.55 us, and the stress bench's power-down cases end 8 cycles
-after PD falls instead of 12).
+`bash .ci/run` on a clean clone, 2026-12-21 at 23:24 UTC (commit d9533d7), took 17 min 48 s
+(1068 s by its own count) on an Intel Xeon Processor under KVM with 8 CPUs, one thread per core
+(lscpu), with every configuration SIGNOFF PASS and nothing else running. That is within the
+18 min 17 s that our aim allows (the 8 min 17 s below plus 10 minutes), by 29 s. Nearly the same benches
+took 13 min 28 s at 21:50 UTC and 18 min 36 s at 23:00 UTC on the same machine, so a run's time
+here varies by about a third. Before the last run the powerdown bench's clamped records were cut
+to 0.55 us of power-down and the stress bench's power-down cases to 8 cycles after PD falls,
+which left every figure as it was.
 
 Power-down and the IF record added time. Measured in the CI run of 2026-12-21 at 21:50 UTC
 (commit d0aa74f, the same benches, which failed the model's agreement at ff_hot by a capacitor
