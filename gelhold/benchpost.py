@@ -185,17 +185,23 @@ def first_right_cycle(outputs, inputs, common, reference):
     return first + 1
 
 
-def startup():
-    plot = rawfile.read_raw(run_folder() / "startup.raw")
+def held_against_input(plot, first_hold_start, count):
+    """Held differential outputs, inputs, output common modes and VCM at the end of count holds."""
     time = plot.scale_values()
-    cycles = int(round(time[-1] / PERIOD)) - 1
-    outputs = held.held_values(time, plot["v(outp)"], PERIOD, FIRST_HOLD_START, GUARD,
-                               output_negative=plot["v(outn)"], count=cycles)
-    common = held.held_common_mode(time, plot["v(outp)"], plot["v(outn)"], PERIOD, FIRST_HOLD_START, GUARD,
-                                   count=cycles)
-    instants = held.hold_end_instants(time, PERIOD, FIRST_HOLD_START, GUARD, count=cycles)
+    outputs = held.held_values(time, plot["v(outp)"], PERIOD, first_hold_start, GUARD,
+                               output_negative=plot["v(outn)"], count=count)
+    common = held.held_common_mode(time, plot["v(outp)"], plot["v(outn)"], PERIOD, first_hold_start, GUARD,
+                                   count=count)
+    instants = held.hold_end_instants(time, PERIOD, first_hold_start, GUARD, count=count)
     inputs = held.value_at(time, plot["v(inp)"] - plot["v(inn)"], instants)
     reference = held.value_at(time, plot["v(vcm)"], instants)
+    return outputs, inputs, common, reference
+
+
+def startup():
+    plot = rawfile.read_raw(run_folder() / "startup.raw")
+    cycles = int(round(plot.scale_values()[-1] / PERIOD)) - 1
+    outputs, inputs, common, reference = held_against_input(plot, FIRST_HOLD_START, cycles)
     emit("startup_cycles", first_right_cycle(outputs, inputs, common, reference))
     emit("final_error_mv", abs(outputs[-1] - inputs[-1]) * 1e3)
     emit("final_cm_error_mv", abs(common[-1] - reference[-1]) * 1e3)
@@ -235,13 +241,7 @@ def wakeup_cycles(plot):
     _, release = power_down_edges(time, plot["v(pd)"], plot["v(clk)"].max())
     first_hold = FIRST_HOLD_START + math.ceil((release - FIRST_HOLD_START) / PERIOD) * PERIOD
     count = int((time[-1] - first_hold - HOLD) // PERIOD) + 1
-    outputs = held.held_values(time, plot["v(outp)"], PERIOD, first_hold, GUARD,
-                               output_negative=plot["v(outn)"], count=count)
-    common = held.held_common_mode(time, plot["v(outp)"], plot["v(outn)"], PERIOD, first_hold, GUARD, count=count)
-    instants = held.hold_end_instants(time, PERIOD, first_hold, GUARD, count=count)
-    inputs = held.value_at(time, plot["v(inp)"] - plot["v(inn)"], instants)
-    reference = held.value_at(time, plot["v(vcm)"], instants)
-    return first_right_cycle(outputs, inputs, common, reference)
+    return first_right_cycle(*held_against_input(plot, first_hold, count))
 
 
 def power_down_currents(plot):
