@@ -9,7 +9,6 @@ RECORD_LENGTH = 64
 TONE_BIN = 29  # 29/64 of fs, 4.53125 MHz at 10 MS/s
 # 137/64 of fs (21.40625 MHz, fifth Nyquist zone) falls in bin 9, and each harmonic folds as its alias's
 IF_TONE_BIN = 137
-IF_ALIAS_BIN = IF_TONE_BIN % RECORD_LENGTH
 LONG_RECORD_LENGTH = 4096
 HIGHEST_HARMONIC = 9  # harmonics 2 to 9 are left out of SNR
 COHERENCE_TOLERANCE = 0.01  # bins
@@ -47,6 +46,9 @@ def alias_bin(tone_bin, length):
         raise ValueError(f"tone bin {tone_bin} folds onto bin {folded} of a {length}-point record, "
                          "which holds no tone")
     return folded
+
+
+IF_ALIAS_BIN = alias_bin(IF_TONE_BIN, RECORD_LENGTH)
 
 
 def analyse(samples, tone_bin=TONE_BIN, length=RECORD_LENGTH, highest_harmonic=HIGHEST_HARMONIC):
