@@ -5,8 +5,8 @@
 * CLKN, not from CLKB, so that RUN rising while CLK is high cannot pulse CLKI low.
 * The device gated by RUN or PD sits at the rail in every stack, so the node between does not
 * swing with the clock and kick RUN past VDD (0.28 V with the order reversed). A 25 fF capacitor
-* on each NMOS stack's middle node keeps the kick of RUN's falling edge within 0.1 V while the
-* node floats; without it the node went 0.15 V below VSS (stress bench, power-down entry).
+* on each NMOS stack's middle node holds it while it floats after RUN falls; without it the node
+* went 0.15 V below VSS (stress bench, power-down entry).
 XNIN CLKB CLK NIN VSS sg13_lv_nmos w=1u l=0.13u ; twice the old inverter's NMOS, in series with RUN
 XNINR NIN RUN VSS VSS sg13_lv_nmos w=1u l=0.13u
 XCNIN NIN VSS cap_cmim w=4u l=4u ; 25 fF
