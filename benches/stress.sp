@@ -29,8 +29,10 @@ BINN vinn 0 V = v(vdd)/2 + {vcmoff} - v(tone)*v(window) - v(square)*(1-v(window)
 * CASES
 * Both common-mode edges, and the tone in four phases at the ramp. Then power-down entered in a
 * track and left in a hold, and the other way round, once the part runs, each followed by the
-* wake-up. Every node is written, because the post script reads each sg13_lv device's terminals
-* from the netlist.
+* wake-up, and last a power-down of 8 us, long enough for the nodes that float in it to drift.
+* Every node is written, because the post script reads each sg13_lv device's terminals from the
+* netlist. The power-down cases run with a 0.5 ns step bound, which moved their figures by less
+* than 1 mV against 0.1 ns at tt and ss_cold, and halves their time.
 .control
 tran 0.1n 1.2u uic
 write stress_1.raw
@@ -54,13 +56,19 @@ alterparam tonephase=0
 alterparam tpdon=2.025u
 alterparam tpdoff=2.575u
 reset
-tran 0.1n 3.4u uic
+tran 0.1n 3.4u 0 0.5n uic
 write stress_5.raw
 alterparam vcmoff=-0.05
 alterparam tpdon=2.075u
 alterparam tpdoff=2.525u
 reset
-tran 0.1n 3.4u uic
+tran 0.1n 3.4u 0 0.5n uic
 write stress_6.raw
+alterparam vcmoff=0.05
+alterparam tpdon=2.025u
+alterparam tpdoff=10.075u
+reset
+tran 0.1n 10.9u 0 0.5n uic
+write stress_7.raw
 .endc
 .end

@@ -273,7 +273,7 @@ def powerdown():
         emit(f"wakeup_{case}", value)
 
 
-STRESS_CASES = 6  # common-mode edges and tone phases of the stress deck, then two power-down cases
+STRESS_CASES = 7  # common-mode edges and tone phases of the stress deck, then three power-down cases
 
 
 def worst_case(results):
