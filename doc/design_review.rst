@@ -341,3 +341,8 @@ item stands in ``signoff/pending``.
        the IF bin. The track's time step keeps 24.84 MHz 82 dB below the peak.
      - tests/test_spectrum.py and tests/test_model.py (folding, undersampled records); the
        model's IF figure beside the transistors' in the datasheet.
+   * - R35
+     - After 8 us of power-down, XMRP's drain reached 1.49 V to bulk at wake-up.
+     - minor
+     - VBPC is held at VSS in power-down.
+     - the stress bench's 8 us power-down case.

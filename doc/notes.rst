@@ -981,10 +981,37 @@ causes were found in the waveforms, one after the other:
   left 1.444 V at tt. XMSUC, the start-up's pull on VBPC, is now a quarter as wide (0.5/2 um),
   so VBPC falls more slowly, and the stress bench reads 1.417 V at tt and 1.424 V at ss_cold
   (runs of 22:14 UTC), with start-up at 14 to 18 cycles against 14 to 17 and the wake-up
-  unchanged. Half the width (1/2 um) left 1.444 V at ss_cold.
+  unchanged. Half the width (1/2 um) left 1.444 V at ss_cold. This held only for power-downs
+  as short as the bench's (next note).
 
 The stress bench then read 1.395 to 1.412 V at the four corners with the power-down cases in
 (runs of 20:49 to 20:53 UTC), the worst a kick on CLKI while it is held high in power-down.
+
+FREFD below VSS after a long power-down
+---------------------------------------
+
+The stress bench's power-down cases lasted 0.55 and 0.45 us. A copy of its first power-down case
+that sleeps for 8 us read 1.492 V at tt with 1.32 V on the FREF replica cascode XMRP, drain
+(FREFD) to bulk, 25 ns after PD falls (``signoff sim`` run of 2026-12-22 at 17:13 UTC). The
+same case with a 0.5 ns step bound read 1.4916 V.
+
+Cause: VBPC floated in power-down and drifted up towards VDD through its own diode branch (0.70 V
+running, 1.08 V after 8 us). FREFD has no DC path then and rests near VSS. At wake-up XMSUC pulled
+VBPC down 0.7 V in about 40 ns while VBNC, and with it XMRC, was still off, and XMRP's gate
+capacitance carried FREFD to -0.17 V. The longer the part sleeps, the larger the fall. The
+quarter-width XMSUC of the note above only slowed the fall.
+
+Fix: in power-down XMDPC holds VBPC at VSS, and XMPG2, a PMOS switch at the top of the diode
+branch, opens that branch so that it draws no current. VBPC now rises at wake-up from the same
+level whatever the length of the power-down, and FREFD is carried up. XMPG2 drops 1.1 to 1.2 mV
+in operation at 1.32 V, which lowers VBPC by about 1.4 mV at tt.
+
+With the fix the 8 us case read 1.405 V at tt, 1.412 V at ss_cold and 1.395 V at ff_hot, all
+with 1.32 V, with XMRP no longer the worst device and FREFD no lower than -0.075 V, which it
+reaches at power-down entry (runs of 17:21 UTC on a copy of the bias with the fix). A deck that
+starts from the power-down operating point, as after an unbounded power-down, read 1.495 V before
+the fix and 1.405 V after it at tt (ngspice's operating point fell back to its transient ramp in
+both runs, 17:28 UTC).
 
 IF record third harmonic from the X reset switch
 ------------------------------------------------
