@@ -21,8 +21,7 @@ XMNT1 N1 VBNC VSS VSS sg13_lv_nmos w=0.72u l=2u ng=1 ; its drop sets the sink dr
 CWBNC VBNC VSS 10f ; wire estimate
 
 * PMOS CASCODE LEVEL
-XMPG2 P2S PD VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ; opens the branch in power-down, 1.1 to 1.2 mV drop at 1.32 V
-XMPT2 P2 VBPC P2S VDD sg13_lv_pmos w=1.75u l=1u ng=1 ; its drop sets the top source drain level
+XMPT2 P2 VBPC VDD VDD sg13_lv_pmos w=1.75u l=1u ng=1 ; its drop sets the top source drain level
 XMPD2 VBPC VBPC P2 VDD sg13_lv_pmos w=18u l=0.5u ng=3 ; OTA PMOS cascode density
 XMNC2 VBPC VBNC N2 VSS sg13_lv_nmos w=3u l=0.5u ng=1 ; 5 uA
 XMNS2 N2 VBN VSS VSS sg13_lv_nmos w=8u l=8u ng=2 ; 5 uA
@@ -65,19 +64,17 @@ XMKIR STARTING PD VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 XMSUN SU READY VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 ; into the sink reference
 XMSUG IBIAS PD SU VDD sg13_lv_pmos w=4u l=0.5u ng=1 ; at the IBIAS side, so SU does not float at VDD when PD rises
 XMSUP VBP STARTING VSS VSS sg13_lv_nmos w=1u l=2u ng=1
-XMSUC VBPC STARTING VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1
+XMSUC VBPC STARTING VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 ; slow, because VBPC falling fast from its power-down level kicks the OTA's FREFD below VSS at wake-up
 
 * POWER-DOWN
 * Source gates to VDD and sink gates to VSS. IBIAS keeps its path to VSS through the gate line and
-* XMDN, because the pin is fed by a current source, so the diode sits near VSS. VX falls through
-* XRX and VBNC floats.
-* VBPC is held at VSS, with its diode branch opened by XMPG2, so it rises at wake-up from the same
-* level however long the power-down, and XMRP carries the OTA's FREFD up, never below VSS. A pull
-* to VDD would kick the PMOS cascodes' sources past VDD on entry.
+* XMDN, because the pin is fed by a current source, so the diode sits near VSS. VBPC and VBNC
+* float. Pulled to VDD, VBPC kicked the PMOS cascodes' sources 0.18 V past VDD on entry, and
+* pulled to VSS it drew 10 uA through its own diode (stress and powerdown benches, ff_hot).
+* VX falls through XRX.
 XMDI PDB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMDIP PDB PD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMDP VBP PDB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ; 17 pF of gate in about 50 ns
 XMDN VBN PD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; takes IBIAS, about 0.15 kohm against the 1.3 kohm gate line
-XMDPC VBPC PD VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1
 XMDCM VBCM PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; the CMFB node parks here
 .ends gelhold_bias

@@ -180,8 +180,7 @@ stays high, so the X reset switches hold X at VX, which falls to VSS through its
 the delayed PH2 is low, PARK pulls OUTP and OUTN to VSS and joins the CMFB node to VBCM. The bias
 pulls VBP to VDD and VBN and VBCM to VSS, and the start-up block is held off by PD itself, so it
 neither pulls VBP down nor drives current into IBIAS. IBIAS keeps its path to VSS through the sink
-gate line. The PMOS cascode gate VBPC is held at VSS with its diode branch open, so it starts from
-the same level at wake-up however long the part has slept. The NMOS cascode gate VBNC floats.
+gate line. The cascode gates VBPC and VBNC float.
 
 PD low restarts the part at the next rising CLK edge. A flip-flop in the phase generator, cleared
 by PD, releases RUN at that edge, so the first phase after power-down is a whole track and no

@@ -344,5 +344,6 @@ item stands in ``signoff/pending``.
    * - R35
      - After 8 us of power-down, XMRP's drain reached 1.49 V to bulk at wake-up.
      - minor
-     - VBPC is held at VSS in power-down.
-     - the stress bench's 8 us power-down case.
+     - Not fixed. Holding VBPC at VSS in power-down missed the model's agreement at ss_hot in
+       three attempts.
+     - the stress bench's 8 us power-down case; signoff/pending.

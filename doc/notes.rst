@@ -992,26 +992,61 @@ FREFD below VSS after a long power-down
 
 The stress bench's power-down cases lasted 0.55 and 0.45 us. A copy of its first power-down case
 that sleeps for 8 us read 1.492 V at tt with 1.32 V on the FREF replica cascode XMRP, drain
-(FREFD) to bulk, 25 ns after PD falls (``signoff sim`` run of 2026-12-22 at 17:13 UTC). The
-same case with a 0.5 ns step bound read 1.4916 V.
+(FREFD) to bulk, 25 ns after PD falls (``signoff sim`` run of 2026-12-22 at 17:13 UTC), and
+1.4916 V with a 0.5 ns step bound. The stress deck now runs that case as its seventh.
 
-Cause: VBPC floated in power-down and drifted up towards VDD through its own diode branch (0.70 V
-running, 1.08 V after 8 us). FREFD has no DC path then and rests near VSS. At wake-up XMSUC pulled
-VBPC down 0.7 V in about 40 ns while VBNC, and with it XMRC, was still off, and XMRP's gate
-capacitance carried FREFD to -0.17 V. The longer the part sleeps, the larger the fall. The
+Cause: VBPC floats in power-down and drifts up towards VDD through its own diode branch (0.70 V
+running, 1.08 V after 8 us). FREFD has no DC path then and rests near VSS. At wake-up XMSUC pulls
+VBPC down 0.7 V in about 45 ns while VBNC, and with it XMRC, is still off, and XMRP's gate
+capacitance carries FREFD to -0.17 V. The longer the part sleeps, the larger the fall. The
 quarter-width XMSUC of the note above only slowed the fall.
 
-Fix: in power-down XMDPC holds VBPC at VSS, and XMPG2, a PMOS switch at the top of the diode
-branch, opens that branch so that it draws no current. VBPC now rises at wake-up from the same
-level whatever the length of the power-down, and FREFD is carried up. XMPG2 drops 1.1 to 1.2 mV
-in operation at 1.32 V, which lowers VBPC by about 1.4 mV at tt.
+Fix, not landed: hold VBPC at VSS in power-down (XMDPC, 0.5/2 um, gated by PD) and keep its diode
+branch (XMPT2, XMPD2) from conducting there, which drew 10.6 uA when VBPC was pulled to VSS
+alone. VBPC then rises at wake-up from the same level however long the power-down, and FREFD is
+carried up. Three attempts, each with the 8 us case in the stress deck (branch vbpcpark, commits
+dd348ec, 508c4a4 and eaa8375):
 
-With the fix the 8 us case read 1.405 V at tt, 1.412 V at ss_cold and 1.395 V at ff_hot, all
-with 1.32 V, with XMRP no longer the worst device and FREFD no lower than -0.075 V, which it
-reaches at power-down entry (runs of 17:21 UTC on a copy of the bias with the fix). A deck that
-starts from the power-down operating point, as after an unbounded power-down, read 1.495 V before
-the fix and 1.405 V after it at tt (ngspice's operating point fell back to its transient ramp in
-both runs, 17:28 UTC).
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Stress, 8 us case, 1.32 V
+     - Model bench at ss_hot: transistors, model, gap (dB)
+   * - 1: PMOS switch XMPG2, 8/0.13 um, at the top of the diode branch (1.1 to 1.2 mV drop at
+       1.32 V)
+     - 1.405, 1.412 and 1.395 V at tt, ss_cold and ff_hot; whole stress bench 1.414 V at ff,
+       -40 C
+     - 84.78, 87.86, 3.08 (clean-clone CI run of 18:21 UTC, commit 0b0653e, which failed on this
+       row alone and on the fault patch's context)
+   * - 2: XMPG2 32/0.13 um
+     - not rerun (the same circuit as attempt 1 in power-down)
+     - 84.90, 87.99, 3.09 (18:55 UTC)
+   * - 3: no switch in the branch; XMPT2's gate follows VBPC through a transmission gate and is
+       pulled to VDD in power-down
+     - 1.406 and 1.412 V at tt and ss_cold, 1.491 V at ff_hot on XMPT2, whose gate falls 1.32 V
+       in under 1 ns at wake-up and carries P2 0.17 V below VSS
+     - 84.95, 88.01, 3.06 (19:28 UTC)
+
+The previous circuits read 84.96, 87.59 and 2.64 dB in the same run at 18:55 UTC. Attempt 1 also
+read 0.867 uA and 6 cycles in the powerdown bench at ff_hot, 2.83 dB of model gap at ff_hot,
+63.01 dB in the IF record at ss_cold (63.05 dB on the previous circuits on this machine) and
+3.17 dB of model gap with the drawn wells at ff_hot (3.14 dB on the previous circuits). Each
+attempt misses the locked model_agreement row at ss_hot, so the circuits stay as they were and
+the stress row stands in signoff/pending.
+
+Why every attempt moves the model: the transistors' record barely moves (attempt 3, with no
+device in the bias path in operation, reads 84.95 against 84.96 dB), but the model's X reset
+cubic does, from -4.05e9 V/A^3 on the previous circuits to -3.45e9, -3.33e9 and -3.33e9 in the
+three attempts, and the model's SFDR at ss_hot follows it (87.52 dB at -4.05e9 and 88.95 dB at
+zero, with attempt 1's other parameters). The xreset deck fits the cubic over 1.0 to 2.5 us of a
+record whose bias is still settling. At ss_hot the fit leaves 10 uV rms of residual against a cubic term of
+16.6 uV at the 16 uA peak, so any change to the bias block's start-up moves it. The same deck
+with the record 4 us later gives +7.08 uV on the previous circuits and +7.11 uV on attempt 1, with
+0.36 uV of residual, and the early record at reltol 1e-6 with a 0.02 ns step bound gives -3.7
+and -2.9 uV (runs of 19:16 UTC). With the cubic from the settled record (+1.73e9 V/A^3) the model of the previous circuits
+reads 88.78 dB at ss_hot, 3.8 dB from their transistors' 84.96 dB, so the locked row holds there
+only with the unsettled fit. This stands in signoff/pending as ``reset_cubic_record``.
 
 IF record third harmonic from the X reset switch
 ------------------------------------------------
