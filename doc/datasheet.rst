@@ -75,7 +75,7 @@ ff_hot in the hold loop (2.5 pF drawn, 0.9 times at the bcs corner). Magic extra
 finger as a device of its own, and the time of a whole-SHA run grows with the device count, so
 the main switches are drawn with two 10 um fingers and the other multi-finger devices of the
 network with as few as fit. The extracted network holds 52 MOS devices. The stress bench checks
-every sg13_lv device of the extracted netlist: 732 fingers, as many as the schematic gives. The
+every sg13_lv device of the extracted netlist: 776 fingers, as many as the schematic gives. The
 area, the X wiring, Cs, the device count and the finger count come from the CI run named under
 Results (signoff/sampler.toml for the area, the extracted netlist that signoff/gelhold.toml
 simulates for the wiring and devices, and the noise and stress benches).
@@ -247,7 +247,11 @@ the bench clock. The OTA's share is slightly negative at tt and the slow corners
 nodes inside it sit a little above VDD or below VSS in power-down and return current to the
 supply. The stress bench enters and leaves power-down at 1.32 V with PD rising in a track and
 falling in a hold, and the other way round, after the part has started from its supply ramp, and
-once more after 8 us of power-down.
+once more after 8 us of power-down. That last case misses the stress row. At wake-up it puts
+1.492, 1.490 and 1.474 V across the FREF replica cascode XMRP, drain to bulk, at tt, ss_cold and
+ss_hot (1.402 V at ff_hot), against the specification's 1.45 V, because VBPC floats up in
+power-down and its fall at wake-up carries FREFD below VSS. It stands in signoff/pending
+(doc/notes.rst, "FREFD below VSS after a long power-down").
 
 IF sampling
 -----------

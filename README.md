@@ -23,7 +23,7 @@ CMFB, a bias mirror from a bench current and a non-overlapping two-phase generat
 
 ## Results
 
-Figures from the CI run of `bash .ci/run` on a clean clone, 2026-12-21 at 23:24 UTC (commit d9533d7), copied from its spec/table.md. Every whole-SHA figure comes from the drawn sampling network, extracted by Magic with its wiring capacitance (C only), inside the schematics of the other blocks; signoff's status says "on the schematic" for those rows because the other blocks are schematics. The two model rows come from the real-number model, whose bench measured its parameters on the same netlists at each corner and ran its transistor record at reltol 1e-6 with a 0.05 ns step bound (doc/model.rst). All three configurations ended SIGNOFF PASS.
+Figures from the CI run of `bash .ci/run` on a clean clone, 2026-12-22 at 20:04 UTC (commit 3f8e1c2), copied from its spec/table.md. Every whole-SHA figure comes from the drawn sampling network, extracted by Magic with its wiring capacitance (C only), inside the schematics of the other blocks; signoff's status says "on the schematic" for those rows because the other blocks are schematics. The two model rows come from the real-number model, whose bench measured its parameters on the same netlists at each corner and ran its transistor record at reltol 1e-6 with a 0.05 ns step bound (doc/model.rst). gelhold_schematic.toml and sampler.toml ended SIGNOFF PASS. gelhold.toml ended SIGNOFF OPEN, because the stress row misses in the stress bench's 8 us power-down case, which stands in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -37,7 +37,7 @@ Figures from the CI run of `bash .ci/run` on a clean clone, 2026-12-21 at 23:24 
 | phase margin of the common-mode loop in hold configuration | at least 45 | 87.653 | deg | ss_cold | 87.653 | 90.631 | met on the schematic | extracted |
 | phase margin of each gain booster's local loop (booster and cascode), the worst of them, in hold configuration | at least 45 | 70.179 | deg | ff_hot | 70.179 | 74.72 | met on the schematic | extracted |
 | clock cycles from the supply ramp until the held output is right, from all nodes at zero | at most 32 | 18 | cycles | ss_hot | 14 | 18 | met on the schematic | extracted |
-| largest voltage across any terminal pair of any sg13_lv device, transients included, 1.32 V supply | at most 1.45 | 1.424 | V | ss_cold vdd=1.32 | 1.3956 | 1.424 | met on the schematic | extracted |
+| largest voltage across any terminal pair of any sg13_lv device, transients included, 1.32 V supply | at most 1.45 | 1.4916 | V | tt vdd=1.32 | 1.4016 | 1.4916 | missed on the schematic | extracted |
 | supply power at 10 MS/s, bench clock and bias source excluded | at most 1.2 | 0.59373 | mW | tt | 0.59373 | 0.59373 | met on the schematic | extracted |
 | largest held-output error against the sampled input, full-scale slow sine, typical corner | at most 8000 | 1437.2 | uV | tt | 1437.2 | 1437.2 | met on the schematic | extracted |
 | largest held-output error against the sampled input, full-scale slow sine | at most 8000 | 2922 | uV | ss_hot | 1053.2 | 2922 | met on the schematic | extracted |
@@ -46,7 +46,7 @@ Figures from the CI run of `bash .ci/run` on a clean clone, 2026-12-21 at 23:24 
 | untrimmed differential output offset under mismatch, reported as sigma | no limit | 0.91686 | mV | tt, sigma of 30 samples | 0.91686 | 0.91686 | measured on the schematic (stretch) | extracted |
 | area of the drawn sampling network, reported | no limit | 55465 | um2 | the bounding box of gelhold_sampler | 55465 | 55465 | measured (stretch) | extracted |
 
-In the same run, the noise row also holds on the schematic alone, at 151.7 uV worst (ff_hot at 85 C, signoff/gelhold_schematic.toml), and the drawn network passes the kit's DRC and netgen's LVS with an area of 55465 um2 (signoff/sampler.toml). The model agrees with the transistors' SFDR within 0.59 dB at tt and 2.64 to 2.80 dB at the other corners. Its least certain parameter, the X reset switch's cubic term, is discussed in doc/datasheet.rst. Outside CI it misses our 1 dB aim on the frozen-input record at ss_cold and ff_hot (doc/model.rst). In power-down the part draws 0.85 uA at ff_hot, 85 C and 1.32 V (at most 2 uA) and wakes in 6 to 12 cycles (at most 16). At 21.41 MHz (137/64 of the sample rate) the SFDR reads 63.05 dB at ss_cold and 65.88 dB at ss_hot, short of our 66 dB aim, which stands in signoff/pending with three recorded attempts (doc/if_sampling.rst). The block-level and review rows of our own configurations are in doc/datasheet.rst.
+In the same run, the noise row also holds on the schematic alone, at 151.7 uV worst (ff_hot at 85 C, signoff/gelhold_schematic.toml), and the drawn network passes the kit's DRC and netgen's LVS with an area of 55465 um2 (signoff/sampler.toml). The model agrees with the transistors' SFDR within 0.59 dB at tt and 2.64 to 2.80 dB at the other corners. Its least certain parameter, the X reset switch's cubic term, is discussed in doc/datasheet.rst. Outside CI it misses our 1 dB aim on the frozen-input record at ss_cold and ff_hot (doc/model.rst). In power-down the part draws 0.85 uA at ff_hot, 85 C and 1.32 V (at most 2 uA) and wakes in 6 to 12 cycles (at most 16). At 21.41 MHz (137/64 of the sample rate) the SFDR reads 63.05 dB at ss_cold and 65.88 dB at ss_hot, short of our 66 dB aim, which stands in signoff/pending with three recorded attempts (doc/if_sampling.rst). After 8 us of power-down at 1.32 V the part overstresses one device at wake-up: the FREF replica cascode XMRP reads 1.492, 1.490 and 1.474 V at tt, ss_cold and ss_hot (1.402 V at ff_hot), against the specification's 1.45 V. Three recorded attempts at a repair, which held VBPC at VSS in power-down, each missed the model's agreement at ss_hot (3.06 to 3.09 dB), so the circuits stay as they were (doc/notes.rst, "FREFD below VSS after a long power-down"). The same work found that the model's agreement at ss_hot holds only with an X reset cubic fitted on a record whose bias is still settling (signoff/pending, reset_cubic_record). The block-level and review rows of our own configurations are in doc/datasheet.rst.
 
 ## Use
 
@@ -97,23 +97,26 @@ the drawn ones (doc/notes.rst, "Well junctions from the drawing", and signoff/pe
 `.ci/run` installs the Python packages into build/venv and Verilator when it is missing, runs
 `make test` (which builds the layout), builds the layout and the model and runs the ring check,
 runs `signoff run` on each configuration in signoff/ and prints `signoff/pending`. The CI run of
-`bash .ci/run` on a clean clone, 2026-12-21 at 23:24 UTC (commit d9533d7), took 17 min 48 s
-(1068 s by its own count) on an Intel Xeon Processor under KVM with 8 CPUs, one thread per core
-(lscpu), with every configuration SIGNOFF PASS and nothing else running. That is within the
-18 min 17 s that our aim allows (the 8 min 17 s below plus 10 minutes), by 29 s. Nearly the same benches
-took 13 min 28 s at 21:50 UTC and 18 min 36 s at 23:00 UTC on the same machine, so a run's time
-here varies by about a third. Before the last run the powerdown bench's clamped records were cut
-to 0.55 us of power-down and the stress bench's power-down cases to 8 cycles after PD falls,
-which left every figure as it was.
+`bash .ci/run` on a clean clone, 2026-12-22 at 20:04 UTC (commit 3f8e1c2), took 31 min 17 s
+(1877 s by its own count) on an 8-CPU AMD EPYC under KVM, one thread per core (lscpu), with
+nothing else running, and exited 0 with gelhold.toml SIGNOFF OPEN and the other two
+configurations SIGNOFF PASS. Runs on this machine and on the Intel Xeon machine below are not
+comparable. The stress bench's 8 us power-down case costs about what its 0.5 ns step bound saves.
+Run alone at tt, the two short power-down cases took 4 min 7 s at the old 0.1 ns bound and
+2 min 14 s at 0.5 ns, and the 8 us case about 2 minutes (signoff sim runs of 2026-12-22 from
+17:28 to 17:40 UTC, partly on the first repair attempt's circuits, with other runs beside them).
+The whole stress bench took about 8 minutes a corner in the CI run.
 
-Power-down and the IF record added time. Measured in the CI run of 2026-12-21 at 21:50 UTC
+On an 8-CPU Intel Xeon under KVM, one thread per core, the CI run of 2026-12-21 at 23:24 UTC
+(commit d9533d7, the same circuits without the 8 us case) took 17 min 48 s. Power-down and the
+IF record added time there. Measured in the CI run of 2026-12-21 at 21:50 UTC
 (commit d0aa74f, the same benches, which failed the model's agreement at ff_hot by a capacitor
 removed since), whose whole run took 13 min 28 s, each
 corner's powerdown bench took 1.5 to 1.6 minutes, each sfdr_if record 1.1 to 1.2 minutes, and the
 stress bench, with its two power-down cases, 3.4 to 3.7 minutes against about 1 minute before.
 The model bench's four transistor records, at reltol 1e-6 with a 0.05 ns step bound, take
 about 5 to 6 minutes a corner. Earlier clean-clone runs: 8 min 17 s at 19:26 UTC (commit
-c84c3e3) on this machine; 39 min 52 s at 15:12 UTC (commit aa0e799) and 43 min 56 s at 08:37 UTC
+c84c3e3) on that machine; 39 min 52 s at 15:12 UTC (commit aa0e799) and 43 min 56 s at 08:37 UTC
 (commit 8208764) named no machine.
 
 ## Ports
