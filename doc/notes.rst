@@ -993,7 +993,7 @@ FREFD below VSS after a long power-down
 The stress bench's power-down cases lasted 0.55 and 0.45 us. A copy of its first power-down case
 that sleeps for 8 us read 1.492 V at tt with 1.32 V on the FREF replica cascode XMRP, drain
 (FREFD) to bulk, 25 ns after PD falls (``signoff sim`` run of 2026-12-22 at 17:13 UTC), and
-1.4916 V with a 0.5 ns step bound. The stress deck now runs that case as its seventh.
+1.4916 V with a 0.5 ns step bound (17:28 UTC). The stress deck now runs that case as its seventh.
 
 Cause: VBPC floats in power-down and drifts up towards VDD through its own diode branch (0.70 V
 running, 1.08 V after 8 us). FREFD has no DC path then and rests near VSS. At wake-up XMSUC pulls
@@ -1015,8 +1015,8 @@ dd348ec, 508c4a4 and eaa8375):
      - Model bench at ss_hot: transistors, model, gap (dB)
    * - 1: PMOS switch XMPG2, 8/0.13 um, at the top of the diode branch (1.1 to 1.2 mV drop at
        1.32 V)
-     - 1.405, 1.412 and 1.395 V at tt, ss_cold and ff_hot; whole stress bench 1.414 V at ff,
-       -40 C
+     - 1.405, 1.412 and 1.395 V at tt, ss_cold and ff_hot (17:21 UTC); whole stress bench
+       1.414 V at ff, -40 C (18:06 UTC)
      - 84.78, 87.86, 3.08 (clean-clone CI run of 18:21 UTC, commit 0b0653e, which failed on this
        row alone and on the fault patch's context)
    * - 2: XMPG2 32/0.13 um
@@ -1025,13 +1025,14 @@ dd348ec, 508c4a4 and eaa8375):
    * - 3: no switch in the branch; XMPT2's gate follows VBPC through a transmission gate and is
        pulled to VDD in power-down
      - 1.406 and 1.412 V at tt and ss_cold, 1.491 V at ff_hot on XMPT2, whose gate falls 1.32 V
-       in under 1 ns at wake-up and carries P2 0.17 V below VSS
+       in under 1 ns at wake-up and carries P2 0.17 V below VSS (19:28 UTC)
      - 84.95, 88.01, 3.06 (19:28 UTC)
 
-The previous circuits read 84.96, 87.59 and 2.64 dB in the same run at 18:55 UTC. Attempt 1 also
-read 0.867 uA and 6 cycles in the powerdown bench at ff_hot, 2.83 dB of model gap at ff_hot,
-63.01 dB in the IF record at ss_cold (63.05 dB on the previous circuits on this machine) and
-3.17 dB of model gap with the drawn wells at ff_hot (3.14 dB on the previous circuits). Each
+The previous circuits read 84.96, 87.59 and 2.64 dB in a model bench run of 18:55 UTC. Attempt 1
+also read 0.867 uA and 6 cycles in the powerdown bench at ff_hot, 2.83 dB of model gap at
+ff_hot, 63.01 dB in the IF record at ss_cold (63.05 dB on the previous circuits on this machine)
+and 3.17 dB of model gap with the drawn wells at ff_hot (3.14 dB on the previous circuits), in
+runs of 17:44 to 18:05 UTC. Each
 attempt misses the locked model_agreement row at ss_hot, so the circuits stay as they were and
 the stress row stands in signoff/pending.
 
@@ -1040,11 +1041,12 @@ device in the bias path in operation, reads 84.95 against 84.96 dB), but the mod
 cubic does, from -4.05e9 V/A^3 on the previous circuits to -3.45e9, -3.33e9 and -3.33e9 in the
 three attempts, and the model's SFDR at ss_hot follows it (87.52 dB at -4.05e9 and 88.95 dB at
 zero, with attempt 1's other parameters). The xreset deck fits the cubic over 1.0 to 2.5 us of a
-record whose bias is still settling. At ss_hot the fit leaves 10 uV rms of residual against a cubic term of
-16.6 uV at the 16 uA peak, so any change to the bias block's start-up moves it. The same deck
-with the record 4 us later gives +7.08 uV on the previous circuits and +7.11 uV on attempt 1, with
-0.36 uV of residual, and the early record at reltol 1e-6 with a 0.02 ns step bound gives -3.7
-and -2.9 uV (runs of 19:16 UTC). With the cubic from the settled record (+1.73e9 V/A^3) the model of the previous circuits
+record whose bias is still settling. At ss_hot the fit leaves 10 uV rms of residual against a
+cubic term of 16.6 uV at the 16 uA peak, so any change to the bias block's start-up moves it.
+The same deck with the record 4 us later gives +7.08 uV on the previous circuits and +7.11 uV on
+attempt 1, with 0.36 uV of residual, and the early record at reltol 1e-6 with a 0.02 ns step
+bound gives -3.7 and -2.9 uV (runs of 19:16 UTC). With the cubic from the settled record
+(+1.73e9 V/A^3) the model of the previous circuits, on the parameters of the 18:55 UTC run,
 reads 88.78 dB at ss_hot, 3.8 dB from their transistors' 84.96 dB, so the locked row holds there
 only with the unsettled fit. This stands in signoff/pending as ``reset_cubic_record``.
 
